@@ -1,6 +1,15 @@
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
-use crate::logic::Sense;
+use crate::deck::{self, ArcPoint, Thresholds, Window};
+use crate::kit::{self, Corner, Flavour};
+use crate::lef;
+use crate::liberty::{self, Header};
+use crate::logic::{self, Arc, Function, Sense};
+use crate::netlist::{self, Cell};
+use crate::ngspice::{self, Job, Rail, Values};
 
 /// NLDM table: index_1 is input slew (ps), index_2 is output load (fF)
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -61,4 +70,491 @@ pub struct CellTables {
     pub leakage: Vec<LeakageState>,
     /// pW, mean over every input state
     pub cell_leakage_power: f64,
+}
+
+/// everything a characterisation run needs that does not change per cell
+pub struct Setup {
+    pub corner: Corner,
+    pub header: Header,
+    pub thresholds: Thresholds,
+    pub model: PathBuf,
+    pub osdi: PathBuf,
+    pub runs: PathBuf,
+    pub jobs: usize,
+    /// solver options of the transients (None: the chosen setting)
+    pub options: Option<String>,
+}
+
+impl Setup {
+    pub fn new(corner: Corner, flavour: Flavour, runs: &Path, jobs: usize) -> Result<Setup> {
+        let header = liberty::shipped_header(flavour)?;
+        let thresholds = thresholds(&header);
+        Ok(Setup {
+            model: kit::model_path(corner.process)?,
+            osdi: kit::osdi_path()?,
+            corner,
+            header,
+            thresholds,
+            runs: runs.to_path_buf(),
+            jobs,
+            options: None,
+        })
+    }
+}
+
+pub fn thresholds(header: &Header) -> Thresholds {
+    Thresholds {
+        input_rise: header.input_threshold_pct_rise / 100.0,
+        input_fall: header.input_threshold_pct_fall / 100.0,
+        output_rise: header.output_threshold_pct_rise / 100.0,
+        output_fall: header.output_threshold_pct_fall / 100.0,
+        slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+        slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+        slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+        slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+        slew_derate: header.slew_derate_from_library,
+    }
+}
+
+/// a cell read and analysed, ready for decks
+pub struct Prepared {
+    pub cell: Cell,
+    pub function: Function,
+    pub arcs: Vec<Arc>,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub area: f64,
+}
+
+pub fn prepare(name: &str) -> Result<Prepared> {
+    let cell = netlist::load(name)?;
+    let function = logic::function(&cell)?;
+    let arcs = logic::arcs(&function);
+    let (slews, loads) = liberty::shipped_index(name)?;
+    let area = lef::area(name)?;
+    Ok(Prepared { cell, function, arcs, slews, loads, area })
+}
+
+/// measured values of one arc state at one table entry, in ps, fJ and fF
+#[derive(Clone, Debug, PartialEq)]
+pub struct Entry {
+    pub delay_rise: f64,
+    pub delay_fall: f64,
+    pub slew_rise: f64,
+    pub slew_fall: f64,
+    pub energy_rise: f64,
+    pub energy_fall: f64,
+    pub pin_rise: f64,
+    pub pin_fall: f64,
+}
+
+const ARC_MEASURES: [&str; 17] = [
+    "delay_first",
+    "delay_second",
+    "slew_first",
+    "slew_second",
+    "supply_charge_first",
+    "supply_charge_second",
+    "pin_charge_first",
+    "pin_charge_second",
+    "supply_start",
+    "supply_middle",
+    "supply_end",
+    "pin_start",
+    "pin_middle",
+    "pin_end",
+    "out_start",
+    "out_middle",
+    "out_end",
+];
+
+/// the output must sit this close to its rail where an edge window ends, so the charge is complete
+pub const SETTLE_FRACTION: f64 = 0.005;
+
+pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f64) -> Result<(Job, Window)> {
+    let point = ArcPoint {
+        cell: &prepared.cell.name,
+        ports: &prepared.cell.ports,
+        pin: &arc.input,
+        output: &arc.output,
+        side: &arc.side,
+        positive: arc.sense == Sense::PositiveUnate,
+        slew_ps: slew,
+        load_ff: load,
+        load_scale_ff: prepared.loads[0],
+        corner: &setup.corner,
+        thresholds: &setup.thresholds,
+        model: &setup.model,
+        options: setup.options.as_deref(),
+    };
+    let (deck, window) = deck::arc_deck(&point)?;
+    let vdd = setup.corner.vdd;
+    let out_initial = if point.positive { 0.0 } else { vdd };
+    let rail = |measure: &str, expected: f64| Rail { measure: measure.to_string(), expected, swing: vdd };
+    let rails = vec![
+        rail("pin_start", 0.0),
+        rail("pin_middle", vdd),
+        rail("pin_end", 0.0),
+        rail("out_start", out_initial),
+        rail("out_middle", vdd - out_initial),
+        rail("out_end", out_initial),
+    ];
+    let measures: Vec<String> = ARC_MEASURES.iter().map(|m| m.to_string()).collect();
+    let name = format!(
+        "{} {} side {} slew {} load {} at {}",
+        prepared.cell.name,
+        arc.input,
+        deck::side_label(&arc.side),
+        kit::format_number(slew),
+        kit::format_number(load),
+        setup.corner.name()
+    );
+    let job = Job {
+        name,
+        deck,
+        netlist: prepared.cell.ngspice_text(),
+        model: setup.model.clone(),
+        osdi: setup.osdi.clone(),
+        measures,
+        rails,
+    };
+    Ok((job, window))
+}
+
+fn value(values: &Values, name: &str, job: &str) -> Result<f64> {
+    values.get(name).copied().with_context(|| format!("{job}: measure {name} missing"))
+}
+
+/// turns one arc run into table entries; `leak_low` and `leak_high` are the supply leakage (W)
+/// of the states with the switching pin low and high
+pub fn entry(
+    values: &Values,
+    job: &str,
+    positive: bool,
+    load_ff: f64,
+    vdd: f64,
+    window: &Window,
+    leak_low: f64,
+    leak_high: f64,
+) -> Result<Entry> {
+    let get = |name: &str| value(values, name, job);
+    let out_initial = if positive { 0.0 } else { vdd };
+    for (name, expected) in [("out_middle", vdd - out_initial), ("out_end", out_initial)] {
+        let level = get(name)?;
+        if (level - expected).abs() > SETTLE_FRACTION * vdd {
+            bail!(
+                "{job}: output at {level:.4} V where its edge window ends, not settled within {:.1} % of {expected} V",
+                SETTLE_FRACTION * 100.0
+            );
+        }
+    }
+
+    let seconds = 1e-12;
+    let first_window = (window.t_fall - window.t_rise) * seconds;
+    let second_window = (window.t_stop - window.t_fall) * seconds;
+    let load_energy = load_ff * 1e-15 * vdd * vdd;
+    // energy from the supply over each window, less leakage of the two settled states
+    let leak_first = 0.5 * (leak_low + leak_high) * first_window;
+    let leak_second = 0.5 * (leak_low + leak_high) * second_window;
+    let mut energy_first = -get("supply_charge_first")? * vdd - leak_first;
+    let mut energy_second = -get("supply_charge_second")? * vdd - leak_second;
+    if positive {
+        energy_first -= load_energy;
+    } else {
+        energy_second -= load_energy;
+    }
+
+    let delay_first = get("delay_first")? / seconds;
+    let delay_second = get("delay_second")? / seconds;
+    let slew_first = get("slew_first")? / seconds;
+    let slew_second = get("slew_second")? / seconds;
+    let pin_rise = -get("pin_charge_first")? / vdd * 1e15;
+    let pin_fall = get("pin_charge_second")? / vdd * 1e15;
+    for (name, slew) in [("slew_first", slew_first), ("slew_second", slew_second)] {
+        if slew <= 0.0 {
+            bail!("{job}: {name} is {slew} ps, an output edge must take time");
+        }
+    }
+    let fj = 1e15;
+    let entry = if positive {
+        Entry {
+            delay_rise: delay_first,
+            delay_fall: delay_second,
+            slew_rise: slew_first,
+            slew_fall: slew_second,
+            energy_rise: energy_first * fj,
+            energy_fall: energy_second * fj,
+            pin_rise,
+            pin_fall,
+        }
+    } else {
+        Entry {
+            delay_rise: delay_second,
+            delay_fall: delay_first,
+            slew_rise: slew_second,
+            slew_fall: slew_first,
+            energy_rise: energy_second * fj,
+            energy_fall: energy_first * fj,
+            pin_rise,
+            pin_fall,
+        }
+    };
+    Ok(entry)
+}
+
+pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]) -> Result<Job> {
+    let cell = &prepared.cell;
+    let outputs = &prepared.function.outputs;
+    let deck = deck::leakage_deck(&cell.name, &cell.ports, inputs, outputs, &setup.corner, &setup.model)?;
+    let vector = vector_of(&prepared.function, inputs);
+    let vdd = setup.corner.vdd;
+    let rails = outputs
+        .iter()
+        .enumerate()
+        .map(|(index, pin)| Rail {
+            measure: format!("out_{}", pin.to_ascii_lowercase()),
+            expected: if prepared.function.eval(index, vector) { vdd } else { 0.0 },
+            swing: vdd,
+        })
+        .collect::<Vec<_>>();
+    let mut measures = vec!["supply_current".to_string()];
+    measures.extend(rails.iter().map(|r| r.measure.clone()));
+    Ok(Job {
+        name: format!("{} leakage {} at {}", cell.name, deck::side_label(inputs), setup.corner.name()),
+        deck,
+        netlist: cell.ngspice_text(),
+        model: setup.model.clone(),
+        osdi: setup.osdi.clone(),
+        measures,
+        rails,
+    })
+}
+
+pub fn vector_of(function: &Function, inputs: &[(String, bool)]) -> usize {
+    function
+        .inputs
+        .iter()
+        .enumerate()
+        .filter(|(_, pin)| inputs.iter().any(|(name, level)| name == *pin && *level))
+        .map(|(bit, _)| 1usize << bit)
+        .sum()
+}
+
+pub fn state_of(function: &Function, vector: usize) -> Vec<(String, bool)> {
+    function
+        .inputs
+        .iter()
+        .enumerate()
+        .map(|(bit, pin)| (pin.clone(), vector >> bit & 1 == 1))
+        .collect()
+}
+
+/// the state of every input when `pin` sits at `level` under a side state
+fn with_pin(function: &Function, side: &[(String, bool)], pin: &str, level: bool) -> usize {
+    let mut state = side.to_vec();
+    state.push((pin.to_string(), level));
+    vector_of(function, &state)
+}
+
+fn grid<F: Fn(&Entry) -> f64>(slews: &[f64], loads: &[f64], entries: &[Vec<Entry>], pick: F) -> Table {
+    Table {
+        index_1: slews.to_vec(),
+        index_2: loads.to_vec(),
+        values: entries.iter().map(|row| row.iter().map(&pick).collect()).collect(),
+    }
+}
+
+/// per table entry, the side state with the largest delay, and that state's slew and energy
+pub fn default_arc(related_pin: &str, sense: Sense, states: &[(&Arc, &Vec<Vec<Entry>>)], slews: &[f64], loads: &[f64]) -> Result<TimingArc> {
+    if states.is_empty() {
+        bail!("pin {related_pin} has no sensitising side state");
+    }
+    let rows = slews.len();
+    let columns = loads.len();
+    let mut rise = vec![vec![None::<&Entry>; columns]; rows];
+    let mut fall = vec![vec![None::<&Entry>; columns]; rows];
+    for (_, entries) in states {
+        for i in 0..rows {
+            for j in 0..columns {
+                let candidate = &entries[i][j];
+                if rise[i][j].is_none_or(|best: &Entry| candidate.delay_rise > best.delay_rise) {
+                    rise[i][j] = Some(candidate);
+                }
+                if fall[i][j].is_none_or(|best: &Entry| candidate.delay_fall > best.delay_fall) {
+                    fall[i][j] = Some(candidate);
+                }
+            }
+        }
+    }
+    let table = |picked: &Vec<Vec<Option<&Entry>>>, field: fn(&Entry) -> f64| Table {
+        index_1: slews.to_vec(),
+        index_2: loads.to_vec(),
+        values: picked.iter().map(|row| row.iter().map(|e| field(e.unwrap())).collect()).collect(),
+    };
+    Ok(TimingArc {
+        related_pin: related_pin.to_string(),
+        side: None,
+        sense,
+        cell_rise: table(&rise, |e| e.delay_rise),
+        cell_fall: table(&fall, |e| e.delay_fall),
+        rise_transition: table(&rise, |e| e.slew_rise),
+        fall_transition: table(&fall, |e| e.slew_fall),
+        rise_power: table(&rise, |e| e.energy_rise),
+        fall_power: table(&fall, |e| e.energy_fall),
+    })
+}
+
+pub fn state_arc(arc: &Arc, entries: &[Vec<Entry>], slews: &[f64], loads: &[f64]) -> TimingArc {
+    TimingArc {
+        related_pin: arc.input.clone(),
+        side: Some(arc.side.clone()),
+        sense: arc.sense,
+        cell_rise: grid(slews, loads, entries, |e| e.delay_rise),
+        cell_fall: grid(slews, loads, entries, |e| e.delay_fall),
+        rise_transition: grid(slews, loads, entries, |e| e.slew_rise),
+        fall_transition: grid(slews, loads, entries, |e| e.slew_fall),
+        rise_power: grid(slews, loads, entries, |e| e.energy_rise),
+        fall_power: grid(slews, loads, entries, |e| e.energy_fall),
+    }
+}
+
+/// slew and load entry at which pin capacitance is read
+pub fn capacitance_entry(slews: &[f64]) -> (usize, usize) {
+    (2.min(slews.len() - 1), 0)
+}
+
+/// characterises one cell at the setup's corner: leakage first, then every arc state on the grid
+pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
+    let function = &prepared.function;
+    let vdd = setup.corner.vdd;
+    if function.inputs.len() > 12 {
+        bail!("{}: {} inputs, too many for every input state", prepared.cell.name, function.inputs.len());
+    }
+
+    // leakage of every input state
+    let vectors = 1usize << function.inputs.len();
+    let leak_jobs = (0..vectors)
+        .map(|v| leakage_job(setup, prepared, &state_of(function, v)))
+        .collect::<Result<Vec<_>>>()?;
+    let leak_values = collect(ngspice::run_all(&leak_jobs, &setup.runs, setup.jobs), &leak_jobs)?;
+    let leak_watts: Vec<f64> = leak_values
+        .iter()
+        .zip(&leak_jobs)
+        .map(|(values, job)| value(values, "supply_current", &job.name).map(|current| current * vdd))
+        .collect::<Result<_>>()?;
+    for (watts, job) in leak_watts.iter().zip(&leak_jobs) {
+        if *watts < 0.0 {
+            bail!("{}: supply delivers {watts:e} W, a leakage must be drawn from the supply", job.name);
+        }
+    }
+
+    // every arc state on the grid
+    let mut jobs = Vec::new();
+    let mut windows = Vec::new();
+    for arc in &prepared.arcs {
+        for &slew in &prepared.slews {
+            for &load in &prepared.loads {
+                let (job, window) = arc_job(setup, prepared, arc, slew, load)?;
+                jobs.push(job);
+                windows.push(window);
+            }
+        }
+    }
+    let values = collect(ngspice::run_all(&jobs, &setup.runs, setup.jobs), &jobs)?;
+
+    let per_arc = prepared.slews.len() * prepared.loads.len();
+    let mut state_entries: Vec<Vec<Vec<Entry>>> = Vec::new();
+    for (a, arc) in prepared.arcs.iter().enumerate() {
+        let leak_low = leak_watts[with_pin(function, &arc.side, &arc.input, false)];
+        let leak_high = leak_watts[with_pin(function, &arc.side, &arc.input, true)];
+        let mut rows = Vec::new();
+        for (i, _) in prepared.slews.iter().enumerate() {
+            let mut row = Vec::new();
+            for (j, &load) in prepared.loads.iter().enumerate() {
+                let k = a * per_arc + i * prepared.loads.len() + j;
+                let positive = arc.sense == Sense::PositiveUnate;
+                row.push(entry(&values[k], &jobs[k].name, positive, load, vdd, &windows[k], leak_low, leak_high)?);
+            }
+            rows.push(row);
+        }
+        state_entries.push(rows);
+    }
+
+    // timing groups and pin capacitance
+    let (cap_i, cap_j) = capacitance_entry(&prepared.slews);
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    for pin in &function.inputs {
+        let mut rise: Option<f64> = None;
+        let mut fall: Option<f64> = None;
+        for (arc, entries) in prepared.arcs.iter().zip(&state_entries) {
+            if &arc.input == pin {
+                let e = &entries[cap_i][cap_j];
+                rise = Some(rise.map_or(e.pin_rise, |r| r.max(e.pin_rise)));
+                fall = Some(fall.map_or(e.pin_fall, |f| f.max(e.pin_fall)));
+            }
+        }
+        let (Some(rise), Some(fall)) = (rise, fall) else {
+            bail!("{}: input {pin} flips no output, so it has no arc to read its capacitance", prepared.cell.name);
+        };
+        inputs.push(InputPin { name: pin.clone(), rise_capacitance: rise, fall_capacitance: fall });
+    }
+    for (index, output) in function.outputs.iter().enumerate() {
+        let mut timing = Vec::new();
+        for pin in &function.inputs {
+            let states: Vec<(&Arc, &Vec<Vec<Entry>>)> = prepared
+                .arcs
+                .iter()
+                .zip(&state_entries)
+                .filter(|(arc, _)| &arc.input == pin && &arc.output == output)
+                .collect();
+            if states.is_empty() {
+                continue;
+            }
+            let sense = logic::default_sense(&prepared.arcs, pin, output);
+            timing.push(default_arc(pin, sense, &states, &prepared.slews, &prepared.loads)?);
+            // a single-input cell has no side state to name in a `when`
+            for (arc, entries) in states.iter().filter(|(arc, _)| !arc.side.is_empty()) {
+                timing.push(state_arc(arc, entries, &prepared.slews, &prepared.loads));
+            }
+        }
+        outputs.push(OutputPin {
+            name: output.clone(),
+            function: function.liberty_expression(index),
+            max_capacitance: *prepared.loads.last().context("empty load index")?,
+            timing,
+        });
+    }
+
+    let leakage: Vec<LeakageState> = leak_watts
+        .iter()
+        .enumerate()
+        .map(|(v, watts)| LeakageState { inputs: state_of(function, v), value: watts * 1e12 })
+        .collect();
+    let cell_leakage_power = leakage.iter().map(|s| s.value).sum::<f64>() / leakage.len() as f64;
+    Ok(CellTables {
+        cell: prepared.cell.name.clone(),
+        area: prepared.area,
+        inputs,
+        outputs,
+        leakage,
+        cell_leakage_power,
+    })
+}
+
+/// every failed run is reported, none is filled in
+fn collect(results: Vec<Result<Values>>, jobs: &[Job]) -> Result<Vec<Values>> {
+    let mut failures = Vec::new();
+    let mut values = Vec::new();
+    for (result, job) in results.into_iter().zip(jobs) {
+        match result {
+            Ok(v) => values.push(v),
+            Err(error) => failures.push(format!("{}: {error:#}", job.name)),
+        }
+    }
+    if !failures.is_empty() {
+        let shown = failures.iter().take(5).cloned().collect::<Vec<_>>().join("\n");
+        bail!("{} of {} runs failed:\n{shown}", failures.len(), jobs.len());
+    }
+    Ok(values)
 }

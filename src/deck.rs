@@ -1,0 +1,356 @@
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+
+use crate::kit::{Corner, format_number};
+
+const ARC_TEMPLATE: &str = include_str!("../templates/arc.sp");
+const LEAKAGE_TEMPLATE: &str = include_str!("../templates/leakage.sp");
+
+/// solver setting of every transient, and of signoff's [spice] options
+pub const TRANSIENT_OPTIONS: &str = "klu rshunt=1e12";
+
+/// the shunt draws more than the cold leakage of a small cell, so leakage decks go without it
+pub const LEAKAGE_OPTIONS: &str = "klu";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Bench {
+    Transient,
+    Leakage,
+}
+
+/// supplies, temperature and solver options: the one writer of the corner part of every deck
+pub fn corner_part(vdd: f64, temp: f64, bench: Bench, options: Option<&str>) -> String {
+    let options = options.unwrap_or(match bench {
+        Bench::Transient => TRANSIENT_OPTIONS,
+        Bench::Leakage => LEAKAGE_OPTIONS,
+    });
+    let mut text = format!(".temp {}\n", format_number(temp));
+    if !options.trim().is_empty() {
+        text.push_str(&format!(".options {options}\n"));
+    }
+    text.push_str(&format!("vdd VDD 0 {}\nvss VSS 0 0", format_number(vdd)));
+    text
+}
+
+/// thresholds as fractions of the supply, from the shipped header
+#[derive(Clone, Debug, PartialEq)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    /// full 0 to 100 % ramp time of an input whose table slew is `slew_ps`
+    pub fn ramp_ps(&self, slew_ps: f64, rising: bool) -> f64 {
+        let span = if rising {
+            self.slew_upper_rise - self.slew_lower_rise
+        } else {
+            self.slew_upper_fall - self.slew_lower_fall
+        };
+        slew_ps * self.slew_derate / span
+    }
+}
+
+pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
+    let mut text = template.to_string();
+    for (name, value) in values {
+        let key = format!("{{{name}}}");
+        if !text.contains(&key) {
+            bail!("template has no placeholder {key}");
+        }
+        text = text.replace(&key, value);
+    }
+    if let Some(start) = text.find('{') {
+        let rest = &text[start..];
+        let end = rest.find('}').map(|e| e + 1).unwrap_or(rest.len().min(30));
+        bail!("template placeholder {} left unfilled", &rest[..end]);
+    }
+    Ok(text)
+}
+
+fn volts(value: f64) -> String {
+    format!("{value:.6}")
+}
+
+fn ps(value: f64) -> String {
+    format!("{value:.4}")
+}
+
+/// one arc state at one table entry: the input rises, then falls
+pub struct ArcPoint<'a> {
+    pub cell: &'a str,
+    pub ports: &'a [String],
+    pub pin: &'a str,
+    pub output: &'a str,
+    pub side: &'a [(String, bool)],
+    /// output follows the input
+    pub positive: bool,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    /// smallest load of the cell's index, a measure of its drive
+    pub load_scale_ff: f64,
+    pub corner: &'a Corner,
+    pub thresholds: &'a Thresholds,
+    pub model: &'a Path,
+    pub options: Option<&'a str>,
+}
+
+/// edge times of an arc deck, in ps
+#[derive(Clone, Debug, PartialEq)]
+pub struct Window {
+    pub t_rise: f64,
+    pub ramp: f64,
+    pub t_fall: f64,
+    pub t_stop: f64,
+    pub t_max: f64,
+}
+
+/// output edge time expected at the reference corner, scaled to slower supplies
+pub fn edge_estimate_ps(slew_ps: f64, load_ff: f64, load_scale_ff: f64, vdd: f64) -> f64 {
+    let intrinsic = 8.0 * load_ff / load_scale_ff + 0.1 * slew_ps;
+    intrinsic * (0.7 / vdd).powi(4).max(1.0)
+}
+
+/// time-step limit: a thirtieth of the expected output edge and a quarter of the input ramp,
+/// within 0.2 to 2 ps
+pub fn time_step_ps(ramp_ps: f64, slew_ps: f64, load_ff: f64, load_scale_ff: f64) -> f64 {
+    let edge = 8.0 * load_ff / load_scale_ff + 0.1 * slew_ps;
+    (edge / 30.0).min(ramp_ps / 4.0).clamp(0.2, 2.0)
+}
+
+pub fn window(point: &ArcPoint) -> Window {
+    let ramp = point.thresholds.ramp_ps(point.slew_ps, true);
+    let edge = edge_estimate_ps(point.slew_ps, point.load_ff, point.load_scale_ff, point.corner.vdd);
+    let settle = ramp + 5.0 * edge + 50.0;
+    let t_rise = 20.0;
+    let t_fall = t_rise + settle;
+    let t_stop = t_fall + settle;
+    let t_max = time_step_ps(ramp, point.slew_ps, point.load_ff, point.load_scale_ff);
+    Window { t_rise, ramp, t_fall, t_stop, t_max }
+}
+
+pub fn side_label(side: &[(String, bool)]) -> String {
+    if side.is_empty() {
+        return "none".to_string();
+    }
+    side.iter()
+        .map(|(pin, level)| format!("{pin}={}", u8::from(*level)))
+        .collect::<Vec<_>>()
+        .join(",")
+}
+
+pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
+    let vdd = point.corner.vdd;
+    let th = point.thresholds;
+    let w = window(point);
+    let fall_ramp = th.ramp_ps(point.slew_ps, false);
+
+    let (out_first, out_second) = if point.positive { ("rise", "fall") } else { ("fall", "rise") };
+    let out_level = |edge: &str| if edge == "rise" { th.output_rise } else { th.output_fall };
+    let slew_span = |edge: &str| {
+        if edge == "rise" {
+            (th.slew_lower_rise, th.slew_upper_rise)
+        } else {
+            (th.slew_upper_fall, th.slew_lower_fall)
+        }
+    };
+    let (first_from, first_to) = slew_span(out_first);
+    let (second_from, second_to) = slew_span(out_second);
+
+    let side_sources = point
+        .side
+        .iter()
+        .map(|(pin, level)| format!("v{pin} {pin} 0 {}", if *level { volts(vdd) } else { "0".into() }))
+        .collect::<Vec<_>>()
+        .join("\n");
+
+    let text = fill(
+        ARC_TEMPLATE,
+        &[
+            ("cell", point.cell.to_string()),
+            ("pin", point.pin.to_string()),
+            ("side", side_label(point.side)),
+            ("slew_ps", format_number(point.slew_ps)),
+            ("load_ff", format_number(point.load_ff)),
+            ("corner", point.corner.name()),
+            ("model", point.model.display().to_string()),
+            ("corner_part", corner_part(vdd, point.corner.temp, Bench::Transient, point.options)),
+            ("side_sources", side_sources),
+            ("t_rise", ps(w.t_rise)),
+            ("t_rise_end", ps(w.t_rise + w.ramp)),
+            ("vdd", volts(vdd)),
+            ("t_fall", ps(w.t_fall)),
+            ("t_fall_end", ps(w.t_fall + fall_ramp)),
+            ("ports", point.ports.join(" ")),
+            ("output", point.output.to_string()),
+            ("t_step", ps(w.t_max)),
+            ("t_stop", ps(w.t_stop)),
+            ("t_end", ps(w.t_stop + 2.0 * w.t_max)),
+            ("t_max", ps(w.t_max)),
+            ("in_first_v", volts(vdd * th.input_rise)),
+            ("out_first_v", volts(vdd * out_level(out_first))),
+            ("out_first", out_first.to_string()),
+            ("in_second_v", volts(vdd * th.input_fall)),
+            ("out_second_v", volts(vdd * out_level(out_second))),
+            ("out_second", out_second.to_string()),
+            ("first_from_v", volts(vdd * first_from)),
+            ("first_to_v", volts(vdd * first_to)),
+            ("second_from_v", volts(vdd * second_from)),
+            ("second_to_v", volts(vdd * second_to)),
+        ],
+    )?;
+    Ok((text, w))
+}
+
+/// the same deck with its time-step limit halved
+pub fn halve_time_step(deck: &str, t_max: f64) -> Result<String> {
+    let line = deck
+        .lines()
+        .find(|line| line.starts_with(".tran "))
+        .context("deck has no .tran line")?;
+    let fields: Vec<&str> = line.split_whitespace().collect();
+    let limit = format!("{}p", ps(t_max));
+    if fields.len() != 5 || fields[1] != limit || fields[4] != limit {
+        bail!("unexpected .tran line '{line}' for a limit of {limit}");
+    }
+    let half = format!("{}p", ps(t_max / 2.0));
+    let changed = format!(".tran {half} {} {} {half}", fields[2], fields[3]);
+    Ok(deck.replacen(line, &changed, 1))
+}
+
+pub fn leakage_deck(
+    cell: &str,
+    ports: &[String],
+    inputs: &[(String, bool)],
+    outputs: &[String],
+    corner: &Corner,
+    model: &Path,
+) -> Result<String> {
+    let vdd = corner.vdd;
+    let input_sources = inputs
+        .iter()
+        .map(|(pin, level)| format!("v{pin} {pin} 0 {}", if *level { volts(vdd) } else { "0".into() }))
+        .collect::<Vec<_>>()
+        .join("\n");
+    let output_prints = outputs
+        .iter()
+        .map(|pin| format!("let out_{0} = v({0})\nprint out_{0}", pin.to_ascii_lowercase()))
+        .collect::<Vec<_>>()
+        .join("\n");
+    fill(
+        LEAKAGE_TEMPLATE,
+        &[
+            ("cell", cell.to_string()),
+            ("state", side_label(inputs)),
+            ("corner", corner.name()),
+            ("model", model.display().to_string()),
+            ("corner_part", corner_part(vdd, corner.temp, Bench::Leakage, None)),
+            ("input_sources", input_sources),
+            ("ports", ports.join(" ")),
+            ("output_prints", output_prints),
+        ],
+    )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Process;
+
+    fn thresholds() -> Thresholds {
+        Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.1,
+            slew_upper_rise: 0.9,
+            slew_lower_fall: 0.1,
+            slew_upper_fall: 0.9,
+            slew_derate: 1.0,
+        }
+    }
+
+    #[test]
+    fn corner_part_carries_supply_and_temperature() {
+        let text = corner_part(0.55, -40.0, Bench::Transient, None);
+        assert!(text.contains(".temp -40\n"));
+        assert!(text.contains("vdd VDD 0 0.55"));
+        assert!(text.contains(TRANSIENT_OPTIONS));
+        let leak = corner_part(0.7, 25.0, Bench::Leakage, None);
+        assert!(!leak.contains("rshunt"));
+    }
+
+    #[test]
+    fn ramp_from_thresholds() {
+        let th = thresholds();
+        assert!((th.ramp_ps(40.0, true) - 50.0).abs() < 1e-9);
+        let narrow = Thresholds { slew_lower_rise: 0.2, slew_upper_rise: 0.8, ..th };
+        assert!((narrow.ramp_ps(30.0, true) - 50.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn fill_refuses_missing_and_unfilled() {
+        assert!(fill("a {x} b", &[("y", "1".into())]).is_err());
+        assert!(fill("a {x} {y}", &[("x", "1".into())]).is_err());
+        assert_eq!(fill("a {x}", &[("x", "1".into())]).unwrap(), "a 1");
+    }
+
+    #[test]
+    fn arc_deck_edges_follow_sense() {
+        let th = thresholds();
+        let ports: Vec<String> = ["VSS", "VDD", "A", "B", "Y"].iter().map(|s| s.to_string()).collect();
+        let side = vec![("B".to_string(), true)];
+        let corner = Corner::new(Process::TT, 0.7, 25.0).unwrap();
+        let point = ArcPoint {
+            cell: "NAND2xp5_ASAP7_75t_R",
+            ports: &ports,
+            pin: "A",
+            output: "Y",
+            side: &side,
+            positive: false,
+            slew_ps: 20.0,
+            load_ff: 1.44,
+            load_scale_ff: 0.36,
+            corner: &corner,
+            thresholds: &th,
+            model: Path::new("/models/7nm_TT.pm"),
+            options: None,
+        };
+        let (text, w) = arc_deck(&point).unwrap();
+        assert!(text.starts_with("* shard arc NAND2xp5_ASAP7_75t_R pin A side B=1"));
+        assert!(text.contains("targ v(Y) val=0.350000 fall=1\n"));
+        assert!(text.contains("vB B 0 0.700000"));
+        assert!(text.contains("xdut VSS VDD A B Y NAND2xp5_ASAP7_75t_R"));
+        assert!(w.t_fall > w.t_rise + w.ramp && w.t_stop > w.t_fall + w.ramp);
+        let positive = ArcPoint { positive: true, ..point };
+        let (text, _) = arc_deck(&positive).unwrap();
+        assert!(text.contains("targ v(Y) val=0.350000 rise=1\n"));
+        assert!(text.contains("slew_first trig v(Y) val=0.070000 rise=1 targ v(Y) val=0.630000 rise=1"));
+    }
+
+    #[test]
+    fn halving_changes_only_the_limit() {
+        let deck = "* t\n.tran 0.5000p 100.0000p 0 0.5000p\n.end\n";
+        let half = halve_time_step(deck, 0.5).unwrap();
+        assert_eq!(half, "* t\n.tran 0.2500p 100.0000p 0 0.2500p\n.end\n");
+        assert!(halve_time_step(deck, 1.0).is_err());
+        assert!(halve_time_step("* t\n.end\n", 0.5).is_err());
+    }
+
+    #[test]
+    fn time_step_limits() {
+        assert!((time_step_ps(6.25, 5.0, 0.36, 0.36) - 0.2833).abs() < 1e-3);
+        assert_eq!(time_step_ps(400.0, 320.0, 46.08, 0.72), 2.0);
+        assert!((time_step_ps(6.25, 5.0, 46.08, 0.72) - 1.5625).abs() < 1e-9);
+        assert_eq!(time_step_ps(0.0, 0.0, 0.0, 1.0), 0.2);
+    }
+}

@@ -1,1 +1,332 @@
-fn main() {}
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+use std::time::Instant;
+
+use anyhow::{Context, Result, bail};
+use clap::{Parser, Subcommand};
+
+use shard::characterise::{self, Setup};
+use shard::kit::{self, Corner, Flavour, Process};
+use shard::{deck, liberty, logic, ngspice};
+
+#[derive(Parser)]
+#[command(name = "shard", about = "re-characterises ASAP7 cells at new supplies and temperatures with ngspice")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// function and every sensitising single-input transition of a cell
+    Arcs {
+        cell: String,
+        #[arg(long)]
+        json: bool,
+    },
+    /// Liberty fragments and headers at one corner
+    Lib {
+        #[arg(long)]
+        vdd: f64,
+        #[arg(long)]
+        temp: f64,
+        #[arg(short = 'o', long = "out")]
+        out: PathBuf,
+        /// list file, comma-separated names, or a glob over kit cell names
+        #[arg(long)]
+        cells: String,
+        /// measure every table with ngspice instead of predicting it
+        #[arg(long)]
+        direct: bool,
+        #[arg(long, default_value = "TT")]
+        model: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
+        /// measured tables as JSON, beside the fragments' corner
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+    },
+    /// studies that choose run settings
+    Study {
+        #[command(subcommand)]
+        study: Study,
+    },
+}
+
+#[derive(Subcommand)]
+enum Study {
+    /// times every arc state of each cell on its whole grid under each solver setting
+    Solver {
+        #[arg(long)]
+        cells: String,
+        #[arg(long)]
+        vdd: f64,
+        #[arg(long)]
+        temp: f64,
+        /// solver settings to compare; "default" is ngspice's own
+        #[arg(long, value_delimiter = ';', default_value = "default;klu rshunt=1e12")]
+        options: Vec<String>,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/study/solver")]
+        runs: PathBuf,
+    },
+    /// reruns the fastest table entry of every arc state at half the time-step limit
+    Timestep {
+        #[arg(long)]
+        cells: String,
+        #[arg(long)]
+        vdd: f64,
+        #[arg(long)]
+        temp: f64,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
+    },
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    match run(cli) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("shard: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match cli.command {
+        Command::Arcs { cell, json } => {
+            print!("{}", logic::arcs_report(&cell, json)?);
+            Ok(())
+        }
+        Command::Lib { vdd, temp, out, cells, direct, model, jobs, runs, tables } => {
+            if !direct {
+                bail!("the scaling model is not built yet, so only --direct (every table measured) can write a library");
+            }
+            let corner = Corner::new(Process::parse(&model)?, vdd, temp)?;
+            write_direct(&corner, &resolve_cells(&cells)?, &out, &runs, &tables, jobs_or_cores(jobs))
+        }
+        Command::Study { study: Study::Solver { cells, vdd, temp, options, jobs, runs } } => {
+            let corner = Corner::new(Process::TT, vdd, temp)?;
+            study_solver(&corner, &resolve_cells(&cells)?, &options, &runs, jobs_or_cores(jobs))
+        }
+        Command::Study { study: Study::Timestep { cells, vdd, temp, jobs, runs } } => {
+            let corner = Corner::new(Process::TT, vdd, temp)?;
+            study_timestep(&corner, &resolve_cells(&cells)?, &runs, jobs_or_cores(jobs))
+        }
+    }
+}
+
+fn jobs_or_cores(jobs: Option<usize>) -> usize {
+    jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)).max(1)
+}
+
+/// a list file (one name a line, # comments), comma-separated names, or a glob over kit cell names
+fn resolve_cells(spec: &str) -> Result<Vec<String>> {
+    let path = Path::new(spec);
+    let names: Vec<String> = if path.is_file() {
+        kit::read_text(path)?
+            .lines()
+            .map(|line| line.split('#').next().unwrap_or("").trim().to_string())
+            .filter(|line| !line.is_empty())
+            .collect()
+    } else if spec.contains('*') {
+        let mut found = Vec::new();
+        for flavour in [Flavour::R, Flavour::L, Flavour::SL] {
+            for name in shard::netlist::cell_names(&kit::netlist_path(flavour)?)? {
+                if glob_match(spec, &name) {
+                    found.push(name);
+                }
+            }
+        }
+        if found.is_empty() {
+            bail!("no kit cell matches {spec}");
+        }
+        found
+    } else if spec.ends_with(".txt") {
+        bail!("cell list {spec} is missing");
+    } else {
+        spec.split(',').map(|s| s.trim().to_string()).filter(|s| !s.is_empty()).collect()
+    };
+    if names.is_empty() {
+        bail!("no cells given in {spec}");
+    }
+    Ok(names)
+}
+
+fn glob_match(pattern: &str, name: &str) -> bool {
+    let parts: Vec<&str> = pattern.split('*').collect();
+    let mut rest = name;
+    for (index, part) in parts.iter().enumerate() {
+        if index == 0 {
+            match rest.strip_prefix(part) {
+                Some(r) => rest = r,
+                None => return false,
+            }
+        } else if index == parts.len() - 1 {
+            return rest.ends_with(part);
+        } else {
+            match rest.find(part) {
+                Some(at) => rest = &rest[at + part.len()..],
+                None => return false,
+            }
+        }
+    }
+    rest.is_empty()
+}
+
+fn flavour_of_all(cells: &[String]) -> Result<Vec<(Flavour, Vec<String>)>> {
+    let mut groups: Vec<(Flavour, Vec<String>)> = Vec::new();
+    for cell in cells {
+        let flavour = Flavour::of_cell(cell)?;
+        match groups.iter_mut().find(|(f, _)| *f == flavour) {
+            Some((_, list)) => list.push(cell.clone()),
+            None => groups.push((flavour, vec![cell.clone()])),
+        }
+    }
+    Ok(groups)
+}
+
+fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    let dir = path.parent().context("output path has no folder")?;
+    std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+    let partial = path.with_extension("partial");
+    std::fs::write(&partial, text).with_context(|| format!("writing {}", partial.display()))?;
+    std::fs::rename(&partial, path).with_context(|| format!("renaming to {}", path.display()))?;
+    Ok(())
+}
+
+fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tables: &Path, jobs: usize) -> Result<()> {
+    let corner_dir = out.join(corner.name());
+    for (flavour, names) in flavour_of_all(cells)? {
+        let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
+        let mut fragments = Vec::new();
+        for name in &names {
+            let started = Instant::now();
+            let prepared = characterise::prepare(name)?;
+            let measured = characterise::characterise(&setup, &prepared)?;
+            let fragment = liberty::write_fragment(&measured, &setup.header)?;
+            let json = serde_json::to_string_pretty(&measured)?;
+            fragments.push((name.clone(), fragment, json));
+            eprintln!("{name} at {}: {:.1} s", corner.name(), started.elapsed().as_secs_f64());
+        }
+        // nothing is written until every cell of the flavour has passed
+        let header = liberty::write_header(&setup.header, corner, flavour)?;
+        write_atomic(&corner_dir.join(format!("header_{}.lib", flavour.name())), &header)?;
+        for (name, fragment, json) in fragments {
+            write_atomic(&corner_dir.join(format!("{name}.lib")), &fragment)?;
+            write_atomic(&tables.join(corner.name()).join(format!("{name}.json")), &json)?;
+        }
+    }
+    Ok(())
+}
+
+fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Path, jobs: usize) -> Result<()> {
+    println!("| cell | corner | options | transients | failed | wall s | CPU s per transient |");
+    println!("|---|---|---|---|---|---|---|");
+    for (flavour, names) in flavour_of_all(cells)? {
+        for name in &names {
+            let prepared = characterise::prepare(name)?;
+            for option in options {
+                let folder = runs.join(corner.name()).join(option.replace([' ', '='], "_"));
+                let mut setup = Setup::new(corner.clone(), flavour, &folder, jobs)?;
+                setup.options = Some(if option == "default" { String::new() } else { option.clone() });
+                let mut list = Vec::new();
+                for arc in &prepared.arcs {
+                    for &slew in &prepared.slews {
+                        for &load in &prepared.loads {
+                            list.push(characterise::arc_job(&setup, &prepared, arc, slew, load)?.0);
+                        }
+                    }
+                }
+                let started = Instant::now();
+                let results = ngspice::run_all(&list, &folder, jobs);
+                let wall = started.elapsed().as_secs_f64();
+                let failed: Vec<&String> = results
+                    .iter()
+                    .zip(&list)
+                    .filter(|(r, _)| r.is_err())
+                    .map(|(_, job)| &job.name)
+                    .collect();
+                let cpu = analysis_seconds(&list, &folder)?;
+                println!(
+                    "| {name} | {} | {option} | {} | {} | {wall:.1} | {:.3} |",
+                    corner.name(),
+                    list.len(),
+                    failed.len(),
+                    cpu / list.len() as f64
+                );
+                for job in failed.iter().take(3) {
+                    eprintln!("  failed: {job}");
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+/// ngspice's own analysis time of each run, summed; a run without it is an error
+fn analysis_seconds(jobs: &[ngspice::Job], root: &Path) -> Result<f64> {
+    let version = ngspice::version()?;
+    let mut total = 0.0;
+    for job in jobs {
+        let output = root.join(ngspice::key(job, &version)?).join("ngspice.out");
+        let text = kit::read_text(&output)?;
+        let seconds = text
+            .lines()
+            .find_map(|line| line.strip_prefix("Total analysis time (seconds) ="))
+            .with_context(|| format!("{} has no analysis time", output.display()))?;
+        total += seconds.trim().parse::<f64>().with_context(|| format!("{}: analysis time '{seconds}'", output.display()))?;
+    }
+    Ok(total)
+}
+
+/// bound on the change of any delay or slew when the time-step limit is halved
+pub const HALVING_BOUND: f64 = 0.002;
+
+fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -> Result<()> {
+    let mut worst_all = 0.0f64;
+    println!("| cell | arc states | limit ps | worst change % |");
+    println!("|---|---|---|---|");
+    for (flavour, names) in flavour_of_all(cells)? {
+        let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
+        for name in &names {
+            let prepared = characterise::prepare(name)?;
+            let slew = prepared.slews[0];
+            let load = prepared.loads[0];
+            let mut list = Vec::new();
+            let mut limit = 0.0;
+            for arc in &prepared.arcs {
+                let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load)?;
+                let halved = deck::halve_time_step(&job.deck, window.t_max)?;
+                limit = window.t_max;
+                list.push(job.clone());
+                list.push(ngspice::Job { deck: halved, name: format!("{} at half the time-step limit", job.name), ..job });
+            }
+            let results = ngspice::run_all(&list, runs, jobs);
+            let mut worst = 0.0f64;
+            for pair in results.chunks(2) {
+                let (Ok(full), Ok(half)) = (&pair[0], &pair[1]) else {
+                    bail!("{name}: a time-step run failed");
+                };
+                for measure in ["delay_first", "delay_second", "slew_first", "slew_second"] {
+                    let a = full[measure];
+                    let b = half[measure];
+                    worst = worst.max(((a - b) / b).abs());
+                }
+            }
+            worst_all = worst_all.max(worst);
+            println!("| {name} | {} | {limit:.3} | {:.3} |", prepared.arcs.len(), worst * 100.0);
+        }
+    }
+    if worst_all > HALVING_BOUND {
+        bail!("halving the time-step limit moved a delay or slew by {:.3} %, over {:.1} %", worst_all * 100.0, HALVING_BOUND * 100.0);
+    }
+    Ok(())
+}

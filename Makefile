@@ -1,0 +1,39 @@
+SHARD := target/release/shard
+CELLS ?= tests/cases/ci_cells.txt
+SAMPLE ?= ci
+JOBS ?= $(shell nproc)
+FRAGMENTS := build/frag
+CI_LIB := build/lib/$(SAMPLE)/tt/shard_R_tt.lib
+
+.PHONY: all shard lib test timestep signoff check clean
+
+all: lib
+
+shard:
+	cargo build --release --locked
+
+$(SHARD): shard
+
+# reference corner, every table measured
+lib: shard
+	$(SHARD) lib --vdd 0.7 --temp 25 --direct --cells $(CELLS) -o $(FRAGMENTS) --jobs $(JOBS)
+	mkdir -p $(dir $(CI_LIB))
+	{ cat $(FRAGMENTS)/tt/header_R.lib; \
+	  for cell in $$(sed 's/#.*//' $(CELLS)); do cat $(FRAGMENTS)/tt/$$cell.lib || exit 1; done; \
+	  printf '}\n'; } > $(CI_LIB).partial
+	mv $(CI_LIB).partial $(CI_LIB)
+
+test:
+	cargo test --release --locked
+
+# halving the time-step limit must move no delay or slew by more than 0.2 %
+timestep: shard
+	$(SHARD) study timestep --cells $(CELLS) --vdd 0.7 --temp 25 --jobs $(JOBS)
+
+signoff:
+	signoff run signoff/shard.toml
+
+check: test lib timestep signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+* stand-in model card for the runner tests
+.param rval=1k
