@@ -423,6 +423,13 @@ pub fn capacitance_entry(slews: &[f64]) -> (usize, usize) {
     (2.min(slews.len() - 1), 0)
 }
 
+/// pin capacitance per edge: the largest over the pin's side states
+pub fn largest_charge(readings: &[&Entry]) -> Option<(f64, f64)> {
+    let rise = readings.iter().map(|e| e.pin_rise).reduce(f64::max)?;
+    let fall = readings.iter().map(|e| e.pin_fall).reduce(f64::max)?;
+    Some((rise, fall))
+}
+
 /// characterises one cell at the setup's corner: leakage first, then every arc state on the grid
 pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     let function = &prepared.function;
@@ -485,16 +492,14 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     let mut inputs = Vec::new();
     let mut outputs = Vec::new();
     for pin in &function.inputs {
-        let mut rise: Option<f64> = None;
-        let mut fall: Option<f64> = None;
-        for (arc, entries) in prepared.arcs.iter().zip(&state_entries) {
-            if &arc.input == pin {
-                let e = &entries[cap_i][cap_j];
-                rise = Some(rise.map_or(e.pin_rise, |r| r.max(e.pin_rise)));
-                fall = Some(fall.map_or(e.pin_fall, |f| f.max(e.pin_fall)));
-            }
-        }
-        let (Some(rise), Some(fall)) = (rise, fall) else {
+        let readings: Vec<&Entry> = prepared
+            .arcs
+            .iter()
+            .zip(&state_entries)
+            .filter(|(arc, _)| &arc.input == pin)
+            .map(|(_, entries)| &entries[cap_i][cap_j])
+            .collect();
+        let Some((rise, fall)) = largest_charge(&readings) else {
             bail!("{}: input {pin} flips no output, so it has no arc to read its capacitance", prepared.cell.name);
         };
         inputs.push(InputPin { name: pin.clone(), rise_capacitance: rise, fall_capacitance: fall });
@@ -557,4 +562,161 @@ fn collect(results: Vec<Result<Values>>, jobs: &[Job]) -> Result<Vec<Values>> {
         bail!("{} of {} runs failed:\n{shown}", failures.len(), jobs.len());
     }
     Ok(values)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn window() -> Window {
+        Window { t_rise: 20.0, ramp: 25.0, t_fall: 1020.0, t_stop: 2020.0, t_max: 1.0 }
+    }
+
+    fn values(out_middle: f64, out_end: f64) -> Values {
+        let mut v = Values::new();
+        for (name, value) in [
+            ("delay_first", 10e-12),
+            ("delay_second", 12e-12),
+            ("slew_first", 20e-12),
+            ("slew_second", 22e-12),
+            ("supply_charge_first", 0.1e-15),
+            ("supply_charge_second", -2.0e-15),
+            ("pin_charge_first", -0.35e-15),
+            ("pin_charge_second", 0.42e-15),
+            ("out_middle", out_middle),
+            ("out_end", out_end),
+        ] {
+            v.insert(name.to_string(), value);
+        }
+        v
+    }
+
+    #[test]
+    fn entry_by_hand_for_a_negative_arc() {
+        // input rises, output falls, then the output rises and charges 1 fF
+        let e = entry(&values(0.0, 0.7), "test", false, 1.0, 0.7, &window(), 0.0, 0.0).unwrap();
+        assert!((e.delay_fall - 10.0).abs() < 1e-9 && (e.delay_rise - 12.0).abs() < 1e-9);
+        assert!((e.slew_fall - 20.0).abs() < 1e-9 && (e.slew_rise - 22.0).abs() < 1e-9);
+        // 2 fC from 0.7 V is 1.4 fJ, of which C V^2 = 0.49 fJ went to the load
+        assert!((e.energy_rise - 0.91).abs() < 1e-9, "{}", e.energy_rise);
+        assert!((e.energy_fall + 0.07).abs() < 1e-9, "{}", e.energy_fall);
+        assert!((e.pin_rise - 0.5).abs() < 1e-9 && (e.pin_fall - 0.6).abs() < 1e-9);
+    }
+
+    #[test]
+    fn entry_for_a_positive_arc_keeps_edges() {
+        let e = entry(&values(0.7, 0.0), "test", true, 1.0, 0.7, &window(), 0.0, 0.0).unwrap();
+        assert!((e.delay_rise - 10.0).abs() < 1e-9 && (e.delay_fall - 12.0).abs() < 1e-9);
+        assert!((e.energy_rise - (-0.07 - 0.49)).abs() < 1e-9);
+        assert!((e.energy_fall - 1.4).abs() < 1e-9);
+    }
+
+    #[test]
+    fn entry_removes_leakage_over_each_window() {
+        // 1 nW over 1 ns is 1e-18 J, 0.001 fJ
+        let e = entry(&values(0.0, 0.7), "test", false, 1.0, 0.7, &window(), 0.5e-9, 1.5e-9).unwrap();
+        assert!((e.energy_rise - (0.91 - 0.001)).abs() < 1e-9);
+    }
+
+    #[test]
+    fn entry_settle_limit() {
+        let inside = 0.7 * (1.0 - 0.99 * SETTLE_FRACTION);
+        let outside = 0.7 * (1.0 - 1.01 * SETTLE_FRACTION);
+        assert!(entry(&values(0.0, inside), "test", false, 1.0, 0.7, &window(), 0.0, 0.0).is_ok());
+        let error = entry(&values(0.0, outside), "test", false, 1.0, 0.7, &window(), 0.0, 0.0).unwrap_err();
+        assert!(error.to_string().contains("not settled"));
+        assert!(entry(&values(0.0035 * 1.01, 0.7), "test", false, 1.0, 0.7, &window(), 0.0, 0.0).is_err());
+    }
+
+    #[test]
+    fn entry_refuses_missing_and_empty_edges() {
+        let mut v = values(0.0, 0.7);
+        v.remove("supply_charge_second");
+        let error = entry(&v, "deck x", false, 1.0, 0.7, &window(), 0.0, 0.0).unwrap_err();
+        assert!(error.to_string().contains("supply_charge_second"));
+        let mut v = values(0.0, 0.7);
+        v.insert("slew_first".into(), 0.0);
+        assert!(entry(&v, "deck x", false, 1.0, 0.7, &window(), 0.0, 0.0).is_err());
+    }
+
+    fn flat(delay_rise: f64, delay_fall: f64, slew: f64) -> Entry {
+        Entry {
+            delay_rise,
+            delay_fall,
+            slew_rise: slew,
+            slew_fall: slew + 1.0,
+            energy_rise: slew * 10.0,
+            energy_fall: 0.0,
+            pin_rise: 0.0,
+            pin_fall: 0.0,
+        }
+    }
+
+    fn arc(side: bool) -> Arc {
+        Arc {
+            input: "A".into(),
+            output: "Y".into(),
+            side: vec![("B".into(), side)],
+            sense: Sense::NegativeUnate,
+        }
+    }
+
+    #[test]
+    fn default_arc_takes_the_slowest_state_per_entry_in_either_order() {
+        let slow_rise = vec![vec![flat(30.0, 10.0, 5.0), flat(8.0, 10.0, 6.0)]];
+        let slow_fall = vec![vec![flat(20.0, 40.0, 7.0), flat(9.0, 3.0, 8.0)]];
+        let (a, b) = (arc(false), arc(true));
+        for states in [vec![(&a, &slow_rise), (&b, &slow_fall)], vec![(&b, &slow_fall), (&a, &slow_rise)]] {
+            let d = default_arc("A", Sense::NegativeUnate, &states, &[5.0], &[1.0, 2.0]).unwrap();
+            assert_eq!(d.cell_rise.values, vec![vec![30.0, 9.0]]);
+            assert_eq!(d.cell_fall.values, vec![vec![40.0, 10.0]]);
+            // slew and energy come from the state that sets the delay
+            assert_eq!(d.rise_transition.values, vec![vec![5.0, 8.0]]);
+            assert_eq!(d.fall_transition.values, vec![vec![8.0, 7.0]]);
+            assert_eq!(d.rise_power.values, vec![vec![50.0, 80.0]]);
+            assert!(d.side.is_none());
+        }
+        assert!(default_arc("A", Sense::NegativeUnate, &[], &[5.0], &[1.0]).is_err());
+    }
+
+    #[test]
+    fn capacitance_is_the_largest_per_edge_in_either_order() {
+        let a = Entry { pin_rise: 0.5, pin_fall: 0.7, ..flat(1.0, 1.0, 1.0) };
+        let b = Entry { pin_rise: 0.6, pin_fall: 0.4, ..flat(1.0, 1.0, 1.0) };
+        assert_eq!(largest_charge(&[&a, &b]), Some((0.6, 0.7)));
+        assert_eq!(largest_charge(&[&b, &a]), Some((0.6, 0.7)));
+        assert_eq!(largest_charge(&[]), None);
+    }
+
+    #[test]
+    fn vectors_and_states() {
+        let function = Function {
+            cell: "X".into(),
+            inputs: vec!["A".into(), "B".into(), "C".into()],
+            outputs: vec!["Y".into()],
+            truth: vec![vec![false; 8]],
+        };
+        let state = state_of(&function, 0b101);
+        assert_eq!(state, vec![("A".into(), true), ("B".into(), false), ("C".into(), true)]);
+        assert_eq!(vector_of(&function, &state), 0b101);
+        assert_eq!(with_pin(&function, &[("A".into(), true), ("C".into(), false)], "B", true), 0b011);
+    }
+
+    #[test]
+    fn failed_runs_are_all_reported() {
+        let job = |name: &str| Job {
+            name: name.into(),
+            deck: String::new(),
+            netlist: String::new(),
+            model: PathBuf::new(),
+            osdi: PathBuf::new(),
+            measures: vec![],
+            rails: vec![],
+        };
+        let jobs = vec![job("first"), job("second"), job("third")];
+        let results = vec![Ok(Values::new()), Err(anyhow::anyhow!("broken")), Err(anyhow::anyhow!("worse"))];
+        let error = collect(results, &jobs).unwrap_err().to_string();
+        assert!(error.starts_with("2 of 3 runs failed"));
+        assert!(error.contains("second: broken") && error.contains("third: worse"));
+    }
 }

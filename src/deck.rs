@@ -116,24 +116,33 @@ pub struct Window {
 /// output edge time expected at the reference corner, scaled to slower supplies
 pub fn edge_estimate_ps(slew_ps: f64, load_ff: f64, load_scale_ff: f64, vdd: f64) -> f64 {
     let intrinsic = 8.0 * load_ff / load_scale_ff + 0.1 * slew_ps;
-    intrinsic * (0.7 / vdd).powi(4).max(1.0)
+    intrinsic * slowdown(vdd).powi(4)
+}
+
+/// how much slower than at the reference supply an edge may be
+pub fn slowdown(vdd: f64) -> f64 {
+    (0.7 / vdd).max(1.0)
 }
 
 /// time-step limit: a thirtieth of the expected output edge and a quarter of the input ramp,
-/// within 0.2 to 2 ps
-pub fn time_step_ps(ramp_ps: f64, slew_ps: f64, load_ff: f64, load_scale_ff: f64) -> f64 {
-    let edge = 8.0 * load_ff / load_scale_ff + 0.1 * slew_ps;
-    (edge / 30.0).min(ramp_ps / 4.0).clamp(0.2, 2.0)
+/// within 0.2 ps and 2 ps times the slowdown
+pub fn time_step_ps(ramp_ps: f64, edge_ps: f64, vdd: f64) -> f64 {
+    (edge_ps / 30.0).min(ramp_ps / 4.0).clamp(0.2, 2.0 * slowdown(vdd))
+}
+
+/// three times the steps that the limit alone forces, and room for the edges
+pub fn max_steps(window: &Window) -> u64 {
+    (3.0 * window.t_stop / window.t_max) as u64 + 5000
 }
 
 pub fn window(point: &ArcPoint) -> Window {
     let ramp = point.thresholds.ramp_ps(point.slew_ps, true);
     let edge = edge_estimate_ps(point.slew_ps, point.load_ff, point.load_scale_ff, point.corner.vdd);
-    let settle = ramp + 5.0 * edge + 50.0;
+    let settle = ramp + 3.0 * edge + 50.0;
     let t_rise = 20.0;
     let t_fall = t_rise + settle;
     let t_stop = t_fall + settle;
-    let t_max = time_step_ps(ramp, point.slew_ps, point.load_ff, point.load_scale_ff);
+    let t_max = time_step_ps(ramp, edge, point.corner.vdd);
     Window { t_rise, ramp, t_fall, t_stop, t_max }
 }
 
@@ -194,6 +203,7 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
             ("t_step", ps(w.t_max)),
             ("t_stop", ps(w.t_stop)),
             ("t_end", ps(w.t_stop + 2.0 * w.t_max)),
+            ("max_steps", max_steps(&w).to_string()),
             ("t_max", ps(w.t_max)),
             ("in_first_v", volts(vdd * th.input_rise)),
             ("out_first_v", volts(vdd * out_level(out_first))),
@@ -214,16 +224,21 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
 pub fn halve_time_step(deck: &str, t_max: f64) -> Result<String> {
     let line = deck
         .lines()
-        .find(|line| line.starts_with(".tran "))
-        .context("deck has no .tran line")?;
+        .find(|line| line.starts_with("tran "))
+        .context("deck has no tran line")?;
     let fields: Vec<&str> = line.split_whitespace().collect();
     let limit = format!("{}p", ps(t_max));
     if fields.len() != 5 || fields[1] != limit || fields[4] != limit {
-        bail!("unexpected .tran line '{line}' for a limit of {limit}");
+        bail!("unexpected tran line '{line}' for a limit of {limit}");
     }
     let half = format!("{}p", ps(t_max / 2.0));
-    let changed = format!(".tran {half} {} {} {half}", fields[2], fields[3]);
-    Ok(deck.replacen(line, &changed, 1))
+    let changed = format!("tran {half} {} {} {half}", fields[2], fields[3]);
+    let stop = deck
+        .lines()
+        .find(|line| line.starts_with("stop after "))
+        .context("deck has no step count")?;
+    let steps: u64 = stop["stop after ".len()..].trim().parse().with_context(|| format!("step count in '{stop}'"))?;
+    Ok(deck.replacen(line, &changed, 1).replacen(stop, &format!("stop after {}", 2 * steps), 1))
 }
 
 pub fn leakage_deck(
@@ -339,18 +354,22 @@ mod tests {
 
     #[test]
     fn halving_changes_only_the_limit() {
-        let deck = "* t\n.tran 0.5000p 100.0000p 0 0.5000p\n.end\n";
+        let deck = "* t\nstop after 700\ntran 0.5000p 100.0000p 0 0.5000p\n.end\n";
         let half = halve_time_step(deck, 0.5).unwrap();
-        assert_eq!(half, "* t\n.tran 0.2500p 100.0000p 0 0.2500p\n.end\n");
+        assert_eq!(half, "* t\nstop after 1400\ntran 0.2500p 100.0000p 0 0.2500p\n.end\n");
         assert!(halve_time_step(deck, 1.0).is_err());
+        assert!(halve_time_step("* t\ntran 0.5000p 100.0000p 0 0.5000p\n.end\n", 0.5).is_err());
         assert!(halve_time_step("* t\n.end\n", 0.5).is_err());
     }
 
     #[test]
     fn time_step_limits() {
-        assert!((time_step_ps(6.25, 5.0, 0.36, 0.36) - 0.2833).abs() < 1e-3);
-        assert_eq!(time_step_ps(400.0, 320.0, 46.08, 0.72), 2.0);
-        assert!((time_step_ps(6.25, 5.0, 46.08, 0.72) - 1.5625).abs() < 1e-9);
-        assert_eq!(time_step_ps(0.0, 0.0, 0.0, 1.0), 0.2);
+        let edge = edge_estimate_ps(5.0, 0.36, 0.36, 0.7);
+        assert!((time_step_ps(6.25, edge, 0.7) - 0.2833).abs() < 1e-3);
+        assert_eq!(time_step_ps(400.0, edge_estimate_ps(320.0, 46.08, 0.72, 0.7), 0.7), 2.0);
+        assert_eq!(time_step_ps(400.0, edge_estimate_ps(320.0, 46.08, 0.72, 0.35), 0.35), 4.0);
+        assert!((time_step_ps(6.25, 512.5, 0.7) - 1.5625).abs() < 1e-9);
+        assert_eq!(time_step_ps(0.0, 0.0, 0.7), 0.2);
+        assert!((edge_estimate_ps(0.0, 1.0, 1.0, 0.35) - 128.0).abs() < 1e-9);
     }
 }

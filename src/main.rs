@@ -288,7 +288,19 @@ fn analysis_seconds(jobs: &[ngspice::Job], root: &Path) -> Result<f64> {
 }
 
 /// bound on the change of any delay or slew when the time-step limit is halved
-pub const HALVING_BOUND: f64 = 0.002;
+const HALVING_BOUND: f64 = 0.002;
+
+/// largest relative change of a delay or slew between a run and its rerun at half the limit
+fn halving_change(full: &ngspice::Values, half: &ngspice::Values) -> Result<f64> {
+    let mut worst = 0.0f64;
+    for measure in ["delay_first", "delay_second", "slew_first", "slew_second"] {
+        let (Some(a), Some(b)) = (full.get(measure), half.get(measure)) else {
+            bail!("time-step comparison lacks {measure}");
+        };
+        worst = worst.max(((a - b) / b).abs());
+    }
+    Ok(worst)
+}
 
 fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -> Result<()> {
     let mut worst_all = 0.0f64;
@@ -311,15 +323,11 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -
             }
             let results = ngspice::run_all(&list, runs, jobs);
             let mut worst = 0.0f64;
-            for pair in results.chunks(2) {
+            for (pair, jobs) in results.chunks(2).zip(list.chunks(2)) {
                 let (Ok(full), Ok(half)) = (&pair[0], &pair[1]) else {
-                    bail!("{name}: a time-step run failed");
+                    bail!("{}: a time-step run failed", jobs[0].name);
                 };
-                for measure in ["delay_first", "delay_second", "slew_first", "slew_second"] {
-                    let a = full[measure];
-                    let b = half[measure];
-                    worst = worst.max(((a - b) / b).abs());
-                }
+                worst = worst.max(halving_change(full, half)?);
             }
             worst_all = worst_all.max(worst);
             println!("| {name} | {} | {limit:.3} | {:.3} |", prepared.arcs.len(), worst * 100.0);
@@ -329,4 +337,45 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -
         bail!("halving the time-step limit moved a delay or slew by {:.3} %, over {:.1} %", worst_all * 100.0, HALVING_BOUND * 100.0);
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn globs() {
+        assert!(glob_match("INVx*_ASAP7_75t_R", "INVx1_ASAP7_75t_R"));
+        assert!(glob_match("*_SL", "AOI22xp5_ASAP7_75t_SL"));
+        assert!(!glob_match("*_L", "AOI22xp5_ASAP7_75t_SL"));
+        assert!(glob_match("A*22*_R", "AOI22xp5_ASAP7_75t_R"));
+        assert!(!glob_match("INV*", "BUFx2_ASAP7_75t_R"));
+    }
+
+    #[test]
+    fn cell_lists() {
+        assert_eq!(resolve_cells("A_ASAP7_75t_R, B_ASAP7_75t_L").unwrap(), vec!["A_ASAP7_75t_R", "B_ASAP7_75t_L"]);
+        assert_eq!(resolve_cells("tests/cases/ci_cells.txt").unwrap().len(), 3);
+        assert!(resolve_cells("tests/cases/nokit.txt").is_err());
+        assert!(resolve_cells(" , ").is_err());
+        assert!(resolve_cells("nokit*").is_err());
+    }
+
+    fn measured(delay: f64) -> ngspice::Values {
+        ["delay_first", "delay_second", "slew_first", "slew_second"]
+            .iter()
+            .map(|m| (m.to_string(), delay))
+            .collect()
+    }
+
+    #[test]
+    fn halving_bound() {
+        let inside = halving_change(&measured(100.0 * (1.0 + 0.99 * HALVING_BOUND)), &measured(100.0)).unwrap();
+        let outside = halving_change(&measured(100.0 * (1.0 - 1.01 * HALVING_BOUND)), &measured(100.0)).unwrap();
+        assert!(inside <= HALVING_BOUND && outside > HALVING_BOUND);
+        let mut partial = measured(1.0);
+        partial.remove("slew_second");
+        assert!(halving_change(&partial, &measured(1.0)).is_err());
+        assert!(halving_change(&measured(1.0), &partial).is_err());
+    }
 }

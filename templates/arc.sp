@@ -6,7 +6,12 @@
 vin {pin} 0 pwl(0 0 {t_rise}p 0 {t_rise_end}p {vdd} {t_fall}p {vdd} {t_fall_end}p 0)
 xdut {ports} {cell}
 cload {output} 0 {load_ff}f
-.tran {t_step}p {t_end}p 0 {t_max}p
+
+* the step count bounds a run whose time step collapses
+.control
+stop after {max_steps}
+tran {t_step}p {t_end}p 0 {t_max}p
+.endc
 
 * delay and slew, first edge (input rises) then second edge (input falls)
 .meas tran delay_first trig v({pin}) val={in_first_v} rise=1 targ v({output}) val={out_first_v} {out_first}=1
