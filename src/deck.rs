@@ -7,24 +7,13 @@ use crate::kit::{Corner, format_number};
 const ARC_TEMPLATE: &str = include_str!("../templates/arc.sp");
 const LEAKAGE_TEMPLATE: &str = include_str!("../templates/leakage.sp");
 
-/// solver setting of every transient, and of signoff's [spice] options
-pub const TRANSIENT_OPTIONS: &str = "klu rshunt=1e12";
-
-/// the shunt draws more than the cold leakage of a small cell, so leakage decks go without it
-pub const LEAKAGE_OPTIONS: &str = "klu";
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Bench {
-    Transient,
-    Leakage,
-}
+/// solver setting of every deck, and of signoff's [spice] options; no shunt, because 1e12 ohm
+/// on every node draws more than the leakage of a small cell
+pub const SOLVER_OPTIONS: &str = "klu";
 
 /// supplies, temperature and solver options: the one writer of the corner part of every deck
-pub fn corner_part(vdd: f64, temp: f64, bench: Bench, options: Option<&str>) -> String {
-    let options = options.unwrap_or(match bench {
-        Bench::Transient => TRANSIENT_OPTIONS,
-        Bench::Leakage => LEAKAGE_OPTIONS,
-    });
+pub fn corner_part(vdd: f64, temp: f64, options: Option<&str>) -> String {
+    let options = options.unwrap_or(SOLVER_OPTIONS);
     let mut text = format!(".temp {}\n", format_number(temp));
     if !options.trim().is_empty() {
         text.push_str(&format!(".options {options}\n"));
@@ -130,6 +119,12 @@ pub fn time_step_ps(ramp_ps: f64, edge_ps: f64, vdd: f64) -> f64 {
     (edge_ps / 30.0).min(ramp_ps / 4.0).clamp(0.2, 2.0 * slowdown(vdd))
 }
 
+/// the run goes on past the last measure, and ends half a limit off the step grid because an end
+/// on a whole multiple of the limit can leave a last step of 1e-23 s, which ngspice aborts on
+pub fn end_time(window: &Window) -> f64 {
+    ((window.t_stop / window.t_max).ceil() + 2.5) * window.t_max
+}
+
 /// three times the steps that the limit alone forces, and room for the edges
 pub fn max_steps(window: &Window) -> u64 {
     (3.0 * window.t_stop / window.t_max) as u64 + 5000
@@ -142,7 +137,7 @@ pub fn window(point: &ArcPoint) -> Window {
     let t_rise = 20.0;
     let t_fall = t_rise + settle;
     let t_stop = t_fall + settle;
-    let t_max = time_step_ps(ramp, edge, point.corner.vdd);
+    let t_max = (time_step_ps(ramp, edge, point.corner.vdd) * 1e4).round() / 1e4;
     Window { t_rise, ramp, t_fall, t_stop, t_max }
 }
 
@@ -191,7 +186,7 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
             ("load_ff", format_number(point.load_ff)),
             ("corner", point.corner.name()),
             ("model", point.model.display().to_string()),
-            ("corner_part", corner_part(vdd, point.corner.temp, Bench::Transient, point.options)),
+            ("corner_part", corner_part(vdd, point.corner.temp, point.options)),
             ("side_sources", side_sources),
             ("t_rise", ps(w.t_rise)),
             ("t_rise_end", ps(w.t_rise + w.ramp)),
@@ -202,7 +197,7 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
             ("output", point.output.to_string()),
             ("t_step", ps(w.t_max)),
             ("t_stop", ps(w.t_stop)),
-            ("t_end", ps(w.t_stop + 2.0 * w.t_max)),
+            ("t_end", ps(end_time(&w))),
             ("max_steps", max_steps(&w).to_string()),
             ("t_max", ps(w.t_max)),
             ("in_first_v", volts(vdd * th.input_rise)),
@@ -267,7 +262,7 @@ pub fn leakage_deck(
             ("state", side_label(inputs)),
             ("corner", corner.name()),
             ("model", model.display().to_string()),
-            ("corner_part", corner_part(vdd, corner.temp, Bench::Leakage, None)),
+            ("corner_part", corner_part(vdd, corner.temp, None)),
             ("input_sources", input_sources),
             ("ports", ports.join(" ")),
             ("output_prints", output_prints),
@@ -296,12 +291,19 @@ mod tests {
 
     #[test]
     fn corner_part_carries_supply_and_temperature() {
-        let text = corner_part(0.55, -40.0, Bench::Transient, None);
+        let text = corner_part(0.55, -40.0, None);
         assert!(text.contains(".temp -40\n"));
         assert!(text.contains("vdd VDD 0 0.55"));
-        assert!(text.contains(TRANSIENT_OPTIONS));
-        let leak = corner_part(0.7, 25.0, Bench::Leakage, None);
-        assert!(!leak.contains("rshunt"));
+        assert!(text.contains(&format!(".options {SOLVER_OPTIONS}\n")));
+        assert!(!corner_part(0.7, 25.0, Some("")).contains(".options"));
+    }
+
+    #[test]
+    fn signoff_simulates_with_the_same_options() {
+        let text = std::fs::read_to_string("signoff/shard.toml").unwrap();
+        let config: toml::Table = toml::from_str(&text).unwrap();
+        let options = config["spice"]["options"].as_str().unwrap();
+        assert_eq!(options, SOLVER_OPTIONS);
     }
 
     #[test]
@@ -360,6 +362,17 @@ mod tests {
         assert!(halve_time_step(deck, 1.0).is_err());
         assert!(halve_time_step("* t\ntran 0.5000p 100.0000p 0 0.5000p\n.end\n", 0.5).is_err());
         assert!(halve_time_step("* t\n.end\n", 0.5).is_err());
+    }
+
+    #[test]
+    fn run_ends_between_steps() {
+        let w = Window { t_rise: 20.0, ramp: 10.0, t_fall: 100.0, t_stop: 199.0, t_max: 4.0 };
+        assert_eq!(end_time(&w), 210.0);
+        let exact = Window { t_stop: 200.0, ..w };
+        assert_eq!(end_time(&exact), 210.0);
+        let fine = Window { t_stop: 200.0, t_max: 0.2833, ..w };
+        let steps = end_time(&fine) / 0.2833;
+        assert!((steps - steps.floor() - 0.5).abs() < 1e-6);
     }
 
     #[test]

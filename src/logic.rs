@@ -1,5 +1,3 @@
-//! Switch-level logic of a flattened cell: its truth table, timing arcs and Liberty function.
-
 use std::collections::HashSet;
 
 use anyhow::{Result, bail};
@@ -43,7 +41,7 @@ pub struct Arc {
     pub sense: Sense,
 }
 
-// ---------------------------------------------------------------- switch-level evaluation
+// switch-level evaluation
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Level {
@@ -195,7 +193,7 @@ pub fn function(cell: &Cell) -> Result<Function> {
     Ok(Function { cell: cell.name.clone(), inputs, outputs, truth })
 }
 
-// ---------------------------------------------------------------- arcs
+// arcs
 
 /// every single-input transition that flips an output, once per sensitising side state
 pub fn arcs(function: &Function) -> Vec<Arc> {
@@ -247,7 +245,7 @@ pub fn sdf_cond(side: &[(String, bool)]) -> String {
     side.iter().map(|(n, v)| format!("{n} == 1'b{}", *v as u8)).collect::<Vec<_>>().join(" && ")
 }
 
-// ---------------------------------------------------------------- minimal sum of products
+// minimal sum of products
 
 /// a product term: `mask` says which inputs appear, `bits` their levels
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -386,7 +384,7 @@ impl Function {
     }
 }
 
-// ---------------------------------------------------------------- report
+// report
 
 /// what `shard arcs CELL [--json]` prints
 pub fn arcs_report(cell: &str, json: bool) -> Result<String> {

@@ -28,7 +28,7 @@ enum Command {
     Lib {
         #[arg(long)]
         vdd: f64,
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         temp: f64,
         #[arg(short = 'o', long = "out")]
         out: PathBuf,
@@ -63,7 +63,7 @@ enum Study {
         cells: String,
         #[arg(long)]
         vdd: f64,
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         temp: f64,
         /// solver settings to compare; "default" is ngspice's own
         #[arg(long, value_delimiter = ';', default_value = "default;klu rshunt=1e12")]
@@ -79,7 +79,7 @@ enum Study {
         cells: String,
         #[arg(long)]
         vdd: f64,
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         temp: f64,
         #[arg(long)]
         jobs: Option<usize>,

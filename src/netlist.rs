@@ -1,6 +1,3 @@
-//! Reader for the kit's extracted (Calibre xACT) SPICE netlists: one cell's `.subckt` with its
-//! `PM_CELL%NET` parasitic subcircuits, flattened into devices, resistors and capacitors.
-
 use std::collections::{HashMap, HashSet};
 use std::path::Path;
 
@@ -54,7 +51,7 @@ pub struct Cell {
     pub capacitors: Vec<Passive>,
 }
 
-// ---------------------------------------------------------------- tokens (nom)
+// tokens (nom)
 
 #[derive(Clone, Debug, PartialEq)]
 enum Tok<'a> {
@@ -107,7 +104,7 @@ pub fn parse_number(text: &str) -> Option<f64> {
     number(text).ok().map(|(_, v)| v)
 }
 
-// ---------------------------------------------------------------- blocks
+// blocks
 
 /// a logical line (continuations joined) with the number of its first physical line
 struct Logical {
@@ -219,7 +216,7 @@ fn read_block(file: &str, lines: &[&str], start: usize) -> Result<Block> {
     Ok(Block { name, line: header.line, ports, elements })
 }
 
-// ---------------------------------------------------------------- flattening
+// flattening
 
 fn sanitise(text: &str) -> String {
     let s: String = text.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' { c } else { '_' }).collect();
@@ -420,7 +417,7 @@ pub fn load(cell: &str) -> Result<Cell> {
     read_cell(&path, cell)
 }
 
-// ---------------------------------------------------------------- cell queries
+// cell queries
 
 impl Cell {
     /// nets after shorting every resistor: node name -> net index (ports get the first indices)

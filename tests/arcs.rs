@@ -1,6 +1,3 @@
-//! Netlist reading and switch-level logic against the ASAP7 kit. These tests need $PDK_ROOT and the
-//! kit's extracted netlists; they fail (not skip) when either is missing.
-
 use std::collections::{BTreeSet, HashMap};
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
@@ -239,7 +236,7 @@ fn ngspice_text_is_flat_and_clean() {
     }
 }
 
-// ---------------------------------------------------------------- a tiny Liberty expression evaluator
+// a tiny Liberty expression evaluator
 
 struct Expr<'a> {
     text: &'a [u8],

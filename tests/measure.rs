@@ -1,0 +1,107 @@
+use std::path::PathBuf;
+
+use shard::characterise::{self, Setup};
+use shard::kit::{Corner, Flavour, Process};
+use shard::logic::Sense;
+use shard::ngspice;
+
+fn runs(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("shard-measure-{}-{name}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn setup(flavour: Flavour, vdd: f64, temp: f64, name: &str) -> Setup {
+    let corner = Corner::new(Process::TT, vdd, temp).unwrap();
+    Setup::new(corner, flavour, &runs(name), 2).expect("the kit and its shipped Liberty must be present")
+}
+
+// AOI22xp5_SL at 0.90 V, 25 C, 320 ps and 0.36 fF falls before its input reaches half the supply
+#[test]
+fn negative_delay_is_measured() {
+    let setup = setup(Flavour::SL, 0.9, 25.0, "negative");
+    let prepared = characterise::prepare("AOI22xp5_ASAP7_75t_SL").unwrap();
+    let slew = *prepared.slews.last().unwrap();
+    let load = prepared.loads[0];
+    let mut least = f64::INFINITY;
+    for arc in &prepared.arcs {
+        let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load).unwrap();
+        let values = ngspice::run(&job, &setup.runs, &ngspice::version().unwrap()).unwrap();
+        let e = characterise::entry(&values, &job.name, arc.sense == Sense::PositiveUnate, load, 0.9, &window, 0.0, 0.0)
+            .unwrap();
+        least = least.min(e.delay_fall);
+    }
+    assert!(least < 0.0 && least > -slew / 2.0, "least fall delay {least} ps");
+}
+
+// the energy drawn to charge the load is C V^2, so doubling the load must leave the internal
+// energy where it was while the supply energy grows by C V^2
+#[test]
+fn internal_energy_keeps_out_the_load() {
+    let setup = setup(Flavour::R, 0.7, 25.0, "energy");
+    let prepared = characterise::prepare("INVx1_ASAP7_75t_R").unwrap();
+    let arc = &prepared.arcs[0];
+    let slew = prepared.slews[2];
+    let version = ngspice::version().unwrap();
+    let mut readings = Vec::new();
+    for load in [2.5, 5.0] {
+        let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load).unwrap();
+        let values = ngspice::run(&job, &setup.runs, &version).unwrap();
+        let supply = -values["supply_charge_second"] * 0.7 * 1e15;
+        let e = characterise::entry(&values, &job.name, false, load, 0.7, &window, 0.0, 0.0).unwrap();
+        readings.push((supply, e.energy_rise));
+    }
+    let load_energy = 2.5 * 0.7 * 0.7;
+    let supply_step = readings[1].0 - readings[0].0;
+    assert!((supply_step - load_energy).abs() < 0.05 * load_energy, "supply step {supply_step} fJ");
+    let internal_step = readings[1].1 - readings[0].1;
+    assert!(internal_step.abs() < 0.05 * load_energy, "internal step {internal_step} fJ");
+}
+
+// the leakage of a state from its own .op deck against the settled supply current of a
+// transient that starts in that state
+#[test]
+fn leakage_agrees_with_a_transient() {
+    let setup = setup(Flavour::R, 0.7, 25.0, "leakage");
+    let prepared = characterise::prepare("NAND2xp5_ASAP7_75t_R").unwrap();
+    let version = ngspice::version().unwrap();
+    for arc in &prepared.arcs {
+        let (job, _) = characterise::arc_job(&setup, &prepared, arc, prepared.slews[0], prepared.loads[0]).unwrap();
+        let transient = -ngspice::run(&job, &setup.runs, &version).unwrap()["supply_start"];
+        let mut state = arc.side.clone();
+        state.push((arc.input.clone(), false));
+        let state: Vec<(String, bool)> = prepared
+            .function
+            .inputs
+            .iter()
+            .map(|pin| state.iter().find(|(name, _)| name == pin).unwrap().clone())
+            .collect();
+        let leak = characterise::leakage_job(&setup, &prepared, &state).unwrap();
+        let op = ngspice::run(&leak, &setup.runs, &version).unwrap()["supply_current"];
+        assert!((op - transient).abs() < 0.02 * op, "{}: .op {op:e} A, transient {transient:e} A", arc.input);
+    }
+}
+
+// second review of the plan, case 1: the output slew of INVx1_R, at the load that gives about 100 ps
+// at 0.70 V, against the 320 ps end of the shipped slew axis at 0.45 V and 0.35 V, -40 C
+#[test]
+fn low_supply_slew_leaves_the_axis() {
+    let prepared = characterise::prepare("INVx1_ASAP7_75t_R").unwrap();
+    let version = ngspice::version().unwrap();
+    let arc = &prepared.arcs[0];
+    let axis_end = *prepared.slews.last().unwrap();
+    let slew = 40.0;
+    let load = 11.52;
+    let mut slews = Vec::new();
+    for (vdd, temp) in [(0.7, 25.0), (0.45, -40.0), (0.35, -40.0)] {
+        let setup = setup(Flavour::R, vdd, temp, "axis");
+        let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load).unwrap();
+        let values = ngspice::run(&job, &setup.runs, &version).unwrap();
+        let e = characterise::entry(&values, &job.name, false, load, vdd, &window, 0.0, 0.0).unwrap();
+        eprintln!("INVx1_R {vdd} V {temp} C slew {slew} ps load {load} fF: rise {:.1} ps fall {:.1} ps", e.slew_rise, e.slew_fall);
+        slews.push(e.slew_rise.max(e.slew_fall));
+    }
+    assert!(slews[0] > 80.0 && slews[0] < 130.0, "0.70 V slew {} ps", slews[0]);
+    assert!(slews[1] < axis_end, "0.45 V slew {} ps", slews[1]);
+    assert!(slews[2] > axis_end, "0.35 V slew {} ps", slews[2]);
+}

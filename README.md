@@ -1,0 +1,42 @@
+# SHARD
+
+SHARD (Supply and Heat Alternate-corner Re-characterisation of Delay) re-characterises ASAP7 standard cells at supplies and temperatures that the kit's NLDM libraries do not carry. One Rust binary, `shard`, reads a cell's extracted netlist from the kit, finds its function and timing arcs, writes ngspice decks from the templates in `templates/`, runs them in batch mode and writes Liberty whose every number comes from those runs. Thresholds, slew derate and units are read from the kit's shipped Liberty header, and the index breakpoints from the shipped tables of the same cell (breakpoints only).
+
+This release characterises the first cells (INVx1, NAND2xp5 and AOI22xp5 in the R flavour) at the reference corner, TT models, 0.70 V and 25 C. What is not built yet is listed in `signoff/pending`.
+
+## Set-up
+
+The reference-corner library of the first cells, written to `build/lib/ci/tt/shard_R_tt.lib`:
+
+    make lib
+
+The tests, the library, the time-step check and the sign-off run:
+
+    make check
+
+`.ci/run` runs `make check` on a fresh clone and prints `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Rust (cargo) | the `shard` binary, with the crates clap, nom, rayon, flate2, sha2, serde, serde_json, toml and anyhow |
+| ngspice 45 with OSDI | every simulation; the kit's `bsimcmg.osdi` is loaded from `$PDK_ROOT` |
+| `signoff` | the project's sign-off, configured in `signoff/shard.toml` |
+| OpenSTA and Yosys | read the written Liberty, through `signoff` |
+| make | merges Liberty fragments and drives the checks |
+
+The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF and shipped Liberty under `$FLOW_HOME/platforms/asap7`. Nothing of the kit is copied into the repository.
+
+`signoff` is a tool that the project needs. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The limits and corners in `signoff/shard.limits.toml` and `signoff/shard-full.limits.toml` are locked copies and are never edited.
+
+## Commands
+
+| command | does |
+|---|---|
+| `shard arcs CELL [--json]` | prints the cell's function and every single-input transition that flips the output, with each sensitising side state and its sense |
+| `shard lib --vdd V --temp T --direct --cells LIST -o DIR` | measures every table of the listed cells at the corner and writes `DIR/CORNER/CELL.lib` and `DIR/CORNER/header_FLAVOUR.lib` |
+| `shard study solver` | times every arc state of a cell on its whole grid under each solver setting |
+| `shard study timestep` | reruns the fastest entry of every arc state at half the time-step limit and fails on a change over 0.2 % |
+
+`--cells` takes a list file, comma-separated names or a glob over kit cell names. Every command takes `--jobs N` (default: the number of cores). The reference manual is in `doc/`.
