@@ -317,7 +317,7 @@ pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]
             swing: vdd,
         })
         .collect::<Vec<_>>();
-    let mut measures = vec!["supply_current".to_string()];
+    let mut measures = vec!["supply_current".to_string(), "leakage_power".to_string()];
     measures.extend(rails.iter().map(|r| r.measure.clone()));
     Ok(Job {
         name: format!("{} leakage {} at {}", cell.name, deck::side_label(inputs), setup.corner.name()),
@@ -444,15 +444,17 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
         .map(|v| leakage_job(setup, prepared, &state_of(function, v)))
         .collect::<Result<Vec<_>>>()?;
     let leak_values = collect(ngspice::run_all(&leak_jobs, &setup.runs, setup.jobs), &leak_jobs)?;
-    let leak_watts: Vec<f64> = leak_values
-        .iter()
-        .zip(&leak_jobs)
-        .map(|(values, job)| value(values, "supply_current", &job.name).map(|current| current * vdd))
-        .collect::<Result<_>>()?;
-    for (watts, job) in leak_watts.iter().zip(&leak_jobs) {
-        if *watts < 0.0 {
-            bail!("{}: supply delivers {watts:e} W, a leakage must be drawn from the supply", job.name);
+    let mut supply_watts = Vec::new();
+    let mut leak_watts = Vec::new();
+    for (values, job) in leak_values.iter().zip(&leak_jobs) {
+        let supply = value(values, "supply_current", &job.name)? * vdd;
+        let total = value(values, "leakage_power", &job.name)?;
+        // printed to seven digits, so the two may differ in the last one
+        if supply < 0.0 || total < supply * (1.0 - 1e-5) {
+            bail!("{}: supply gives {supply:e} W and all sources {total:e} W, not a leakage drawn by the cell", job.name);
         }
+        supply_watts.push(supply);
+        leak_watts.push(total);
     }
 
     // every arc state on the grid
@@ -472,8 +474,8 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     let per_arc = prepared.slews.len() * prepared.loads.len();
     let mut state_entries: Vec<Vec<Vec<Entry>>> = Vec::new();
     for (a, arc) in prepared.arcs.iter().enumerate() {
-        let leak_low = leak_watts[with_pin(function, &arc.side, &arc.input, false)];
-        let leak_high = leak_watts[with_pin(function, &arc.side, &arc.input, true)];
+        let leak_low = supply_watts[with_pin(function, &arc.side, &arc.input, false)];
+        let leak_high = supply_watts[with_pin(function, &arc.side, &arc.input, true)];
         let mut rows = Vec::new();
         for (i, _) in prepared.slews.iter().enumerate() {
             let mut row = Vec::new();

@@ -250,6 +250,12 @@ pub fn leakage_deck(
         .map(|(pin, level)| format!("v{pin} {pin} 0 {}", if *level { volts(vdd) } else { "0".into() }))
         .collect::<Vec<_>>()
         .join("\n");
+    let mut power_sum = format!("-vdd#branch*{}", volts(vdd));
+    for (pin, level) in inputs {
+        if *level {
+            power_sum.push_str(&format!(" - v{pin}#branch*{}", volts(vdd)));
+        }
+    }
     let output_prints = outputs
         .iter()
         .map(|pin| format!("let out_{0} = v({0})\nprint out_{0}", pin.to_ascii_lowercase()))
@@ -265,6 +271,7 @@ pub fn leakage_deck(
             ("corner_part", corner_part(vdd, corner.temp, None)),
             ("input_sources", input_sources),
             ("ports", ports.join(" ")),
+            ("power_sum", power_sum),
             ("output_prints", output_prints),
         ],
     )
@@ -352,6 +359,17 @@ mod tests {
         let (text, _) = arc_deck(&positive).unwrap();
         assert!(text.contains("targ v(Y) val=0.350000 rise=1\n"));
         assert!(text.contains("slew_first trig v(Y) val=0.070000 rise=1 targ v(Y) val=0.630000 rise=1"));
+    }
+
+    #[test]
+    fn leakage_counts_inputs_held_high() {
+        let ports: Vec<String> = ["VSS", "VDD", "A", "B", "Y"].iter().map(|s| s.to_string()).collect();
+        let inputs = vec![("A".to_string(), true), ("B".to_string(), false)];
+        let corner = Corner::new(Process::TT, 0.7, 25.0).unwrap();
+        let deck = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &inputs, &["Y".into()], &corner, Path::new("/m.pm")).unwrap();
+        assert!(deck.contains("let leakage_power = -vdd#branch*0.700000 - vA#branch*0.700000\n"));
+        assert!(deck.contains("vA A 0 0.700000\nvB B 0 0\n"));
+        assert!(deck.contains("let out_y = v(y)\nprint out_y"));
     }
 
     #[test]

@@ -8,6 +8,9 @@ xdut {ports} {cell}
 op
 let supply_current = -vdd#branch
 print supply_current
+* power from the supply and from every input held high, whose gate leakage the cell draws
+let leakage_power = {power_sum}
+print leakage_power
 {output_prints}
 .endc
 .end
