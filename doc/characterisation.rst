@@ -1,0 +1,95 @@
+Characterisation
+================
+
+``shard lib --direct`` measures every table of a cell at one corner with ngspice. The cell's
+extracted netlist is read from the kit's ``.sp`` file, its parasitic subcircuits are flattened, and
+a copy for ngspice is written into every run folder. Device names start with ``N`` so that ngspice
+hands them to the OSDI model, and the ``W=`` and ``$X=``/``$Y=`` fields are dropped. The port order
+is that of the cell's own ``.subckt`` line.
+
+The function and the arcs come from a switch-level model of the flattened cell. Resistors are
+shorts, capacitors are dropped, and every input vector is evaluated until the nodes settle. An arc
+is an input, an output and a side state of the other inputs under which toggling the input flips
+the output.
+
+Corner
+------
+
+``deck::corner_part`` writes the supply sources, ``.temp`` and the solver options of every deck.
+The solver setting is ``klu`` with no shunt (see :doc:`solver`). signoff's ``[spice] options``
+carry the same setting, which a unit test compares.
+
+A corner is named ``tt`` at the reference (TT, 0.70 V, 25 C) and from its values elsewhere, for
+example ``tt_0p50v_0c`` and ``tt_0p375v_m40c``.
+
+Arc bench
+---------
+
+``templates/arc.sp`` holds one arc state at one table entry. The side inputs are held by ideal
+sources, the output carries the load, and the switching input is a straight ramp that rises and
+then falls. The ramp's full swing takes the table slew times the slew derate, divided by the span
+of the slew thresholds, so that its 10 % to 90 % time is the table's slew. Thresholds and derate
+are read from the shipped header of the flavour.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - definition
+   * - edge window
+     - input ramp plus three times the expected output edge plus 50 ps, where the expected edge is
+       8 ps times the load over the cell's smallest load plus a tenth of the slew, scaled by
+       (0.70 V / supply) to the fourth power below 0.70 V
+   * - time-step limit
+     - a thirtieth of the expected edge and a quarter of the ramp, between 0.2 ps and 2 ps times
+       0.70 V over the supply
+   * - run length
+     - past the last window by two and a half limits, off the step grid
+   * - step count
+     - three times the steps that the limit forces, plus 5000; a run that reaches it fails
+   * - delay
+     - input at its threshold to output at its threshold, each crossing found on its own, so a
+       delay may be negative
+   * - slew
+     - output between the slew thresholds, divided by the slew derate
+   * - internal energy
+     - supply energy over the edge window, less the supply leakage of the two settled states over
+       the window, less C V\ :sup:`2` where the output rises
+   * - pin capacitance
+     - charge drawn from the input source over each edge window over the supply, the largest over
+       the pin's side states, read at the third slew and the smallest load
+
+Every run is checked for plausibility: the input and the output must sit within 10 % of their
+rails before and after each edge, and the output within 0.5 % of its rail where each window ends.
+A run that fails this, a failed measure or an ngspice error stops the command with the deck's path.
+No value is filled in for a failed run.
+
+The timing group of a side state carries its ``when`` and ``sdf_cond``. The default arc of an input
+takes, at every entry, the side state with the largest delay, with that state's slew and energy.
+Its sense is ``non_unate`` where the states disagree.
+
+Leakage bench
+-------------
+
+``templates/leakage.sp`` runs one ``.op`` per input state. The leakage is the power delivered by
+the supply and by every input held high, whose gate leakage the cell draws. The cell leakage is the
+mean over all states.
+
+Runs
+----
+
+Each run is ``ngspice -b`` in its own folder ``build/runs/KEY``, with ``set num_threads=1`` in
+``.spiceinit``. KEY hashes the deck, the netlist copy, ``.spiceinit``, the model card, the OSDI
+binary and the ngspice version, so a repeated run reads its result and a change in any of them
+runs again. Results are written by rename. A rayon pool runs ``--jobs`` folders at once.
+
+Liberty
+-------
+
+Each cell is written as a fragment ``DIR/CORNER/CELL.lib`` and each flavour's header as
+``DIR/CORNER/header_FLAVOUR.lib``. The header gives the units, thresholds and slew derate read
+from the shipped header, and the corner's ``nom_voltage``, ``nom_temperature``, ``voltage_map`` and
+``operating_conditions``. A temperature outside -40 C to 125 C is marked as model extrapolation in
+the library comment and the operating conditions' name. The index breakpoints come from the
+shipped tables of the same cell, and the area from the kit's LEF. ``make lib`` joins the header and
+the fragments into ``build/lib/SAMPLE/CORNER/shard_FLAVOUR_CORNER.lib``.

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The design review of the plan took only the specification and the plan, worked concrete cases
+through them before any design work, and reported faults with their failing cases. The plan was
+fixed for each finding R1 to R14. A second reading of the plan gave the cases S1 to S4. S1 was run
+here, and S2 to S4 are reasoned from the plan.
+
+A row whose test or run is not built says so. Such a part has its own row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The SL inversion point lies near 0.40 V and L near 0.49 V, below an anchor set that started
+       at 0.45 V, and the slope's sign change moved 13 to 43 mV with the temperature pair.
+     - high
+     - Anchors reach 0.35 V. The inversion point is the supply where the delays at -40 C and
+       125 C are equal.
+     - Not built: the direct INVx1 sweep per flavour (``spec:fit:inversion``).
+   * - R2
+     - At -40 C the ``.op`` supply current of INVx1 comes in steps of 1.1e-13 A, so a floor taken
+       as the difference of two tolerance settings is zero.
+     - medium
+     - The floor is the larger of the tolerance difference and the readout step.
+     - Not built: the floor run and a test refusing a zero floor (``spec:floors``).
+   * - R3
+     - The PPA leakage of A2O1A1Ixp33 weighted by scenarios is 84.6 pW against a plain mean of
+       68.4 pW, and the PPA energy includes leakage over its window.
+     - medium
+     - The library side is weighted by the same scenarios and adds leakage over the PPA window.
+     - Not built: ``shard measure`` and its weighting test (``spec:measure:weighting``).
+   * - R4
+     - A single side-state arc that misses cannot be left out, because the default arc must stay
+       the slowest state and a missed delay cannot be pending.
+     - medium
+     - The unit left out of a library is the whole cell at that corner.
+     - Not built: no cell has missed yet, and the unit test of removal and the arc-finder fault
+       (``spec:fault:arc-drop``) are to come.
+   * - R5
+     - A swapped supply and temperature rebuilds everything at 25 V, where measures fail, so the
+       fault ends in a crash.
+     - high
+     - One function, ``deck::corner_part``, writes supplies, temperature and solver options of
+       every deck. The fault writes INVx1_R's leakage deck alone and compares one ``.op`` value.
+     - ``deck::tests::corner_part_carries_supply_and_temperature``. The fault entry is not
+       planted (``spec:fault:deck-swap``).
+   * - R6
+     - Internal energy changes sign within one table, so its logarithm is undefined.
+     - high
+     - Internal energy is fitted on a linear scale.
+     - Not built (``spec:fit:linear-scale``).
+   * - R7
+     - A cache key without the netlist copy and ``.spiceinit`` read stale results.
+     - medium
+     - The key hashes the deck, the netlist copy, ``.spiceinit``, the model card, the OSDI binary
+       and the ngspice version.
+     - ``changed_inputs_miss_the_cache`` and ``cache_hit_skips_ngspice`` in ``tests/ngspice.rs``.
+   * - R8
+     - A full re-proof after a deck change needed 373 minutes on 2 cores.
+     - high
+     - Anchors on a sub-grid, a fixed proof sample, fit and proof in separate releases.
+     - Timing of each long run under ``taskset -c 0,1``. This release times ``.ci/run`` only.
+   * - R9
+     - CI counted no grid probes, no slow corners and a full rebuild for the deck fault.
+     - high
+     - Inserted breakpoints are chosen once and committed, CI runs no probes, and CI is held to
+       45 minutes under ``taskset -c 0,1``.
+     - ``.ci/run`` timed under ``taskset -c 0,1``. The committed grid is not chosen yet
+       (``spec:grid``).
+   * - R10
+     - With the default solver BUFx4_R averaged 16.4 s a transient and A2O1A1Ixp33_R failed its
+       operating point in the state A1=0 A2=1 B=1 C=0.
+     - high
+     - ``klu`` without a shunt, chosen from the timing in :doc:`solver`, is written by the corner
+       writer and is signoff's ``[spice] options``. A run is bounded by a step count.
+     - ``shard study solver``, table in :doc:`solver`.
+       ``deck::tests::signoff_simulates_with_the_same_options``. Every cell in every flavour is
+       not timed yet (``spec:solver:every-cell``).
+   * - R11
+     - A 2 % insertion rule added 21 points per table where none were needed, yet a grid chosen
+       at 0.70 V missed by 5.5 % at 0.45 V, -40 C.
+     - medium
+     - Points are inserted against 4 % or 1.5 ps at the reference corner and at the slowest
+       anchor.
+     - Not built (``spec:grid``). signoff's between-point items judge the reference corner.
+   * - R12
+     - A converged ``.op`` put an inverter's output at 0.90 V on a 0.85 V supply.
+     - low
+     - Every run checks inputs and outputs within 10 % of their rails before and after each edge,
+       and each edge window must end with the output within 0.5 % of its rail.
+     - ``rails_on_a_divider`` in ``tests/ngspice.rs``, ``characterise::tests::entry_settle_limit``.
+   * - R13
+     - A time-step limit of a tenth of the input slew aborted on AOI22xp5_R at 0.70 V, -40 C, and
+       Gear read 34.8 ps against 41.0 ps.
+     - high
+     - The limit is a thirtieth of the expected output edge and a quarter of the input ramp,
+       between 0.2 ps and 2 ps times the supply's slowdown, and halving it must move no delay or
+       slew by more than 0.2 %.
+     - ``make timestep`` in CI at the reference corner. The study at the coldest anchor is not
+       run (``spec:timestep:cold``).
+   * - R14
+     - Delays go negative (AOI22xp5_SL at 0.90 V, 320 ps, 0.36 fF), so a measure that waits for
+       the output after the input misses them.
+     - high
+     - The delay measure finds input and output crossings independently. Fitting on a linear
+       scale is for the fit.
+     - ``negative_delay_is_measured`` in ``tests/measure.rs``. The fit test is not built.
+   * - S1
+     - The slew axis ends at 320 ps. INVx1_R at 11.52 fF and 40 ps gives an output slew of
+       105 ps at 0.70 V, 301 ps at 0.45 V, -40 C and 1543 ps at 0.35 V, -40 C, so at the lowest
+       anchors a next stage reads past the table.
+     - high
+     - Before the anchor runs, the slew axis is extended to the slowest output slew within
+       max_capacitance at the lowest supply, max_transition is written, and a path check runs
+       at 0.35 V, -40 C.
+     - ``low_supply_slew_leaves_the_axis`` in ``tests/measure.rs`` shows the case. The fix is
+       not built (``spec:review:slew-axis``).
+   * - S2
+     - Additive coefficients of internal energy are absolute, so interpolating them in
+       ln(drive) for BUFx8 misses by about 33 %, and class medians mix units across sizes.
+     - high
+     - Linear-scale coefficients are normalised by a reference quantity of each cell, one scale
+       per class, and the transfer is tested on held-out cells before the model form is fixed.
+     - Not built (``spec:review:coefficient-transfer``). Reasoned from the plan, not simulated.
+   * - S3
+     - A 4 % interpolation error and a 3.7 % fit error together give 7.9 % at a between-point
+       entry, and a proof that evaluates the fit's own spline never sees the bilinear error.
+     - high
+     - Off-grid proof points are judged by bilinear lookup in the written table, and the
+       insertion threshold is lowered so that both errors together stay within 5 % or 2 ps.
+     - Not built (``spec:review:error-budget``). Reasoned from the plan, not simulated.
+   * - S4
+     - Every held-out corner below 0.50 V sits at an anchor temperature, so a temperature term
+       wrong between anchors passes every row.
+     - medium
+     - At least two low-supply held-out corners move between anchor temperatures, for example
+       0.375 V, -10 C and 0.425 V, 75 C, with the same bound.
+     - Not built (``spec:review:temperature-heldout``). Reasoned from the plan, not simulated.
