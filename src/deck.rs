@@ -119,10 +119,9 @@ pub fn time_step_ps(ramp_ps: f64, edge_ps: f64, vdd: f64) -> f64 {
     (edge_ps / 30.0).min(ramp_ps / 4.0).clamp(0.2, 2.0 * slowdown(vdd))
 }
 
-/// the run goes on past the last measure, and ends half a limit off the step grid because an end
-/// on a whole multiple of the limit can leave a last step of 1e-23 s, which ngspice aborts on
+/// the run goes on two limits and a seventh past the last measure
 pub fn end_time(window: &Window) -> f64 {
-    ((window.t_stop / window.t_max).ceil() + 2.5) * window.t_max
+    window.t_stop + (2.0 + 1.0 / 7.0) * window.t_max
 }
 
 /// three times the steps that the limit alone forces, and room for the edges
@@ -133,11 +132,18 @@ pub fn max_steps(window: &Window) -> u64 {
 pub fn window(point: &ArcPoint) -> Window {
     let ramp = point.thresholds.ramp_ps(point.slew_ps, true);
     let edge = edge_estimate_ps(point.slew_ps, point.load_ff, point.load_scale_ff, point.corner.vdd);
-    let settle = ramp + 3.0 * edge + 50.0;
-    let t_rise = 20.0;
-    let t_fall = t_rise + settle;
-    let t_stop = t_fall + settle;
-    let t_max = (time_step_ps(ramp, edge, point.corner.vdd) * 1e4).round() / 1e4;
+    // A breakpoint or run end that ngspice reaches after a whole number of limits from another
+    // can be left a 1e-23 s step short, which aborts the run as "timestep too small". Every
+    // breakpoint therefore sits at its own seventh of the limit, and no two are a whole or half
+    // number of limits apart.
+    let seventh = 1.0 / 7.0;
+    let first = time_step_ps(ramp, edge, point.corner.vdd);
+    let t_max = (ramp / ((ramp / first).ceil() + seventh) * 1e4).round() / 1e4;
+    let off_grid = |span: f64| ((span / t_max).ceil() + seventh) * t_max;
+    let quiet = 3.0 * edge + 50.0;
+    let t_rise = off_grid(20.0);
+    let t_fall = t_rise + ramp + off_grid(quiet);
+    let t_stop = t_fall + point.thresholds.ramp_ps(point.slew_ps, false) + off_grid(quiet);
     Window { t_rise, ramp, t_fall, t_stop, t_max }
 }
 
@@ -383,14 +389,38 @@ mod tests {
     }
 
     #[test]
-    fn run_ends_between_steps() {
-        let w = Window { t_rise: 20.0, ramp: 10.0, t_fall: 100.0, t_stop: 199.0, t_max: 4.0 };
-        assert_eq!(end_time(&w), 210.0);
-        let exact = Window { t_stop: 200.0, ..w };
-        assert_eq!(end_time(&exact), 210.0);
-        let fine = Window { t_stop: 200.0, t_max: 0.2833, ..w };
-        let steps = end_time(&fine) / 0.2833;
-        assert!((steps - steps.floor() - 0.5).abs() < 1e-6);
+    fn quiet_spans_end_between_steps() {
+        let th = thresholds();
+        let ports: Vec<String> = ["VSS", "VDD", "A", "Y"].iter().map(|s| s.to_string()).collect();
+        for (vdd, slew, load) in [(0.7, 5.0, 0.72), (0.7, 320.0, 46.08), (0.35, 20.0, 11.52)] {
+            let corner = Corner::new(Process::TT, vdd, -40.0).unwrap();
+            let point = ArcPoint {
+                cell: "INVx1_ASAP7_75t_R",
+                ports: &ports,
+                pin: "A",
+                output: "Y",
+                side: &[],
+                positive: false,
+                slew_ps: slew,
+                load_ff: load,
+                load_scale_ff: 0.72,
+                corner: &corner,
+                thresholds: &th,
+                model: Path::new("/m.pm"),
+                options: None,
+            };
+            let w = window(&point);
+            let fall_ramp = th.ramp_ps(slew, false);
+            let breakpoints = [0.0, w.t_rise, w.t_rise + w.ramp, w.t_fall, w.t_fall + fall_ramp, end_time(&w)];
+            for (i, a) in breakpoints.iter().enumerate() {
+                for b in &breakpoints[i + 1..] {
+                    let steps = 2.0 * (b - a) / w.t_max;
+                    let off = (steps - steps.round()).abs();
+                    assert!(off > 0.1, "{a} ps and {b} ps are {} limits of {} ps apart", steps / 2.0, w.t_max);
+                }
+            }
+            assert!(w.t_max <= time_step_ps(w.ramp, edge_estimate_ps(slew, load, 0.72, vdd), vdd));
+        }
     }
 
     #[test]
