@@ -37,9 +37,10 @@ are read from the shipped header of the flavour.
    * - quantity
      - definition
    * - edge window
-     - input ramp plus three times the expected output edge plus 50 ps, where the expected edge is
-       8 ps times the load over the cell's smallest load plus a tenth of the slew, scaled by
-       (0.70 V / supply) to the fourth power below 0.70 V
+     - input ramp plus three times the expected output edge plus 50 ps plus an inner-stage delay
+       of 20 ps, where the expected edge is 8 ps times the load over the cell's smallest load
+       plus a tenth of the slew. Edge and inner delay are scaled by (0.70 V / supply) to the
+       fourth power below 0.70 V
    * - time-step limit
      - a thirtieth of the expected edge and a quarter of the ramp, between 0.2 ps and 2 ps times
        0.70 V over the supply

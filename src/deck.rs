@@ -7,9 +7,10 @@ use crate::kit::{Corner, format_number};
 const ARC_TEMPLATE: &str = include_str!("../templates/arc.sp");
 const LEAKAGE_TEMPLATE: &str = include_str!("../templates/leakage.sp");
 
-/// solver setting of every deck, and of signoff's [spice] options; no shunt, because 1e12 ohm
-/// on every node draws more than the leakage of a small cell
-pub const SOLVER_OPTIONS: &str = "klu";
+/// solver setting of every deck, and of signoff's [spice] options. It has no shunt, because
+/// 1e12 ohm on every node draws more than the leakage of a small cell, and the larger DC
+/// iteration count lets AOI22xp5_R find its operating point at 0.35 V, -40 C.
+pub const SOLVER_OPTIONS: &str = "klu itl1=500";
 
 /// supplies, temperature and solver options: the one writer of the corner part of every deck
 pub fn corner_part(vdd: f64, temp: f64, options: Option<&str>) -> String {
@@ -140,7 +141,8 @@ pub fn window(point: &ArcPoint) -> Window {
     let first = time_step_ps(ramp, edge, point.corner.vdd);
     let t_max = (ramp / ((ramp / first).ceil() + seventh) * 1e4).round() / 1e4;
     let off_grid = |span: f64| ((span / t_max).ceil() + seventh) * t_max;
-    let quiet = 3.0 * edge + 50.0;
+    // buffers add an inner stage's delay that no load term sees
+    let quiet = 3.0 * edge + 50.0 + 20.0 * slowdown(point.corner.vdd).powi(4);
     let t_rise = off_grid(20.0);
     let t_fall = t_rise + ramp + off_grid(quiet);
     let t_stop = t_fall + point.thresholds.ramp_ps(point.slew_ps, false) + off_grid(quiet);

@@ -59,33 +59,34 @@ enum Command {
 enum Study {
     /// times every arc state of each cell on its whole grid under each solver setting
     Solver {
-        #[arg(long)]
-        cells: String,
-        #[arg(long)]
-        vdd: f64,
-        #[arg(long, allow_negative_numbers = true)]
-        temp: f64,
+        #[command(flatten)]
+        at: StudyAt,
         /// solver settings to compare; "default" is ngspice's own
-        #[arg(long, value_delimiter = ';', default_value = "default;klu rshunt=1e12")]
+        #[arg(long, value_delimiter = ';', default_value = "default;klu;klu rshunt=1e12;klu itl1=500")]
         options: Vec<String>,
-        #[arg(long)]
-        jobs: Option<usize>,
         #[arg(long, default_value = "build/study/solver")]
         runs: PathBuf,
     },
-    /// reruns the fastest table entry of every arc state at half the time-step limit
+    /// reruns three corner entries of every arc state at half the time-step limit
     Timestep {
-        #[arg(long)]
-        cells: String,
-        #[arg(long)]
-        vdd: f64,
-        #[arg(long, allow_negative_numbers = true)]
-        temp: f64,
-        #[arg(long)]
-        jobs: Option<usize>,
+        #[command(flatten)]
+        at: StudyAt,
         #[arg(long, default_value = "build/runs")]
         runs: PathBuf,
     },
+}
+
+#[derive(clap::Args)]
+struct StudyAt {
+    /// list file, comma-separated names, or a glob over kit cell names
+    #[arg(long)]
+    cells: String,
+    #[arg(long)]
+    vdd: f64,
+    #[arg(long, allow_negative_numbers = true)]
+    temp: f64,
+    #[arg(long)]
+    jobs: Option<usize>,
 }
 
 fn main() -> ExitCode {
@@ -112,13 +113,13 @@ fn run(cli: Cli) -> Result<()> {
             let corner = Corner::new(Process::parse(&model)?, vdd, temp)?;
             write_direct(&corner, &resolve_cells(&cells)?, &out, &runs, &tables, jobs_or_cores(jobs))
         }
-        Command::Study { study: Study::Solver { cells, vdd, temp, options, jobs, runs } } => {
-            let corner = Corner::new(Process::TT, vdd, temp)?;
-            study_solver(&corner, &resolve_cells(&cells)?, &options, &runs, jobs_or_cores(jobs))
+        Command::Study { study: Study::Solver { at, options, runs } } => {
+            let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
+            study_solver(&corner, &resolve_cells(&at.cells)?, &options, &runs, jobs_or_cores(at.jobs))
         }
-        Command::Study { study: Study::Timestep { cells, vdd, temp, jobs, runs } } => {
-            let corner = Corner::new(Process::TT, vdd, temp)?;
-            study_timestep(&corner, &resolve_cells(&cells)?, &runs, jobs_or_cores(jobs))
+        Command::Study { study: Study::Timestep { at, runs } } => {
+            let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
+            study_timestep(&corner, &resolve_cells(&at.cells)?, &runs, jobs_or_cores(at.jobs))
         }
     }
 }
@@ -304,22 +305,26 @@ fn halving_change(full: &ngspice::Values, half: &ngspice::Values) -> Result<f64>
 
 fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -> Result<()> {
     let mut worst_all = 0.0f64;
-    println!("| cell | arc states | limit ps | worst change % |");
+    println!("| cell | arc states | limits ps | worst change % |");
     println!("|---|---|---|---|");
     for (flavour, names) in flavour_of_all(cells)? {
         let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
         for name in &names {
             let prepared = characterise::prepare(name)?;
-            let slew = prepared.slews[0];
-            let load = prepared.loads[0];
+            let first_slew = prepared.slews[0];
+            let last_slew = *prepared.slews.last().context("empty slew index")?;
+            let first_load = prepared.loads[0];
+            let last_load = *prepared.loads.last().context("empty load index")?;
             let mut list = Vec::new();
-            let mut limit = 0.0;
+            let mut limits = Vec::new();
             for arc in &prepared.arcs {
-                let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load)?;
-                let halved = deck::halve_time_step(&job.deck, window.t_max)?;
-                limit = window.t_max;
-                list.push(job.clone());
-                list.push(ngspice::Job { deck: halved, name: format!("{} at half the time-step limit", job.name), ..job });
+                for (slew, load) in [(first_slew, first_load), (last_slew, first_load), (first_slew, last_load)] {
+                    let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load)?;
+                    let halved = deck::halve_time_step(&job.deck, window.t_max)?;
+                    limits.push(window.t_max);
+                    list.push(job.clone());
+                    list.push(ngspice::Job { deck: halved, name: format!("{} at half the time-step limit", job.name), ..job });
+                }
             }
             let results = ngspice::run_all(&list, runs, jobs);
             let mut worst = 0.0f64;
@@ -330,7 +335,9 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -
                 worst = worst.max(halving_change(full, half)?);
             }
             worst_all = worst_all.max(worst);
-            println!("| {name} | {} | {limit:.3} | {:.3} |", prepared.arcs.len(), worst * 100.0);
+            let least = limits.iter().copied().fold(f64::INFINITY, f64::min);
+            let most = limits.iter().copied().fold(0.0, f64::max);
+            println!("| {name} | {} | {least:.3} to {most:.3} | {:.3} |", prepared.arcs.len(), worst * 100.0);
         }
     }
     if worst_all > HALVING_BOUND {
