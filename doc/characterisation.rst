@@ -16,7 +16,7 @@ Corner
 ------
 
 ``deck::corner_part`` writes the supply sources, ``.temp`` and the solver options of every deck.
-The solver setting is ``klu`` with no shunt (see :doc:`solver`). signoff's ``[spice] options``
+The solver setting is ``klu itl1=500`` with no shunt (see :doc:`solver`). signoff's ``[spice] options``
 carry the same setting, which a unit test compares.
 
 A corner is named ``tt`` at the reference (TT, 0.70 V, 25 C) and from its values elsewhere, for

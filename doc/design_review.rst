@@ -78,7 +78,7 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - With the default solver BUFx4_R averaged 16.4 s a transient and A2O1A1Ixp33_R failed its
        operating point in the state A1=0 A2=1 B=1 C=0.
      - high
-     - ``klu`` without a shunt, chosen from the timing in :doc:`solver`, is written by the corner
+     - ``klu itl1=500``, chosen from the timing in :doc:`solver`, is written by the corner
        writer and is signoff's ``[spice] options``. A run is bounded by a step count.
      - ``shard study solver``, table in :doc:`solver`.
        ``deck::tests::signoff_simulates_with_the_same_options``. Every cell in every flavour is
@@ -103,8 +103,9 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - The limit is a thirtieth of the expected output edge and a quarter of the input ramp,
        between 0.2 ps and 2 ps times the supply's slowdown, and halving it must move no delay or
        slew by more than 0.2 %.
-     - ``make timestep`` in CI at the reference corner. The study at the coldest anchor is not
-       run (``spec:timestep:cold``).
+     - ``make timestep`` in CI at the reference corner. ``shard study timestep`` at 0.35 V, -40 C
+       on the first cells moved no delay or slew by more than 0.139 % (run of 2026-12-20 at
+       commit 275df96). Every other cell is not studied yet (``spec:timestep:cold``).
    * - R14
      - Delays go negative (AOI22xp5_SL at 0.90 V, 320 ps, 0.36 fF), so a measure that waits for
        the output after the input misses them.
