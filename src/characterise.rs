@@ -119,6 +119,8 @@ pub fn thresholds(header: &Header) -> Thresholds {
 /// a cell read and analysed, ready for decks
 pub struct Prepared {
     pub cell: Cell,
+    /// the ngspice copy written into every run folder
+    pub netlist: String,
     pub function: Function,
     pub arcs: Vec<Arc>,
     pub slews: Vec<f64>,
@@ -132,7 +134,8 @@ pub fn prepare(name: &str) -> Result<Prepared> {
     let arcs = logic::arcs(&function);
     let (slews, loads) = liberty::shipped_index(name)?;
     let area = lef::area(name)?;
-    Ok(Prepared { cell, function, arcs, slews, loads, area })
+    let netlist = cell.ngspice_text();
+    Ok(Prepared { cell, netlist, function, arcs, slews, loads, area })
 }
 
 /// measured values of one arc state at one table entry, in ps, fJ and fF
@@ -212,7 +215,7 @@ pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f
     let job = Job {
         name,
         deck,
-        netlist: prepared.cell.ngspice_text(),
+        netlist: prepared.netlist.clone(),
         model: setup.model.clone(),
         osdi: setup.osdi.clone(),
         measures,
@@ -322,7 +325,7 @@ pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]
     Ok(Job {
         name: format!("{} leakage {} at {}", cell.name, deck::side_label(inputs), setup.corner.name()),
         deck,
-        netlist: cell.ngspice_text(),
+        netlist: prepared.netlist.clone(),
         model: setup.model.clone(),
         osdi: setup.osdi.clone(),
         measures,
