@@ -20,7 +20,7 @@ lib: shard
 	mkdir -p $(dir $(CI_LIB))
 	{ cat $(FRAGMENTS)/tt/header_R.lib; \
 	  for cell in $$(sed 's/#.*//' $(CELLS)); do cat $(FRAGMENTS)/tt/$$cell.lib || exit 1; done; \
-	  printf '}\n'; } > $(CI_LIB).partial
+	  cat $(FRAGMENTS)/tt/end.lib; } > $(CI_LIB).partial
 	mv $(CI_LIB).partial $(CI_LIB)
 
 test:

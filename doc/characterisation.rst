@@ -92,5 +92,5 @@ Each cell is written as a fragment ``DIR/CORNER/CELL.lib`` and each flavour's he
 from the shipped header, and the corner's ``nom_voltage``, ``nom_temperature``, ``voltage_map`` and
 ``operating_conditions``. A temperature outside -40 C to 125 C is marked as model extrapolation in
 the library comment and the operating conditions' name. The index breakpoints come from the
-shipped tables of the same cell, and the area from the kit's LEF. ``make lib`` joins the header and
-the fragments into ``build/lib/SAMPLE/CORNER/shard_FLAVOUR_CORNER.lib``.
+shipped tables of the same cell, and the area from the kit's LEF. ``make lib`` joins the header, the
+fragments and ``end.lib``, the library's closing, into ``build/lib/SAMPLE/CORNER/shard_FLAVOUR_CORNER.lib``.

@@ -220,6 +220,7 @@ fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tabl
         // nothing is written until every cell of the flavour has passed
         let header = liberty::write_header(&setup.header, corner, flavour)?;
         write_atomic(&corner_dir.join(format!("header_{}.lib", flavour.name())), &header)?;
+        write_atomic(&corner_dir.join("end.lib"), liberty::library_end())?;
         for (name, fragment, json) in fragments {
             write_atomic(&corner_dir.join(format!("{name}.lib")), &fragment)?;
             write_atomic(&tables.join(corner.name()).join(format!("{name}.json")), &json)?;

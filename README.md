@@ -35,7 +35,7 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 | command | does |
 |---|---|
 | `shard arcs CELL [--json]` | prints the cell's function and every single-input transition that flips the output, with each sensitising side state and its sense |
-| `shard lib --vdd V --temp T --direct --cells LIST -o DIR` | measures every table of the listed cells at the corner and writes `DIR/CORNER/CELL.lib` and `DIR/CORNER/header_FLAVOUR.lib` |
+| `shard lib --vdd V --temp T --direct --cells LIST -o DIR` | measures every table of the listed cells at the corner and writes `DIR/CORNER/CELL.lib`, `DIR/CORNER/header_FLAVOUR.lib` and the library's closing `DIR/CORNER/end.lib` |
 | `shard study solver` | times every arc state of a cell on its whole grid under each solver setting |
 | `shard study timestep` | reruns three corner entries of every arc state at half the time-step limit and fails on a change over 0.2 % |
 
