@@ -6,3 +6,5 @@ pub mod liberty;
 pub mod logic;
 pub mod netlist;
 pub mod ngspice;
+pub mod shipped;
+pub mod tables;

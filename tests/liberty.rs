@@ -1,10 +1,10 @@
 use std::path::{Path, PathBuf};
 
-use shard::characterise::{CellTables, InputPin, LeakageState, OutputPin, Table, TimingArc};
 use shard::kit::{Corner, Flavour, Process};
-use shard::lef;
-use shard::liberty::{self, Group, Header};
+use shard::liberty;
 use shard::logic::Sense;
+use shard::shipped::{self, Group, Header};
+use shard::tables::{CellTables, InputPin, LeakageState, OutputPin, Table, TimingArc};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
@@ -25,218 +25,9 @@ fn assert_close(found: &[f64], want: &[f64], what: &str) {
     }
 }
 
-fn doubling(first: f64, count: usize) -> Vec<f64> {
-    (0..count).map(|step| first * f64::from(1u32 << step)).collect()
-}
-
-// header reading
-
-#[test]
-fn shipped_rvt_header() {
-    let header = liberty::shipped_header(Flavour::R).unwrap();
-    assert_eq!(header.time_unit, "1ps");
-    assert_eq!(header.voltage_unit, "1V");
-    assert_eq!(header.current_unit, "1mA");
-    assert_eq!(header.leakage_power_unit, "1pW");
-    assert_eq!(header.pulling_resistance_unit, "1kohm");
-    assert_eq!(header.capacitive_load_unit, (1.0, "ff".to_string()));
-    assert_eq!(header.input_threshold_pct_rise, 50.0);
-    assert_eq!(header.output_threshold_pct_fall, 50.0);
-    assert_eq!(header.slew_lower_threshold_pct_rise, 10.0);
-    assert_eq!(header.slew_upper_threshold_pct_fall, 90.0);
-    assert_eq!(header.slew_derate_from_library, 1.0);
-    assert_eq!(header.time_seconds().unwrap(), 1e-12);
-    assert_eq!(header.capacitance_farads().unwrap(), 1e-15);
-    assert_eq!(header.leakage_watts().unwrap(), 1e-12);
-    assert_eq!(header.voltage_volts().unwrap(), 1.0);
-
-    let single = liberty::read_header(&shard::kit::liberty_paths(Flavour::R).unwrap()[0]).unwrap();
-    assert_eq!(single, header);
-}
-
-#[test]
-fn shipped_low_vt_headers() {
-    let rvt = liberty::shipped_header(Flavour::R).unwrap();
-    assert_eq!(liberty::shipped_header(Flavour::L).unwrap(), rvt);
-    assert_eq!(liberty::shipped_header(Flavour::SL).unwrap(), rvt);
-}
-
-#[test]
-fn case_header_matches_kit_units() {
-    let header = liberty::read_header(&case("header_ps.lib")).unwrap();
-    assert_eq!(header, liberty::shipped_header(Flavour::R).unwrap());
-}
-
-#[test]
-fn header_missing_threshold() {
-    let message = error_text(liberty::read_header(&case("header_no_threshold.lib")));
-    assert!(message.contains("slew_upper_threshold_pct_fall"), "{message}");
-    assert!(message.contains("header_no_threshold.lib"), "{message}");
-}
-
-#[test]
-fn headers_that_disagree() {
-    let ps = case("header_ps.lib");
-    let other = case("header_other_threshold.lib");
-    for paths in [[ps.clone(), other.clone()], [other, ps]] {
-        let message = error_text(liberty::common_header(&paths));
-        assert!(message.contains("output_threshold_pct_rise"), "{message}");
-        assert!(
-            message.contains("header_ps.lib") && message.contains("header_other_threshold.lib"),
-            "{message}"
-        );
-    }
-    assert!(liberty::common_header(&[]).is_err());
-}
-
-#[test]
-fn garbled_header_names_line() {
-    let message = error_text(liberty::read_header(&case("garbled_header.lib")));
-    assert!(message.contains("garbled_header.lib:9:"), "{message}");
-}
-
-#[test]
-fn garbled_cell_names_line() {
-    let path = case("garbled_cell.lib");
-    // the header ends before the first cell, so it still reads
-    liberty::read_header(&path).unwrap();
-    let message = error_text(liberty::read_library(&path));
-    assert!(message.contains("garbled_cell.lib:28:"), "{message}");
-    let message = error_text(liberty::file_index(&path, "INV"));
-    assert!(message.contains("garbled_cell.lib:28:"), "{message}");
-}
-
-#[test]
-fn missing_file() {
-    let message = error_text(liberty::read_header(&case("nokit.lib")));
-    assert!(message.contains("nokit.lib"), "{message}");
-}
-
-#[test]
-fn parser_syntax() {
-    let text = "library (demo) {\n\
-        /* comment with cell (X) { inside */\n\
-        time_unit : \"1ps\" ;\n\
-        area : 0.5\n\
-        name : \"split \\\n\
-        string\";\n\
-        index_1 ( \\\n\
-          \"1, 2\", \\\n\
-          \"3, 4\" \\\n\
-        );\n\
-        voltage_map (VDD, 0.7)\n\
-        cell (INV) { pin (A) { direction : input; } }\n\
-        }\n";
-    let library = liberty::parse(text, Path::new("demo.lib")).unwrap();
-    assert_eq!(library.args, ["demo"]);
-    assert_eq!(library.simple("time_unit"), Some("1ps"));
-    assert_eq!(library.simple_at("area"), Some(("0.5", 4)));
-    assert_eq!(library.simple("name"), Some("split string"));
-    assert_eq!(library.complex("index_1").unwrap(), ["1, 2", "3, 4"]);
-    assert_eq!(library.complex("voltage_map").unwrap(), ["VDD", "0.7"]);
-    let cell = library.group("cell", "INV").unwrap();
-    assert_eq!(cell.line, 12);
-    assert_eq!(cell.group("pin", "A").unwrap().simple("direction"), Some("input"));
-}
-
-#[test]
-fn parser_errors() {
-    let open_comment = "library (demo) {\n  area : 1;\n  /* never closed\n}\n";
-    let message = error_text(liberty::parse(open_comment, Path::new("demo.lib")));
-    assert!(message.contains("demo.lib:3:"), "{message}");
-
-    let open_string = "library (demo) {\n  name : \"never closed;\n}\n";
-    let message = error_text(liberty::parse(open_string, Path::new("demo.lib")));
-    assert!(message.contains("demo.lib:2:"), "{message}");
-
-    let unclosed = "library (demo) {\n  area : 1;\n";
-    let message = error_text(liberty::parse(unclosed, Path::new("demo.lib")));
-    assert!(message.contains("demo.lib:3:"), "{message}");
-
-    let not_library = "cell (INV) {\n}\n";
-    assert!(liberty::parse(not_library, Path::new("demo.lib")).is_err());
-}
-
-#[test]
-fn number_lists() {
-    assert_eq!(liberty::parse_numbers("5, 10, 2e1").unwrap(), [5.0, 10.0, 20.0]);
-    assert!(liberty::parse_numbers("5, ten").is_err());
-    assert!(liberty::parse_numbers("").is_err());
-    assert!(liberty::parse_numbers("5, inf").is_err());
-    assert!(liberty::parse_number("0.7V").is_err());
-}
-
-// units
-
 fn kit_header() -> Header {
-    liberty::read_header(&case("header_ps.lib")).unwrap()
+    shipped::read_header(&case("header_ps.lib")).unwrap()
 }
-
-#[test]
-fn unit_scales() {
-    let mut header = kit_header();
-    header.time_unit = "100ps".into();
-    assert!(close(header.time_seconds().unwrap(), 1e-10));
-    header.time_unit = "1ns".into();
-    assert!(close(header.time_seconds().unwrap(), 1e-9));
-    for bad in ["1xs", "ps", "", "-1ps", "0ps", "1Ps", "1psec"] {
-        header.time_unit = bad.into();
-        assert!(header.time_seconds().is_err(), "{bad}");
-    }
-
-    header.capacitive_load_unit = (1.0, "pf".into());
-    assert!(close(header.capacitance_farads().unwrap(), 1e-12));
-    header.capacitive_load_unit = (1.0, "xf".into());
-    assert!(header.capacitance_farads().is_err());
-
-    header.leakage_power_unit = "1nW".into();
-    assert!(close(header.leakage_watts().unwrap(), 1e-9));
-    header.leakage_power_unit = "1pJ".into();
-    assert!(header.leakage_watts().is_err());
-
-    header.voltage_unit = "1mV".into();
-    assert!(close(header.voltage_volts().unwrap(), 1e-3));
-    header.voltage_unit = "1".into();
-    assert!(header.voltage_volts().is_err());
-}
-
-// index of a shipped cell
-
-#[test]
-fn shipped_inverter_index() {
-    let (slews, loads) = liberty::shipped_index("INVx1_ASAP7_75t_R").unwrap();
-    assert_eq!(slews, doubling(5.0, 7));
-    assert_eq!(loads, doubling(0.72, 7));
-}
-
-#[test]
-fn shipped_index_unknown_cell() {
-    let message = error_text(liberty::shipped_index("nokit"));
-    assert!(message.contains("nokit"), "{message}");
-    let message = error_text(liberty::shipped_index("nokit_ASAP7_75t_R"));
-    assert!(message.contains("nokit_ASAP7_75t_R"), "{message}");
-}
-
-#[test]
-fn index_cases() {
-    let path = case("index_cases.lib");
-    let (slews, loads) = liberty::file_index(&path, "SHARED").unwrap().unwrap();
-    assert_eq!(slews, [5.0, 10.0]);
-    assert_eq!(loads, [0.72, 1.44]);
-
-    let message = error_text(liberty::file_index(&path, "SKEWED"));
-    assert!(message.contains("index_cases.lib:68:") && message.contains("fall_transition"), "{message}");
-
-    let message = error_text(liberty::file_index(&path, "SWAPPED"));
-    assert!(message.contains("swapped_2x2"), "{message}");
-
-    let message = error_text(liberty::file_index(&path, "NORISE"));
-    assert!(message.contains("no cell_rise"), "{message}");
-
-    assert!(liberty::file_index(&path, "nokit").unwrap().is_none());
-}
-
-// writer
 
 fn table(seed: f64) -> Table {
     Table {
@@ -297,16 +88,16 @@ fn write(cell: &CellTables, header: &Header, corner: &Corner) -> String {
 }
 
 fn number(group: &Group, name: &str) -> f64 {
-    liberty::parse_number(group.simple(name).unwrap_or_else(|| panic!("no {name}"))).unwrap()
+    shipped::parse_number(group.simple(name).unwrap_or_else(|| panic!("no {name}"))).unwrap()
 }
 
 fn read_table(group: &Group) -> Table {
-    let axis = |name: &str| liberty::parse_numbers(&group.complex(name).unwrap().join(",")).unwrap();
+    let axis = |name: &str| shipped::parse_numbers(&group.complex(name).unwrap().join(",")).unwrap();
     let rows = group.complex("values").unwrap();
     Table {
         index_1: axis("index_1"),
         index_2: axis("index_2"),
-        values: rows.iter().map(|row| liberty::parse_numbers(row).unwrap()).collect(),
+        values: rows.iter().map(|row| shipped::parse_numbers(row).unwrap()).collect(),
     }
 }
 
@@ -413,10 +204,10 @@ fn parse_back_kit_units() {
     let header = kit_header();
     let cell = sample();
     let text = write(&cell, &header, &Corner::REFERENCE);
-    let library = liberty::parse(&text, Path::new("parse_back.lib")).unwrap();
+    let library = shipped::parse(&text, Path::new("parse_back.lib")).unwrap();
 
     assert_eq!(library.args, ["shard_R_tt"]);
-    assert_eq!(liberty::Header::from_library(&library, Path::new("parse_back.lib")).unwrap(), header);
+    assert_eq!(shipped::Header::from_library(&library, Path::new("parse_back.lib")).unwrap(), header);
     assert_eq!(library.simple("delay_model"), Some("table_lookup"));
     assert_eq!(number(&library, "nom_voltage"), 0.7);
     assert_eq!(number(&library, "nom_temperature"), 25.0);
@@ -434,20 +225,20 @@ fn parse_back_kit_units() {
 
 #[test]
 fn parse_back_shipped_header() {
-    let header = liberty::shipped_header(Flavour::R).unwrap();
+    let header = shipped::shipped_header(Flavour::R).unwrap();
     let cell = sample();
     let text = write(&cell, &header, &Corner::REFERENCE);
-    let library = liberty::parse(&text, Path::new("parse_back.lib")).unwrap();
+    let library = shipped::parse(&text, Path::new("parse_back.lib")).unwrap();
     check_cell(&library, &cell, [1.0, 1.0, 1.0, 1.0]);
 }
 
 #[test]
 fn parse_back_nanoseconds() {
-    let header = liberty::read_header(&case("header_1ns.lib")).unwrap();
+    let header = shipped::read_header(&case("header_1ns.lib")).unwrap();
     assert_eq!(header.time_unit, "1ns");
     let cell = sample();
     let text = write(&cell, &header, &Corner::REFERENCE);
-    let library = liberty::parse(&text, Path::new("parse_back.lib")).unwrap();
+    let library = shipped::parse(&text, Path::new("parse_back.lib")).unwrap();
     assert_eq!(library.simple("time_unit"), Some("1ns"));
     check_cell(&library, &cell, [1e-3, 1.0, 1.0, 1.0]);
 
@@ -465,7 +256,7 @@ fn parse_back_other_units() {
     header.voltage_unit = "1mV".into();
     let cell = sample();
     let text = write(&cell, &header, &Corner::REFERENCE);
-    let library = liberty::parse(&text, Path::new("parse_back.lib")).unwrap();
+    let library = shipped::parse(&text, Path::new("parse_back.lib")).unwrap();
     assert_eq!(number(&library, "nom_voltage"), 700.0);
     // energy unit is 1 pF times (1 mV) squared, which is 1e-18 J
     check_cell(&library, &cell, [1.0, 1e-3, 1e-3, 1e3]);
@@ -477,7 +268,7 @@ fn extrapolated_temperatures() {
     for (temp, extrapolated) in [(125.0, false), (125.1, true), (-40.0, false), (-40.1, true)] {
         let corner = Corner::new(Process::TT, 0.7, temp).unwrap();
         let text = liberty::write_header(&header, &corner, Flavour::R).unwrap() + liberty::library_end();
-        let library = liberty::parse(&text, Path::new("corner.lib")).unwrap();
+        let library = shipped::parse(&text, Path::new("corner.lib")).unwrap();
         let conditions = library.simple("default_operating_conditions").unwrap();
         let comment = library.simple("comment").unwrap();
         assert_eq!(conditions.contains("EXTRAPOLATED"), extrapolated, "{temp}: {conditions}");
@@ -487,7 +278,7 @@ fn extrapolated_temperatures() {
     }
     let corner = Corner::new(Process::TT, 0.5, -40.0).unwrap();
     let text = liberty::write_header(&header, &corner, Flavour::SL).unwrap() + liberty::library_end();
-    let library = liberty::parse(&text, Path::new("corner.lib")).unwrap();
+    let library = shipped::parse(&text, Path::new("corner.lib")).unwrap();
     assert_eq!(library.args, ["shard_SL_tt_0p50v_m40c"]);
     assert_eq!(library.simple("default_operating_conditions"), Some("PVT_0P5V_M40C"));
 }
@@ -533,40 +324,4 @@ fn writer_rejects_bad_tables() {
     bad.time_unit = "1xs".into();
     assert!(liberty::write_fragment(&sample(), &bad).is_err());
     assert!(liberty::write_header(&bad, &Corner::REFERENCE, Flavour::R).is_err());
-}
-
-// LEF
-
-#[test]
-fn shipped_inverter_area() {
-    assert_eq!(lef::area("INVx1_ASAP7_75t_R").unwrap(), 0.162 * 0.27);
-    assert_eq!(lef::area("INVx1_ASAP7_75t_L").unwrap(), 0.162 * 0.27);
-    assert_eq!(lef::area("INVx1_ASAP7_75t_SL").unwrap(), 0.162 * 0.27);
-    assert!(lef::area("nokit").is_err());
-    let message = error_text(lef::area("nokit_ASAP7_75t_R"));
-    assert!(message.contains("no MACRO nokit_ASAP7_75t_R"), "{message}");
-}
-
-#[test]
-fn lef_cases() {
-    let path = case("cells.lef");
-    assert_eq!(lef::cell_area(&path, "WIDE").unwrap(), 0.324 * 0.27);
-
-    let message = error_text(lef::cell_area(&path, "nokit"));
-    assert!(message.contains("cells.lef") && message.contains("no MACRO nokit"), "{message}");
-    let message = error_text(lef::cell_area(&path, "NOBY"));
-    assert!(message.contains("cells.lef:28:"), "{message}");
-    let message = error_text(lef::cell_area(&path, "NOSIZE"));
-    assert!(message.contains("cells.lef:31:") && message.contains("no SIZE"), "{message}");
-    let message = error_text(lef::cell_area(&path, "TWICE"));
-    assert!(message.contains("cells.lef:37:"), "{message}");
-    let message = error_text(lef::cell_area(&path, "FLAT"));
-    assert!(message.contains("cells.lef:41:"), "{message}");
-    // the site has a SIZE of its own, which must not be taken for a macro
-    assert!(lef::cell_area(&path, "coresite").is_err());
-
-    let message = error_text(lef::cell_area(&case("unterminated.lef"), "WIDE"));
-    assert!(message.contains("unterminated.lef:3:"), "{message}");
-    let message = error_text(lef::cell_area(&case("nokit.lef"), "WIDE"));
-    assert!(message.contains("nokit.lef"), "{message}");
 }
