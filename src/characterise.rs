@@ -247,7 +247,7 @@ pub fn entry(
 pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]) -> Result<Job> {
     let cell = &prepared.cell;
     let outputs = &prepared.function.outputs;
-    let deck = deck::leakage_deck(&cell.name, &cell.ports, inputs, outputs, &setup.corner, &setup.model)?;
+    let deck = deck::leakage_deck(&cell.name, &cell.ports, inputs, outputs, &setup.corner, &setup.model, setup.options.as_deref())?;
     let vector = vector_of(&prepared.function, inputs);
     let vdd = setup.corner.vdd;
     let rails = outputs

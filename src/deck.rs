@@ -251,6 +251,7 @@ pub fn leakage_deck(
     outputs: &[String],
     corner: &Corner,
     model: &Path,
+    options: Option<&str>,
 ) -> Result<String> {
     let vdd = corner.vdd;
     let input_sources = inputs
@@ -276,7 +277,7 @@ pub fn leakage_deck(
             ("state", side_label(inputs)),
             ("corner", corner.name()),
             ("model", model.display().to_string()),
-            ("corner_part", corner_part(vdd, corner.temp, None)),
+            ("corner_part", corner_part(vdd, corner.temp, options)),
             ("input_sources", input_sources),
             ("ports", ports.join(" ")),
             ("power_sum", power_sum),
@@ -374,7 +375,7 @@ mod tests {
         let ports: Vec<String> = ["VSS", "VDD", "A", "B", "Y"].iter().map(|s| s.to_string()).collect();
         let inputs = vec![("A".to_string(), true), ("B".to_string(), false)];
         let corner = Corner::new(Process::TT, 0.7, 25.0).unwrap();
-        let deck = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &inputs, &["Y".into()], &corner, Path::new("/m.pm")).unwrap();
+        let deck = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &inputs, &["Y".into()], &corner, Path::new("/m.pm"), None).unwrap();
         assert!(deck.contains("let leakage_power = -vdd#branch*0.700000 - vA#branch*0.700000\n"));
         assert!(deck.contains("vA A 0 0.700000\nvB B 0 0\n"));
         assert!(deck.contains("let out_y = v(y)\nprint out_y"));

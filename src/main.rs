@@ -48,6 +48,15 @@ enum Command {
         #[arg(long, default_value = "build/tables")]
         tables: PathBuf,
     },
+    /// the name of the corner at a supply and temperature
+    Corner {
+        #[arg(long)]
+        vdd: f64,
+        #[arg(long, allow_negative_numbers = true)]
+        temp: f64,
+        #[arg(long, default_value = "TT")]
+        model: String,
+    },
     /// studies that choose run settings
     Study {
         #[command(subcommand)]
@@ -57,7 +66,7 @@ enum Command {
 
 #[derive(Subcommand)]
 enum Study {
-    /// times every arc state of each cell on its whole grid under each solver setting
+    /// runs every leakage state and the four corner entries of every arc state under each solver setting
     Solver {
         #[command(flatten)]
         at: StudyAt,
@@ -112,6 +121,10 @@ fn run(cli: Cli) -> Result<()> {
             }
             let corner = Corner::new(Process::parse(&model)?, vdd, temp)?;
             write_direct(&corner, &resolve_cells(&cells)?, &out, &runs, &tables, jobs_or_cores(jobs))
+        }
+        Command::Corner { vdd, temp, model } => {
+            println!("{}", Corner::new(Process::parse(&model)?, vdd, temp)?.name());
+            Ok(())
         }
         Command::Study { study: Study::Solver { at, options, runs } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
@@ -230,45 +243,77 @@ fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tabl
 }
 
 fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Path, jobs: usize) -> Result<()> {
-    println!("| cell | corner | options | transients | failed | wall s | CPU s per transient |");
-    println!("|---|---|---|---|---|---|---|");
+    struct Batch {
+        cell: String,
+        option: String,
+        states: usize,
+        list: Vec<ngspice::Job>,
+    }
+
+    // every input state, then the four corner entries of every arc state
+    let mut batches = Vec::new();
     for (flavour, names) in flavour_of_all(cells)? {
         for name in &names {
             let prepared = characterise::prepare(name)?;
+            let last_slew = *prepared.slews.last().context("empty slew index")?;
+            let last_load = *prepared.loads.last().context("empty load index")?;
+            let entries = [
+                (prepared.slews[0], prepared.loads[0]),
+                (prepared.slews[0], last_load),
+                (last_slew, prepared.loads[0]),
+                (last_slew, last_load),
+            ];
             for option in options {
-                let folder = runs.join(corner.name()).join(option.replace([' ', '='], "_"));
-                let mut setup = Setup::new(corner.clone(), flavour, &folder, jobs)?;
+                let mut setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
                 setup.options = Some(if option == "default" { String::new() } else { option.clone() });
-                let mut list = Vec::new();
+                let states = 1usize << prepared.function.inputs.len();
+                let mut list = (0..states)
+                    .map(|v| characterise::leakage_job(&setup, &prepared, &characterise::state_of(&prepared.function, v)))
+                    .collect::<Result<Vec<_>>>()?;
                 for arc in &prepared.arcs {
-                    for &slew in &prepared.slews {
-                        for &load in &prepared.loads {
-                            list.push(characterise::arc_job(&setup, &prepared, arc, slew, load)?.0);
-                        }
+                    for &(slew, load) in &entries {
+                        list.push(characterise::arc_job(&setup, &prepared, arc, slew, load)?.0);
                     }
                 }
-                let started = Instant::now();
-                let results = ngspice::run_all(&list, &folder, jobs);
-                let wall = started.elapsed().as_secs_f64();
-                let failed: Vec<&String> = results
-                    .iter()
-                    .zip(&list)
-                    .filter(|(r, _)| r.is_err())
-                    .map(|(_, job)| &job.name)
-                    .collect();
-                let cpu = analysis_seconds(&list, &folder)?;
-                println!(
-                    "| {name} | {} | {option} | {} | {} | {wall:.1} | {:.3} |",
-                    corner.name(),
-                    list.len(),
-                    failed.len(),
-                    cpu / list.len() as f64
-                );
-                for job in failed.iter().take(3) {
-                    eprintln!("  failed: {job}");
-                }
+                batches.push(Batch { cell: name.clone(), option: option.clone(), states, list });
             }
         }
+    }
+
+    // one pool for the whole study, so no cell waits on another's slowest run
+    let folder = runs.join(corner.name());
+    let all: Vec<ngspice::Job> = batches.iter().flat_map(|b| b.list.iter().cloned()).collect();
+    let mut results = ngspice::run_all(&all, &folder, jobs).into_iter();
+
+    println!("| cell | corner | options | .op runs | .op failed | transients | transients failed | CPU s per transient |");
+    println!("|---|---|---|---|---|---|---|---|");
+    let mut any_failed = false;
+    for batch in &batches {
+        let outcome: Vec<Result<ngspice::Values>> = results.by_ref().take(batch.list.len()).collect();
+        let failed: Vec<usize> = (0..outcome.len()).filter(|&i| outcome[i].is_err()).collect();
+        let op_failed = failed.iter().filter(|&&i| i < batch.states).count();
+        let passed: Vec<ngspice::Job> = (batch.states..outcome.len())
+            .filter(|&i| outcome[i].is_ok())
+            .map(|i| batch.list[i].clone())
+            .collect();
+        let cpu = analysis_seconds(&passed, &folder)?;
+        println!(
+            "| {} | {} | {} | {} | {op_failed} | {} | {} | {:.3} |",
+            batch.cell,
+            corner.name(),
+            batch.option,
+            batch.states,
+            batch.list.len() - batch.states,
+            failed.len() - op_failed,
+            cpu / passed.len().max(1) as f64
+        );
+        for &i in &failed {
+            eprintln!("  failed under {}: {}", batch.option, batch.list[i].name);
+        }
+        any_failed |= !failed.is_empty();
+    }
+    if any_failed {
+        bail!("runs failed; they are listed above");
     }
     Ok(())
 }
@@ -363,7 +408,7 @@ mod tests {
     #[test]
     fn cell_lists() {
         assert_eq!(resolve_cells("A_ASAP7_75t_R, B_ASAP7_75t_L").unwrap(), vec!["A_ASAP7_75t_R", "B_ASAP7_75t_L"]);
-        assert_eq!(resolve_cells("tests/cases/ci_cells.txt").unwrap().len(), 3);
+        assert_eq!(resolve_cells("tests/cases/ci_cells.txt").unwrap().len(), 11);
         assert!(resolve_cells("tests/cases/nokit.txt").is_err());
         assert!(resolve_cells(" , ").is_err());
         assert!(resolve_cells("nokit*").is_err());
