@@ -4,5 +4,6 @@ pub mod kit;
 pub mod lef;
 pub mod liberty;
 pub mod logic;
+pub mod mapping;
 pub mod netlist;
 pub mod ngspice;

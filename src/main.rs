@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 
 use shard::characterise::{self, Setup};
 use shard::kit::{self, Corner, Flavour, Process};
-use shard::{deck, liberty, logic, ngspice};
+use shard::{deck, liberty, logic, mapping, ngspice};
 
 #[derive(Parser)]
 #[command(name = "shard", about = "re-characterises ASAP7 cells at new supplies and temperatures with ngspice")]
@@ -47,6 +47,13 @@ enum Command {
         /// measured tables as JSON, beside the fragments' corner
         #[arg(long, default_value = "build/tables")]
         tables: PathBuf,
+    },
+    /// checks that a Yosys JSON netlist holds only cells of one Liberty file
+    Mapped {
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long)]
+        netlist: PathBuf,
     },
     /// studies that choose run settings
     Study {
@@ -112,6 +119,10 @@ fn run(cli: Cli) -> Result<()> {
             }
             let corner = Corner::new(Process::parse(&model)?, vdd, temp)?;
             write_direct(&corner, &resolve_cells(&cells)?, &out, &runs, &tables, jobs_or_cores(jobs))
+        }
+        Command::Mapped { lib, netlist } => {
+            print!("{}", mapping::table(&mapping::check_files(&lib, &netlist)?));
+            Ok(())
         }
         Command::Study { study: Study::Solver { at, options, runs } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
