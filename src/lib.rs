@@ -4,6 +4,7 @@ pub mod kit;
 pub mod lef;
 pub mod liberty;
 pub mod logic;
+pub mod mapping;
 pub mod netlist;
 pub mod ngspice;
 pub mod shipped;

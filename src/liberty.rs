@@ -1,3 +1,4 @@
+use std::collections::BTreeSet;
 use std::fmt::Write as _;
 
 use anyhow::{Context, Result, bail};
@@ -29,7 +30,25 @@ fn extrapolated(corner: &Corner) -> bool {
     !(-40.0..=125.0).contains(&corner.temp)
 }
 
-pub fn write_header(header: &Header, corner: &Corner, flavour: Flavour) -> Result<String> {
+/// table size (slews by loads) to a template name; ABC wants the template to match every table it names
+pub fn template_name(kind: &str, rows: usize, columns: usize) -> String {
+    format!("{kind}_template_{rows}x{columns}")
+}
+
+/// every table size of the cells, for the header's templates
+pub fn table_sizes(cells: &[&CellTables]) -> BTreeSet<(usize, usize)> {
+    cells
+        .iter()
+        .flat_map(|cell| &cell.outputs)
+        .flat_map(|output| &output.timing)
+        .map(|arc| (arc.cell_rise.index_1.len(), arc.cell_rise.index_2.len()))
+        .collect()
+}
+
+pub fn write_header(header: &Header, corner: &Corner, flavour: Flavour, sizes: &BTreeSet<(usize, usize)>) -> Result<String> {
+    if sizes.is_empty() {
+        bail!("no table size for the header's templates");
+    }
     let volts = corner.vdd / header.voltage_volts()?;
     header.time_seconds()?;
     header.capacitance_farads()?;
@@ -90,17 +109,20 @@ pub fn write_header(header: &Header, corner: &Corner, flavour: Flavour) -> Resul
     writeln!(w, "  }}")?;
     writeln!(w, "  default_operating_conditions : {conditions};")?;
 
-    // every table gives its own breakpoints, so the template grid is a placeholder
-    for (kind, name, variable_1) in [
-        ("lu_table_template", "delay_template", "input_net_transition"),
-        ("power_lut_template", "energy_template", "input_transition_time"),
-    ] {
-        writeln!(w, "  {kind} ({name}) {{")?;
-        writeln!(w, "    variable_1 : {variable_1};")?;
-        writeln!(w, "    variable_2 : total_output_net_capacitance;")?;
-        writeln!(w, "    index_1 (\"1, 2\");")?;
-        writeln!(w, "    index_2 (\"1, 2\");")?;
-        writeln!(w, "  }}")?;
+    // every table gives its own breakpoints, so a template's index only fixes the size
+    let placeholder = |count: usize| (1..=count).map(|i| i.to_string()).collect::<Vec<_>>().join(", ");
+    for &(rows, columns) in sizes {
+        for (group, kind, variable_1) in [
+            ("lu_table_template", "delay", "input_net_transition"),
+            ("power_lut_template", "energy", "input_transition_time"),
+        ] {
+            writeln!(w, "  {group} ({}) {{", template_name(kind, rows, columns))?;
+            writeln!(w, "    variable_1 : {variable_1};")?;
+            writeln!(w, "    variable_2 : total_output_net_capacitance;")?;
+            writeln!(w, "    index_1 (\"{}\");", placeholder(rows))?;
+            writeln!(w, "    index_2 (\"{}\");", placeholder(columns))?;
+            writeln!(w, "  }}")?;
+        }
     }
     Ok(out)
 }
@@ -119,7 +141,7 @@ struct Scales {
 fn write_table(
     w: &mut String,
     name: &str,
-    template: &str,
+    kind: &str,
     table: &Table,
     scales: (f64, f64, f64),
 ) -> Result<()> {
@@ -136,6 +158,7 @@ fn write_table(
         );
     }
     let pad = "        ";
+    let template = template_name(kind, table.index_1.len(), table.index_2.len());
     writeln!(w, "{pad}{name} ({template}) {{")?;
     writeln!(w, "{pad}  index_1 (\"{}\");", number_list(&table.index_1, slew_scale)?)?;
     writeln!(w, "{pad}  index_2 (\"{}\");", number_list(&table.index_2, load_scale)?)?;
@@ -190,11 +213,11 @@ fn write_output(w: &mut String, output: &OutputPin, inputs: &[InputPin], scales:
             writeln!(w, "        when : \"{}\";", when(side))?;
             writeln!(w, "        sdf_cond : \"{}\";", sdf_cond(side))?;
         }
-        write_table(w, "cell_rise", "delay_template", &arc.cell_rise, delay).with_context(context)?;
-        write_table(w, "rise_transition", "delay_template", &arc.rise_transition, delay)
+        write_table(w, "cell_rise", "delay", &arc.cell_rise, delay).with_context(context)?;
+        write_table(w, "rise_transition", "delay", &arc.rise_transition, delay)
             .with_context(context)?;
-        write_table(w, "cell_fall", "delay_template", &arc.cell_fall, delay).with_context(context)?;
-        write_table(w, "fall_transition", "delay_template", &arc.fall_transition, delay)
+        write_table(w, "cell_fall", "delay", &arc.cell_fall, delay).with_context(context)?;
+        write_table(w, "fall_transition", "delay", &arc.fall_transition, delay)
             .with_context(context)?;
         writeln!(w, "      }}")?;
     }
@@ -205,8 +228,8 @@ fn write_output(w: &mut String, output: &OutputPin, inputs: &[InputPin], scales:
         if let Some(side) = &arc.side {
             writeln!(w, "        when : \"{}\";", when(side))?;
         }
-        write_table(w, "rise_power", "energy_template", &arc.rise_power, energy).with_context(context)?;
-        write_table(w, "fall_power", "energy_template", &arc.fall_power, energy).with_context(context)?;
+        write_table(w, "rise_power", "energy", &arc.rise_power, energy).with_context(context)?;
+        write_table(w, "fall_power", "energy", &arc.fall_power, energy).with_context(context)?;
         writeln!(w, "      }}")?;
     }
     writeln!(w, "    }}")?;

@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 
 use shard::characterise::{self, Setup};
 use shard::kit::{self, Corner, Flavour, Process};
-use shard::{deck, liberty, logic, ngspice};
+use shard::{deck, liberty, logic, mapping, ngspice};
 
 #[derive(Parser)]
 #[command(name = "shard", about = "re-characterises ASAP7 cells at new supplies and temperatures with ngspice")]
@@ -56,6 +56,13 @@ enum Command {
         temp: f64,
         #[arg(long, default_value = "TT")]
         model: String,
+    },
+    /// checks that a Yosys JSON netlist holds only cells of one Liberty file
+    Mapped {
+        #[arg(long)]
+        lib: PathBuf,
+        #[arg(long)]
+        netlist: PathBuf,
     },
     /// studies that choose run settings
     Study {
@@ -124,6 +131,10 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Corner { vdd, temp, model } => {
             println!("{}", Corner::new(Process::parse(&model)?, vdd, temp)?.name());
+            Ok(())
+        }
+        Command::Mapped { lib, netlist } => {
+            print!("{}", mapping::table(&mapping::check_files(&lib, &netlist)?));
             Ok(())
         }
         Command::Study { study: Study::Solver { at, options, runs } } => {
@@ -221,6 +232,7 @@ fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tabl
     for (flavour, names) in flavour_of_all(cells)? {
         let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
         let mut fragments = Vec::new();
+        let mut measured_cells = Vec::new();
         for name in &names {
             let started = Instant::now();
             let prepared = characterise::prepare(name)?;
@@ -228,10 +240,12 @@ fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tabl
             let fragment = liberty::write_fragment(&measured, &setup.header)?;
             let json = serde_json::to_string_pretty(&measured)?;
             fragments.push((name.clone(), fragment, json));
+            measured_cells.push(measured);
             eprintln!("{name} at {}: {:.1} s", corner.name(), started.elapsed().as_secs_f64());
         }
         // nothing is written until every cell of the flavour has passed
-        let header = liberty::write_header(&setup.header, corner, flavour)?;
+        let sizes = liberty::table_sizes(&measured_cells.iter().collect::<Vec<_>>());
+        let header = liberty::write_header(&setup.header, corner, flavour, &sizes)?;
         write_atomic(&corner_dir.join(format!("header_{}.lib", flavour.name())), &header)?;
         write_atomic(&corner_dir.join("end.lib"), liberty::library_end())?;
         for (name, fragment, json) in fragments {

@@ -1,3 +1,4 @@
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 
 use shard::kit::{Corner, Flavour, Process};
@@ -81,7 +82,8 @@ fn sample() -> CellTables {
 }
 
 fn write(cell: &CellTables, header: &Header, corner: &Corner) -> String {
-    let mut text = liberty::write_header(header, corner, Flavour::R).unwrap();
+    let sizes = liberty::table_sizes(&[cell]);
+    let mut text = liberty::write_header(header, corner, Flavour::R, &sizes).unwrap();
     text.push_str(&liberty::write_fragment(cell, header).unwrap());
     text.push_str(liberty::library_end());
     text
@@ -262,12 +264,67 @@ fn parse_back_other_units() {
     check_cell(&library, &cell, [1.0, 1e-3, 1e-3, 1e3]);
 }
 
+fn square() -> BTreeSet<(usize, usize)> {
+    BTreeSet::from([(7, 7)])
+}
+
+#[test]
+fn templates_match_every_table_size() {
+    let header = kit_header();
+    let cell = sample();
+    let mut wide = sample();
+    wide.cell = "NAND2_WIDE".into();
+    let timing = &mut wide.outputs[0].timing[0];
+    for table in [
+        &mut timing.cell_rise,
+        &mut timing.cell_fall,
+        &mut timing.rise_transition,
+        &mut timing.fall_transition,
+        &mut timing.rise_power,
+        &mut timing.fall_power,
+    ] {
+        table.index_2.push(table.index_2.last().unwrap() * 2.0);
+        for row in &mut table.values {
+            row.push(row.last().unwrap() + 1.0);
+        }
+    }
+    let sizes = liberty::table_sizes(&[&cell, &wide]);
+    assert_eq!(sizes.len(), 2, "{sizes:?}");
+    let mut text = liberty::write_header(&header, &Corner::REFERENCE, Flavour::R, &sizes).unwrap();
+    text.push_str(&liberty::write_fragment(&cell, &header).unwrap());
+    text.push_str(&liberty::write_fragment(&wide, &header).unwrap());
+    text.push_str(liberty::library_end());
+    let library = shipped::parse(&text, Path::new("sizes.lib")).unwrap();
+
+    // every table names a template of its own size
+    let mut checked = 0;
+    for cell in library.groups("cell") {
+        for pin in cell.groups("pin") {
+            for timing in pin.groups("timing") {
+                for table in timing.subgroups() {
+                    let template = &table.args[0];
+                    let declared = library
+                        .groups("lu_table_template")
+                        .chain(library.groups("power_lut_template"))
+                        .find(|t| &t.args[0] == template)
+                        .unwrap_or_else(|| panic!("{template} is not declared"));
+                    let count = |group: &Group, name: &str| group.complex(name).unwrap().join(",").split(',').count();
+                    assert_eq!(count(declared, "index_1"), count(table, "index_1"), "{template}");
+                    assert_eq!(count(declared, "index_2"), count(table, "index_2"), "{template}");
+                    checked += 1;
+                }
+            }
+        }
+    }
+    assert!(checked > 0);
+}
+
 #[test]
 fn extrapolated_temperatures() {
     let header = kit_header();
     for (temp, extrapolated) in [(125.0, false), (125.1, true), (-40.0, false), (-40.1, true)] {
         let corner = Corner::new(Process::TT, 0.7, temp).unwrap();
-        let text = liberty::write_header(&header, &corner, Flavour::R).unwrap() + liberty::library_end();
+        let text = liberty::write_header(&header, &corner, Flavour::R, &square()).unwrap() + liberty::library_end();
         let library = shipped::parse(&text, Path::new("corner.lib")).unwrap();
         let conditions = library.simple("default_operating_conditions").unwrap();
         let comment = library.simple("comment").unwrap();
@@ -277,7 +334,7 @@ fn extrapolated_temperatures() {
         assert_eq!(number(&library, "nom_temperature"), temp);
     }
     let corner = Corner::new(Process::TT, 0.5, -40.0).unwrap();
-    let text = liberty::write_header(&header, &corner, Flavour::SL).unwrap() + liberty::library_end();
+    let text = liberty::write_header(&header, &corner, Flavour::SL, &square()).unwrap() + liberty::library_end();
     let library = shipped::parse(&text, Path::new("corner.lib")).unwrap();
     assert_eq!(library.args, ["shard_SL_tt_0p50v_m40c"]);
     assert_eq!(library.simple("default_operating_conditions"), Some("PVT_0P5V_M40C"));
@@ -323,5 +380,6 @@ fn writer_rejects_bad_tables() {
     let mut bad = header.clone();
     bad.time_unit = "1xs".into();
     assert!(liberty::write_fragment(&sample(), &bad).is_err());
-    assert!(liberty::write_header(&bad, &Corner::REFERENCE, Flavour::R).is_err());
+    assert!(liberty::write_header(&bad, &Corner::REFERENCE, Flavour::R, &square()).is_err());
+    assert!(liberty::write_header(&header, &Corner::REFERENCE, Flavour::R, &BTreeSet::new()).is_err());
 }
