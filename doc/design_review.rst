@@ -18,12 +18,16 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - fix
      - test or run
    * - R1
-     - The SL inversion point lies near 0.40 V and L near 0.49 V, below an anchor set that started
-       at 0.45 V, and the slope's sign change moved 13 to 43 mV with the temperature pair.
+     - The inversion points were placed near 0.40 V (SL) and 0.49 V (L), below the lowest anchor
+       of 0.45 V. These figures were wrong. In the direct runs of the plan's later review (R17),
+       INVx1 at a 40 ps edge and 2.5 fF has equal fall delays at -40 C and 125 C near 0.70 V (R),
+       0.65 V (L) and 0.57 V (SL), where only 0.55 V and 0.70 V were anchors. That sweep has not
+       been run here.
      - high
-     - Anchors reach 0.35 V. The inversion point is the supply where the delays at -40 C and
-       125 C are equal.
-     - Not built: the direct INVx1 sweep per flavour (``spec:fit:inversion``).
+     - Anchors reach 0.35 V and one stands at 0.625 V. The inversion point is the supply where
+       the delays at -40 C and 125 C are equal, reported with an interval from the fit's
+       leave-one-anchor-out error, and a direct INVx1 sweep in 10 mV steps must cross inside it.
+     - Not built: the inversion report and its direct sweep per flavour (``spec:fit:inversion``).
    * - R2
      - At -40 C the ``.op`` supply current of INVx1 comes in steps of 1.1e-13 A, so a floor taken
        as the difference of two tolerance settings is zero.

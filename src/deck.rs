@@ -8,9 +8,10 @@ const ARC_TEMPLATE: &str = include_str!("../templates/arc.sp");
 const LEAKAGE_TEMPLATE: &str = include_str!("../templates/leakage.sp");
 
 /// solver setting of every deck, and of signoff's [spice] options. It has no shunt, because
-/// 1e12 ohm on every node draws more than the leakage of a small cell, and the larger DC
-/// iteration count lets AOI22xp5_R find its operating point at 0.35 V, -40 C.
-pub const SOLVER_OPTIONS: &str = "klu itl1=500";
+/// 1e12 ohm on every node draws more than the leakage of a small cell. The DC iteration count of
+/// 2000 lets AOI22xp5_R find its operating point with every input low at 0.35 V, -40 C, where 500
+/// was not enough.
+pub const SOLVER_OPTIONS: &str = "klu itl1=2000";
 
 /// supplies, temperature and solver options: the one writer of the corner part of every deck
 pub fn corner_part(vdd: f64, temp: f64, options: Option<&str>) -> String {
@@ -316,10 +317,12 @@ mod tests {
 
     #[test]
     fn signoff_simulates_with_the_same_options() {
-        let text = std::fs::read_to_string("signoff/shard.toml").unwrap();
-        let config: toml::Table = toml::from_str(&text).unwrap();
-        let options = config["spice"]["options"].as_str().unwrap();
-        assert_eq!(options, SOLVER_OPTIONS);
+        for name in ["shard", "shard-full", "shard-extremes"] {
+            let text = std::fs::read_to_string(format!("signoff/{name}.toml")).unwrap();
+            let config: toml::Table = toml::from_str(&text).unwrap();
+            let options = config["spice"]["options"].as_str().unwrap();
+            assert_eq!(options, SOLVER_OPTIONS, "{name}");
+        }
     }
 
     #[test]

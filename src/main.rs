@@ -78,7 +78,7 @@ enum Study {
         #[command(flatten)]
         at: StudyAt,
         /// solver settings to compare; "default" is ngspice's own
-        #[arg(long, value_delimiter = ';', default_value = "default;klu;klu rshunt=1e12;klu itl1=500")]
+        #[arg(long, value_delimiter = ';', default_value = "klu itl1=500;klu itl1=2000;itl1=500")]
         options: Vec<String>,
         #[arg(long, default_value = "build/study/solver")]
         runs: PathBuf,

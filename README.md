@@ -2,17 +2,19 @@
 
 SHARD (Supply and Heat Alternate-corner Re-characterisation of Delay) re-characterises ASAP7 standard cells at supplies and temperatures that the kit's NLDM libraries do not carry. One Rust binary, `shard`, reads a cell's extracted netlist from the kit, finds its function and timing arcs, writes ngspice decks from the templates in `templates/`, runs them in batch mode and writes Liberty whose every number comes from those runs. Thresholds, slew derate and units are read from the kit's shipped Liberty header, and the index breakpoints from the shipped tables of the same cell (breakpoints only).
 
-This release characterises the first cells (INVx1, NAND2xp5 and AOI22xp5 in the R flavour) at the reference corner, TT models, 0.70 V and 25 C. What is not built yet is listed in `signoff/pending`.
+This release characterises the whole cell set (AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5, each in the R, L and SL flavours) at the reference corner, TT models, 0.70 V and 25 C. CI builds and signs off the R flavour of all eleven; the 33 cells are signed off with `signoff/shard-full.toml` in a session, and the last run's summary is in `reports/`. What is not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
-The reference-corner library of the first cells, written to `build/lib/ci/tt/shard_R_tt.lib`:
+The reference-corner library of the CI sample, written to `build/lib/ci/tt/shard_R_tt.lib`:
 
     make lib
 
-The tests, the library, the time-step check and the sign-off run:
+The library, the tests, the Yosys mapping, the time-step check and the sign-off run:
 
     make check
+
+`make lib` takes `CELLS` (a list file), `SAMPLE` (the folder under `build/lib/`) and `VDD` and `TEMP` for another corner, for example `make lib CELLS=tests/cases/full_cells.txt SAMPLE=full`. `make fragment CELL=NAME` re-characterises one cell and merges the library again.
 
 `.ci/run` runs `make check` on a fresh clone and prints `signoff/pending`.
 
@@ -24,6 +26,7 @@ The tests, the library, the time-step check and the sign-off run:
 | ngspice 45 with OSDI | every simulation; the kit's `bsimcmg.osdi` is loaded from `$PDK_ROOT` |
 | `signoff` | the project's sign-off, configured in `signoff/shard.toml` |
 | OpenSTA and Yosys | read the written Liberty, through `signoff` |
+| Yosys with ABC | maps `tests/cases/add4.v` onto every written library (`make map`) |
 | make | merges Liberty fragments and drives the checks |
 
 The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF and shipped Liberty under `$FLOW_HOME/platforms/asap7`. Nothing of the kit is copied into the repository.
@@ -36,7 +39,9 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 |---|---|
 | `shard arcs CELL [--json]` | prints the cell's function and every single-input transition that flips the output, with each sensitising side state and its sense |
 | `shard lib --vdd V --temp T --direct --cells LIST -o DIR` | measures every table of the listed cells at the corner and writes `DIR/CORNER/CELL.lib`, `DIR/CORNER/header_FLAVOUR.lib` and the library's closing `DIR/CORNER/end.lib` |
-| `shard study solver` | times every arc state of a cell on its whole grid under each solver setting |
+| `shard corner --vdd V --temp T` | prints the corner's name, for example `tt_0p35v_m40c` |
+| `shard mapped --lib FILE --netlist FILE` | fails when a Yosys netlist holds a generic gate or a cell that is not in the library |
+| `shard study solver` | runs the leakage `.op` of every input state and the four corner entries of every arc state under each solver setting, and times them |
 | `shard study timestep` | reruns three corner entries of every arc state at half the time-step limit and fails on a change over 0.2 % |
 
 `--cells` takes a list file, comma-separated names or a glob over kit cell names. Every command takes `--jobs N` (default: the number of cores). The reference manual is in `doc/`.
