@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 FRAGMENTS := build/frag
 CI_LIB := build/lib/$(SAMPLE)/tt/shard_R_tt.lib
 
-.PHONY: all shard lib test timestep signoff check clean
+.PHONY: all shard lib fragment test timestep signoff check clean
 
 all: lib
 
@@ -14,14 +14,24 @@ shard:
 
 $(SHARD): shard
 
-# reference corner, every table measured
-lib: shard
-	$(SHARD) lib --vdd 0.7 --temp 25 --direct --cells $(CELLS) -o $(FRAGMENTS) --jobs $(JOBS)
+define merge
 	mkdir -p $(dir $(CI_LIB))
 	{ cat $(FRAGMENTS)/tt/header_R.lib; \
 	  for cell in $$(sed 's/#.*//' $(CELLS)); do cat $(FRAGMENTS)/tt/$$cell.lib || exit 1; done; \
 	  cat $(FRAGMENTS)/tt/end.lib; } > $(CI_LIB).partial
 	mv $(CI_LIB).partial $(CI_LIB)
+endef
+
+# reference corner, every table measured
+lib: shard
+	$(SHARD) lib --vdd 0.7 --temp 25 --direct --cells $(CELLS) -o $(FRAGMENTS) --jobs $(JOBS)
+	$(merge)
+
+# one cell measured again into the fragments, then the library merged as by lib
+fragment: shard
+	@test -n "$(CELL)" || { echo "make fragment needs CELL=name"; exit 1; }
+	$(SHARD) lib --vdd 0.7 --temp 25 --direct --cells $(CELL) -o $(FRAGMENTS) --jobs $(JOBS)
+	$(merge)
 
 test:
 	cargo test --release --locked
