@@ -1,11 +1,13 @@
 SHARD := target/release/shard
 CELLS ?= tests/cases/ci_cells.txt
 SAMPLE ?= ci
+VDD ?= 0.7
+TEMP ?= 25
 JOBS ?= $(shell nproc)
 FRAGMENTS := build/frag
-CI_LIB := build/lib/$(SAMPLE)/tt/shard_R_tt.lib
+CORNER = $$($(SHARD) corner --vdd $(VDD) --temp $(TEMP))
 
-.PHONY: all shard lib fragment test timestep signoff check clean
+.PHONY: all shard lib merge fragment map test timestep signoff check clean
 
 all: lib
 
@@ -14,36 +16,56 @@ shard:
 
 $(SHARD): shard
 
-define merge
-	mkdir -p $(dir $(CI_LIB))
-	{ cat $(FRAGMENTS)/tt/header_R.lib; \
-	  for cell in $$(sed 's/#.*//' $(CELLS)); do cat $(FRAGMENTS)/tt/$$cell.lib || exit 1; done; \
-	  cat $(FRAGMENTS)/tt/end.lib; } > $(CI_LIB).partial
-	mv $(CI_LIB).partial $(CI_LIB)
-endef
-
-# reference corner, every table measured
+# every table measured at one corner, then one library per flavour
 lib: shard
-	$(SHARD) lib --vdd 0.7 --temp 25 --direct --cells $(CELLS) -o $(FRAGMENTS) --jobs $(JOBS)
-	$(merge)
+	$(SHARD) lib --vdd $(VDD) --temp $(TEMP) --direct --cells $(CELLS) -o $(FRAGMENTS) --jobs $(JOBS)
+	$(MAKE) --no-print-directory merge
 
-# one cell measured again into the fragments, then the library merged as by lib
+# header, the listed cells of the flavour, closing
+merge: shard
+	corner=$(CORNER); \
+	for flavour in R L SL; do \
+	  cells=$$(sed 's/#.*//' $(CELLS) | grep "_$${flavour}\b" || true); \
+	  [ -n "$$cells" ] || continue; \
+	  lib=build/lib/$(SAMPLE)/$$corner/shard_$${flavour}_$$corner.lib; \
+	  mkdir -p $$(dirname $$lib); \
+	  { cat $(FRAGMENTS)/$$corner/header_$$flavour.lib || exit 1; \
+	    for cell in $$cells; do cat $(FRAGMENTS)/$$corner/$$cell.lib || exit 1; done; \
+	    cat $(FRAGMENTS)/$$corner/end.lib || exit 1; } > $$lib.partial; \
+	  mv $$lib.partial $$lib; \
+	  echo "wrote $$lib"; \
+	done
+
+# one cell measured again into the fragments, then the libraries merged as by lib
 fragment: shard
 	@test -n "$(CELL)" || { echo "make fragment needs CELL=name"; exit 1; }
-	$(SHARD) lib --vdd 0.7 --temp 25 --direct --cells $(CELL) -o $(FRAGMENTS) --jobs $(JOBS)
-	$(merge)
+	$(SHARD) lib --vdd $(VDD) --temp $(TEMP) --direct --cells $(CELL) -o $(FRAGMENTS) --jobs $(JOBS)
+	$(MAKE) --no-print-directory merge
+
+# add4 mapped onto every library of the sample, leaving no generic gate
+# TMPDIR is kept short because ABC inside yosys can hang on a long one when TERM is unset or dumb
+map: shard
+	@libraries=$$(find build/lib/$(SAMPLE) -name '*.lib' 2>/dev/null | sort); \
+	if [ -z "$$libraries" ]; then echo "map: no library under build/lib/$(SAMPLE)" >&2; exit 1; fi; \
+	for library in $$libraries; do \
+	  netlist=build/map/$${library#build/lib/}; netlist=$${netlist%.lib}.json; \
+	  mkdir -p $$(dirname $$netlist); rm -f $$netlist; \
+	  echo "map: $$library"; \
+	  LIBERTY=$$library NETLIST=$$netlist TMPDIR=/tmp timeout 300 yosys -q -l $${netlist%.json}.log -c yosys/map.tcl || exit 1; \
+	  $(SHARD) mapped --lib $$library --netlist $$netlist || exit 1; \
+	done
 
 test:
 	cargo test --release --locked
 
 # halving the time-step limit must move no delay or slew by more than 0.2 %
 timestep: shard
-	$(SHARD) study timestep --cells $(CELLS) --vdd 0.7 --temp 25 --jobs $(JOBS)
+	$(SHARD) study timestep --cells $(CELLS) --vdd $(VDD) --temp $(TEMP) --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/shard.toml
 
-check: test lib timestep signoff
+check: lib test map timestep signoff
 
 clean:
 	rm -rf build

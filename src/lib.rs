@@ -4,5 +4,8 @@ pub mod kit;
 pub mod lef;
 pub mod liberty;
 pub mod logic;
+pub mod mapping;
 pub mod netlist;
 pub mod ngspice;
+pub mod shipped;
+pub mod tables;
