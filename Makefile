@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 FRAGMENTS := build/frag
 CORNER = $$($(SHARD) corner --vdd $(VDD) --temp $(TEMP))
 
-.PHONY: all shard lib merge map test timestep signoff check clean
+.PHONY: all shard lib merge fragment map test timestep signoff check clean
 
 all: lib
 
@@ -35,6 +35,12 @@ merge: shard
 	  mv $$lib.partial $$lib; \
 	  echo "wrote $$lib"; \
 	done
+
+# one cell measured again into the fragments, then the libraries merged as by lib
+fragment: shard
+	@test -n "$(CELL)" || { echo "make fragment needs CELL=name"; exit 1; }
+	$(SHARD) lib --vdd $(VDD) --temp $(TEMP) --direct --cells $(CELL) -o $(FRAGMENTS) --jobs $(JOBS)
+	$(MAKE) --no-print-directory merge
 
 # add4 mapped onto every library of the sample, leaving no generic gate
 # TMPDIR is kept short because ABC inside yosys can hang on a long one when TERM is unset or dumb
