@@ -14,7 +14,7 @@ the netlist as JSON into ``build/map/SAMPLE/``. The Yosys log is kept beside it.
 
 ABC is run with its classic mapper (``strash; dretime; map``) instead of Yosys's default ``&nf``
 script. The ABC inside Yosys 0.69 crashes in ``&nf`` on a library that contains AOI22xp5 but no
-buffer, which is the case for the CI sample. Yosys is started with ``TMPDIR=/tmp`` because ABC
+buffer (INVx1, NAND2xp5 and AOI22xp5 alone), and the classic mapper serves such a subset too. Yosys is started with ``TMPDIR=/tmp`` because ABC
 can hang on a long temporary path when ``TERM`` is unset or ``dumb``.
 
 The netlist is then checked with::

@@ -247,7 +247,7 @@ pub fn entry(
 pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]) -> Result<Job> {
     let cell = &prepared.cell;
     let outputs = &prepared.function.outputs;
-    let deck = deck::leakage_deck(&cell.name, &cell.ports, inputs, outputs, &setup.corner, &setup.model, setup.options.as_deref())?;
+    let deck = deck::leakage_deck(&cell.name, &cell.ports, &cell.devices, inputs, outputs, &setup.corner, &setup.model, setup.options.as_deref())?;
     let vector = vector_of(&prepared.function, inputs);
     let vdd = setup.corner.vdd;
     let rails = outputs
@@ -259,7 +259,7 @@ pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]
             swing: vdd,
         })
         .collect::<Vec<_>>();
-    let mut measures = vec!["supply_current".to_string(), "leakage_power".to_string()];
+    let mut measures = vec!["supply_current".to_string(), "source_power".to_string(), "leakage_power".to_string()];
     measures.extend(rails.iter().map(|r| r.measure.clone()));
     Ok(Job {
         name: format!("{} leakage {} at {}", cell.name, deck::side_label(inputs), setup.corner.name()),
@@ -391,9 +391,8 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     for (values, job) in leak_values.iter().zip(&leak_jobs) {
         let supply = value(values, "supply_current", &job.name)? * vdd;
         let total = value(values, "leakage_power", &job.name)?;
-        // printed to seven digits, so the two may differ in the last one
-        if supply < 0.0 || total < supply * (1.0 - 1e-5) {
-            bail!("{}: supply gives {supply:e} W and all sources {total:e} W, not a leakage drawn by the cell", job.name);
+        if !(total > 0.0 && total.is_finite()) {
+            bail!("{}: the devices take {total:e} W, not a leakage drawn by the cell", job.name);
         }
         supply_watts.push(supply);
         leak_watts.push(total);

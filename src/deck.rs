@@ -3,6 +3,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 
 use crate::kit::{Corner, format_number};
+use crate::netlist::Device;
 
 const ARC_TEMPLATE: &str = include_str!("../templates/arc.sp");
 const LEAKAGE_TEMPLATE: &str = include_str!("../templates/leakage.sp");
@@ -245,9 +246,35 @@ pub fn halve_time_step(deck: &str, t_max: f64) -> Result<String> {
     Ok(deck.replacen(line, &changed, 1).replacen(stop, &format!("stop after {}", 2 * steps), 1))
 }
 
+/// the power that every device of the cell takes from its terminals, summed into `leakage_power`;
+/// the bulk current is what the drain, source and gate currents leave
+pub fn device_power(ports: &[String], devices: &[Device]) -> String {
+    let node = |name: &str| {
+        if ports.iter().any(|port| port.eq_ignore_ascii_case(name)) {
+            format!("v({name})")
+        } else {
+            format!("v(xdut.{name})")
+        }
+    };
+    let mut lines = vec!["let leakage_power = 0".to_string()];
+    for device in devices {
+        let current = |quantity: &str| format!("@n.xdut.{}[{quantity}]", device.instance_name().to_ascii_lowercase());
+        let (drain, source, gate) = (current("ideff"), current("iseff"), current("igtot"));
+        lines.push(format!(
+            "let leakage_power = leakage_power + {}*{drain} + {}*{source} + {}*{gate} - {}*({drain}+{source}+{gate})",
+            node(&device.drain),
+            node(&device.source),
+            node(&device.gate),
+            node(&device.bulk)
+        ));
+    }
+    lines.join("\n")
+}
+
 pub fn leakage_deck(
     cell: &str,
     ports: &[String],
+    devices: &[Device],
     inputs: &[(String, bool)],
     outputs: &[String],
     corner: &Corner,
@@ -282,6 +309,7 @@ pub fn leakage_deck(
             ("input_sources", input_sources),
             ("ports", ports.join(" ")),
             ("power_sum", power_sum),
+            ("device_power", device_power(ports, devices)),
             ("output_prints", output_prints),
         ],
     )
@@ -378,8 +406,8 @@ mod tests {
         let ports: Vec<String> = ["VSS", "VDD", "A", "B", "Y"].iter().map(|s| s.to_string()).collect();
         let inputs = vec![("A".to_string(), true), ("B".to_string(), false)];
         let corner = Corner::new(Process::TT, 0.7, 25.0).unwrap();
-        let deck = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &inputs, &["Y".into()], &corner, Path::new("/m.pm"), None).unwrap();
-        assert!(deck.contains("let leakage_power = -vdd#branch*0.700000 - vA#branch*0.700000\n"));
+        let deck = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &[], &inputs, &["Y".into()], &corner, Path::new("/m.pm"), None).unwrap();
+        assert!(deck.contains("let source_power = -vdd#branch*0.700000 - vA#branch*0.700000\n"));
         assert!(deck.contains("vA A 0 0.700000\nvB B 0 0\n"));
         assert!(deck.contains("let out_y = v(y)\nprint out_y"));
     }

@@ -100,6 +100,13 @@ fn number(i: &str) -> IResult<&str, f64> {
     }
 }
 
+impl Device {
+    /// the name in the ngspice copy, where an OSDI device must start with N
+    pub fn instance_name(&self) -> String {
+        if self.name.starts_with(['N', 'n']) { self.name.clone() } else { format!("N{}", self.name) }
+    }
+}
+
 pub fn parse_number(text: &str) -> Option<f64> {
     number(text).ok().map(|(_, v)| v)
 }
@@ -520,7 +527,7 @@ impl Cell {
     pub fn ngspice_text(&self) -> String {
         let mut s = format!(".subckt {} {}\n", self.name, self.ports.join(" "));
         for d in &self.devices {
-            let name = if d.name.starts_with(['N', 'n']) { d.name.clone() } else { format!("N{}", d.name) };
+            let name = d.instance_name();
             s += &format!("{name} {} {} {} {} {}", d.drain, d.gate, d.source, d.bulk, d.model);
             for (k, v) in &d.params {
                 s += &format!(" {k}={v}");

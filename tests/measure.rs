@@ -105,3 +105,50 @@ fn low_supply_slew_leaves_the_axis() {
     assert!(slews[1] < axis_end, "0.45 V slew {} ps", slews[1]);
     assert!(slews[2] > axis_end, "0.35 V slew {} ps", slews[2]);
 }
+
+/// the cell's ngspice copy with every resistor below 1 ohm raised to 1 ohm
+fn without_sub_ohm_resistors(netlist: &str) -> String {
+    let mut raised = 0;
+    let lines: Vec<String> = netlist
+        .lines()
+        .map(|line| {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            if fields.len() == 4 && fields[0].starts_with(['r', 'R']) {
+                let ohms: f64 = fields[3].parse().unwrap();
+                if ohms < 1.0 {
+                    raised += 1;
+                    return format!("{} {} {} 1", fields[0], fields[1], fields[2]);
+                }
+            }
+            line.to_string()
+        })
+        .collect();
+    assert!(raised > 0, "no sub-ohm resistor in the netlist");
+    lines.join("\n") + "\n"
+}
+
+// Leakage summed over the devices against the sources' branch currents, in every state of
+// OAI211xp5_R at the reference corner and at 0.90 V, 125 C. The branch currents of the kit's
+// netlist pass through sub-ohm resistors and miss by up to 60 % (33.69 against 20.86 pW in
+// A2=1 A1=1 B=0 C=0 at 0.70 V), so the second simulation raises those resistors to 1 ohm,
+// which moves no device's leakage by 1 %, and reads its branch currents.
+#[test]
+fn device_leakage_agrees_with_the_sources() {
+    let prepared = characterise::prepare("OAI211xp5_ASAP7_75t_R").unwrap();
+    let version = ngspice::version().unwrap();
+    let states = 1usize << prepared.function.inputs.len();
+    for (vdd, temp) in [(0.7, 25.0), (0.9, 125.0)] {
+        let setup = setup(Flavour::R, vdd, temp, "device");
+        for vector in 0..states {
+            let state = characterise::state_of(&prepared.function, vector);
+            let job = characterise::leakage_job(&setup, &prepared, &state).unwrap();
+            let devices = ngspice::run(&job, &setup.runs, &version).unwrap()["leakage_power"];
+            let raised = ngspice::Job { netlist: without_sub_ohm_resistors(&job.netlist), ..job.clone() };
+            let second = ngspice::run(&raised, &setup.runs, &version).unwrap();
+            let (sources, devices_raised) = (second["source_power"], second["leakage_power"]);
+            eprintln!("{}: devices {devices:e} W, sources {sources:e} W", job.name);
+            assert!((devices - sources).abs() < 0.01 * sources, "{}: devices {devices:e} W, sources {sources:e} W", job.name);
+            assert!((devices - devices_raised).abs() < 0.01 * devices, "{}: {devices:e} W, raised {devices_raised:e} W", job.name);
+        }
+    }
+}
