@@ -16,7 +16,7 @@ Corner
 ------
 
 ``deck::corner_part`` writes the supply sources, ``.temp`` and the solver options of every deck.
-The solver setting is ``klu itl1=500`` with no shunt (see :doc:`solver`). signoff's ``[spice] options``
+The solver setting is ``klu itl1=2000`` with no shunt (see :doc:`solver`). signoff's ``[spice] options``
 carry the same setting, which a unit test compares.
 
 A corner is named ``tt`` at the reference (TT, 0.70 V, 25 C) and from its values elsewhere, for
@@ -72,9 +72,21 @@ Its sense is ``non_unate`` where the states disagree.
 Leakage bench
 -------------
 
-``templates/leakage.sp`` runs one ``.op`` per input state. The leakage is the power delivered by
-the supply and by every input held high, whose gate leakage the cell draws. The cell leakage is the
-mean over all states.
+``templates/leakage.sp`` runs one ``.op`` per input state. The leakage is the power that the devices
+of the cell take, summed over every device as the drain, source and gate currents (``ideff``,
+``iseff`` and ``igtot`` of the OSDI model) times their terminal voltages, with the bulk current as
+the remainder. By energy conservation this is the power delivered by the supply and by every input
+held high, less the negligible loss in the parasitic resistors. The cell leakage is the mean over
+all states.
+
+The branch currents of the sources are not used for leakage. They flow through parasitic
+resistors of down to 0.05 ohm, and at picoamperes the ``.op`` does not resolve them: for
+OAI211xp5_R with A2=1 A1=1 B=0 C=0 at the reference corner they give 33.69 pW against 20.86 pW
+from the devices. The same deck with every resistor below 1 ohm raised to 1 ohm gives 20.75 pW
+from its branch currents. ``device_leakage_agrees_with_the_sources`` in ``tests/measure.rs``
+holds the device sum of every state of OAI211xp5_R to 1 % of that second simulation's branch
+currents at the reference corner and at 0.90 V, 125 C. The supply's branch current is still
+read for the energy bench, where the leakage over a window is a small correction.
 
 Runs
 ----
@@ -94,3 +106,7 @@ from the shipped header, and the corner's ``nom_voltage``, ``nom_temperature``, 
 the library comment and the operating conditions' name. The index breakpoints come from the
 shipped tables of the same cell, and the area from the kit's LEF. ``make lib`` joins the header, the
 fragments and ``end.lib``, the library's closing, into ``build/lib/SAMPLE/CORNER/shard_FLAVOUR_CORNER.lib``.
+
+Each table names a template of its own size (``delay_template_7x7``, ``energy_template_7x7``),
+and the header declares one for every size among the cells written with it. The tables carry
+their own breakpoints, so a template only fixes the size, which ABC requires to match.

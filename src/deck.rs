@@ -11,8 +11,10 @@ const LEAKAGE_TEMPLATE: &str = include_str!("../templates/leakage.sp");
 /// solver setting of every deck, and of signoff's [spice] options. It has no shunt, because
 /// 1e12 ohm on every node draws more than the leakage of a small cell. The DC iteration count of
 /// 2000 lets AOI22xp5_R find its operating point with every input low at 0.35 V, -40 C, where 500
-/// was not enough.
-pub const SOLVER_OPTIONS: &str = "klu itl1=2000";
+/// was not enough. KLU's default pivot threshold of 1e-3 loses stacked nodes between sub-ohm
+/// parasitics ("timestep too small" in OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V, -40 C, 10 ps),
+/// so pivots are taken at 0.1.
+pub const SOLVER_OPTIONS: &str = "klu itl1=2000 pivrel=0.1";
 
 /// supplies, temperature and solver options: the one writer of the corner part of every deck
 pub fn corner_part(vdd: f64, temp: f64, options: Option<&str>) -> String {

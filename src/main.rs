@@ -82,6 +82,9 @@ enum Study {
         options: Vec<String>,
         #[arg(long, default_value = "build/study/solver")]
         runs: PathBuf,
+        /// every entry of every table instead of its four corners
+        #[arg(long)]
+        whole_grid: bool,
     },
     /// reruns three corner entries of every arc state at half the time-step limit
     Timestep {
@@ -137,9 +140,9 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", mapping::table(&mapping::check_files(&lib, &netlist)?));
             Ok(())
         }
-        Command::Study { study: Study::Solver { at, options, runs } } => {
+        Command::Study { study: Study::Solver { at, options, runs, whole_grid } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
-            study_solver(&corner, &resolve_cells(&at.cells)?, &options, &runs, jobs_or_cores(at.jobs))
+            study_solver(&corner, &resolve_cells(&at.cells)?, &options, &runs, whole_grid, jobs_or_cores(at.jobs))
         }
         Command::Study { study: Study::Timestep { at, runs } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
@@ -256,7 +259,7 @@ fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tabl
     Ok(())
 }
 
-fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Path, jobs: usize) -> Result<()> {
+fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Path, whole_grid: bool, jobs: usize) -> Result<()> {
     struct Batch {
         cell: String,
         option: String,
@@ -271,12 +274,16 @@ fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Pa
             let prepared = characterise::prepare(name)?;
             let last_slew = *prepared.slews.last().context("empty slew index")?;
             let last_load = *prepared.loads.last().context("empty load index")?;
-            let entries = [
-                (prepared.slews[0], prepared.loads[0]),
-                (prepared.slews[0], last_load),
-                (last_slew, prepared.loads[0]),
-                (last_slew, last_load),
-            ];
+            let entries: Vec<(f64, f64)> = if whole_grid {
+                prepared.slews.iter().flat_map(|&slew| prepared.loads.iter().map(move |&load| (slew, load))).collect()
+            } else {
+                vec![
+                    (prepared.slews[0], prepared.loads[0]),
+                    (prepared.slews[0], last_load),
+                    (last_slew, prepared.loads[0]),
+                    (last_slew, last_load),
+                ]
+            };
             for option in options {
                 let mut setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
                 setup.options = Some(if option == "default" { String::new() } else { option.clone() });
