@@ -1,33 +1,20 @@
 use std::collections::BTreeSet;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
+mod common;
+
+use common::{case, close, error_text, kit_header};
 use shard::kit::{Corner, Flavour, Process};
 use shard::liberty;
 use shard::logic::Sense;
 use shard::shipped::{self, Group, Header};
 use shard::tables::{CellTables, InputPin, LeakageState, OutputPin, Table, TimingArc};
 
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
-}
-
-fn error_text<T: std::fmt::Debug>(result: anyhow::Result<T>) -> String {
-    format!("{:#}", result.expect_err("expected an error"))
-}
-
-fn close(found: f64, want: f64) -> bool {
-    (found - want).abs() <= 1e-5 * want.abs().max(1e-12)
-}
-
 fn assert_close(found: &[f64], want: &[f64], what: &str) {
     assert_eq!(found.len(), want.len(), "{what}: {found:?} against {want:?}");
     for (f, w) in found.iter().zip(want) {
         assert!(close(*f, *w), "{what}: {found:?} against {want:?}");
     }
-}
-
-fn kit_header() -> Header {
-    shipped::read_header(&case("header_ps.lib")).unwrap()
 }
 
 fn table(seed: f64) -> Table {

@@ -1,20 +1,11 @@
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
+mod common;
+
+use common::{case, close, error_text, kit_header};
 use shard::kit::Flavour;
 use shard::lef;
-use shard::shipped::{self, Header};
-
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
-}
-
-fn error_text<T: std::fmt::Debug>(result: anyhow::Result<T>) -> String {
-    format!("{:#}", result.expect_err("expected an error"))
-}
-
-fn close(found: f64, want: f64) -> bool {
-    (found - want).abs() <= 1e-5 * want.abs().max(1e-12)
-}
+use shard::shipped;
 
 fn doubling(first: f64, count: usize) -> Vec<f64> {
     (0..count).map(|step| first * f64::from(1u32 << step)).collect()
@@ -158,10 +149,6 @@ fn number_lists() {
 }
 
 // units
-
-fn kit_header() -> Header {
-    shipped::read_header(&case("header_ps.lib")).unwrap()
-}
 
 #[test]
 fn unit_scales() {
