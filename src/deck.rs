@@ -11,10 +11,8 @@ const LEAKAGE_TEMPLATE: &str = include_str!("../templates/leakage.sp");
 /// solver setting of every deck, and of signoff's [spice] options. It has no shunt, because
 /// 1e12 ohm on every node draws more than the leakage of a small cell. The DC iteration count of
 /// 2000 lets AOI22xp5_R find its operating point with every input low at 0.35 V, -40 C, where 500
-/// was not enough. KLU's default pivot threshold of 1e-3 loses stacked nodes between sub-ohm
-/// parasitics ("timestep too small" in OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V, -40 C, 10 ps),
-/// so pivots are taken at 0.1.
-pub const SOLVER_OPTIONS: &str = "klu itl1=2000 pivrel=0.1";
+/// was not enough.
+pub const SOLVER_OPTIONS: &str = "klu itl1=2000";
 
 /// supplies, temperature and solver options: the one writer of the corner part of every deck
 pub fn corner_part(vdd: f64, temp: f64, options: Option<&str>) -> String {
@@ -118,10 +116,11 @@ pub fn slowdown(vdd: f64) -> f64 {
     (0.7 / vdd).max(1.0)
 }
 
-/// time-step limit: a thirtieth of the expected output edge and a quarter of the input ramp,
-/// within 0.2 ps and 2 ps times the slowdown
+/// time-step limit: a thirtieth of the expected output edge and an eighth of the input ramp,
+/// within 0.2 ps and 2 ps times the slowdown. With a quarter of the ramp, OAI211xp5_R and
+/// A2O1A1Ixp33_R at 0.90 V, -40 C and 10 ps lost every step just below the input's midpoint.
 pub fn time_step_ps(ramp_ps: f64, edge_ps: f64, vdd: f64) -> f64 {
-    (edge_ps / 30.0).min(ramp_ps / 4.0).clamp(0.2, 2.0 * slowdown(vdd))
+    (edge_ps / 30.0).min(ramp_ps / 8.0).clamp(0.2, 2.0 * slowdown(vdd))
 }
 
 /// the run goes on two limits and a seventh past the last measure
@@ -465,7 +464,7 @@ mod tests {
         assert!((time_step_ps(6.25, edge, 0.7) - 0.2833).abs() < 1e-3);
         assert_eq!(time_step_ps(400.0, edge_estimate_ps(320.0, 46.08, 0.72, 0.7), 0.7), 2.0);
         assert_eq!(time_step_ps(400.0, edge_estimate_ps(320.0, 46.08, 0.72, 0.35), 0.35), 4.0);
-        assert!((time_step_ps(6.25, 512.5, 0.7) - 1.5625).abs() < 1e-9);
+        assert!((time_step_ps(6.25, 512.5, 0.7) - 0.78125).abs() < 1e-9);
         assert_eq!(time_step_ps(0.0, 0.0, 0.7), 0.2);
         assert!((edge_estimate_ps(0.0, 1.0, 1.0, 0.35) - 128.0).abs() < 1e-9);
     }
