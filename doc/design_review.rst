@@ -3,7 +3,8 @@ Design review
 
 The design review of the plan took only the specification and the plan, worked concrete cases
 through them before any design work, and reported faults with their failing cases. The plan was
-fixed for each finding R1 to R14. A second reading of the plan gave the cases S1 to S4. S1 was run
+fixed for each finding R1 to R14, and for R15, found by direct runs of the first release at the
+extreme anchors. A second reading of the plan gave the cases S1 to S4. S1 was run
 here, and S2 to S4 are reasoned from the plan.
 
 A row whose test or run is not built says so. Such a part has its own row in ``signoff/pending``.
@@ -45,16 +46,20 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        the slowest state and a missed delay cannot be pending.
      - medium
      - The unit left out of a library is the whole cell at that corner.
-     - Not built: no cell has missed yet, and the unit test of removal and the arc-finder fault
-       (``spec:fault:arc-drop``) are to come.
+     - The arc-finder fault (``tests/faults/arc_drop.patch``) is planted. signoff's ``arcs`` does
+       not catch it, because it judges the default arc against the states of the library's
+       ``when`` groups only (``shard:faults:arc_drop`` in ``signoff/pending``). The own check
+       ``tests/default_arc.rs`` stands in and fails the patched library on the value (7.127 ps
+       against 12.125 ps). No cell has missed yet, and the unit test of removal is to come.
    * - R5
      - A swapped supply and temperature rebuilds everything at 25 V, where measures fail, so the
        fault ends in a crash.
      - high
      - One function, ``deck::corner_part``, writes supplies, temperature and solver options of
        every deck. The fault writes INVx1_R's leakage deck alone and compares one ``.op`` value.
-     - ``deck::tests::corner_part_carries_supply_and_temperature``. The fault entry is not
-       planted (``spec:fault:deck-swap``).
+     - ``deck::tests::corner_part_carries_supply_and_temperature``. The fault
+       (``tests/faults/deck_swap.patch``) is caught by ``tests/leakage.rs``, which reads the
+       leakage past the rail check: 2.51 W against the committed 35.4 pW.
    * - R6
      - Internal energy changes sign within one table, so its logarithm is undefined.
      - high
@@ -82,11 +87,11 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - With the default solver BUFx4_R averaged 16.4 s a transient and A2O1A1Ixp33_R failed its
        operating point in the state A1=0 A2=1 B=1 C=0.
      - high
-     - ``klu itl1=500``, chosen from the timing in :doc:`solver`, is written by the corner
+     - ``klu itl1=2000``, chosen from the timing in :doc:`solver`, is written by the corner
        writer and is signoff's ``[spice] options``. A run is bounded by a step count.
-     - ``shard study solver``, table in :doc:`solver`.
-       ``deck::tests::signoff_simulates_with_the_same_options``. Every cell in every flavour is
-       not timed yet (``spec:solver:every-cell``).
+     - ``shard study solver`` on every cell in every flavour, table in :doc:`solver`: the state
+       A1=0 A2=1 B=1 C=0 converges in every flavour at the four extreme anchors and the
+       reference corner. ``deck::tests::signoff_simulates_with_the_same_options``.
    * - R11
      - A 2 % insertion rule added 21 points per table where none were needed, yet a grid chosen
        at 0.70 V missed by 5.5 % at 0.45 V, -40 C.
@@ -104,12 +109,14 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - A time-step limit of a tenth of the input slew aborted on AOI22xp5_R at 0.70 V, -40 C, and
        Gear read 34.8 ps against 41.0 ps.
      - high
-     - The limit is a thirtieth of the expected output edge and a quarter of the input ramp,
+     - The limit is a thirtieth of the expected output edge and an eighth of the input ramp,
        between 0.2 ps and 2 ps times the supply's slowdown, and halving it must move no delay or
-       slew by more than 0.2 %.
+       slew by more than 0.2 %. A quarter of the ramp lost OAI211xp5_R and A2O1A1Ixp33_R at
+       0.90 V, -40 C and 10 ps (see :doc:`solver`).
      - ``make timestep`` in CI at the reference corner. ``shard study timestep`` at 0.35 V, -40 C
        on the first cells moved no delay or slew by more than 0.139 % (run of 2026-12-20 at
-       commit 275df96). Every other cell is not studied yet (``spec:timestep:cold``).
+       commit 275df96, with the earlier limit of a quarter of the ramp). Every other cell is not
+       studied yet (``spec:timestep:cold``).
    * - R14
      - Delays go negative (AOI22xp5_SL at 0.90 V, 320 ps, 0.36 fF), so a measure that waits for
        the output after the input misses them.
@@ -117,6 +124,16 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - The delay measure finds input and output crossings independently. Fitting on a linear
        scale is for the fit.
      - ``negative_delay_is_measured`` in ``tests/measure.rs``. The fit test is not built.
+   * - R15
+     - ``klu itl1=500``, chosen at 0.70 V and 0.35 V, -40 C on arc transients, fails the leakage
+       ``.op`` of AOI22xp5_R with every input low at 0.35 V, -40 C, and signoff's own logic bench
+       of the same cell at 0.90 V, -40 C.
+     - high
+     - A solver setting must converge on every bench, the project's and signoff's, at the four
+       extreme anchors. ``klu itl1=2000`` does, with the time-step limit of R13.
+     - ``shard study solver`` at the four extreme anchors and the reference corner, table in
+       :doc:`solver`. ``signoff run signoff/shard-extremes.toml`` on the R sample written by
+       ``shard lib --direct`` at the four extreme anchors, summary in ``reports/extremes.md``.
    * - S1
      - The slew axis ends at 320 ps. INVx1_R at 11.52 fF and 40 ps gives an output slew of
        105 ps at 0.70 V, 301 ps at 0.45 V, -40 C and 1543 ps at 0.35 V, -40 C, so at the lowest
