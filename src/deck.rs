@@ -9,11 +9,10 @@ const ARC_TEMPLATE: &str = include_str!("../templates/arc.sp");
 const LEAKAGE_TEMPLATE: &str = include_str!("../templates/leakage.sp");
 
 /// solver setting of every deck, and of signoff's [spice] options. It has no shunt, because
-/// 1e12 ohm on every node draws more than the leakage of a small cell. KLU's default pivot
-/// threshold of 1e-3 lets an .op of A2O1A1Ixp33_SL at 0.35 V, 125 C converge to -3e17 V on its
-/// output, so pivots are taken at 0.1. The DC iteration count of 2000 lets AOI22xp5_R find its
-/// operating point with every input low at 0.35 V, -40 C, where 500 was not enough.
-pub const SOLVER_OPTIONS: &str = "klu itl1=2000 pivrel=0.1";
+/// 1e12 ohm on every node draws more than the leakage of a small cell. The DC iteration count of
+/// 2000 lets AOI22xp5_R find its operating point with every input low at 0.35 V, -40 C, where 500
+/// was not enough.
+pub const SOLVER_OPTIONS: &str = "klu itl1=2000";
 
 /// supplies, temperature and solver options: the one writer of the corner part of every deck
 pub fn corner_part(vdd: f64, temp: f64, options: Option<&str>) -> String {
