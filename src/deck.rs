@@ -116,11 +116,13 @@ pub fn slowdown(vdd: f64) -> f64 {
     (0.7 / vdd).max(1.0)
 }
 
-/// time-step limit: a thirtieth of the expected output edge and an eighth of the input ramp,
+/// time-step limit: a sixtieth of the expected output edge and an eighth of the input ramp,
 /// within 0.2 ps and 2 ps times the slowdown. With a quarter of the ramp, OAI211xp5_R and
 /// A2O1A1Ixp33_R at 0.90 V, -40 C and 10 ps lost every step just below the input's midpoint.
+/// A thirtieth of the edge let the output slew of XNOR2xp5_R and the buffers at 320 ps move by
+/// up to 0.56 % when halved, because their last stage switches faster than the estimate.
 pub fn time_step_ps(ramp_ps: f64, edge_ps: f64, vdd: f64) -> f64 {
-    (edge_ps / 30.0).min(ramp_ps / 8.0).clamp(0.2, 2.0 * slowdown(vdd))
+    (edge_ps / 60.0).min(ramp_ps / 8.0).clamp(0.2, 2.0 * slowdown(vdd))
 }
 
 /// the run goes on two limits and a seventh past the last measure
@@ -461,7 +463,8 @@ mod tests {
     #[test]
     fn time_step_limits() {
         let edge = edge_estimate_ps(5.0, 0.36, 0.36, 0.7);
-        assert!((time_step_ps(6.25, edge, 0.7) - 0.2833).abs() < 1e-3);
+        assert_eq!(time_step_ps(6.25, edge, 0.7), 0.2);
+        assert!((time_step_ps(400.0, 60.0, 0.7) - 1.0).abs() < 1e-9);
         assert_eq!(time_step_ps(400.0, edge_estimate_ps(320.0, 46.08, 0.72, 0.7), 0.7), 2.0);
         assert_eq!(time_step_ps(400.0, edge_estimate_ps(320.0, 46.08, 0.72, 0.35), 0.35), 4.0);
         assert!((time_step_ps(6.25, 512.5, 0.7) - 0.78125).abs() < 1e-9);

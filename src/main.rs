@@ -399,7 +399,11 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -
                 let (Ok(full), Ok(half)) = (&pair[0], &pair[1]) else {
                     bail!("{}: a time-step run failed", jobs[0].name);
                 };
-                worst = worst.max(halving_change(full, half)?);
+                let change = halving_change(full, half)?;
+                if change > HALVING_BOUND {
+                    eprintln!("  {}: {:.3} %", jobs[0].name, change * 100.0);
+                }
+                worst = worst.max(change);
             }
             worst_all = worst_all.max(worst);
             let least = limits.iter().copied().fold(f64::INFINITY, f64::min);
