@@ -42,7 +42,7 @@ are read from the shipped header of the flavour.
        plus a tenth of the slew. Edge and inner delay are scaled by (0.70 V / supply) to the
        fourth power below 0.70 V
    * - time-step limit
-     - a thirtieth of the expected edge and a quarter of the ramp, between 0.2 ps and 2 ps times
+     - a sixtieth of the expected edge and an eighth of the ramp, between 0.2 ps and 2 ps times
        0.70 V over the supply
    * - run length
      - past the last window by two and a half limits, off the step grid
@@ -59,6 +59,15 @@ are read from the shipped header of the flavour.
    * - pin capacitance
      - charge drawn from the input source over each edge window over the supply, the largest over
        the pin's side states, read at the third slew and the smallest load
+
+The time-step limit was a thirtieth of the edge and a quarter of the ramp in the first release.
+A quarter of the ramp lost OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V, -40 C and a 10 ps slew (see
+:doc:`solver`). A thirtieth of the edge let halving the limit move the output slew of XNOR2xp5_R
+and of every buffer at 320 ps and the smallest load by up to 0.557 % (XNOR2xp5_R, input B), over
+the 0.2 % of ``make timestep``, because the last stage of these cells switches faster than the
+estimate, which grows with the input slew. With a sixtieth the worst change over the CI sample is
+0.132 % (``shard study timestep --cells tests/cases/ci_cells.txt --vdd 0.7 --temp 25`` at commit
+55a25d0 on 2026-12-20).
 
 Every run is checked for plausibility: the input and the output must sit within 10 % of their
 rails before and after each edge, and the output within 0.5 % of its rail where each window ends.

@@ -109,11 +109,12 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - A time-step limit of a tenth of the input slew aborted on AOI22xp5_R at 0.70 V, -40 C, and
        Gear read 34.8 ps against 41.0 ps.
      - high
-     - The limit is a thirtieth of the expected output edge and an eighth of the input ramp,
+     - The limit is a sixtieth of the expected output edge and an eighth of the input ramp,
        between 0.2 ps and 2 ps times the supply's slowdown, and halving it must move no delay or
        slew by more than 0.2 %. A quarter of the ramp lost OAI211xp5_R and A2O1A1Ixp33_R at
-       0.90 V, -40 C and 10 ps (see :doc:`solver`).
-     - ``make timestep`` in CI at the reference corner. ``shard study timestep`` at 0.35 V, -40 C
+       0.90 V, -40 C and 10 ps, and a thirtieth of the edge moved the output slew of XNOR2xp5_R
+       by 0.557 % when halved (see :doc:`characterisation`).
+     - ``make timestep`` in CI at the reference corner on the eleven R cells (worst 0.132 %). ``shard study timestep`` at 0.35 V, -40 C
        on the first cells moved no delay or slew by more than 0.139 % (run of 2026-12-20 at
        commit 275df96, with the earlier limit of a quarter of the ramp). Every other cell is not
        studied yet (``spec:timestep:cold``).
