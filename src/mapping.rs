@@ -5,7 +5,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde_json::Value;
 
-use crate::shipped::{self, Group};
+use crate::shipped;
 
 /// cell types of a mapped top module and how many instances of each
 #[derive(Clone, Debug, PartialEq)]
@@ -14,13 +14,9 @@ pub struct Mapped {
     pub counts: BTreeMap<String, usize>,
 }
 
-fn read_liberty(path: &Path) -> Result<Group> {
-    shipped::read_library(path)
-}
-
 /// names of the `cell` groups of a Liberty file
 pub fn library_cells(path: &Path) -> Result<BTreeSet<String>> {
-    let library = read_liberty(path)?;
+    let library = shipped::read_library(path)?;
     let mut names = BTreeSet::new();
     for cell in library.groups("cell") {
         let name = cell

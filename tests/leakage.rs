@@ -10,7 +10,7 @@ const STATE: &str = "A=0";
 const FIXTURE: &str = "tests/cases/leakage_INVx1_R_tt.toml";
 
 /// relative bound on leakage against the committed run; klu itl1=500, klu itl1=2000 and
-/// itl1=500 give this deck's leakage within 0.08 % of each other
+/// itl1=500 give this deck's device-summed leakage to all seven printed digits
 const TOLERANCE: f64 = 0.01;
 
 /// the committed leakage_power (W) of `cell` in `state`, against one just measured
