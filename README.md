@@ -18,6 +18,8 @@ The library, the tests, the Yosys mapping, the time-step check and the sign-off 
 
 `.ci/run` runs `make check` on a fresh clone and prints `signoff/pending`.
 
+Two more sign-off configurations are run in a session, not in CI, and their summaries are kept in `reports/`: `signoff/shard-full.toml` judges all 33 cells at the reference corner (`make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` first), and `signoff/shard-extremes.toml` judges the R sample at 0.35 V and 0.90 V, each at -40 C and 125 C (`make lib SAMPLE=extremes VDD=V TEMP=T` for each first).
+
 ## Tools
 
 | tool | used for |
