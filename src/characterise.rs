@@ -272,6 +272,14 @@ pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]
     })
 }
 
+/// one leakage job per input state, in vector order
+pub fn leakage_jobs(setup: &Setup, prepared: &Prepared) -> Result<Vec<Job>> {
+    let function = &prepared.function;
+    (0..1usize << function.inputs.len())
+        .map(|vector| leakage_job(setup, prepared, &state_of(function, vector)))
+        .collect()
+}
+
 pub fn vector_of(function: &Function, inputs: &[(String, bool)]) -> usize {
     function
         .inputs
@@ -381,10 +389,7 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     }
 
     // leakage of every input state
-    let vectors = 1usize << function.inputs.len();
-    let leak_jobs = (0..vectors)
-        .map(|v| leakage_job(setup, prepared, &state_of(function, v)))
-        .collect::<Result<Vec<_>>>()?;
+    let leak_jobs = leakage_jobs(setup, prepared)?;
     let leak_values = collect(ngspice::run_all(&leak_jobs, &setup.runs, setup.jobs), &leak_jobs)?;
     let mut supply_watts = Vec::new();
     let mut leak_watts = Vec::new();

@@ -270,6 +270,12 @@ fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Pa
     // every input state, then the four corner entries of every arc state
     let mut batches = Vec::new();
     for (flavour, names) in flavour_of_all(cells)? {
+        let mut setups = Vec::new();
+        for option in options {
+            let mut setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
+            setup.options = Some(if option == "default" { String::new() } else { option.clone() });
+            setups.push((option, setup));
+        }
         for name in &names {
             let prepared = characterise::prepare(name)?;
             let last_slew = *prepared.slews.last().context("empty slew index")?;
@@ -284,19 +290,15 @@ fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Pa
                     (last_slew, last_load),
                 ]
             };
-            for option in options {
-                let mut setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
-                setup.options = Some(if option == "default" { String::new() } else { option.clone() });
-                let states = 1usize << prepared.function.inputs.len();
-                let mut list = (0..states)
-                    .map(|v| characterise::leakage_job(&setup, &prepared, &characterise::state_of(&prepared.function, v)))
-                    .collect::<Result<Vec<_>>>()?;
+            for (option, setup) in &setups {
+                let mut list = characterise::leakage_jobs(setup, &prepared)?;
+                let states = list.len();
                 for arc in &prepared.arcs {
                     for &(slew, load) in &entries {
-                        list.push(characterise::arc_job(&setup, &prepared, arc, slew, load)?.0);
+                        list.push(characterise::arc_job(setup, &prepared, arc, slew, load)?.0);
                     }
                 }
-                batches.push(Batch { cell: name.clone(), option: option.clone(), states, list });
+                batches.push(Batch { cell: name.clone(), option: option.to_string(), states, list });
             }
         }
     }
