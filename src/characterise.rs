@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use crate::deck::{self, ArcPoint, Thresholds, Window};
+use crate::grid::{self, Grid};
 use crate::kit::{self, Corner, Flavour};
 use crate::lef;
 use crate::logic::{self, Arc, Function, Sense};
@@ -22,13 +23,26 @@ pub struct Setup {
     pub jobs: usize,
     /// solver options of the transients (None: the chosen setting)
     pub options: Option<String>,
+    pub grid: Grid,
+    /// slew factor of the flavour at the corner
+    pub k: f64,
 }
 
 impl Setup {
+    /// a setup on the committed grid
     pub fn new(corner: Corner, flavour: Flavour, runs: &Path, jobs: usize) -> Result<Setup> {
+        let grid = Grid::load(Path::new(grid::DEFAULT_PATH))?;
+        let k = grid.k_at(flavour, &corner)?;
+        Setup::with_grid(corner, flavour, runs, jobs, grid, k)
+    }
+
+    /// a setup whose slew factor is given, for the studies that measure it
+    pub fn with_grid(corner: Corner, flavour: Flavour, runs: &Path, jobs: usize, grid: Grid, k: f64) -> Result<Setup> {
         let header = shipped::shipped_header(flavour)?;
         let thresholds = thresholds(&header);
         Ok(Setup {
+            grid,
+            k,
             model: kit::model_path(corner.process)?,
             osdi: kit::osdi_path()?,
             corner,
@@ -67,11 +81,13 @@ pub struct Prepared {
     pub area: f64,
 }
 
-pub fn prepare(name: &str) -> Result<Prepared> {
+pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
     let cell = netlist::load(name)?;
     let function = logic::function(&cell)?;
     let arcs = logic::arcs(&function);
-    let (slews, loads) = shipped::shipped_index(name)?;
+    let (slews, loads) = setup.grid.reference_axes(name)?;
+    let slews = grid::scale(slews, setup.k);
+    let loads = loads.to_vec();
     let area = lef::area(name)?;
     let netlist = cell.ngspice_text();
     Ok(Prepared { cell, netlist, function, arcs, slews, loads, area })
@@ -124,6 +140,7 @@ pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f
         slew_ps: slew,
         load_ff: load,
         load_scale_ff: prepared.loads[0],
+        k: setup.k,
         corner: &setup.corner,
         thresholds: &setup.thresholds,
         model: &setup.model,

@@ -89,6 +89,8 @@ pub struct ArcPoint<'a> {
     pub load_ff: f64,
     /// smallest load of the cell's index, a measure of its drive
     pub load_scale_ff: f64,
+    /// slew factor of the flavour at the corner, the scale of its edges
+    pub k: f64,
     pub corner: &'a Corner,
     pub thresholds: &'a Thresholds,
     pub model: &'a Path,
@@ -105,24 +107,19 @@ pub struct Window {
     pub t_max: f64,
 }
 
-/// output edge time expected at the reference corner, scaled to slower supplies
-pub fn edge_estimate_ps(slew_ps: f64, load_ff: f64, load_scale_ff: f64, vdd: f64) -> f64 {
-    let intrinsic = 8.0 * load_ff / load_scale_ff + 0.1 * slew_ps;
-    intrinsic * slowdown(vdd).powi(4)
-}
-
-/// how much slower than at the reference supply an edge may be
-pub fn slowdown(vdd: f64) -> f64 {
-    (0.7 / vdd).max(1.0)
+/// output edge time expected at a corner whose slew factor is k: the reference estimate of the
+/// load term times k, and a tenth of the input slew, which is already on the corner's axis
+pub fn edge_estimate_ps(slew_ps: f64, load_ff: f64, load_scale_ff: f64, k: f64) -> f64 {
+    8.0 * load_ff / load_scale_ff * k + 0.1 * slew_ps
 }
 
 /// time-step limit: a sixtieth of the expected output edge and an eighth of the input ramp,
-/// within 0.2 ps and 2 ps times the slowdown. With a quarter of the ramp, OAI211xp5_R and
-/// A2O1A1Ixp33_R at 0.90 V, -40 C and 10 ps lost every step just below the input's midpoint.
-/// A thirtieth of the edge let the output slew of XNOR2xp5_R and the buffers at 320 ps move by
-/// up to 0.56 % when halved, because their last stage switches faster than the estimate.
-pub fn time_step_ps(ramp_ps: f64, edge_ps: f64, vdd: f64) -> f64 {
-    (edge_ps / 60.0).min(ramp_ps / 8.0).clamp(0.2, 2.0 * slowdown(vdd))
+/// at least 0.2 ps. With a quarter of the ramp, OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V, -40 C
+/// and 10 ps lost every step just below the input's midpoint. A thirtieth of the edge let the
+/// output slew of XNOR2xp5_R and the buffers at 320 ps move by up to 0.56 % when halved, because
+/// their last stage switches faster than the estimate.
+pub fn time_step_ps(ramp_ps: f64, edge_ps: f64) -> f64 {
+    (edge_ps / 60.0).min(ramp_ps / 8.0).max(0.2)
 }
 
 /// the run goes on two limits and a seventh past the last measure
@@ -137,17 +134,17 @@ pub fn max_steps(window: &Window) -> u64 {
 
 pub fn window(point: &ArcPoint) -> Window {
     let ramp = point.thresholds.ramp_ps(point.slew_ps, true);
-    let edge = edge_estimate_ps(point.slew_ps, point.load_ff, point.load_scale_ff, point.corner.vdd);
+    let edge = edge_estimate_ps(point.slew_ps, point.load_ff, point.load_scale_ff, point.k);
     // A breakpoint or run end that ngspice reaches after a whole number of limits from another
     // can be left a 1e-23 s step short, which aborts the run as "timestep too small". Every
     // breakpoint therefore sits at its own seventh of the limit, and no two are a whole or half
     // number of limits apart.
     let seventh = 1.0 / 7.0;
-    let first = time_step_ps(ramp, edge, point.corner.vdd);
+    let first = time_step_ps(ramp, edge);
     let t_max = (ramp / ((ramp / first).ceil() + seventh) * 1e4).round() / 1e4;
     let off_grid = |span: f64| ((span / t_max).ceil() + seventh) * t_max;
     // buffers add an inner stage's delay that no load term sees
-    let quiet = 3.0 * edge + 50.0 + 20.0 * slowdown(point.corner.vdd).powi(4);
+    let quiet = 3.0 * edge + 70.0 * point.k;
     let t_rise = off_grid(20.0);
     let t_fall = t_rise + ramp + off_grid(quiet);
     let t_stop = t_fall + point.thresholds.ramp_ps(point.slew_ps, false) + off_grid(quiet);
@@ -387,6 +384,7 @@ mod tests {
             slew_ps: 20.0,
             load_ff: 1.44,
             load_scale_ff: 0.36,
+            k: 1.0,
             corner: &corner,
             thresholds: &th,
             model: Path::new("/models/7nm_TT.pm"),
@@ -429,7 +427,7 @@ mod tests {
     fn quiet_spans_end_between_steps() {
         let th = thresholds();
         let ports: Vec<String> = ["VSS", "VDD", "A", "Y"].iter().map(|s| s.to_string()).collect();
-        for (vdd, slew, load) in [(0.7, 5.0, 0.72), (0.7, 320.0, 46.08), (0.35, 20.0, 11.52)] {
+        for (vdd, k, slew, load) in [(0.7, 1.0, 5.0, 0.72), (0.7, 1.0, 1280.0, 46.08), (0.35, 21.3, 426.0, 11.52), (0.9, 0.43, 2.15, 0.72)] {
             let corner = Corner::new(Process::TT, vdd, -40.0).unwrap();
             let point = ArcPoint {
                 cell: "INVx1_ASAP7_75t_R",
@@ -441,6 +439,7 @@ mod tests {
                 slew_ps: slew,
                 load_ff: load,
                 load_scale_ff: 0.72,
+                k,
                 corner: &corner,
                 thresholds: &th,
                 model: Path::new("/m.pm"),
@@ -456,19 +455,23 @@ mod tests {
                     assert!(off > 0.1, "{a} ps and {b} ps are {} limits of {} ps apart", steps / 2.0, w.t_max);
                 }
             }
-            assert!(w.t_max <= time_step_ps(w.ramp, edge_estimate_ps(slew, load, 0.72, vdd), vdd));
+            assert!(w.t_max <= time_step_ps(w.ramp, edge_estimate_ps(slew, load, 0.72, k)));
         }
     }
 
     #[test]
     fn time_step_limits() {
-        let edge = edge_estimate_ps(5.0, 0.36, 0.36, 0.7);
-        assert_eq!(time_step_ps(6.25, edge, 0.7), 0.2);
-        assert!((time_step_ps(400.0, 60.0, 0.7) - 1.0).abs() < 1e-9);
-        assert_eq!(time_step_ps(400.0, edge_estimate_ps(320.0, 46.08, 0.72, 0.7), 0.7), 2.0);
-        assert_eq!(time_step_ps(400.0, edge_estimate_ps(320.0, 46.08, 0.72, 0.35), 0.35), 4.0);
-        assert!((time_step_ps(6.25, 512.5, 0.7) - 0.78125).abs() < 1e-9);
-        assert_eq!(time_step_ps(0.0, 0.0, 0.7), 0.2);
-        assert!((edge_estimate_ps(0.0, 1.0, 1.0, 0.35) - 128.0).abs() < 1e-9);
+        let edge = edge_estimate_ps(5.0, 0.36, 0.36, 1.0);
+        assert!((edge - 8.5).abs() < 1e-9);
+        assert_eq!(time_step_ps(6.25, edge), 0.2);
+        assert!((time_step_ps(400.0, 60.0) - 1.0).abs() < 1e-9);
+        assert!((time_step_ps(6.25, 512.5) - 0.78125).abs() < 1e-9);
+        assert_eq!(time_step_ps(0.0, 0.0), 0.2);
+
+        // no cap by supply: the edge sets the step at a slow corner
+        let slow = edge_estimate_ps(320.0 * 20.0, 46.08, 0.72, 20.0);
+        assert!((slow - (8.0 * 64.0 * 20.0 + 640.0)).abs() < 1e-9);
+        assert!((time_step_ps(8000.0, slow) - slow / 60.0).abs() < 1e-9);
+        assert!((edge_estimate_ps(0.0, 1.0, 1.0, 0.5) - 4.0).abs() < 1e-9);
     }
 }

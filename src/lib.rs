@@ -1,5 +1,7 @@
 pub mod characterise;
+pub mod choice;
 pub mod deck;
+pub mod grid;
 pub mod kit;
 pub mod lef;
 pub mod liberty;

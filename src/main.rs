@@ -7,7 +7,8 @@ use clap::{Parser, Subcommand};
 
 use shard::characterise::{self, Setup};
 use shard::kit::{self, Corner, Flavour, Process};
-use shard::{deck, liberty, logic, mapping, ngspice};
+use shard::grid::{self, Grid};
+use shard::{choice, deck, liberty, logic, mapping, ngspice};
 
 #[derive(Parser)]
 #[command(name = "shard", about = "re-characterises ASAP7 cells at new supplies and temperatures with ngspice")]
@@ -64,6 +65,11 @@ enum Command {
         #[arg(long)]
         netlist: PathBuf,
     },
+    /// chooses the index grid and writes it to models/asap7_grid.toml
+    Grid {
+        #[command(subcommand)]
+        stage: GridStage,
+    },
     /// studies that choose run settings
     Study {
         #[command(subcommand)]
@@ -92,7 +98,44 @@ enum Study {
         at: StudyAt,
         #[arg(long, default_value = "build/runs")]
         runs: PathBuf,
+        /// every entry of every table instead of three
+        #[arg(long)]
+        whole_grid: bool,
     },
+}
+
+#[derive(Subcommand)]
+enum GridStage {
+    /// each flavour's slew axis at the reference corner, doubled until it covers its slowest output slew
+    Extend {
+        #[command(flatten)]
+        on: GridOn,
+    },
+    /// the slew factor k of each flavour at every anchor corner
+    K {
+        #[command(flatten)]
+        on: GridOn,
+    },
+    /// breakpoints where bilinear interpolation at a table centre misses ngspice
+    Insert {
+        #[command(flatten)]
+        on: GridOn,
+        #[arg(long, default_value_t = 4)]
+        rounds: usize,
+    },
+}
+
+#[derive(clap::Args)]
+struct GridOn {
+    /// list file, comma-separated names, or a glob over kit cell names
+    #[arg(long)]
+    cells: String,
+    #[arg(long, default_value = grid::DEFAULT_PATH)]
+    grid: PathBuf,
+    #[arg(long)]
+    jobs: Option<usize>,
+    #[arg(long, default_value = "build/runs")]
+    runs: PathBuf,
 }
 
 #[derive(clap::Args)]
@@ -144,9 +187,26 @@ fn run(cli: Cli) -> Result<()> {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
             study_solver(&corner, &resolve_cells(&at.cells)?, &options, &runs, whole_grid, jobs_or_cores(at.jobs))
         }
-        Command::Study { study: Study::Timestep { at, runs } } => {
+        Command::Study { study: Study::Timestep { at, runs, whole_grid } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
-            study_timestep(&corner, &resolve_cells(&at.cells)?, &runs, jobs_or_cores(at.jobs))
+            study_timestep(&corner, &resolve_cells(&at.cells)?, &runs, whole_grid, jobs_or_cores(at.jobs))
+        }
+        Command::Grid { stage: GridStage::Extend { on } } => {
+            let grid = choice::extend(&resolve_cells(&on.cells)?, &on.runs, jobs_or_cores(on.jobs))?;
+            write_atomic(&on.grid, &grid.text()?)
+        }
+        Command::Grid { stage: GridStage::K { on } } => {
+            let mut grid = Grid::load(&on.grid)?;
+            let rows = choice::measure_k(&mut grid, &resolve_cells(&on.cells)?, &on.runs, jobs_or_cores(on.jobs))?;
+            print!("{}", choice::k_table(&rows));
+            write_atomic(&on.grid, &grid.text()?)
+        }
+        Command::Grid { stage: GridStage::Insert { on, rounds } } => {
+            let mut grid = Grid::load(&on.grid)?;
+            let corners = choice::grid_corners()?;
+            let choices = choice::insert(&mut grid, &resolve_cells(&on.cells)?, &corners, rounds, &on.runs, jobs_or_cores(on.jobs))?;
+            print!("{}", choice::insert_table(&choices, &corners));
+            write_atomic(&on.grid, &grid.text()?)
         }
     }
 }
@@ -235,19 +295,17 @@ fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tabl
     for (flavour, names) in flavour_of_all(cells)? {
         let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
         let mut fragments = Vec::new();
-        let mut measured_cells = Vec::new();
         for name in &names {
             let started = Instant::now();
-            let prepared = characterise::prepare(name)?;
+            let prepared = characterise::prepare(&setup, name)?;
             let measured = characterise::characterise(&setup, &prepared)?;
             let fragment = liberty::write_fragment(&measured, &setup.header)?;
             let json = serde_json::to_string_pretty(&measured)?;
             fragments.push((name.clone(), fragment, json));
-            measured_cells.push(measured);
             eprintln!("{name} at {}: {:.1} s", corner.name(), started.elapsed().as_secs_f64());
         }
         // nothing is written until every cell of the flavour has passed
-        let sizes = liberty::table_sizes(&measured_cells.iter().collect::<Vec<_>>());
+        let sizes = setup.grid.sizes(flavour);
         let header = liberty::write_header(&setup.header, corner, flavour, &sizes)?;
         write_atomic(&corner_dir.join(format!("header_{}.lib", flavour.name())), &header)?;
         write_atomic(&corner_dir.join("end.lib"), liberty::library_end())?;
@@ -277,7 +335,7 @@ fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Pa
             setups.push((option, setup));
         }
         for name in &names {
-            let prepared = characterise::prepare(name)?;
+            let prepared = characterise::prepare(&setups[0].1, name)?;
             let last_slew = *prepared.slews.last().context("empty slew index")?;
             let last_load = *prepared.loads.last().context("empty load index")?;
             let entries: Vec<(f64, f64)> = if whole_grid {
@@ -372,22 +430,33 @@ fn halving_change(full: &ngspice::Values, half: &ngspice::Values) -> Result<f64>
     Ok(worst)
 }
 
-fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -> Result<()> {
-    let mut worst_all = 0.0f64;
-    println!("| cell | arc states | limits ps | worst change % |");
-    println!("|---|---|---|---|");
+fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bool, jobs: usize) -> Result<()> {
+    struct Batch {
+        cell: String,
+        arcs: usize,
+        limits: Vec<f64>,
+        list: Vec<ngspice::Job>,
+    }
+
+    // every cell's pairs first, then one pool
+    let mut batches = Vec::new();
     for (flavour, names) in flavour_of_all(cells)? {
         let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
         for name in &names {
-            let prepared = characterise::prepare(name)?;
+            let prepared = characterise::prepare(&setup, name)?;
             let first_slew = prepared.slews[0];
             let last_slew = *prepared.slews.last().context("empty slew index")?;
             let first_load = prepared.loads[0];
             let last_load = *prepared.loads.last().context("empty load index")?;
+            let entries: Vec<(f64, f64)> = if whole_grid {
+                prepared.slews.iter().flat_map(|&slew| prepared.loads.iter().map(move |&load| (slew, load))).collect()
+            } else {
+                vec![(first_slew, first_load), (last_slew, first_load), (first_slew, last_load)]
+            };
             let mut list = Vec::new();
             let mut limits = Vec::new();
             for arc in &prepared.arcs {
-                for (slew, load) in [(first_slew, first_load), (last_slew, first_load), (first_slew, last_load)] {
+                for &(slew, load) in &entries {
                     let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load)?;
                     let halved = deck::halve_time_step(&job.deck, window.t_max)?;
                     limits.push(window.t_max);
@@ -395,23 +464,49 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -
                     list.push(ngspice::Job { deck: halved, name: format!("{} at half the time-step limit", job.name), ..job });
                 }
             }
-            let results = ngspice::run_all(&list, runs, jobs);
-            let mut worst = 0.0f64;
-            for (pair, jobs) in results.chunks(2).zip(list.chunks(2)) {
-                let (Ok(full), Ok(half)) = (&pair[0], &pair[1]) else {
-                    bail!("{}: a time-step run failed", jobs[0].name);
-                };
-                let change = halving_change(full, half)?;
-                if change > HALVING_BOUND {
-                    eprintln!("  {}: {:.3} %", jobs[0].name, change * 100.0);
-                }
-                worst = worst.max(change);
-            }
-            worst_all = worst_all.max(worst);
-            let least = limits.iter().copied().fold(f64::INFINITY, f64::min);
-            let most = limits.iter().copied().fold(0.0, f64::max);
-            println!("| {name} | {} | {least:.3} to {most:.3} | {:.3} |", prepared.arcs.len(), worst * 100.0);
+            batches.push(Batch { cell: name.clone(), arcs: prepared.arcs.len(), limits, list });
         }
+    }
+    let all: Vec<ngspice::Job> = batches.iter().flat_map(|b| b.list.iter().cloned()).collect();
+    let mut results = ngspice::run_all(&all, runs, jobs).into_iter();
+
+    let mut worst_all = 0.0f64;
+    let mut failed = 0;
+    println!("| cell | corner | arc states | entries | limits ps | worst change % | worst run |");
+    println!("|---|---|---|---|---|---|---|");
+    for batch in &batches {
+        let outcome: Vec<Result<ngspice::Values>> = results.by_ref().take(batch.list.len()).collect();
+        let mut worst = 0.0f64;
+        let mut worst_name = String::new();
+        for (pair, jobs) in outcome.chunks(2).zip(batch.list.chunks(2)) {
+            let (Ok(full), Ok(half)) = (&pair[0], &pair[1]) else {
+                eprintln!("  {}: a time-step run failed", jobs[0].name);
+                failed += 1;
+                continue;
+            };
+            let change = halving_change(full, half)?;
+            if change > HALVING_BOUND {
+                eprintln!("  {}: {:.3} %", jobs[0].name, change * 100.0);
+            }
+            if change > worst {
+                worst = change;
+                worst_name = jobs[0].name.clone();
+            }
+        }
+        worst_all = worst_all.max(worst);
+        let least = batch.limits.iter().copied().fold(f64::INFINITY, f64::min);
+        let most = batch.limits.iter().copied().fold(0.0, f64::max);
+        println!(
+            "| {} | {} | {} | {} | {least:.3} to {most:.3} | {:.3} | {worst_name} |",
+            batch.cell,
+            corner.name(),
+            batch.arcs,
+            batch.list.len() / 2 / batch.arcs.max(1),
+            worst * 100.0
+        );
+    }
+    if failed > 0 {
+        bail!("{failed} time-step pairs failed");
     }
     if worst_all > HALVING_BOUND {
         bail!("halving the time-step limit moved a delay or slew by {:.3} %, over {:.1} %", worst_all * 100.0, HALVING_BOUND * 100.0);

@@ -114,7 +114,8 @@ fn default_fall_of_c_is_its_slowest_side_state() {
         .unwrap_or_else(|error| panic!("{error}"));
 
     // the arc finder is what this test judges, so the states come from the truth table
-    let prepared = characterise::prepare(CELL).unwrap_or_else(|error| panic!("{error:#}"));
+    let setup = Setup::new(corner.clone(), Flavour::of_cell(CELL).unwrap(), &root.join(RUNS), JOBS).unwrap();
+    let prepared = characterise::prepare(&setup, CELL).unwrap_or_else(|error| panic!("{error:#}"));
     let states = flipping_states(&prepared.function, PIN, OUTPUT).unwrap_or_else(|error| panic!("{error}"));
     assert_eq!(states.len(), STATES, "{CELL}: {} states flip {OUTPUT} on a rise of {PIN}", states.len());
     if (point.slew, point.load) != (prepared.slews[0], prepared.loads[0]) {
@@ -122,7 +123,6 @@ fn default_fall_of_c_is_its_slowest_side_state() {
     }
 
     // same decks as shard lib, so its cached runs are reused
-    let setup = Setup::new(corner.clone(), Flavour::of_cell(CELL).unwrap(), &root.join(RUNS), JOBS).unwrap();
     let mut jobs = Vec::new();
     let mut windows = Vec::new();
     for (side, sense) in &states {

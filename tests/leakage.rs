@@ -50,7 +50,7 @@ fn inverter_leakage_matches_the_committed_run() {
 
     let corner = Corner::new(Process::TT, 0.7, 25.0).unwrap();
     let setup = Setup::new(corner, Flavour::R, &root, 1).unwrap();
-    let prepared = characterise::prepare(CELL).unwrap();
+    let prepared = characterise::prepare(&setup, CELL).unwrap();
     let mut job = characterise::leakage_job(&setup, &prepared, &[("A".to_string(), false)]).unwrap();
     // a deck off its corner can settle with the output far from its rail, and the rail check
     // would stop the run before its leakage is compared

@@ -20,7 +20,7 @@ fn setup(flavour: Flavour, vdd: f64, temp: f64, name: &str) -> Setup {
 #[test]
 fn negative_delay_is_measured() {
     let setup = setup(Flavour::SL, 0.9, 25.0, "negative");
-    let prepared = characterise::prepare("AOI22xp5_ASAP7_75t_SL").unwrap();
+    let prepared = characterise::prepare(&setup, "AOI22xp5_ASAP7_75t_SL").unwrap();
     let slew = *prepared.slews.last().unwrap();
     let load = prepared.loads[0];
     let mut least = f64::INFINITY;
@@ -39,7 +39,7 @@ fn negative_delay_is_measured() {
 #[test]
 fn internal_energy_keeps_out_the_load() {
     let setup = setup(Flavour::R, 0.7, 25.0, "energy");
-    let prepared = characterise::prepare("INVx1_ASAP7_75t_R").unwrap();
+    let prepared = characterise::prepare(&setup, "INVx1_ASAP7_75t_R").unwrap();
     let arc = &prepared.arcs[0];
     let slew = prepared.slews[2];
     let version = ngspice::version().unwrap();
@@ -63,7 +63,7 @@ fn internal_energy_keeps_out_the_load() {
 #[test]
 fn leakage_agrees_with_a_transient() {
     let setup = setup(Flavour::R, 0.7, 25.0, "leakage");
-    let prepared = characterise::prepare("NAND2xp5_ASAP7_75t_R").unwrap();
+    let prepared = characterise::prepare(&setup, "NAND2xp5_ASAP7_75t_R").unwrap();
     let version = ngspice::version().unwrap();
     for arc in &prepared.arcs {
         let (job, _) = characterise::arc_job(&setup, &prepared, arc, prepared.slews[0], prepared.loads[0]).unwrap();
@@ -83,27 +83,29 @@ fn leakage_agrees_with_a_transient() {
 }
 
 // second review of the plan, case 1: the output slew of INVx1_R, at the load that gives about 100 ps
-// at 0.70 V, against the 320 ps end of the shipped slew axis at 0.45 V and 0.35 V, -40 C
+// at 0.70 V, leaves the 320 ps end of the shipped slew axis at 0.35 V, -40 C, and stays on the
+// scaled axis of every corner
 #[test]
-fn low_supply_slew_leaves_the_axis() {
-    let prepared = characterise::prepare("INVx1_ASAP7_75t_R").unwrap();
+fn low_supply_slew_stays_on_the_scaled_axis() {
     let version = ngspice::version().unwrap();
-    let arc = &prepared.arcs[0];
-    let axis_end = *prepared.slews.last().unwrap();
     let slew = 40.0;
     let load = 11.52;
     let mut slews = Vec::new();
     for (vdd, temp) in [(0.7, 25.0), (0.45, -40.0), (0.35, -40.0)] {
         let setup = setup(Flavour::R, vdd, temp, "axis");
+        let prepared = characterise::prepare(&setup, "INVx1_ASAP7_75t_R").unwrap();
+        let arc = &prepared.arcs[0];
+        let axis_end = *prepared.slews.last().unwrap();
         let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load).unwrap();
         let values = ngspice::run(&job, &setup.runs, &version).unwrap();
         let e = characterise::entry(&values, &job.name, false, load, vdd, &window, 0.0, 0.0).unwrap();
-        eprintln!("INVx1_R {vdd} V {temp} C slew {slew} ps load {load} fF: rise {:.1} ps fall {:.1} ps", e.slew_rise, e.slew_fall);
-        slews.push(e.slew_rise.max(e.slew_fall));
+        let worst = e.slew_rise.max(e.slew_fall);
+        eprintln!("INVx1_R {vdd} V {temp} C slew {slew} ps load {load} fF: rise {:.1} ps fall {:.1} ps, axis ends at {axis_end} ps", e.slew_rise, e.slew_fall);
+        assert!(worst < axis_end, "{vdd} V, {temp} C: output slew {worst} ps past the axis end {axis_end} ps");
+        slews.push(worst);
     }
     assert!(slews[0] > 80.0 && slews[0] < 130.0, "0.70 V slew {} ps", slews[0]);
-    assert!(slews[1] < axis_end, "0.45 V slew {} ps", slews[1]);
-    assert!(slews[2] > axis_end, "0.35 V slew {} ps", slews[2]);
+    assert!(slews[2] > 320.0, "0.35 V slew {} ps", slews[2]);
 }
 
 /// the cell's ngspice copy with every resistor below 1 ohm raised to 1 ohm
@@ -134,7 +136,8 @@ fn without_sub_ohm_resistors(netlist: &str) -> String {
 // which moves no device's leakage by 1 %, and reads its branch currents.
 #[test]
 fn device_leakage_agrees_with_the_sources() {
-    let prepared = characterise::prepare("OAI211xp5_ASAP7_75t_R").unwrap();
+    let reference = setup(Flavour::R, 0.7, 25.0, "device");
+    let prepared = characterise::prepare(&reference, "OAI211xp5_ASAP7_75t_R").unwrap();
     let version = ngspice::version().unwrap();
     let states = 1usize << prepared.function.inputs.len();
     for (vdd, temp) in [(0.7, 25.0), (0.9, 125.0)] {

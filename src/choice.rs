@@ -1,0 +1,584 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write as _;
+use std::path::Path;
+use std::process::Command;
+
+use anyhow::{Context, Result, bail};
+
+use crate::characterise::{self, Prepared, Setup};
+use crate::grid::{self, ANCHOR_SUPPLIES, ANCHOR_TEMPERATURES, CellGrid, FlavourGrid, Grid, Interpolation, Run};
+use crate::interp;
+use crate::kit::{Corner, Flavour, Process};
+use crate::logic::Sense;
+use crate::ngspice::{self, Job, Values};
+use crate::shipped;
+
+/// the corners at which breakpoints are inserted: reference, slowest and fastest anchor
+pub fn grid_corners() -> Result<Vec<Corner>> {
+    Ok(vec![
+        Corner::REFERENCE,
+        Corner::new(Process::TT, 0.35, -40.0)?,
+        Corner::new(Process::TT, 0.90, -40.0)?,
+    ])
+}
+
+/// the stage as run: command line, commit and date
+pub fn provenance(stage: &str) -> Result<Run> {
+    let command = std::env::args().collect::<Vec<_>>().join(" ");
+    let output = |program: &str, args: &[&str]| -> Result<String> {
+        let out = Command::new(program).args(args).output().with_context(|| format!("running {program}"))?;
+        if !out.status.success() {
+            bail!("{program} {} failed", args.join(" "));
+        }
+        Ok(String::from_utf8_lossy(&out.stdout).trim().to_string())
+    };
+    Ok(Run {
+        stage: stage.to_string(),
+        command,
+        commit: output("git", &["describe", "--always", "--dirty", "--abbrev=10"])?,
+        date: output("date", &["-u", "+%Y-%m-%d"])?,
+    })
+}
+
+fn by_flavour(cells: &[String]) -> Result<BTreeMap<Flavour, Vec<String>>> {
+    let mut groups: BTreeMap<Flavour, Vec<String>> = BTreeMap::new();
+    for cell in cells {
+        groups.entry(Flavour::of_cell(cell)?).or_default().push(cell.clone());
+    }
+    Ok(groups)
+}
+
+/// output edges of one arc run, settled and positive, as (rise, fall) delay and slew in ps
+fn edges(values: &Values, job: &Job, positive: bool, load: f64, setup: &Setup, window: &crate::deck::Window) -> Result<[f64; 4]> {
+    let entry = characterise::entry(values, &job.name, positive, load, setup.corner.vdd, window, 0.0, 0.0)?;
+    Ok([entry.delay_rise, entry.delay_fall, entry.slew_rise, entry.slew_fall])
+}
+
+const QUANTITIES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// one run per arc state of every cell, each at the given slew and the cell's largest load
+struct Slowest {
+    slew_ps: f64,
+    label: String,
+}
+
+fn slowest_output_slew(setups: &[(&Setup, Vec<Prepared>, f64)], runs: &Path, jobs: usize) -> Result<Vec<Slowest>> {
+    let mut list = Vec::new();
+    let mut meta = Vec::new();
+    for (index, (setup, prepared, slew)) in setups.iter().enumerate() {
+        let slew = *slew;
+        for cell in prepared {
+            let load = *cell.loads.last().context("empty load axis")?;
+            for arc in &cell.arcs {
+                let (job, window) = characterise::arc_job(setup, cell, arc, slew, load)?;
+                meta.push((index, window, arc.sense == Sense::PositiveUnate, load, slew));
+                list.push(job);
+            }
+        }
+    }
+    let results = ngspice::run_all(&list, runs, jobs);
+    let mut best: Vec<Option<Slowest>> = (0..setups.len()).map(|_| None).collect();
+    let mut failed = Vec::new();
+    for ((result, job), (index, window, positive, load, slew)) in results.into_iter().zip(&list).zip(meta) {
+        let values = match result {
+            Ok(values) => values,
+            Err(error) => {
+                failed.push(format!("{error:#}"));
+                continue;
+            }
+        };
+        let [_, _, rise, fall] = edges(&values, job, positive, load, setups[index].0, &window)?;
+        for (value, edge) in [(rise, "rise"), (fall, "fall")] {
+            if best[index].as_ref().is_none_or(|b| value > b.slew_ps) {
+                best[index] = Some(Slowest { slew_ps: value, label: format!("{} {edge} from {slew} ps", job.name) });
+            }
+        }
+    }
+    if !failed.is_empty() {
+        bail!("{} runs failed:\n{}", failed.len(), failed.join("\n"));
+    }
+    best.into_iter().map(|b| b.context("no arc state to measure")).collect()
+}
+
+/// the reference slew axis of each flavour, doubled past 320 ps until it covers its own slowest output slew
+pub fn extend(cells: &[String], runs: &Path, jobs: usize) -> Result<Grid> {
+    let mut grid = Grid {
+        generator: "shard grid".to_string(),
+        run: vec![provenance("extend")?],
+        interpolation: Interpolation {
+            definition: grid::INTERPOLATION.to_string(),
+            supplies: ANCHOR_SUPPLIES.to_vec(),
+            temperatures: ANCHOR_TEMPERATURES.to_vec(),
+        },
+        flavour: BTreeMap::new(),
+        cell: BTreeMap::new(),
+    };
+    for (flavour, names) in by_flavour(cells)? {
+        let mut slews: Option<Vec<f64>> = None;
+        for name in &names {
+            let (cell_slews, loads) = shipped::shipped_index(name)?;
+            match &slews {
+                None => slews = Some(cell_slews.clone()),
+                Some(axis) if *axis != cell_slews => bail!("{name}: shipped slew axis differs from its flavour's"),
+                Some(_) => {}
+            }
+            grid.cell.insert(name.clone(), CellGrid { slews: cell_slews, loads });
+        }
+        let mut axis = slews.context("no cells")?;
+        grid.flavour.insert(flavour.name().to_string(), FlavourGrid { slews: axis.clone(), slowest_ps: 0.0, slowest: String::new(), k: Vec::new() });
+
+        loop {
+            let setup = Setup::with_grid(Corner::REFERENCE, flavour, runs, jobs, grid.clone(), 1.0)?;
+            let prepared = names.iter().map(|name| characterise::prepare(&setup, name)).collect::<Result<Vec<_>>>()?;
+            let last = *axis.last().context("empty axis")?;
+            let slowest = slowest_output_slew(&[(&setup, prepared, last)], runs, jobs)?.remove(0);
+            eprintln!("{}: slowest output slew {:.1} ps with the axis ending at {last} ps ({})", flavour.name(), slowest.slew_ps, slowest.label);
+            let entry = grid.flavour.get_mut(flavour.name()).context("flavour")?;
+            entry.slowest_ps = slowest.slew_ps;
+            entry.slowest = slowest.label;
+            if slowest.slew_ps <= last {
+                break;
+            }
+            axis.push(2.0 * last);
+            entry.slews = axis.clone();
+            for name in &names {
+                grid.cell.get_mut(name).context("cell")?.slews = axis.clone();
+            }
+        }
+    }
+    grid.check()?;
+    Ok(grid)
+}
+
+/// first guess of k, from the supply alone
+fn guess(vdd: f64) -> f64 {
+    (0.7 / vdd).powi(3)
+}
+
+/// convergence of the fixed point k = S(k) / S(tt)
+const K_TOLERANCE: f64 = 0.01;
+const K_PASSES: usize = 6;
+
+/// window scale of the k study over the k being tried, so the window outlasts the slowest edge
+const K_WINDOW: f64 = 1.5;
+
+pub struct KRow {
+    pub flavour: Flavour,
+    pub vdd: f64,
+    pub temp: f64,
+    pub k: f64,
+    pub slowest_ps: f64,
+    pub axis_end_ps: f64,
+    pub passes: usize,
+    pub label: String,
+}
+
+/// the slew factor of every flavour at every anchor, by fixed-point passes
+pub fn measure_k(grid: &mut Grid, cells: &[String], runs: &Path, jobs: usize) -> Result<Vec<KRow>> {
+    struct Point {
+        flavour: Flavour,
+        t: usize,
+        v: usize,
+        k: f64,
+        passes: usize,
+        done: bool,
+        slowest_ps: f64,
+        label: String,
+    }
+    let groups = by_flavour(cells)?;
+    let mut points = Vec::new();
+    for flavour in groups.keys() {
+        for t in 0..ANCHOR_TEMPERATURES.len() {
+            for v in 0..ANCHOR_SUPPLIES.len() {
+                let reference = ANCHOR_SUPPLIES[v] == 0.70 && ANCHOR_TEMPERATURES[t] == 25.0;
+                let slowest = grid.flavour[flavour.name()].slowest_ps;
+                points.push(Point {
+                    flavour: *flavour,
+                    t,
+                    v,
+                    k: if reference { 1.0 } else { guess(ANCHOR_SUPPLIES[v]) },
+                    passes: 0,
+                    done: reference,
+                    slowest_ps: if reference { slowest } else { 0.0 },
+                    label: if reference { grid.flavour[flavour.name()].slowest.clone() } else { String::new() },
+                });
+            }
+        }
+    }
+
+    for _ in 0..K_PASSES {
+        let open: Vec<usize> = (0..points.len()).filter(|&i| !points[i].done).collect();
+        if open.is_empty() {
+            break;
+        }
+        let mut setups = Vec::new();
+        for &i in &open {
+            let point = &points[i];
+            let corner = Corner::new(Process::TT, ANCHOR_SUPPLIES[point.v], ANCHOR_TEMPERATURES[point.t])?;
+            let setup = Setup::with_grid(corner, point.flavour, runs, jobs, grid.clone(), K_WINDOW * point.k)?;
+            setups.push(setup);
+        }
+        let mut pairs = Vec::new();
+        for (setup, &i) in setups.iter().zip(&open) {
+            let prepared = groups[&points[i].flavour]
+                .iter()
+                .map(|name| characterise::prepare(setup, name))
+                .collect::<Result<Vec<_>>>()?;
+            let last = *grid.flavour[points[i].flavour.name()].slews.last().context("empty axis")?;
+            pairs.push((setup, prepared, grid::scale(&[last], points[i].k)[0]));
+        }
+        let found = slowest_output_slew(&pairs, runs, jobs)?;
+        for (slowest, &i) in found.into_iter().zip(&open) {
+            let point = &mut points[i];
+            let reference = grid.flavour[point.flavour.name()].slowest_ps;
+            let k = slowest.slew_ps / reference;
+            point.passes += 1;
+            point.done = (k / point.k - 1.0).abs() < K_TOLERANCE;
+            eprintln!(
+                "{} at {} V, {} C: k {:.4} -> {:.4} ({})",
+                point.flavour.name(),
+                ANCHOR_SUPPLIES[point.v],
+                ANCHOR_TEMPERATURES[point.t],
+                point.k,
+                k,
+                slowest.label
+            );
+            point.k = k;
+            point.slowest_ps = slowest.slew_ps;
+            point.label = slowest.label;
+        }
+    }
+    if let Some(point) = points.iter().find(|p| !p.done) {
+        bail!(
+            "k of flavour {} at {} V, {} C did not settle within {K_PASSES} passes",
+            point.flavour.name(),
+            ANCHOR_SUPPLIES[point.v],
+            ANCHOR_TEMPERATURES[point.t]
+        );
+    }
+
+    let mut rows = Vec::new();
+    for flavour in groups.keys() {
+        let mut k = vec![vec![0.0; ANCHOR_SUPPLIES.len()]; ANCHOR_TEMPERATURES.len()];
+        for point in points.iter().filter(|p| p.flavour == *flavour) {
+            k[point.t][point.v] = point.k;
+            let last = *grid.flavour[flavour.name()].slews.last().context("axis")?;
+            rows.push(KRow {
+                flavour: *flavour,
+                vdd: ANCHOR_SUPPLIES[point.v],
+                temp: ANCHOR_TEMPERATURES[point.t],
+                k: point.k,
+                slowest_ps: point.slowest_ps,
+                axis_end_ps: grid::scale(&[last], point.k)[0],
+                passes: point.passes,
+                label: point.label.clone(),
+            });
+        }
+        grid.flavour.get_mut(flavour.name()).context("flavour")?.k = k;
+    }
+    grid.run.push(provenance("k")?);
+    grid.check()?;
+    Ok(rows)
+}
+
+pub fn k_table(rows: &[KRow]) -> String {
+    let mut text = String::from("| flavour | supply V | temperature C | k | slowest output slew ps | axis end ps | passes | slowest arc |\n|---|---|---|---|---|---|---|---|\n");
+    for row in rows {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {:.4} | {:.1} | {:.1} | {} | {} |",
+            row.flavour.name(),
+            row.vdd,
+            row.temp,
+            row.k,
+            row.slowest_ps,
+            row.axis_end_ps,
+            row.passes,
+            row.label
+        );
+    }
+    text
+}
+
+/// second derivative along an axis at interval `i`, from the nearest three points, times h^2 / 8:
+/// the bilinear error that the curvature of this axis alone puts at the interval's centre
+pub fn curvature_error(axis: &[f64], values: &[f64], i: usize) -> f64 {
+    if axis.len() < 3 || i + 1 >= axis.len() {
+        return 0.0;
+    }
+    let second = |a: usize| {
+        let (x0, x1, x2) = (axis[a], axis[a + 1], axis[a + 2]);
+        let d1 = (values[a + 1] - values[a]) / (x1 - x0);
+        let d2 = (values[a + 2] - values[a + 1]) / (x2 - x1);
+        2.0 * (d2 - d1) / (x2 - x0)
+    };
+    let mut estimates = Vec::new();
+    if i >= 1 {
+        estimates.push(second(i - 1));
+    }
+    if i + 2 < axis.len() {
+        estimates.push(second(i));
+    }
+    let h = axis[i + 1] - axis[i];
+    let curvature = estimates.iter().map(|c| c.abs()).fold(0.0, f64::max);
+    h * h / 8.0 * curvature
+}
+
+/// worst centre of one cell at one corner, as error over its allowed share
+#[derive(Clone, Debug)]
+pub struct Worst {
+    pub ratio: f64,
+    pub measured: f64,
+    pub interpolated: f64,
+    pub label: String,
+}
+
+pub struct CellChoice {
+    pub cell: String,
+    pub rounds: usize,
+    pub inserted_slews: Vec<f64>,
+    pub inserted_loads: Vec<f64>,
+    pub worst: BTreeMap<String, Worst>,
+    pub misses: usize,
+}
+
+fn allowed(measured: f64) -> f64 {
+    (interp::SHARE_RELATIVE * measured.abs()).max(interp::SHARE_ABSOLUTE_PS)
+}
+
+fn midpoint(a: f64, b: f64) -> f64 {
+    format!("{:.5e}", 0.5 * (a + b)).parse().unwrap_or(f64::NAN)
+}
+
+/// breakpoints inserted where bilinear interpolation at a table centre misses ngspice
+pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usize, runs: &Path, jobs: usize) -> Result<Vec<CellChoice>> {
+    let original: BTreeMap<String, CellGrid> = cells
+        .iter()
+        .map(|c| grid.cell.get(c).cloned().map(|g| (c.clone(), g)).with_context(|| format!("{c}: not in the grid")))
+        .collect::<Result<_>>()?;
+    let mut open: BTreeSet<String> = cells.iter().cloned().collect();
+    let mut choices: BTreeMap<String, CellChoice> = cells
+        .iter()
+        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0 }))
+        .collect();
+
+    for _ in 0..rounds {
+        if open.is_empty() {
+            break;
+        }
+
+        // grid points and centres of every open cell at every corner
+        struct Batch {
+            cell: String,
+            corner: usize,
+            arcs: usize,
+            slews: Vec<f64>,
+            loads: Vec<f64>,
+            start: usize,
+        }
+        let mut list = Vec::new();
+        let mut meta = Vec::new();
+        let mut batches = Vec::new();
+        let mut setups = Vec::new();
+        for corner in corners {
+            let mut per_flavour = BTreeMap::new();
+            for name in &open {
+                let flavour = Flavour::of_cell(name)?;
+                if !per_flavour.contains_key(&flavour) {
+                    let k = grid.k_at(flavour, corner)?;
+                    per_flavour.insert(flavour, Setup::with_grid(corner.clone(), flavour, runs, jobs, grid.clone(), k)?);
+                }
+            }
+            setups.push(per_flavour);
+        }
+        let mut prepared_all = Vec::new();
+        for (c, _) in corners.iter().enumerate() {
+            for name in &open {
+                let setup = &setups[c][&Flavour::of_cell(name)?];
+                prepared_all.push((c, characterise::prepare(setup, name)?));
+            }
+        }
+        for (c, prepared) in &prepared_all {
+            let setup = &setups[*c][&Flavour::of_cell(&prepared.cell.name)?];
+            let start = list.len();
+            let slews = &prepared.slews;
+            let loads = &prepared.loads;
+            let mut points = Vec::new();
+            for &s in slews {
+                for &l in loads {
+                    points.push((s, l));
+                }
+            }
+            for i in 0..slews.len() - 1 {
+                for j in 0..loads.len() - 1 {
+                    points.push((0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1])));
+                }
+            }
+            for arc in &prepared.arcs {
+                for &(s, l) in &points {
+                    let (job, window) = characterise::arc_job(setup, prepared, arc, s, l)?;
+                    meta.push((*c, window, arc.sense == Sense::PositiveUnate, l));
+                    list.push(job);
+                }
+            }
+            batches.push(Batch { cell: prepared.cell.name.clone(), corner: *c, arcs: prepared.arcs.len(), slews: slews.clone(), loads: loads.clone(), start });
+        }
+        eprintln!("grid choice: {} runs for {} cells", list.len(), open.len());
+        let results = ngspice::run_all(&list, runs, jobs);
+        let mut failed = Vec::new();
+        let mut read = Vec::with_capacity(list.len());
+        for ((result, job), (c, window, positive, load)) in results.into_iter().zip(&list).zip(&meta) {
+            match result {
+                Ok(values) => {
+                    let setup = &setups[*c][&Flavour::of_cell(job.name.split(' ').next().unwrap_or(""))?];
+                    read.push(edges(&values, job, *positive, *load, setup, window)?);
+                }
+                Err(error) => {
+                    failed.push(format!("{error:#}"));
+                    read.push([f64::NAN; 4]);
+                }
+            }
+        }
+        if !failed.is_empty() {
+            bail!("{} runs failed:\n{}", failed.len(), failed.join("\n"));
+        }
+
+        // bilinear at every centre against the run there
+        let mut split_slews: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
+        let mut split_loads: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
+        for batch in &batches {
+            let (rows, columns) = (batch.slews.len(), batch.loads.len());
+            let per_arc = rows * columns + (rows - 1) * (columns - 1);
+            let choice = choices.get_mut(&batch.cell).context("cell")?;
+            let corner_name = corners[batch.corner].name();
+            for a in 0..batch.arcs {
+                let base = batch.start + a * per_arc;
+                for q in 0..4 {
+                    let table: Vec<Vec<f64>> = (0..rows).map(|i| (0..columns).map(|j| read[base + i * columns + j][q]).collect()).collect();
+                    for i in 0..rows - 1 {
+                        for j in 0..columns - 1 {
+                            let at = base + rows * columns + i * (columns - 1) + j;
+                            let measured = read[at][q];
+                            let (s, l) = (0.5 * (batch.slews[i] + batch.slews[i + 1]), 0.5 * (batch.loads[j] + batch.loads[j + 1]));
+                            let interpolated = interp::bilinear(&batch.slews, &batch.loads, &table, s, l)?;
+                            let ratio = (interpolated - measured).abs() / allowed(measured);
+                            let worst = choice.worst.entry(corner_name.clone()).or_insert(Worst { ratio: -1.0, measured: 0.0, interpolated: 0.0, label: String::new() });
+                            if ratio > worst.ratio {
+                                *worst = Worst { ratio, measured, interpolated, label: format!("{} {} at {s:.4} ps, {l:.4} fF", list[at].name.split(" slew").next().unwrap_or(""), QUANTITIES[q]) };
+                            }
+                            if !interp::misses(measured, interpolated) {
+                                continue;
+                            }
+                            choice.misses += 1;
+                            let column_a: Vec<f64> = (0..rows).map(|r| table[r][j]).collect();
+                            let column_b: Vec<f64> = (0..rows).map(|r| table[r][j + 1]).collect();
+                            let along_slew = curvature_error(&batch.slews, &column_a, i).max(curvature_error(&batch.slews, &column_b, i));
+                            let along_load = curvature_error(&batch.loads, &table[i], j).max(curvature_error(&batch.loads, &table[i + 1], j));
+                            let half = 0.5 * allowed(measured);
+                            if along_slew >= along_load || along_load <= half && along_slew > half {
+                                split_slews.entry(batch.cell.clone()).or_default().insert(i);
+                            }
+                            if along_load > along_slew || along_slew <= half && along_load > half {
+                                split_loads.entry(batch.cell.clone()).or_default().insert(j);
+                            }
+                            if along_slew > half && along_load > half {
+                                split_slews.entry(batch.cell.clone()).or_default().insert(i);
+                                split_loads.entry(batch.cell.clone()).or_default().insert(j);
+                            }
+                        }
+                    }
+                }
+            }
+        }
+
+        // new breakpoints, in reference terms
+        let mut still_open = BTreeSet::new();
+        for name in &open {
+            let choice = choices.get_mut(name).context("cell")?;
+            choice.rounds += 1;
+            let slews = split_slews.remove(name).unwrap_or_default();
+            let loads = split_loads.remove(name).unwrap_or_default();
+            if slews.is_empty() && loads.is_empty() {
+                continue;
+            }
+            let cell = grid.cell.get_mut(name).context("cell")?;
+            for &i in slews.iter().rev() {
+                let mid = midpoint(cell.slews[i], cell.slews[i + 1]);
+                cell.slews.insert(i + 1, mid);
+            }
+            for &j in loads.iter().rev() {
+                let mid = midpoint(cell.loads[j], cell.loads[j + 1]);
+                cell.loads.insert(j + 1, mid);
+            }
+            choice.misses = 0;
+            choice.worst.clear();
+            still_open.insert(name.clone());
+        }
+        open = still_open;
+    }
+
+    for (name, choice) in choices.iter_mut() {
+        let before = &original[name];
+        let after = &grid.cell[name];
+        choice.inserted_slews = after.slews.iter().filter(|s| !before.slews.contains(s)).copied().collect();
+        choice.inserted_loads = after.loads.iter().filter(|l| !before.loads.contains(l)).copied().collect();
+    }
+    grid.run.push(provenance("insert")?);
+    grid.check()?;
+    Ok(choices.into_values().collect())
+}
+
+pub fn insert_table(choices: &[CellChoice], corners: &[Corner]) -> String {
+    let mut text = String::from("| cell | rounds | slews inserted ps | loads inserted fF | open misses |");
+    for corner in corners {
+        let _ = write!(text, " worst at {} |", corner.name());
+    }
+    text.push('\n');
+    text.push_str(&"|---".repeat(5 + corners.len()));
+    text.push_str("|\n");
+    for choice in choices {
+        let list = |values: &[f64]| if values.is_empty() { "none".to_string() } else { values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ") };
+        let _ = write!(text, "| {} | {} | {} | {} | {} |", choice.cell, choice.rounds, list(&choice.inserted_slews), list(&choice.inserted_loads), choice.misses);
+        for corner in corners {
+            match choice.worst.get(&corner.name()) {
+                Some(w) => {
+                    let _ = write!(text, " {:.2} of share ({:.3} against {:.3} ps, {}) |", w.ratio, w.interpolated, w.measured, w.label);
+                }
+                None => text.push_str(" not run |"),
+            }
+        }
+        text.push('\n');
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn curvature_of_a_parabola() {
+        // y = x^2 has y'' = 2, so the centre error of an interval of width h is h^2 / 4
+        let axis = [1.0, 2.0, 4.0, 8.0];
+        let values: Vec<f64> = axis.iter().map(|x| x * x).collect();
+        assert!((curvature_error(&axis, &values, 0) - 0.25).abs() < 1e-12);
+        assert!((curvature_error(&axis, &values, 2) - 4.0).abs() < 1e-12);
+        let straight: Vec<f64> = axis.iter().map(|x| 3.0 * x + 1.0).collect();
+        assert!(curvature_error(&axis, &straight, 1).abs() < 1e-12);
+        assert_eq!(curvature_error(&axis[..2], &values[..2], 0), 0.0);
+    }
+
+    #[test]
+    fn midpoints_keep_six_digits() {
+        assert_eq!(midpoint(320.0, 640.0), 480.0);
+        assert_eq!(midpoint(0.72, 1.44), 1.08);
+        assert_eq!(midpoint(5.0, 10.0), 7.5);
+    }
+
+    #[test]
+    fn share_changes_over_at_forty_picoseconds() {
+        assert!((allowed(40.0) - 0.80).abs() < 1e-12);
+        assert!((allowed(100.0) - 2.0).abs() < 1e-12);
+        assert!((allowed(-10.0) - 0.80).abs() < 1e-12);
+    }
+}

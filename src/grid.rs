@@ -1,0 +1,188 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+
+use crate::interp;
+use crate::kit::{Corner, Flavour};
+
+pub const DEFAULT_PATH: &str = "models/asap7_grid.toml";
+
+/// anchor supplies and temperatures at which k is measured
+pub const ANCHOR_SUPPLIES: [f64; 8] = [0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70, 0.90];
+pub const ANCHOR_TEMPERATURES: [f64; 3] = [-40.0, 25.0, 125.0];
+
+pub const INTERPOLATION: &str = "ln k by a natural cubic spline in supply at each anchor temperature, \
+continued along its end slopes beyond 0.35 V and 0.90 V, then by the parabola through the three anchor temperatures";
+
+/// one stage of the grid choice, as it was run
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Run {
+    pub stage: String,
+    pub command: String,
+    pub commit: String,
+    pub date: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Interpolation {
+    pub definition: String,
+    pub supplies: Vec<f64>,
+    pub temperatures: Vec<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FlavourGrid {
+    /// reference slew axis, ps: the shipped one with its extension
+    pub slews: Vec<f64>,
+    /// slowest output slew within max_capacitance at the reference corner, ps
+    pub slowest_ps: f64,
+    pub slowest: String,
+    /// k at the anchors, a row per temperature, a column per supply
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub k: Vec<Vec<f64>>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellGrid {
+    /// slew breakpoints in reference terms, ps
+    pub slews: Vec<f64>,
+    /// load breakpoints, fF, the same at every corner
+    pub loads: Vec<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Grid {
+    pub generator: String,
+    pub run: Vec<Run>,
+    pub interpolation: Interpolation,
+    pub flavour: BTreeMap<String, FlavourGrid>,
+    pub cell: BTreeMap<String, CellGrid>,
+}
+
+fn check_axis(axis: &[f64], what: &str) -> Result<()> {
+    if axis.len() < 2 {
+        bail!("{what} has {} breakpoints, fewer than two", axis.len());
+    }
+    if axis.iter().any(|value| !value.is_finite() || *value <= 0.0) {
+        bail!("{what} holds a breakpoint that is not a positive number");
+    }
+    if axis.windows(2).any(|pair| pair[1] <= pair[0]) {
+        bail!("{what} does not rise strictly");
+    }
+    Ok(())
+}
+
+impl Grid {
+    pub fn parse(text: &str, origin: &str) -> Result<Grid> {
+        let grid: Grid = toml::from_str(text).with_context(|| format!("{origin}: not a grid file"))?;
+        grid.check().with_context(|| format!("{origin}: grid file"))?;
+        Ok(grid)
+    }
+
+    pub fn load(path: &Path) -> Result<Grid> {
+        let text = std::fs::read_to_string(path)
+            .with_context(|| format!("{}: cannot read the committed index grid", path.display()))?;
+        Grid::parse(&text, &path.display().to_string())
+    }
+
+    pub fn check(&self) -> Result<()> {
+        if self.run.is_empty() {
+            bail!("names no run that chose it");
+        }
+        if self.interpolation.supplies != ANCHOR_SUPPLIES || self.interpolation.temperatures != ANCHOR_TEMPERATURES {
+            bail!("anchors are not those of the plan");
+        }
+        for (name, flavour) in &self.flavour {
+            check_axis(&flavour.slews, &format!("slew axis of flavour {name}"))?;
+            if flavour.k.is_empty() {
+                continue;
+            }
+            if flavour.k.len() != ANCHOR_TEMPERATURES.len()
+                || flavour.k.iter().any(|row| row.len() != ANCHOR_SUPPLIES.len())
+            {
+                bail!("k of flavour {name} is not {} by {}", ANCHOR_TEMPERATURES.len(), ANCHOR_SUPPLIES.len());
+            }
+            if flavour.k.iter().flatten().any(|k| !k.is_finite() || *k <= 0.0) {
+                bail!("k of flavour {name} holds a value that is not a positive number");
+            }
+        }
+        for (name, cell) in &self.cell {
+            check_axis(&cell.slews, &format!("slew axis of {name}"))?;
+            check_axis(&cell.loads, &format!("load axis of {name}"))?;
+            let flavour = Flavour::of_cell(name)?;
+            let Some(reference) = self.flavour.get(flavour.name()) else {
+                bail!("{name}: flavour {} has no axis", flavour.name());
+            };
+            if cell.slews.last() != reference.slews.last() {
+                bail!("{name}: the slew axis does not end where its flavour's does");
+            }
+        }
+        Ok(())
+    }
+
+    fn flavour_grid(&self, flavour: Flavour) -> Result<&FlavourGrid> {
+        self.flavour.get(flavour.name()).with_context(|| format!("the grid has no flavour {}", flavour.name()))
+    }
+
+    /// slew factor of a flavour at a supply and temperature
+    pub fn k(&self, flavour: Flavour, vdd: f64, temp: f64) -> Result<f64> {
+        let grid = self.flavour_grid(flavour)?;
+        if grid.k.is_empty() {
+            bail!("the grid carries no slew factor for flavour {} yet", flavour.name());
+        }
+        let mut at_temperatures = [0.0; 3];
+        for (row, value) in grid.k.iter().zip(at_temperatures.iter_mut()) {
+            let logs: Vec<f64> = row.iter().map(|k| k.ln()).collect();
+            *value = interp::natural_spline(&ANCHOR_SUPPLIES, &logs, vdd)?;
+        }
+        Ok(interp::quadratic(ANCHOR_TEMPERATURES, at_temperatures, temp)?.exp())
+    }
+
+    /// k at a corner: exactly one at the reference
+    pub fn k_at(&self, flavour: Flavour, corner: &Corner) -> Result<f64> {
+        if corner.is_reference() {
+            return Ok(1.0);
+        }
+        self.k(flavour, corner.vdd, corner.temp)
+    }
+
+    /// reference slew and load breakpoints of a cell
+    pub fn reference_axes(&self, cell: &str) -> Result<(&[f64], &[f64])> {
+        let grid = self.cell.get(cell).with_context(|| format!("{cell}: no committed index grid"))?;
+        Ok((&grid.slews, &grid.loads))
+    }
+
+    /// slew and load breakpoints of a cell at a corner
+    pub fn axes(&self, cell: &str, corner: &Corner) -> Result<(Vec<f64>, Vec<f64>)> {
+        let k = self.k_at(Flavour::of_cell(cell)?, corner)?;
+        let (slews, loads) = self.reference_axes(cell)?;
+        Ok((scale(slews, k), loads.to_vec()))
+    }
+
+    /// every table size of the flavour's cells, for the header's templates
+    pub fn sizes(&self, flavour: Flavour) -> BTreeSet<(usize, usize)> {
+        self.cell
+            .iter()
+            .filter(|(name, _)| Flavour::of_cell(name).is_ok_and(|f| f == flavour))
+            .map(|(_, cell)| (cell.slews.len(), cell.loads.len()))
+            .collect()
+    }
+
+    pub fn text(&self) -> Result<String> {
+        self.check()?;
+        let body = toml::to_string(self)?;
+        Ok(format!("# generated by shard grid; choose it again with the commands of its runs, never by hand\n{body}"))
+    }
+}
+
+/// breakpoints times k, to the six digits that Liberty carries, so the decks run at the written index
+pub fn scale(slews: &[f64], k: f64) -> Vec<f64> {
+    slews.iter().map(|slew| format!("{:.5e}", slew * k).parse().unwrap_or(f64::NAN)).collect()
+}
