@@ -1,5 +1,6 @@
 pub mod characterise;
 pub mod deck;
+pub mod interp;
 pub mod kit;
 pub mod lef;
 pub mod liberty;
