@@ -2,6 +2,7 @@ pub mod characterise;
 pub mod choice;
 pub mod deck;
 pub mod grid;
+pub mod interp;
 pub mod kit;
 pub mod lef;
 pub mod liberty;
