@@ -475,6 +475,7 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
             name: output.clone(),
             function: function.liberty_expression(index),
             max_capacitance: *prepared.loads.last().context("empty load index")?,
+            max_transition: *prepared.slews.last().context("empty slew index")?,
             timing,
         });
     }

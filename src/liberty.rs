@@ -192,6 +192,56 @@ fn check_pins(arc: &TimingArc, inputs: &[InputPin], output: &OutputPin) -> Resul
     Ok(())
 }
 
+/// The pin's max_transition as written. It must read the same as the last slew breakpoint of
+/// every table of the pin, because a larger limit would let OpenSTA extrapolate unflagged.
+fn max_transition(output: &OutputPin, scale: f64) -> Result<String> {
+    if !(output.max_transition > 0.0) {
+        bail!("pin {}: max_transition {} ps is not a positive slew", output.name, output.max_transition);
+    }
+    let text = number(output.max_transition * scale)?;
+    for arc in &output.timing {
+        for (name, table) in [
+            ("cell_rise", &arc.cell_rise),
+            ("rise_transition", &arc.rise_transition),
+            ("cell_fall", &arc.cell_fall),
+            ("fall_transition", &arc.fall_transition),
+            ("rise_power", &arc.rise_power),
+            ("fall_power", &arc.fall_power),
+        ] {
+            let Some(&last) = table.index_1.last() else { continue };
+            let breakpoint = number(last * scale)
+                .with_context(|| format!("pin {} arc from {} {name}", output.name, arc.related_pin))?;
+            if breakpoint != text {
+                bail!(
+                    "pin {}: max_transition {text} is not the last slew breakpoint {breakpoint} of {name} in the arc from {}",
+                    output.name,
+                    arc.related_pin
+                );
+            }
+        }
+    }
+    Ok(text)
+}
+
+/// the max_transition that every output shares, for the input pins
+fn cell_max_transition(tables: &CellTables, scale: f64) -> Result<Option<String>> {
+    let mut shared: Option<(&str, String)> = None;
+    for output in &tables.outputs {
+        let text = max_transition(output, scale)?;
+        match &shared {
+            Some((first, value)) if *value != text => {
+                bail!("max_transition differs between pin {first} ({value}) and pin {} ({text})", output.name)
+            }
+            Some(_) => {}
+            None => shared = Some((&output.name, text)),
+        }
+    }
+    if shared.is_none() && !tables.inputs.is_empty() {
+        bail!("no output pin gives the inputs a max_transition");
+    }
+    Ok(shared.map(|(_, text)| text))
+}
+
 fn write_output(w: &mut String, output: &OutputPin, inputs: &[InputPin], scales: &Scales) -> Result<()> {
     writeln!(w, "    pin ({}) {{", output.name)?;
     writeln!(w, "      direction : output;")?;
@@ -199,6 +249,7 @@ fn write_output(w: &mut String, output: &OutputPin, inputs: &[InputPin], scales:
     writeln!(w, "      related_power_pin : VDD;")?;
     writeln!(w, "      related_ground_pin : VSS;")?;
     writeln!(w, "      max_capacitance : {};", number(output.max_capacitance * scales.capacitance)?)?;
+    writeln!(w, "      max_transition : {};", max_transition(output, scales.time)?)?;
 
     let delay = (scales.time, scales.capacitance, scales.time);
     let energy = (scales.time, scales.capacitance, scales.energy);
@@ -274,6 +325,8 @@ pub fn write_fragment(tables: &CellTables, header: &Header) -> Result<String> {
         writeln!(w, "    }}")?;
     }
 
+    // a slow edge into the cell is flagged on the input, as it leaves the cell's tables there
+    let limit = cell_max_transition(tables, scales.time).with_context(|| format!("cell {cell}"))?;
     for input in &tables.inputs {
         let rise = input.rise_capacitance * scales.capacitance;
         let fall = input.fall_capacitance * scales.capacitance;
@@ -285,6 +338,9 @@ pub fn write_fragment(tables: &CellTables, header: &Header) -> Result<String> {
         writeln!(w, "      capacitance : {};", number(rise.max(fall)).with_context(context)?)?;
         writeln!(w, "      rise_capacitance : {};", number(rise).with_context(context)?)?;
         writeln!(w, "      fall_capacitance : {};", number(fall).with_context(context)?)?;
+        if let Some(limit) = &limit {
+            writeln!(w, "      max_transition : {limit};")?;
+        }
         writeln!(w, "    }}")?;
     }
 

@@ -40,6 +40,8 @@ pub struct OutputPin {
     pub function: String,
     /// fF, the largest characterised load
     pub max_capacitance: f64,
+    /// ps, the corner's last slew breakpoint
+    pub max_transition: f64,
     pub timing: Vec<TimingArc>,
 }
 

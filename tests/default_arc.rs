@@ -214,7 +214,7 @@ fn tables_text(fall: &str) -> String {
     let flat = "{\"index_1\": [5.0], \"index_2\": [0.36], \"values\": [[1.0]]}";
     format!(
         "{{\"cell\": \"{CELL}\", \"area\": 0.1, \"inputs\": [], \"leakage\": [], \"cell_leakage_power\": 1.0,
-          \"outputs\": [{{\"name\": \"Y\", \"function\": \"!C\", \"max_capacitance\": 0.72, \"timing\": [
+          \"outputs\": [{{\"name\": \"Y\", \"function\": \"!C\", \"max_capacitance\": 0.72, \"max_transition\": 10.0, \"timing\": [
             {{\"related_pin\": \"C\", \"side\": [[\"B\", true]], \"sense\": \"NegativeUnate\", \"cell_rise\": {flat},
               \"cell_fall\": {flat}, \"rise_transition\": {flat}, \"fall_transition\": {flat}, \"rise_power\": {flat}, \"fall_power\": {flat}}},
             {{\"related_pin\": \"C\", \"side\": null, \"sense\": \"NegativeUnate\", \"cell_rise\": {flat},

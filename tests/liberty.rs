@@ -56,6 +56,7 @@ fn sample() -> CellTables {
             name: "Y".into(),
             function: "!(A & B)".into(),
             max_capacitance: 46.08,
+            max_transition: 20.0,
             timing: vec![arc("A", Some(vec![high("B", true)]), 100.0), arc("B", None, 200.0)],
         }],
         leakage: vec![
@@ -127,12 +128,14 @@ fn check_cell(library: &Group, cell: &CellTables, scales: [f64; 4]) {
         assert!(close(number(pin, "rise_capacitance"), rise));
         assert!(close(number(pin, "fall_capacitance"), fall));
         assert!(close(number(pin, "capacitance"), rise.max(fall)));
+        assert!(close(number(pin, "max_transition"), cell.outputs[0].max_transition * time));
     }
 
     let output = &cell.outputs[0];
     let pin = group.group("pin", "Y").unwrap();
     assert_eq!(pin.simple("function"), Some("!(A & B)"));
     assert!(close(number(pin, "max_capacitance"), output.max_capacitance * capacitance));
+    assert!(close(number(pin, "max_transition"), output.max_transition * time));
 
     let timings: Vec<_> = pin.groups("timing").collect();
     let powers: Vec<_> = pin.groups("internal_power").collect();
@@ -369,4 +372,72 @@ fn writer_rejects_bad_tables() {
     assert!(liberty::write_fragment(&sample(), &bad).is_err());
     assert!(liberty::write_header(&bad, &Corner::REFERENCE, Flavour::R, &square()).is_err());
     assert!(liberty::write_header(&header, &Corner::REFERENCE, Flavour::R, &BTreeSet::new()).is_err());
+}
+
+#[test]
+fn max_transition_is_the_last_slew_breakpoint() {
+    let header = kit_header();
+    let written = |cell: &CellTables| liberty::write_fragment(cell, &header);
+
+    // six digits as written decide, so 20.00001 reads as 20 and 20.0001 does not
+    for (limit, accepted) in [(20.0, true), (20.00001, true), (20.0001, false), (19.9999, false), (40.0, false)] {
+        let mut cell = sample();
+        cell.outputs[0].max_transition = limit;
+        assert_eq!(written(&cell).is_ok(), accepted, "{limit}");
+    }
+
+    let mut cell = sample();
+    cell.outputs[0].max_transition = 20.0001;
+    let message = error_text(written(&cell));
+    assert!(message.contains("NAND2_SAMPLE") && message.contains("20.0001") && message.contains("cell_rise"), "{message}");
+
+    let mut cell = sample();
+    cell.outputs[0].timing[1].fall_power.index_1[2] = 24.0;
+    let message = error_text(written(&cell));
+    assert!(message.contains("fall_power in the arc from B"), "{message}");
+
+    for limit in [0.0, -20.0, f64::NAN, f64::INFINITY] {
+        let mut cell = sample();
+        cell.outputs[0].max_transition = limit;
+        assert!(written(&cell).is_err(), "{limit}");
+    }
+}
+
+#[test]
+fn outputs_share_one_max_transition() {
+    let header = kit_header();
+    let with_outputs = |limits: [f64; 2]| {
+        let mut cell = sample();
+        let mut second = cell.outputs[0].clone();
+        second.name = "Z".into();
+        cell.outputs.push(second);
+        for (output, limit) in cell.outputs.iter_mut().zip(limits) {
+            output.max_transition = limit;
+            for arc in &mut output.timing {
+                for table in [
+                    &mut arc.cell_rise,
+                    &mut arc.cell_fall,
+                    &mut arc.rise_transition,
+                    &mut arc.fall_transition,
+                    &mut arc.rise_power,
+                    &mut arc.fall_power,
+                ] {
+                    *table.index_1.last_mut().unwrap() = limit;
+                }
+            }
+        }
+        liberty::write_fragment(&cell, &header)
+    };
+
+    let text = with_outputs([20.0, 20.0]).unwrap();
+    assert_eq!(text.matches("max_transition : 20;").count(), 4, "{text}");
+    for limits in [[20.0, 40.0], [40.0, 20.0]] {
+        let message = error_text(with_outputs(limits));
+        assert!(message.contains("pin Y (") && message.contains("pin Z (") && message.contains("differ"), "{message}");
+    }
+
+    let mut cell = sample();
+    cell.outputs.clear();
+    let message = error_text(liberty::write_fragment(&cell, &header));
+    assert!(message.contains("no output pin"), "{message}");
 }
