@@ -76,7 +76,10 @@ pub struct Prepared {
     pub netlist: String,
     pub function: Function,
     pub arcs: Vec<Arc>,
+    /// slew breakpoints at the corner
     pub slews: Vec<f64>,
+    /// the same in reference terms, before k
+    pub reference_slews: Vec<f64>,
     pub loads: Vec<f64>,
     pub area: f64,
 }
@@ -85,12 +88,13 @@ pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
     let cell = netlist::load(name)?;
     let function = logic::function(&cell)?;
     let arcs = logic::arcs(&function);
-    let (slews, loads) = setup.grid.reference_axes(name)?;
-    let slews = grid::scale(slews, setup.k);
+    let (reference, loads) = setup.grid.reference_axes(name)?;
+    let slews = grid::scale(reference, setup.k);
+    let reference_slews = reference.to_vec();
     let loads = loads.to_vec();
     let area = lef::area(name)?;
     let netlist = cell.ngspice_text();
-    Ok(Prepared { cell, netlist, function, arcs, slews, loads, area })
+    Ok(Prepared { cell, netlist, function, arcs, slews, reference_slews, loads, area })
 }
 
 /// measured values of one arc state at one table entry, in ps, fJ and fF
@@ -184,6 +188,23 @@ fn value(values: &Values, name: &str, job: &str) -> Result<f64> {
     values.get(name).copied().with_context(|| format!("{job}: measure {name} missing"))
 }
 
+/// The output where each edge window ends against its level in the `.op` of the same input
+/// state. The rail is not the reference, because a leaky cell at low supply and high
+/// temperature holds its output off the rail (OAI211xp5_SL at 0.35 V, 125 C sits 2.0 mV above
+/// ground, 0.57 % of the supply).
+pub fn settled(values: &Values, job: &str, vdd: f64, middle_op: f64, end_op: f64) -> Result<()> {
+    for (name, expected) in [("out_middle", middle_op), ("out_end", end_op)] {
+        let level = value(values, name, job)?;
+        if !((level - expected).abs() <= SETTLE_FRACTION * vdd) {
+            bail!(
+                "{job}: output at {level:.5} V where its edge window ends, not settled within {:.1} % of the supply of its .op level {expected:.5} V",
+                SETTLE_FRACTION * 100.0
+            );
+        }
+    }
+    Ok(())
+}
+
 /// turns one arc run into table entries; `leak_low` and `leak_high` are the supply leakage (W)
 /// of the states with the switching pin low and high
 pub fn entry(
@@ -197,16 +218,6 @@ pub fn entry(
     leak_high: f64,
 ) -> Result<Entry> {
     let get = |name: &str| value(values, name, job);
-    let out_initial = if positive { 0.0 } else { vdd };
-    for (name, expected) in [("out_middle", vdd - out_initial), ("out_end", out_initial)] {
-        let level = get(name)?;
-        if (level - expected).abs() > SETTLE_FRACTION * vdd {
-            bail!(
-                "{job}: output at {level:.4} V where its edge window ends, not settled within {:.1} % of {expected} V",
-                SETTLE_FRACTION * 100.0
-            );
-        }
-    }
 
     let seconds = 1e-12;
     let first_window = (window.t_fall - window.t_rise) * seconds;
@@ -385,9 +396,17 @@ pub fn state_arc(arc: &Arc, entries: &[Vec<Entry>], slews: &[f64], loads: &[f64]
     }
 }
 
-/// slew and load entry at which pin capacitance is read
-pub fn capacitance_entry(slews: &[f64]) -> (usize, usize) {
-    (2.min(slews.len() - 1), 0)
+/// reference slew at which pin capacitance is read, the shipped axis's third point
+pub const CAPACITANCE_SLEW_PS: f64 = 20.0;
+
+/// slew and load entry at which pin capacitance is read: the reference slew nearest to 20 ps,
+/// so inserted breakpoints do not move it, and the smallest load
+pub fn capacitance_entry(reference_slews: &[f64]) -> (usize, usize) {
+    let distance = |slew: &f64| (slew - CAPACITANCE_SLEW_PS).abs();
+    let nearest = (0..reference_slews.len())
+        .min_by(|&a, &b| distance(&reference_slews[a]).total_cmp(&distance(&reference_slews[b])))
+        .unwrap_or(0);
+    (nearest, 0)
 }
 
 /// pin capacitance per edge: the largest over the pin's side states
@@ -410,7 +429,14 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     let leak_values = collect(ngspice::run_all(&leak_jobs, &setup.runs, setup.jobs), &leak_jobs)?;
     let mut supply_watts = Vec::new();
     let mut leak_watts = Vec::new();
+    let mut levels = Vec::new();
     for (values, job) in leak_values.iter().zip(&leak_jobs) {
+        let outputs: Vec<f64> = function
+            .outputs
+            .iter()
+            .map(|pin| value(values, &format!("out_{}", pin.to_ascii_lowercase()), &job.name))
+            .collect::<Result<_>>()?;
+        levels.push(outputs);
         let supply = value(values, "supply_current", &job.name)? * vdd;
         let total = value(values, "leakage_power", &job.name)?;
         if !(total > 0.0 && total.is_finite()) {
@@ -437,14 +463,18 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     let per_arc = prepared.slews.len() * prepared.loads.len();
     let mut state_entries: Vec<Vec<Vec<Entry>>> = Vec::new();
     for (a, arc) in prepared.arcs.iter().enumerate() {
-        let leak_low = supply_watts[with_pin(function, &arc.side, &arc.input, false)];
-        let leak_high = supply_watts[with_pin(function, &arc.side, &arc.input, true)];
+        let low = with_pin(function, &arc.side, &arc.input, false);
+        let high = with_pin(function, &arc.side, &arc.input, true);
+        let (leak_low, leak_high) = (supply_watts[low], supply_watts[high]);
+        let output = function.outputs.iter().position(|o| o == &arc.output).context("arc output is not an output")?;
+        let (level_low, level_high) = (levels[low][output], levels[high][output]);
         let mut rows = Vec::new();
         for (i, _) in prepared.slews.iter().enumerate() {
             let mut row = Vec::new();
             for (j, &load) in prepared.loads.iter().enumerate() {
                 let k = a * per_arc + i * prepared.loads.len() + j;
                 let positive = arc.sense == Sense::PositiveUnate;
+                settled(&values[k], &jobs[k].name, vdd, level_high, level_low)?;
                 row.push(entry(&values[k], &jobs[k].name, positive, load, vdd, &windows[k], leak_low, leak_high)?);
             }
             rows.push(row);
@@ -453,7 +483,7 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     }
 
     // timing groups and pin capacitance
-    let (cap_i, cap_j) = capacitance_entry(&prepared.slews);
+    let (cap_i, cap_j) = capacitance_entry(&prepared.reference_slews);
     let mut inputs = Vec::new();
     let mut outputs = Vec::new();
     for pin in &function.inputs {
@@ -585,13 +615,21 @@ mod tests {
     }
 
     #[test]
-    fn entry_settle_limit() {
-        let inside = 0.7 * (1.0 - 0.99 * SETTLE_FRACTION);
-        let outside = 0.7 * (1.0 - 1.01 * SETTLE_FRACTION);
-        assert!(entry(&values(0.0, inside), "test", false, 1.0, 0.7, &window(), 0.0, 0.0).is_ok());
-        let error = entry(&values(0.0, outside), "test", false, 1.0, 0.7, &window(), 0.0, 0.0).unwrap_err();
+    fn settle_limit_around_the_op_level() {
+        let band = SETTLE_FRACTION * 0.7;
+        assert!(settled(&values(0.0, 0.7 - 0.99 * band), "test", 0.7, 0.0, 0.7).is_ok());
+        let error = settled(&values(0.0, 0.7 - 1.01 * band), "test", 0.7, 0.0, 0.7).unwrap_err();
         assert!(error.to_string().contains("not settled"));
-        assert!(entry(&values(0.0035 * 1.01, 0.7), "test", false, 1.0, 0.7, &window(), 0.0, 0.0).is_err());
+        assert!(settled(&values(1.01 * band, 0.7), "test", 0.7, 0.0, 0.7).is_err());
+
+        // an output held 2 mV off ground by leakage is settled at its .op level, not at the rail
+        assert!(settled(&values(0.002, 0.7), "test", 0.7, 0.002, 0.7).is_ok());
+        assert!(settled(&values(0.002 + 1.01 * band, 0.7), "test", 0.7, 0.002, 0.7).is_err());
+        assert!(settled(&values(0.002 - 1.01 * band, 0.7), "test", 0.7, 0.002, 0.7).is_err());
+        assert!(settled(&values(f64::NAN, 0.7), "test", 0.7, 0.0, 0.7).is_err());
+        let mut v = values(0.0, 0.7);
+        v.remove("out_end");
+        assert!(settled(&v, "test", 0.7, 0.0, 0.7).is_err());
     }
 
     #[test]
@@ -643,6 +681,13 @@ mod tests {
             assert!(d.side.is_none());
         }
         assert!(default_arc("A", Sense::NegativeUnate, &[], &[5.0], &[1.0]).is_err());
+    }
+
+    #[test]
+    fn capacitance_entry_stays_at_twenty_picoseconds() {
+        assert_eq!(capacitance_entry(&[5.0, 10.0, 20.0, 40.0]), (2, 0));
+        assert_eq!(capacitance_entry(&[5.0, 7.5, 10.0, 15.0, 20.0, 40.0, 1280.0]), (4, 0));
+        assert_eq!(capacitance_entry(&[5.0, 10.0]), (1, 0));
     }
 
     #[test]

@@ -160,7 +160,7 @@ const K_TOLERANCE: f64 = 0.01;
 const K_PASSES: usize = 6;
 
 /// window scale of the k study over the k being tried, so the window outlasts the slowest edge
-const K_WINDOW: f64 = 3.0;
+const K_WINDOW: f64 = 1.5;
 
 pub struct KRow {
     pub flavour: Flavour,
