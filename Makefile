@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 FRAGMENTS := build/frag
 CORNER = $$($(SHARD) corner --vdd $(VDD) --temp $(TEMP))
 
-.PHONY: all shard lib merge fragment map test timestep signoff check clean
+.PHONY: all shard lib merge fragment map test timestep grid signoff check clean
 
 all: lib
 
@@ -61,6 +61,13 @@ test:
 # halving the time-step limit must move no delay or slew by more than 0.2 %
 timestep: shard
 	$(SHARD) study timestep --cells $(CELLS) --vdd $(VDD) --temp $(TEMP) --jobs $(JOBS)
+
+# the index grid, chosen once in a session and committed; CI never runs it
+GRID_CELLS ?= tests/cases/full_cells.txt
+grid: shard
+	$(SHARD) grid extend --cells $(GRID_CELLS) --jobs $(JOBS)
+	$(SHARD) grid k --cells $(GRID_CELLS) --jobs $(JOBS)
+	$(SHARD) grid insert --cells $(GRID_CELLS) --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/shard.toml

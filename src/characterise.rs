@@ -80,6 +80,8 @@ pub struct Prepared {
     pub slews: Vec<f64>,
     /// the same in reference terms, before k
     pub reference_slews: Vec<f64>,
+    /// switch-level net levels of every input vector, for `.nodeset`
+    pub levels: Vec<Vec<(String, bool)>>,
     pub loads: Vec<f64>,
     pub area: f64,
 }
@@ -94,7 +96,10 @@ pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
     let loads = loads.to_vec();
     let area = lef::area(name)?;
     let netlist = cell.ngspice_text();
-    Ok(Prepared { cell, netlist, function, arcs, slews, reference_slews, loads, area })
+    let levels = (0..1usize << function.inputs.len())
+        .map(|vector| logic::node_levels(&cell, &state_of(&function, vector)))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(Prepared { cell, netlist, function, arcs, slews, reference_slews, levels, loads, area })
 }
 
 /// measured values of one arc state at one table entry, in ps, fJ and fF
@@ -134,6 +139,9 @@ const ARC_MEASURES: [&str; 17] = [
 pub const SETTLE_FRACTION: f64 = 0.005;
 
 pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f64) -> Result<(Job, Window)> {
+    let before = with_pin(&prepared.function, &arc.side, &arc.input, false);
+    let levels = prepared.levels.get(before).context("input state out of range")?;
+    let nodeset = deck::nodeset(levels, &prepared.cell.ports, setup.corner.vdd);
     let point = ArcPoint {
         cell: &prepared.cell.name,
         ports: &prepared.cell.ports,
@@ -145,6 +153,7 @@ pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f
         load_ff: load,
         load_scale_ff: prepared.loads[0],
         k: setup.k,
+        nodeset: &nodeset,
         corner: &setup.corner,
         thresholds: &setup.thresholds,
         model: &setup.model,
@@ -275,8 +284,9 @@ pub fn entry(
 pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]) -> Result<Job> {
     let cell = &prepared.cell;
     let outputs = &prepared.function.outputs;
-    let deck = deck::leakage_deck(&cell.name, &cell.ports, &cell.devices, inputs, outputs, &setup.corner, &setup.model, setup.options.as_deref())?;
     let vector = vector_of(&prepared.function, inputs);
+    let levels = prepared.levels.get(vector).context("input state out of range")?;
+    let deck = deck::leakage_deck(&cell.name, &cell.ports, &cell.devices, inputs, outputs, levels, &setup.corner, &setup.model, setup.options.as_deref())?;
     let vdd = setup.corner.vdd;
     let rails = outputs
         .iter()

@@ -91,10 +91,26 @@ pub struct ArcPoint<'a> {
     pub load_scale_ff: f64,
     /// slew factor of the flavour at the corner, the scale of its edges
     pub k: f64,
+    /// `.nodeset` lines of the state before the first edge
+    pub nodeset: &'a str,
     pub corner: &'a Corner,
     pub thresholds: &'a Thresholds,
     pub model: &'a Path,
     pub options: Option<&'a str>,
+}
+
+/// `.nodeset` lines that start the operating point from the switch-level levels. Under KLU an
+/// operating point started from zero can converge to nodes at 1e16 V (XNOR2xp5_L, A=1 B=0 at
+/// 0.55 V, 25 C) or -3e17 V (A2O1A1Ixp33_SL at 0.35 V, 125 C).
+pub fn nodeset(levels: &[(String, bool)], ports: &[String], vdd: f64) -> String {
+    levels
+        .iter()
+        .map(|(net, high)| {
+            let node = if ports.contains(net) { net.clone() } else { format!("xdut.{net}") };
+            format!(".nodeset v({node})={}", if *high { volts(vdd) } else { "0".to_string() })
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
 }
 
 /// edge times of an arc deck, in ps
@@ -203,6 +219,7 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
             ("vdd", volts(vdd)),
             ("t_fall", ps(w.t_fall)),
             ("t_fall_end", ps(w.t_fall + fall_ramp)),
+            ("nodeset", point.nodeset.to_string()),
             ("ports", point.ports.join(" ")),
             ("output", point.output.to_string()),
             ("t_step", ps(w.t_max)),
@@ -277,6 +294,7 @@ pub fn leakage_deck(
     devices: &[Device],
     inputs: &[(String, bool)],
     outputs: &[String],
+    levels: &[(String, bool)],
     corner: &Corner,
     model: &Path,
     options: Option<&str>,
@@ -307,6 +325,7 @@ pub fn leakage_deck(
             ("model", model.display().to_string()),
             ("corner_part", corner_part(vdd, corner.temp, options)),
             ("input_sources", input_sources),
+            ("nodeset", nodeset(levels, ports, vdd)),
             ("ports", ports.join(" ")),
             ("power_sum", power_sum),
             ("device_power", device_power(ports, devices)),
@@ -385,6 +404,7 @@ mod tests {
             load_ff: 1.44,
             load_scale_ff: 0.36,
             k: 1.0,
+            nodeset: ".nodeset v(xdut.n1)=0.700000",
             corner: &corner,
             thresholds: &th,
             model: Path::new("/models/7nm_TT.pm"),
@@ -395,6 +415,7 @@ mod tests {
         assert!(text.contains("targ v(Y) val=0.350000 fall=1\n"));
         assert!(text.contains("vB B 0 0.700000"));
         assert!(text.contains("xdut VSS VDD A B Y NAND2xp5_ASAP7_75t_R"));
+        assert!(text.contains("cload Y 0 1.44f\n.nodeset v(xdut.n1)=0.700000\n"));
         assert!(w.t_fall > w.t_rise + w.ramp && w.t_stop > w.t_fall + w.ramp);
         let positive = ArcPoint { positive: true, ..point };
         let (text, _) = arc_deck(&positive).unwrap();
@@ -407,7 +428,9 @@ mod tests {
         let ports: Vec<String> = ["VSS", "VDD", "A", "B", "Y"].iter().map(|s| s.to_string()).collect();
         let inputs = vec![("A".to_string(), true), ("B".to_string(), false)];
         let corner = Corner::new(Process::TT, 0.7, 25.0).unwrap();
-        let deck = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &[], &inputs, &["Y".into()], &corner, Path::new("/m.pm"), None).unwrap();
+        let levels = vec![("Y".to_string(), true), ("n1".to_string(), false)];
+        let deck = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &[], &inputs, &["Y".into()], &levels, &corner, Path::new("/m.pm"), None).unwrap();
+        assert!(deck.contains(".nodeset v(Y)=0.700000\n.nodeset v(xdut.n1)=0\n"));
         assert!(deck.contains("let source_power = -vdd#branch*0.700000 - vA#branch*0.700000\n"));
         assert!(deck.contains("vA A 0 0.700000\nvB B 0 0\n"));
         assert!(deck.contains("let out_y = v(y)\nprint out_y"));
@@ -440,6 +463,7 @@ mod tests {
                 load_ff: load,
                 load_scale_ff: 0.72,
                 k,
+                nodeset: "",
                 corner: &corner,
                 thresholds: &th,
                 model: Path::new("/m.pm"),

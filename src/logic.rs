@@ -105,53 +105,71 @@ fn vector_text(inputs: &[String], vector: usize) -> String {
     if parts.is_empty() { "(no inputs)".to_string() } else { parts.join(" ") }
 }
 
-/// the cell's logic from its transistors: resistors short, nmos conducts on 1, pmos on 0
-pub fn function(cell: &Cell) -> Result<Function> {
-    let (nets, count) = cell.nets();
-    let (vdd, vss) = cell.supplies();
-    let inputs = cell.inputs();
-    let outputs = cell.outputs();
-    let name = &cell.name;
-    if !cell.ports.contains(&vdd) || !cell.ports.contains(&vss) || nets[&vdd] == nets[&vss] {
-        bail!("{name}: cannot tell the supplies apart (VDD {vdd}, VSS {vss})");
+/// the cell's switches over its nets, with resistors as shorts
+struct Network {
+    nets: std::collections::HashMap<String, usize>,
+    count: usize,
+    switches: Vec<Switch>,
+    adjacency: Vec<Vec<usize>>,
+    fixed: Vec<bool>,
+    gates: HashSet<usize>,
+    vdd: String,
+    vss: String,
+    inputs: Vec<String>,
+    outputs: Vec<String>,
+}
+
+impl Network {
+    fn new(cell: &Cell) -> Result<Network> {
+        let (nets, count) = cell.nets();
+        let (vdd, vss) = cell.supplies();
+        let inputs = cell.inputs();
+        let outputs = cell.outputs();
+        let name = &cell.name;
+        if !cell.ports.contains(&vdd) || !cell.ports.contains(&vss) || nets[&vdd] == nets[&vss] {
+            bail!("{name}: cannot tell the supplies apart (VDD {vdd}, VSS {vss})");
+        }
+        if outputs.is_empty() {
+            bail!("{name}: no output port (no port touches a drain or source)");
+        }
+        if inputs.len() > 16 {
+            bail!("{name}: {} inputs is too many for a truth table", inputs.len());
+        }
+        let switches: Vec<Switch> = cell
+            .devices
+            .iter()
+            .map(|d| Switch { channel: d.channel, gate: nets[&d.gate], a: nets[&d.drain], b: nets[&d.source] })
+            .filter(|s| s.a != s.b)
+            .collect();
+        let mut adjacency = vec![Vec::new(); count];
+        for (k, s) in switches.iter().enumerate() {
+            adjacency[s.a].push(k);
+            adjacency[s.b].push(k);
+        }
+        let gates: HashSet<usize> = switches.iter().map(|s| s.gate).collect();
+        let mut fixed = vec![false; count];
+        fixed[nets[&vdd]] = true;
+        fixed[nets[&vss]] = true;
+        for i in &inputs {
+            fixed[nets[i]] = true;
+        }
+        Ok(Network { nets, count, switches, adjacency, fixed, gates, vdd, vss, inputs, outputs })
     }
-    if outputs.is_empty() {
-        bail!("{name}: no output port (no port touches a drain or source)");
-    }
-    if inputs.len() > 16 {
-        bail!("{name}: {} inputs is too many for a truth table", inputs.len());
-    }
-    let switches: Vec<Switch> = cell
-        .devices
-        .iter()
-        .map(|d| Switch { channel: d.channel, gate: nets[&d.gate], a: nets[&d.drain], b: nets[&d.source] })
-        .filter(|s| s.a != s.b)
-        .collect();
-    let mut adjacency = vec![Vec::new(); count];
-    for (k, s) in switches.iter().enumerate() {
-        adjacency[s.a].push(k);
-        adjacency[s.b].push(k);
-    }
-    let gates: HashSet<usize> = switches.iter().map(|s| s.gate).collect();
-    let mut fixed = vec![false; count];
-    fixed[nets[&vdd]] = true;
-    fixed[nets[&vss]] = true;
-    for i in &inputs {
-        fixed[nets[i]] = true;
-    }
-    let mut truth = vec![Vec::new(); outputs.len()];
-    for vector in 0..1usize << inputs.len() {
+
+    /// every net's level under one input vector
+    fn settle(&self, vector: usize) -> Vec<Level> {
+        let count = self.count;
         let mut level = vec![Level::X; count];
-        level[nets[&vdd]] = Level::One;
-        level[nets[&vss]] = Level::Zero;
-        for (k, i) in inputs.iter().enumerate() {
-            level[nets[i]] = if (vector >> k) & 1 == 1 { Level::One } else { Level::Zero };
+        level[self.nets[&self.vdd]] = Level::One;
+        level[self.nets[&self.vss]] = Level::Zero;
+        for (k, i) in self.inputs.iter().enumerate() {
+            level[self.nets[i]] = if (vector >> k) & 1 == 1 { Level::One } else { Level::Zero };
         }
         // levels only move from X to a value, so this settles within `count` rounds
         for _ in 0..=count {
             let mut next = level.clone();
-            for n in (0..count).filter(|n| !fixed[*n]) {
-                next[n] = match reach(n, &switches, &adjacency, &level, &fixed, true) {
+            for n in (0..count).filter(|n| !self.fixed[*n]) {
+                next[n] = match reach(n, &self.switches, &self.adjacency, &level, &self.fixed, true) {
                     (true, false) => Level::Zero,
                     (false, true) => Level::One,
                     _ => Level::X,
@@ -162,6 +180,47 @@ pub fn function(cell: &Cell) -> Result<Function> {
             }
             level = next;
         }
+        level
+    }
+}
+
+/// The switch-level level of every net that is not a supply or an input, under one input state,
+/// by net name. Nets that float or are driven both ways are left out.
+pub fn node_levels(cell: &Cell, state: &[(String, bool)]) -> Result<Vec<(String, bool)>> {
+    let network = Network::new(cell)?;
+    let mut vector = 0;
+    for (k, input) in network.inputs.iter().enumerate() {
+        let Some((_, high)) = state.iter().find(|(pin, _)| pin == input) else {
+            bail!("{}: input {input} has no level in the state", cell.name);
+        };
+        if *high {
+            vector |= 1 << k;
+        }
+    }
+    let level = network.settle(vector);
+    let mut levels: Vec<(String, bool)> = network
+        .nets
+        .iter()
+        .filter(|(_, n)| !network.fixed[**n])
+        .filter_map(|(name, n)| match level[*n] {
+            Level::One => Some((name.clone(), true)),
+            Level::Zero => Some((name.clone(), false)),
+            Level::X => None,
+        })
+        .collect();
+    levels.sort();
+    Ok(levels)
+}
+
+/// the cell's logic from its transistors: resistors short, nmos conducts on 1, pmos on 0
+pub fn function(cell: &Cell) -> Result<Function> {
+    let network = Network::new(cell)?;
+    let Network { nets, count, switches, adjacency, fixed, gates, inputs, outputs, .. } = &network;
+    let (nets, count) = (nets, *count);
+    let name = &cell.name;
+    let mut truth = vec![Vec::new(); outputs.len()];
+    for vector in 0..1usize << inputs.len() {
+        let level = network.settle(vector);
         let at = || format!("{name} at {}", vector_text(&inputs, vector));
         let unsettled = |level: &[Level]| {
             let n = (0..count).find(|n| gates.contains(n) && level[*n] == Level::X)?;
@@ -190,7 +249,7 @@ pub fn function(cell: &Cell) -> Result<Function> {
             bail!("{}: {what}", at());
         }
     }
-    Ok(Function { cell: cell.name.clone(), inputs, outputs, truth })
+    Ok(Function { cell: cell.name.clone(), inputs: inputs.clone(), outputs: outputs.clone(), truth })
 }
 
 // arcs

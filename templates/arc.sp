@@ -6,6 +6,7 @@
 vin {pin} 0 pwl(0 0 {t_rise}p 0 {t_rise_end}p {vdd} {t_fall}p {vdd} {t_fall_end}p 0)
 xdut {ports} {cell}
 cload {output} 0 {load_ff}f
+{nodeset}
 
 * the step count bounds a run whose time step collapses
 .control

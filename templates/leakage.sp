@@ -4,6 +4,7 @@
 {corner_part}
 {input_sources}
 xdut {ports} {cell}
+{nodeset}
 .control
 op
 let supply_current = -vdd#branch

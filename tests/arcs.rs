@@ -386,3 +386,26 @@ fn ngspice_simulates_the_inverter_copy() {
     assert!(rows[0].0.abs() < 1e-9 && rows[0].1 > 0.65, "A=0 gives Y={}", rows[0].1);
     assert!((rows[1].0 - 0.7).abs() < 1e-9 && rows[1].1 < 0.05, "A=0.7 gives Y={}", rows[1].1);
 }
+
+// .nodeset levels: the output and every net of its group follow the function, and the inner
+// net of a buffer sits opposite to its output
+#[test]
+fn node_levels_follow_the_function() {
+    let nand = netlist::load("NAND2xp5_ASAP7_75t_R").unwrap();
+    let state = |a: bool, b: bool| vec![("A".to_string(), a), ("B".to_string(), b)];
+    for (a, b, y) in [(false, false, true), (true, false, true), (false, true, true), (true, true, false)] {
+        let levels = logic::node_levels(&nand, &state(a, b)).unwrap();
+        let output = levels.iter().find(|(net, _)| net == "Y").unwrap_or_else(|| panic!("A={a} B={b}: Y has no level"));
+        assert_eq!(output.1, y, "A={a} B={b}");
+        assert!(levels.iter().all(|(net, _)| net != "A" && net != "B" && net != "VDD" && net != "VSS"));
+    }
+    assert!(logic::node_levels(&nand, &[("A".to_string(), true)]).is_err(), "B has no level");
+
+    let buffer = netlist::load("BUFx2_ASAP7_75t_R").unwrap();
+    for a in [false, true] {
+        let levels = logic::node_levels(&buffer, &[("A".to_string(), a)]).unwrap();
+        let y = levels.iter().find(|(net, _)| net == "Y").unwrap().1;
+        assert_eq!(y, a);
+        assert!(levels.iter().any(|(_, level)| *level != a), "A={a}: no inner net opposite the output");
+    }
+}
