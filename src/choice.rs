@@ -150,6 +150,20 @@ pub fn extend(cells: &[String], runs: &Path, jobs: usize) -> Result<Grid> {
     Ok(grid)
 }
 
+/// The next k to try: the measured one after the first pass, then the secant's fixed point in
+/// ln k over the last two passes, because the slowest output slew grows with the input slew and a
+/// plain iteration closes only about half its gap each pass.
+pub fn next_try(history: &[(f64, f64)]) -> f64 {
+    match history {
+        [] => f64::NAN,
+        [.., (x1, y1), (x2, y2)] if (x2 - x1).abs() > 1e-9 => {
+            let slope = (y2 - y1) / (x2 - x1);
+            if slope < 0.95 { ((y2 - slope * x2) / (1.0 - slope)).exp() } else { y2.exp() }
+        }
+        [.., (_, y)] => y.exp(),
+    }
+}
+
 /// first guess of k, from the supply alone
 fn guess(vdd: f64) -> f64 {
     (0.7 / vdd).powi(3)
@@ -157,7 +171,7 @@ fn guess(vdd: f64) -> f64 {
 
 /// convergence of the fixed point k = S(k) / S(tt)
 const K_TOLERANCE: f64 = 0.01;
-const K_PASSES: usize = 6;
+const K_PASSES: usize = 8;
 
 /// window scale of the k study over the k being tried, so the window outlasts the slowest edge
 const K_WINDOW: f64 = 1.5;
@@ -180,6 +194,8 @@ pub fn measure_k(grid: &mut Grid, cells: &[String], runs: &Path, jobs: usize) ->
         t: usize,
         v: usize,
         k: f64,
+        /// (ln k tried, ln k measured) of every pass
+        history: Vec<(f64, f64)>,
         passes: usize,
         done: bool,
         slowest_ps: f64,
@@ -197,6 +213,7 @@ pub fn measure_k(grid: &mut Grid, cells: &[String], runs: &Path, jobs: usize) ->
                     t,
                     v,
                     k: if reference { 1.0 } else { guess(ANCHOR_SUPPLIES[v]) },
+                    history: Vec::new(),
                     passes: 0,
                     done: reference,
                     slowest_ps: if reference { slowest } else { 0.0 },
@@ -243,7 +260,8 @@ pub fn measure_k(grid: &mut Grid, cells: &[String], runs: &Path, jobs: usize) ->
                 k,
                 slowest.label
             );
-            point.k = k;
+            point.history.push((point.k.ln(), k.ln()));
+            point.k = if point.done { k } else { next_try(&point.history) };
             point.slowest_ps = slowest.slew_ps;
             point.label = slowest.label;
         }
@@ -566,6 +584,20 @@ mod tests {
         let straight: Vec<f64> = axis.iter().map(|x| 3.0 * x + 1.0).collect();
         assert!(curvature_error(&axis, &straight, 1).abs() < 1e-12);
         assert_eq!(curvature_error(&axis[..2], &values[..2], 0), 0.0);
+    }
+
+    #[test]
+    fn secant_finds_the_fixed_point() {
+        // measured ln k = 0.5 + 0.4 ln k tried has its fixed point at ln k = 0.5 / 0.6
+        let measure = |x: f64| 0.5 + 0.4 * x;
+        let first = (0.0, measure(0.0));
+        assert!((next_try(&[first]) - measure(0.0).exp()).abs() < 1e-12);
+        let second = (first.1, measure(first.1));
+        let k = next_try(&[first, second]);
+        assert!((k.ln() - 0.5 / 0.6).abs() < 1e-12, "{k}");
+        assert!(next_try(&[]).is_nan());
+        // a repeated try falls back to the last measurement
+        assert!((next_try(&[(1.0, 2.0), (1.0, 2.5)]) - 2.5f64.exp()).abs() < 1e-12);
     }
 
     #[test]
