@@ -82,6 +82,8 @@ pub struct Prepared {
     pub reference_slews: Vec<f64>,
     /// switch-level net levels of every input vector, for `.nodeset`
     pub levels: Vec<Vec<(String, bool)>>,
+    /// outputs driven by a single stage
+    pub single_stage: Vec<(String, bool)>,
     pub loads: Vec<f64>,
     pub area: f64,
 }
@@ -99,7 +101,12 @@ pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
     let levels = (0..1usize << function.inputs.len())
         .map(|vector| logic::node_levels(&cell, &state_of(&function, vector)))
         .collect::<Result<Vec<_>>>()?;
-    Ok(Prepared { cell, netlist, function, arcs, slews, reference_slews, levels, loads, area })
+    let single_stage = function
+        .outputs
+        .iter()
+        .map(|output| Ok((output.clone(), logic::single_stage(&cell, output)?)))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(Prepared { cell, netlist, function, arcs, slews, reference_slews, levels, single_stage, loads, area })
 }
 
 /// measured values of one arc state at one table entry, in ps, fJ and fF
@@ -154,6 +161,7 @@ pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f
         load_scale_ff: prepared.loads[0],
         k: setup.k,
         nodeset: &nodeset,
+        single_stage: prepared.single_stage.iter().any(|(output, single)| output == &arc.output && *single),
         corner: &setup.corner,
         thresholds: &setup.thresholds,
         model: &setup.model,

@@ -93,6 +93,8 @@ pub struct ArcPoint<'a> {
     pub k: f64,
     /// `.nodeset` lines of the state before the first edge
     pub nodeset: &'a str,
+    /// every transistor of the output's group is gated by an input
+    pub single_stage: bool,
     pub corner: &'a Corner,
     pub thresholds: &'a Thresholds,
     pub model: &'a Path,
@@ -123,10 +125,15 @@ pub struct Window {
     pub t_max: f64,
 }
 
-/// output edge time expected at a corner whose slew factor is k: the reference estimate of the
-/// load term times k, and a tenth of the input slew, which is already on the corner's axis
-pub fn edge_estimate_ps(slew_ps: f64, load_ff: f64, load_scale_ff: f64, k: f64) -> f64 {
-    8.0 * load_ff / load_scale_ff * k + 0.1 * slew_ps
+/// Output edge time expected at a corner whose slew factor is k: the reference estimate of the
+/// load term times k, and for a single-stage output a tenth of the input slew, which is already
+/// on the corner's axis. An output behind an inner stage switches in the time of that stage, so
+/// the input slew adds nothing: with it, the output slew of XNOR2xp5_R and of every buffer at
+/// 0.90 V, -40 C, the largest slew and the smallest load moved by up to 0.85 % when the limit was
+/// halved.
+pub fn edge_estimate_ps(slew_ps: f64, load_ff: f64, load_scale_ff: f64, k: f64, single_stage: bool) -> f64 {
+    let follows_input = if single_stage { 0.1 * slew_ps } else { 0.0 };
+    8.0 * load_ff / load_scale_ff * k + follows_input
 }
 
 /// time-step limit: a sixtieth of the expected output edge and an eighth of the input ramp,
@@ -150,7 +157,7 @@ pub fn max_steps(window: &Window) -> u64 {
 
 pub fn window(point: &ArcPoint) -> Window {
     let ramp = point.thresholds.ramp_ps(point.slew_ps, true);
-    let edge = edge_estimate_ps(point.slew_ps, point.load_ff, point.load_scale_ff, point.k);
+    let edge = edge_estimate_ps(point.slew_ps, point.load_ff, point.load_scale_ff, point.k, point.single_stage);
     // A breakpoint or run end that ngspice reaches after a whole number of limits from another
     // can be left a 1e-23 s step short, which aborts the run as "timestep too small". Every
     // breakpoint therefore sits at its own seventh of the limit, and no two are a whole or half
@@ -405,6 +412,7 @@ mod tests {
             load_scale_ff: 0.36,
             k: 1.0,
             nodeset: ".nodeset v(xdut.n1)=0.700000",
+            single_stage: true,
             corner: &corner,
             thresholds: &th,
             model: Path::new("/models/7nm_TT.pm"),
@@ -464,6 +472,7 @@ mod tests {
                 load_scale_ff: 0.72,
                 k,
                 nodeset: "",
+                single_stage: true,
                 corner: &corner,
                 thresholds: &th,
                 model: Path::new("/m.pm"),
@@ -479,23 +488,25 @@ mod tests {
                     assert!(off > 0.1, "{a} ps and {b} ps are {} limits of {} ps apart", steps / 2.0, w.t_max);
                 }
             }
-            assert!(w.t_max <= time_step_ps(w.ramp, edge_estimate_ps(slew, load, 0.72, k)));
+            assert!(w.t_max <= time_step_ps(w.ramp, edge_estimate_ps(slew, load, 0.72, k, true)));
         }
     }
 
     #[test]
     fn time_step_limits() {
-        let edge = edge_estimate_ps(5.0, 0.36, 0.36, 1.0);
+        let edge = edge_estimate_ps(5.0, 0.36, 0.36, 1.0, true);
         assert!((edge - 8.5).abs() < 1e-9);
+        assert!((edge_estimate_ps(5.0, 0.36, 0.36, 1.0, false) - 8.0).abs() < 1e-9);
         assert_eq!(time_step_ps(6.25, edge), 0.2);
         assert!((time_step_ps(400.0, 60.0) - 1.0).abs() < 1e-9);
         assert!((time_step_ps(6.25, 512.5) - 0.78125).abs() < 1e-9);
         assert_eq!(time_step_ps(0.0, 0.0), 0.2);
 
         // no cap by supply: the edge sets the step at a slow corner
-        let slow = edge_estimate_ps(320.0 * 20.0, 46.08, 0.72, 20.0);
+        let slow = edge_estimate_ps(320.0 * 20.0, 46.08, 0.72, 20.0, true);
         assert!((slow - (8.0 * 64.0 * 20.0 + 640.0)).abs() < 1e-9);
         assert!((time_step_ps(8000.0, slow) - slow / 60.0).abs() < 1e-9);
-        assert!((edge_estimate_ps(0.0, 1.0, 1.0, 0.5) - 4.0).abs() < 1e-9);
+        assert!((edge_estimate_ps(0.0, 1.0, 1.0, 0.5, true) - 4.0).abs() < 1e-9);
+        assert!((edge_estimate_ps(831.0, 1.44, 0.72, 0.65, false) - 10.4).abs() < 1e-9);
     }
 }

@@ -184,6 +184,34 @@ impl Network {
     }
 }
 
+/// Whether every transistor of the output's channel-connected group is gated by an input. An
+/// output driven through an inner stage (a buffer, XNOR2xp5) switches in the time of its last
+/// stage, whatever the input slew.
+pub fn single_stage(cell: &Cell, output: &str) -> Result<bool> {
+    let network = Network::new(cell)?;
+    let Some(&start) = network.nets.get(output) else {
+        bail!("{}: no output {output}", cell.name);
+    };
+    let inputs: HashSet<usize> = network.inputs.iter().map(|i| network.nets[i]).collect();
+    let mut seen = vec![false; network.count];
+    let mut stack = vec![start];
+    seen[start] = true;
+    while let Some(n) = stack.pop() {
+        for &k in &network.adjacency[n] {
+            let switch = &network.switches[k];
+            if !inputs.contains(&switch.gate) {
+                return Ok(false);
+            }
+            let other = if switch.a == n { switch.b } else { switch.a };
+            if !seen[other] && !network.fixed[other] {
+                seen[other] = true;
+                stack.push(other);
+            }
+        }
+    }
+    Ok(true)
+}
+
 /// The switch-level level of every net that is not a supply or an input, under one input state,
 /// by net name. Nets that float or are driven both ways are left out.
 pub fn node_levels(cell: &Cell, state: &[(String, bool)]) -> Result<Vec<(String, bool)>> {

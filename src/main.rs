@@ -415,17 +415,29 @@ fn analysis_seconds(jobs: &[ngspice::Job], root: &Path) -> Result<f64> {
     Ok(total)
 }
 
-/// bound on the change of any delay or slew when the time-step limit is halved
-const HALVING_BOUND: f64 = 0.002;
+/// Bound on the change of any delay or slew when the time-step limit is halved: 0.2 % or
+/// 0.08 ps, changing over at 40 ps like the bound of 5 % or 2 ps, a tenth of the interpolation's
+/// share. A relative bound alone cannot be met by a delay near zero (NAND2xp5_SL at 0.90 V,
+/// -40 C, 492 ps and 0.36 fF reads 0.0726 ps, and 0.0771 ps at half the limit).
+const HALVING_RELATIVE: f64 = 0.002;
+const HALVING_ABSOLUTE_PS: f64 = 0.08;
 
-/// largest relative change of a delay or slew between a run and its rerun at half the limit
-fn halving_change(full: &ngspice::Values, half: &ngspice::Values) -> Result<f64> {
-    let mut worst = 0.0f64;
+/// largest change of a delay or slew between a run and its rerun at half the limit, as a
+/// fraction of the bound, with the measure and both values
+fn halving_change(full: &ngspice::Values, half: &ngspice::Values) -> Result<(f64, String)> {
+    let mut worst = (0.0f64, String::new());
     for measure in ["delay_first", "delay_second", "slew_first", "slew_second"] {
         let (Some(a), Some(b)) = (full.get(measure), half.get(measure)) else {
             bail!("time-step comparison lacks {measure}");
         };
-        worst = worst.max(((a - b) / b).abs());
+        let (a, b) = (a * 1e12, b * 1e12);
+        if !(a.is_finite() && b.is_finite()) {
+            bail!("time-step comparison of {measure}: {a} ps against {b} ps");
+        }
+        let ratio = (a - b).abs() / (HALVING_RELATIVE * b.abs()).max(HALVING_ABSOLUTE_PS);
+        if ratio > worst.0 {
+            worst = (ratio, format!("{measure} {a:.4} ps, halved {b:.4} ps"));
+        }
     }
     Ok(worst)
 }
@@ -472,7 +484,7 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bo
 
     let mut worst_all = 0.0f64;
     let mut failed = 0;
-    println!("| cell | corner | arc states | entries | limits ps | worst change % | worst run |");
+    println!("| cell | corner | arc states | entries | limits ps | worst change over bound | worst run |");
     println!("|---|---|---|---|---|---|---|");
     for batch in &batches {
         let outcome: Vec<Result<ngspice::Values>> = results.by_ref().take(batch.list.len()).collect();
@@ -484,32 +496,35 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bo
                 failed += 1;
                 continue;
             };
-            let change = halving_change(full, half)?;
-            if change > HALVING_BOUND {
-                eprintln!("  {}: {:.3} %", jobs[0].name, change * 100.0);
+            let (change, what) = halving_change(full, half)?;
+            if change > 1.0 {
+                eprintln!("  {}: {change:.3} of the bound ({what})", jobs[0].name);
             }
-            if change > worst {
+            if !(change <= worst) {
                 worst = change;
-                worst_name = jobs[0].name.clone();
+                worst_name = format!("{} ({what})", jobs[0].name);
             }
         }
         worst_all = worst_all.max(worst);
         let least = batch.limits.iter().copied().fold(f64::INFINITY, f64::min);
         let most = batch.limits.iter().copied().fold(0.0, f64::max);
         println!(
-            "| {} | {} | {} | {} | {least:.3} to {most:.3} | {:.3} | {worst_name} |",
+            "| {} | {} | {} | {} | {least:.3} to {most:.3} | {:.4} | {worst_name} |",
             batch.cell,
             corner.name(),
             batch.arcs,
             batch.list.len() / 2 / batch.arcs.max(1),
-            worst * 100.0
+            worst
         );
     }
     if failed > 0 {
         bail!("{failed} time-step pairs failed");
     }
-    if worst_all > HALVING_BOUND {
-        bail!("halving the time-step limit moved a delay or slew by {:.3} %, over {:.1} %", worst_all * 100.0, HALVING_BOUND * 100.0);
+    if !(worst_all <= 1.0) {
+        bail!(
+            "halving the time-step limit moved a delay or slew by {worst_all:.3} times the bound of {:.1} % or {HALVING_ABSOLUTE_PS} ps",
+            HALVING_RELATIVE * 100.0
+        );
     }
     Ok(())
 }
@@ -536,21 +551,41 @@ mod tests {
         assert!(resolve_cells("nokit*").is_err());
     }
 
-    fn measured(delay: f64) -> ngspice::Values {
+    fn measured(delay_ps: f64) -> ngspice::Values {
         ["delay_first", "delay_second", "slew_first", "slew_second"]
             .iter()
-            .map(|m| (m.to_string(), delay))
+            .map(|m| (m.to_string(), delay_ps * 1e-12))
             .collect()
     }
 
     #[test]
     fn halving_bound() {
-        let inside = halving_change(&measured(100.0 * (1.0 + 0.99 * HALVING_BOUND)), &measured(100.0)).unwrap();
-        let outside = halving_change(&measured(100.0 * (1.0 - 1.01 * HALVING_BOUND)), &measured(100.0)).unwrap();
-        assert!(inside <= HALVING_BOUND && outside > HALVING_BOUND);
+        // relative above 40 ps, either sign of the change
+        let inside = halving_change(&measured(100.0 * (1.0 + 0.99 * HALVING_RELATIVE)), &measured(100.0)).unwrap().0;
+        let outside = halving_change(&measured(100.0 * (1.0 - 1.01 * HALVING_RELATIVE)), &measured(100.0)).unwrap().0;
+        assert!(inside <= 1.0 && outside > 1.0, "{inside} {outside}");
+
+        // absolute below 40 ps, also for a negative delay
+        assert!(halving_change(&measured(10.079), &measured(10.0)).unwrap().0 <= 1.0);
+        assert!(halving_change(&measured(10.081), &measured(10.0)).unwrap().0 > 1.0);
+        assert!(halving_change(&measured(-0.5), &measured(-0.579)).unwrap().0 <= 1.0);
+        assert!(halving_change(&measured(-0.5), &measured(-0.581)).unwrap().0 > 1.0);
+
+        // the worst of four measures, whichever holds it
+        let mut one = measured(100.0);
+        one.insert("slew_second".into(), 101e-12);
+        let (ratio, what) = halving_change(&one, &measured(100.0)).unwrap();
+        assert!((ratio - 5.0).abs() < 1e-6 && what.starts_with("slew_second"), "{ratio} {what}");
+        let (ratio, _) = halving_change(&measured(100.0), &one).unwrap();
+        assert!((ratio - 1.0 / 0.202).abs() < 1e-6, "{ratio}");
+
         let mut partial = measured(1.0);
         partial.remove("slew_second");
         assert!(halving_change(&partial, &measured(1.0)).is_err());
         assert!(halving_change(&measured(1.0), &partial).is_err());
+        let mut garbled = measured(1.0);
+        garbled.insert("delay_first".into(), f64::NAN);
+        assert!(halving_change(&garbled, &measured(1.0)).is_err());
+        assert!(halving_change(&measured(1.0), &garbled).is_err());
     }
 }

@@ -409,3 +409,20 @@ fn node_levels_follow_the_function() {
         assert!(levels.iter().any(|(_, level)| *level != a), "A={a}: no inner net opposite the output");
     }
 }
+
+#[test]
+fn single_and_multi_stage_outputs() {
+    for (cell, single) in [
+        ("INVx1_ASAP7_75t_R", true),
+        ("NAND2xp5_ASAP7_75t_L", true),
+        ("AOI22xp5_ASAP7_75t_SL", true),
+        ("BUFx2_ASAP7_75t_R", false),
+        ("BUFx12_ASAP7_75t_SL", false),
+        ("XNOR2xp5_ASAP7_75t_R", false),
+    ] {
+        let netlist = netlist::load(cell).unwrap();
+        assert_eq!(logic::single_stage(&netlist, "Y").unwrap(), single, "{cell}");
+    }
+    let inverter = netlist::load("INVx1_ASAP7_75t_R").unwrap();
+    assert!(logic::single_stage(&inverter, "nokit").is_err());
+}
