@@ -37,13 +37,11 @@ are read from the shipped header of the flavour.
    * - quantity
      - definition
    * - edge window
-     - input ramp plus three times the expected output edge plus 50 ps plus an inner-stage delay
-       of 20 ps, where the expected edge is 8 ps times the load over the cell's smallest load
-       plus a tenth of the slew. Edge and inner delay are scaled by (0.70 V / supply) to the
-       fourth power below 0.70 V
+     - input ramp plus three times the expected output edge plus 70 ps times k, where the
+       expected edge is 8 ps times the load over the cell's smallest load times k, plus a tenth
+       of the slew for an output driven by a single stage (see :doc:`grid`)
    * - time-step limit
-     - a sixtieth of the expected edge and an eighth of the ramp, between 0.2 ps and 2 ps times
-       0.70 V over the supply
+     - a sixtieth of the expected edge and a sixteenth of the ramp, at least 0.2 ps
    * - run length
      - past the last window by two and a half limits, off the step grid
    * - step count
@@ -58,19 +56,29 @@ are read from the shipped header of the flavour.
        the window, less C V\ :sup:`2` where the output rises
    * - pin capacitance
      - charge drawn from the input source over each edge window over the supply, the largest over
-       the pin's side states, read at the third slew and the smallest load
+       the pin's side states, read at the reference slew of 20 ps (times k) and the smallest load
 
-The time-step limit was a thirtieth of the edge and a quarter of the ramp in the first release.
-A quarter of the ramp lost OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V, -40 C and a 10 ps slew (see
-:doc:`solver`). A thirtieth of the edge let halving the limit move the output slew of XNOR2xp5_R
-and of every buffer at 320 ps and the smallest load by up to 0.557 % (XNOR2xp5_R, input B), over
-the 0.2 % of ``make timestep``, because the last stage of these cells switches faster than the
-estimate, which grows with the input slew. With a sixtieth the worst change over the CI sample is
-0.132 % (``shard study timestep --cells tests/cases/ci_cells.txt --vdd 0.7 --temp 25`` at commit
-55a25d0 on 2026-12-20).
+The time-step limit was a thirtieth of the edge and a quarter of the ramp in the first release,
+capped at 2 ps times 0.70 V over the supply. A quarter of the ramp lost OAI211xp5_R and
+A2O1A1Ixp33_R at 0.90 V, -40 C and a 10 ps slew (see :doc:`solver`). A thirtieth of the edge let
+halving the limit move the output slew of XNOR2xp5_R and of every buffer by up to 0.557 %. Without
+the supply cap, an edge estimate that grows with the input slew left the same outputs, which
+switch in the time of their last stage, with about eleven steps an edge at 0.90 V, -40 C (0.85 %
+when halved), so the slew term is kept only for single-stage outputs. Halving the limit must move
+no delay or slew by more than 0.2 % or 0.08 ps, a tenth of the interpolation share, because a
+delay near zero (NAND2xp5_SL at 0.90 V, -40 C reads 0.07 ps) has no meaningful relative change.
 
 Every run is checked for plausibility: the input and the output must sit within 10 % of their
-rails before and after each edge, and the output within 0.5 % of its rail where each window ends.
+rails before and after each edge, and the output where each window ends within 0.5 % of the
+supply of its level in the ``.op`` of the same input state. A leaky cell holds its output off the
+rail: OAI211xp5_SL at 0.35 V, 125 C sits 2.0 mV above ground, 0.57 % of the supply, at every
+window length.
+
+Every deck starts its operating point from the switch-level levels of the cell's nets in the
+state before the first edge, written as ``.nodeset`` lines. Under KLU an operating point started
+from zero converged to internal nodes at 1e16 V for XNOR2xp5_L with A=1, B=0 at 0.55 V, 25 C, and
+the transient then aborted at its first step. Nets that float or fight at switch level get no
+line.
 A run that fails this, a failed measure or an ngspice error stops the command with the deck's path.
 No value is filled in for a failed run.
 
@@ -113,9 +121,10 @@ Each cell is written as a fragment ``DIR/CORNER/CELL.lib`` and each flavour's he
 from the shipped header, and the corner's ``nom_voltage``, ``nom_temperature``, ``voltage_map`` and
 ``operating_conditions``. A temperature outside -40 C to 125 C is marked as model extrapolation in
 the library comment and the operating conditions' name. The index breakpoints come from the
-shipped tables of the same cell, and the area from the kit's LEF. ``make lib`` joins the header, the
+committed grid (see :doc:`grid`), and the area from the kit's LEF. ``make lib`` joins the header, the
 fragments and ``end.lib``, the library's closing, into ``build/lib/SAMPLE/CORNER/shard_FLAVOUR_CORNER.lib``.
 
-Each table names a template of its own size (``delay_template_7x7``, ``energy_template_7x7``),
-and the header declares one for every size among the cells written with it. The tables carry
+Each table names a template of its own size (``delay_template_9x7``, ``energy_template_9x7``),
+and the header declares one for every size among the flavour's cells in the committed grid, so
+a header written with one cell serves every fragment of the flavour. The tables carry
 their own breakpoints, so a template only fixes the size, which ABC requires to match.

@@ -4,8 +4,10 @@ Design review
 The design review of the plan took only the specification and the plan, worked concrete cases
 through them before any design work, and reported faults with their failing cases. The plan was
 fixed for each finding R1 to R14, and for R15, found by direct runs of the first release at the
-extreme anchors. A second reading of the plan gave the cases S1 to S4. S1 was run
-here, and S2 to S4 are reasoned from the plan.
+extreme anchors. A second reading of the plan gave the cases S1 to S4, and the review that
+followed the first release gave R16 to R20. S1, S3, R16, R18 and R20 were run here, and S2 and S4
+are reasoned from the plan. The change of the plan made with the index grid (P rows) was reviewed
+by a reviewer who had only the specification and the changed plan.
 
 A row whose test or run is not built says so. Such a part has its own row in ``signoff/pending``.
 
@@ -96,15 +98,21 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - A 2 % insertion rule added 21 points per table where none were needed, yet a grid chosen
        at 0.70 V missed by 5.5 % at 0.45 V, -40 C.
      - medium
-     - Points are inserted against 4 % or 1.5 ps at the reference corner and at the slowest
-       anchor.
-     - Not built (``spec:grid``). signoff's between-point items judge the reference corner.
+     - Points are inserted against 2 % or 0.80 ps at the reference corner, the slowest anchor
+       (0.35 V, -40 C) and the fastest (0.90 V, -40 C), in reference terms so that they scale
+       with k (see R20 for the shares).
+     - ``shard grid insert`` on the 33 cells, committed in ``models/asap7_grid.toml``, report in
+       ``reports/grid.md``. ``interp`` unit tests off the grid in both axes and in the last
+       interval, with cases just past 2 % and 0.80 ps.
    * - R12
      - A converged ``.op`` put an inverter's output at 0.90 V on a 0.85 V supply.
      - low
      - Every run checks inputs and outputs within 10 % of their rails before and after each edge,
-       and each edge window must end with the output within 0.5 % of its rail.
-     - ``rails_on_a_divider`` in ``tests/ngspice.rs``, ``characterise::tests::entry_settle_limit``.
+       and each edge window must end with the output within 0.5 % of the supply of its level in
+       the ``.op`` of the same state. The rail is not the reference because OAI211xp5_SL at
+       0.35 V, 125 C holds its low output at 2.0 mV, 0.57 % of the supply.
+     - ``rails_on_a_divider`` in ``tests/ngspice.rs``,
+       ``characterise::tests::settle_limit_around_the_op_level``.
    * - R13
      - A time-step limit of a tenth of the input slew aborted on AOI22xp5_R at 0.70 V, -40 C, and
        Gear read 34.8 ps against 41.0 ps.

@@ -151,8 +151,56 @@ solver --cells LIST --vdd V --temp T --jobs N --options "klu itl1=2000"`` betwee
      - BUFx12_L (2.639)
 
 The one failure is the ``.op`` of A2O1A1Ixp33_SL with A1=0 A2=0 B=1 C=1 at 0.35 V, 125 C, which
-converges to an output of -3e17 V and is stopped by the rail check. It stands in
-``signoff/pending`` (``spec:solver:every-cell``). No transient failed.
+converged to an output of -3e17 V and was stopped by the rail check. No transient failed.
+
+Every deck now starts its operating point from the switch-level levels of the cell's nets
+(``.nodeset``, see :doc:`characterisation`), and the slew axis is scaled by k with the time-step
+limit of :doc:`grid`. The same study was run again at the four extreme anchors (``shard study
+solver --cells tests/cases/full_cells.txt --vdd V --temp T --options "klu itl1=2000" --runs
+build/runs --jobs 2`` at commit cf9fe9a on 2026-12-21, beside the grid choice on 8 cores, so the
+times are upper bounds). The corner entries are those of the scaled axes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``.op`` runs
+     - ``.op`` failed
+     - transients
+     - transients failed
+     - CPU s per transient
+     - slowest cell (CPU s)
+   * - 0.35 V, -40 C
+     - 222
+     - 0
+     - 564
+     - 0
+     - 0.977
+     - BUFx12_R (6.077)
+   * - 0.35 V, 125 C
+     - 222
+     - 0
+     - 564
+     - 0
+     - 0.841
+     - BUFx12_R (5.618)
+   * - 0.90 V, -40 C
+     - 222
+     - 0
+     - 564
+     - 0
+     - 0.711
+     - BUFx12_R (3.749)
+   * - 0.90 V, 125 C
+     - 222
+     - 0
+     - 564
+     - 0
+     - 0.674
+     - BUFx12_SL (3.122)
+
+The state of A2O1A1Ixp33_SL that failed converges, and so does the arc transient of XNOR2xp5_L
+with A=1 at 0.55 V, 25 C whose operating point had put internal nodes at 1e16 V.
 
 The whole grid of the R sample, 2303 transients and 74 ``.op`` runs at each extreme anchor,
 converged with no failed run in ``shard lib --direct`` at commit 55a25d0, and signoff's own

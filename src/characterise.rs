@@ -465,17 +465,7 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     }
 
     // every arc state on the grid
-    let mut jobs = Vec::new();
-    let mut windows = Vec::new();
-    for arc in &prepared.arcs {
-        for &slew in &prepared.slews {
-            for &load in &prepared.loads {
-                let (job, window) = arc_job(setup, prepared, arc, slew, load)?;
-                jobs.push(job);
-                windows.push(window);
-            }
-        }
-    }
+    let (jobs, windows): (Vec<Job>, Vec<Window>) = grid_jobs(setup, prepared)?.into_iter().unzip();
     let values = collect(ngspice::run_all(&jobs, &setup.runs, setup.jobs), &jobs)?;
 
     let per_arc = prepared.slews.len() * prepared.loads.len();
@@ -559,6 +549,19 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
         leakage,
         cell_leakage_power,
     })
+}
+
+/// every arc state at every entry of the cell's grid, arc by arc, slews outer
+pub fn grid_jobs(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Job, Window)>> {
+    let mut jobs = Vec::new();
+    for arc in &prepared.arcs {
+        for &slew in &prepared.slews {
+            for &load in &prepared.loads {
+                jobs.push(arc_job(setup, prepared, arc, slew, load)?);
+            }
+        }
+    }
+    Ok(jobs)
 }
 
 /// every failed run is reported, none is filled in

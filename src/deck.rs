@@ -136,13 +136,15 @@ pub fn edge_estimate_ps(slew_ps: f64, load_ff: f64, load_scale_ff: f64, k: f64, 
     8.0 * load_ff / load_scale_ff * k + follows_input
 }
 
-/// time-step limit: a sixtieth of the expected output edge and an eighth of the input ramp,
-/// at least 0.2 ps. With a quarter of the ramp, OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V, -40 C
-/// and 10 ps lost every step just below the input's midpoint. A thirtieth of the edge let the
-/// output slew of XNOR2xp5_R and the buffers at 320 ps move by up to 0.56 % when halved, because
-/// their last stage switches faster than the estimate.
+/// Time-step limit: a sixtieth of the expected output edge and a sixteenth of the input ramp,
+/// at least 0.2 ps. The ramp sets it only where a large load meets a short ramp, and there KLU
+/// lost every step inside the ramp at an inner node of the stack under a quarter of the ramp
+/// (OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V, -40 C, 10 ps) and under an eighth (input C of
+/// OAI211xp5_R at 0.70 V, 40 ps, 23.04 fF, and nine entries at 0.90 V, -40 C). A thirtieth of the
+/// edge let the output slew of XNOR2xp5_R and the buffers at 320 ps move by up to 0.56 % when
+/// halved, because their last stage switches faster than the estimate.
 pub fn time_step_ps(ramp_ps: f64, edge_ps: f64) -> f64 {
-    (edge_ps / 60.0).min(ramp_ps / 8.0).max(0.2)
+    (edge_ps / 60.0).min(ramp_ps / 16.0).max(0.2)
 }
 
 /// the run goes on two limits and a seventh past the last measure
@@ -499,7 +501,8 @@ mod tests {
         assert!((edge_estimate_ps(5.0, 0.36, 0.36, 1.0, false) - 8.0).abs() < 1e-9);
         assert_eq!(time_step_ps(6.25, edge), 0.2);
         assert!((time_step_ps(400.0, 60.0) - 1.0).abs() < 1e-9);
-        assert!((time_step_ps(6.25, 512.5) - 0.78125).abs() < 1e-9);
+        assert!((time_step_ps(12.5, 512.5) - 0.78125).abs() < 1e-9);
+        assert!((time_step_ps(50.0, 260.0) - 3.125).abs() < 1e-9);
         assert_eq!(time_step_ps(0.0, 0.0), 0.2);
 
         // no cap by supply: the edge sets the step at a slow corner

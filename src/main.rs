@@ -92,6 +92,13 @@ enum Study {
         #[arg(long)]
         whole_grid: bool,
     },
+    /// transients per arc state and ngspice's CPU seconds per transient of every cell's grid
+    Cost {
+        #[command(flatten)]
+        at: StudyAt,
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
+    },
     /// reruns three corner entries of every arc state at half the time-step limit
     Timestep {
         #[command(flatten)]
@@ -190,6 +197,10 @@ fn run(cli: Cli) -> Result<()> {
         Command::Study { study: Study::Timestep { at, runs, whole_grid } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
             study_timestep(&corner, &resolve_cells(&at.cells)?, &runs, whole_grid, jobs_or_cores(at.jobs))
+        }
+        Command::Study { study: Study::Cost { at, runs } } => {
+            let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
+            study_cost(&corner, &resolve_cells(&at.cells)?, &runs, jobs_or_cores(at.jobs))
         }
         Command::Grid { stage: GridStage::Extend { on } } => {
             let grid = choice::extend(&resolve_cells(&on.cells)?, &on.runs, jobs_or_cores(on.jobs))?;
@@ -396,6 +407,44 @@ fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Pa
     if any_failed {
         bail!("runs failed; they are listed above");
     }
+    Ok(())
+}
+
+/// The grid of every cell as `shard lib` runs it, from the run cache where it was run before.
+/// The CPU time is ngspice's own analysis time, taken when each run was made.
+fn study_cost(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -> Result<()> {
+    println!("| cell | corner | arc states | entries per state | transients | CPU s per transient |");
+    println!("|---|---|---|---|---|---|");
+    let (mut states, mut transients, mut seconds) = (0, 0, 0.0);
+    for (flavour, names) in flavour_of_all(cells)? {
+        let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
+        for name in &names {
+            let prepared = characterise::prepare(&setup, name)?;
+            let list: Vec<ngspice::Job> = characterise::grid_jobs(&setup, &prepared)?.into_iter().map(|(job, _)| job).collect();
+            let results = ngspice::run_all(&list, runs, jobs);
+            if let Some(error) = results.into_iter().find_map(|r| r.err()) {
+                bail!("{name}: {error:#}");
+            }
+            let cpu = analysis_seconds(&list, runs)?;
+            let entries = prepared.slews.len() * prepared.loads.len();
+            println!(
+                "| {name} | {} | {} | {entries} | {} | {:.3} |",
+                corner.name(),
+                prepared.arcs.len(),
+                list.len(),
+                cpu / list.len() as f64
+            );
+            states += prepared.arcs.len();
+            transients += list.len();
+            seconds += cpu;
+        }
+    }
+    println!(
+        "| all | {} | {states} | {:.1} | {transients} | {:.3} |",
+        corner.name(),
+        transients as f64 / states.max(1) as f64,
+        seconds / transients.max(1) as f64
+    );
     Ok(())
 }
 
