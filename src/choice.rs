@@ -318,8 +318,9 @@ pub fn k_table(rows: &[KRow]) -> String {
     text
 }
 
-/// second derivative along an axis at interval `i`, from the nearest three points, times h^2 / 8:
-/// the bilinear error that the curvature of this axis alone puts at the interval's centre
+/// The signed error that linear interpolation over interval `i` of an axis makes at the interval's
+/// centre, -h^2/8 times the second divided difference, averaged over the stencils of the nearest
+/// three breakpoints on either side. Zero on an axis of two points.
 pub fn curvature_error(axis: &[f64], values: &[f64], i: usize) -> f64 {
     if axis.len() < 3 || i + 1 >= axis.len() {
         return 0.0;
@@ -338,8 +339,24 @@ pub fn curvature_error(axis: &[f64], values: &[f64], i: usize) -> f64 {
         estimates.push(second(i));
     }
     let h = axis[i + 1] - axis[i];
-    let curvature = estimates.iter().map(|c| c.abs()).fold(0.0, f64::max);
-    h * h / 8.0 * curvature
+    -h * h / 8.0 * estimates.iter().sum::<f64>() / estimates.len() as f64
+}
+
+/// Which axes to split for a centre whose bilinear value misses by `error` (bilinear less ngspice)
+/// where `allowed` is the share. The slew axis's own part comes from the grid's curvature and the
+/// load axis gets the rest, and a split quarters its part. The single split that brings the
+/// centre within 0.8 of the share with the smaller error is taken, else both. Returns (slew, load).
+pub fn split_choice(error: f64, along_slew: f64, allowed: f64) -> (bool, bool) {
+    let along_load = error - along_slew;
+    let after_slew = (0.25 * along_slew + along_load).abs();
+    let after_load = (along_slew + 0.25 * along_load).abs();
+    let target = 0.8 * allowed;
+    match (after_slew <= target, after_load <= target) {
+        (true, true) => (after_slew <= after_load, after_slew > after_load),
+        (true, false) => (true, false),
+        (false, true) => (false, true),
+        (false, false) => (true, true),
+    }
 }
 
 /// worst centre of one cell at one corner, as error over its allowed share
@@ -490,23 +507,31 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                             choice.misses += 1;
                             let column_a: Vec<f64> = (0..rows).map(|r| table[r][j]).collect();
                             let column_b: Vec<f64> = (0..rows).map(|r| table[r][j + 1]).collect();
-                            let along_slew = curvature_error(&batch.slews, &column_a, i).max(curvature_error(&batch.slews, &column_b, i));
-                            let along_load = curvature_error(&batch.loads, &table[i], j).max(curvature_error(&batch.loads, &table[i + 1], j));
-                            let half = 0.5 * allowed(measured);
-                            if along_slew >= along_load || along_load <= half && along_slew > half {
+                            let along_slew = 0.5 * (curvature_error(&batch.slews, &column_a, i) + curvature_error(&batch.slews, &column_b, i));
+                            let (slew, load) = split_choice(interpolated - measured, along_slew, allowed(measured));
+                            if slew {
                                 split_slews.entry(batch.cell.clone()).or_default().insert(i);
                             }
-                            if along_load > along_slew || along_slew <= half && along_load > half {
-                                split_loads.entry(batch.cell.clone()).or_default().insert(j);
-                            }
-                            if along_slew > half && along_load > half {
-                                split_slews.entry(batch.cell.clone()).or_default().insert(i);
+                            if load {
                                 split_loads.entry(batch.cell.clone()).or_default().insert(j);
                             }
                         }
                     }
                 }
             }
+        }
+
+        // this round's misses, for the log
+        for choice in choices.values().filter(|c| open.contains(&c.cell)) {
+            for (corner, worst) in &choice.worst {
+                eprintln!("  {} at {corner}: {} misses, worst {:.2} of the share ({})", choice.cell, choice.misses, worst.ratio, worst.label);
+            }
+            eprintln!(
+                "  {} splits slew intervals {:?} and load intervals {:?}",
+                choice.cell,
+                split_slews.get(&choice.cell).cloned().unwrap_or_default(),
+                split_loads.get(&choice.cell).cloned().unwrap_or_default()
+            );
         }
 
         // new breakpoints, in reference terms
@@ -576,14 +601,29 @@ mod tests {
 
     #[test]
     fn curvature_of_a_parabola() {
-        // y = x^2 has y'' = 2, so the centre error of an interval of width h is h^2 / 4
+        // y = x^2 has y'' = 2, so linear interpolation over width h is h^2 / 4 high at the centre
         let axis = [1.0, 2.0, 4.0, 8.0];
         let values: Vec<f64> = axis.iter().map(|x| x * x).collect();
-        assert!((curvature_error(&axis, &values, 0) - 0.25).abs() < 1e-12);
-        assert!((curvature_error(&axis, &values, 2) - 4.0).abs() < 1e-12);
+        assert!((curvature_error(&axis, &values, 0) + 0.25).abs() < 1e-12);
+        assert!((curvature_error(&axis, &values, 2) + 4.0).abs() < 1e-12);
+        let concave: Vec<f64> = axis.iter().map(|x| -x * x).collect();
+        assert!((curvature_error(&axis, &concave, 1) - 1.0).abs() < 1e-12);
         let straight: Vec<f64> = axis.iter().map(|x| 3.0 * x + 1.0).collect();
         assert!(curvature_error(&axis, &straight, 1).abs() < 1e-12);
         assert_eq!(curvature_error(&axis[..2], &values[..2], 0), 0.0);
+    }
+
+    #[test]
+    fn split_follows_the_larger_part() {
+        // all of a 2-share error along the slew axis: split slews only
+        assert_eq!(split_choice(2.0, 2.0, 1.0), (true, false));
+        assert_eq!(split_choice(-2.0, -2.0, 1.0), (true, false));
+        // all along the load axis
+        assert_eq!(split_choice(2.0, 0.0, 1.0), (false, true));
+        // parts of opposite sign that cancel in part
+        assert_eq!(split_choice(1.5, 3.0, 1.0), (true, false));
+        // half each of a 3-share error: either split leaves 1.875, so both
+        assert_eq!(split_choice(3.0, 1.5, 1.0), (true, true));
     }
 
     #[test]
