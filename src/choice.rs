@@ -375,6 +375,8 @@ pub struct CellChoice {
     pub inserted_loads: Vec<f64>,
     pub worst: BTreeMap<String, Worst>,
     pub misses: usize,
+    /// grid size after the choice, slews by loads
+    pub size: (usize, usize),
 }
 
 fn allowed(measured: f64) -> f64 {
@@ -386,7 +388,8 @@ fn midpoint(a: f64, b: f64) -> f64 {
 }
 
 /// breakpoints inserted where bilinear interpolation at a table centre misses ngspice
-pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usize, runs: &Path, jobs: usize) -> Result<Vec<CellChoice>> {
+/// With `split` false the grid is only judged: one round, no breakpoint inserted, no run recorded.
+pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usize, split: bool, runs: &Path, jobs: usize) -> Result<Vec<CellChoice>> {
     let original: BTreeMap<String, CellGrid> = cells
         .iter()
         .map(|c| grid.cell.get(c).cloned().map(|g| (c.clone(), g)).with_context(|| format!("{c}: not in the grid")))
@@ -394,7 +397,7 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
     let mut open: BTreeSet<String> = cells.iter().cloned().collect();
     let mut choices: BTreeMap<String, CellChoice> = cells
         .iter()
-        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0 }))
+        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0, size: (0, 0) }))
         .collect();
 
     for _ in 0..rounds {
@@ -534,6 +537,10 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
             );
         }
 
+        if !split {
+            break;
+        }
+
         // new breakpoints, in reference terms
         let mut still_open = BTreeSet::new();
         for name in &open {
@@ -565,23 +572,36 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
         let after = &grid.cell[name];
         choice.inserted_slews = after.slews.iter().filter(|s| !before.slews.contains(s)).copied().collect();
         choice.inserted_loads = after.loads.iter().filter(|l| !before.loads.contains(l)).copied().collect();
+        choice.size = (after.slews.len(), after.loads.len());
     }
-    grid.run.push(provenance("insert")?);
+    if split {
+        grid.run.push(provenance("insert")?);
+    }
     grid.check()?;
     Ok(choices.into_values().collect())
 }
 
 pub fn insert_table(choices: &[CellChoice], corners: &[Corner]) -> String {
-    let mut text = String::from("| cell | rounds | slews inserted ps | loads inserted fF | open misses |");
+    let mut text = String::from("| cell | grid | rounds | slews inserted ps | loads inserted fF | open misses |");
     for corner in corners {
         let _ = write!(text, " worst at {} |", corner.name());
     }
     text.push('\n');
-    text.push_str(&"|---".repeat(5 + corners.len()));
+    text.push_str(&"|---".repeat(6 + corners.len()));
     text.push_str("|\n");
     for choice in choices {
         let list = |values: &[f64]| if values.is_empty() { "none".to_string() } else { values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ") };
-        let _ = write!(text, "| {} | {} | {} | {} | {} |", choice.cell, choice.rounds, list(&choice.inserted_slews), list(&choice.inserted_loads), choice.misses);
+        let _ = write!(
+            text,
+            "| {} | {}x{} | {} | {} | {} | {} |",
+            choice.cell,
+            choice.size.0,
+            choice.size.1,
+            choice.rounds,
+            list(&choice.inserted_slews),
+            list(&choice.inserted_loads),
+            choice.misses
+        );
         for corner in corners {
             match choice.worst.get(&corner.name()) {
                 Some(w) => {

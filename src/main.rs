@@ -123,6 +123,11 @@ enum GridStage {
         #[command(flatten)]
         on: GridOn,
     },
+    /// judges the committed grid at every table centre of the three corners, changing nothing
+    Check {
+        #[command(flatten)]
+        on: GridOn,
+    },
     /// breakpoints where bilinear interpolation at a table centre misses ngspice
     Insert {
         #[command(flatten)]
@@ -212,10 +217,21 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", choice::k_table(&rows));
             write_atomic(&on.grid, &grid.text()?)
         }
+        Command::Grid { stage: GridStage::Check { on } } => {
+            let mut grid = Grid::load(&on.grid)?;
+            let corners = choice::grid_corners()?;
+            let choices = choice::insert(&mut grid, &resolve_cells(&on.cells)?, &corners, 1, false, &on.runs, jobs_or_cores(on.jobs))?;
+            print!("{}", choice::insert_table(&choices, &corners));
+            let misses: usize = choices.iter().map(|c| c.misses).sum();
+            if misses > 0 {
+                bail!("{misses} centre values miss 2 % or 0.80 ps");
+            }
+            Ok(())
+        }
         Command::Grid { stage: GridStage::Insert { on, rounds } } => {
             let mut grid = Grid::load(&on.grid)?;
             let corners = choice::grid_corners()?;
-            let choices = choice::insert(&mut grid, &resolve_cells(&on.cells)?, &corners, rounds, &on.runs, jobs_or_cores(on.jobs))?;
+            let choices = choice::insert(&mut grid, &resolve_cells(&on.cells)?, &corners, rounds, true, &on.runs, jobs_or_cores(on.jobs))?;
             print!("{}", choice::insert_table(&choices, &corners));
             write_atomic(&on.grid, &grid.text()?)
         }
