@@ -101,9 +101,10 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - Points are inserted against 2 % or 0.80 ps at the reference corner, the slowest anchor
        (0.35 V, -40 C) and the fastest (0.90 V, -40 C), in reference terms so that they scale
        with k (see R20 for the shares).
-     - ``shard grid insert`` on the 33 cells, committed in ``models/asap7_grid.toml``, report in
-       ``reports/grid.md``. ``interp`` unit tests off the grid in both axes and in the last
-       interval, with cases just past 2 % and 0.80 ps.
+     - ``shard grid insert`` on the 33 cells, one round committed in ``models/asap7_grid.toml``,
+       judged by ``shard grid check`` in ``reports/grid.md``. Centres that still miss stand in
+       ``signoff/pending`` (``spec:grid:centres``). ``interp`` unit tests off the grid in both axes
+       and in the last interval, with cases just past 2 % and 0.80 ps.
    * - R12
      - A converged ``.op`` put an inverter's output at 0.90 V on a 0.85 V supply.
      - low
@@ -117,15 +118,15 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - A time-step limit of a tenth of the input slew aborted on AOI22xp5_R at 0.70 V, -40 C, and
        Gear read 34.8 ps against 41.0 ps.
      - high
-     - The limit is a sixtieth of the expected output edge and an eighth of the input ramp,
-       between 0.2 ps and 2 ps times the supply's slowdown, and halving it must move no delay or
-       slew by more than 0.2 %. A quarter of the ramp lost OAI211xp5_R and A2O1A1Ixp33_R at
-       0.90 V, -40 C and 10 ps, and a thirtieth of the edge moved the output slew of XNOR2xp5_R
-       by 0.557 % when halved (see :doc:`characterisation`).
-     - ``make timestep`` in CI at the reference corner on the eleven R cells (worst 0.132 %). ``shard study timestep`` at 0.35 V, -40 C
-       on the first cells moved no delay or slew by more than 0.139 % (run of 2026-12-20 at
-       commit 275df96, with the earlier limit of a quarter of the ramp). Every other cell is not
-       studied yet (``spec:timestep:cold``).
+     - The limit is a sixtieth of the expected output edge and a sixteenth of the input ramp, at
+       least 0.2 ps, with the edge scaled by k and no cap by supply (R18), and halving it must
+       move no delay or slew by more than 0.2 % or 0.08 ps. A quarter and then an eighth of the
+       ramp lost steps inside short ramps into large loads, and an edge estimate that grew with
+       the input slew moved the output slew of the buffers and XNOR2xp5 by up to 0.85 % when
+       halved (see :doc:`characterisation`).
+     - ``shard study timestep --whole-grid`` at the three grid corners, table in :doc:`grid`.
+       ``make timestep`` in CI at the reference corner on three entries of every arc state of the
+       eleven R cells.
    * - R14
      - Delays go negative (AOI22xp5_SL at 0.90 V, 320 ps, 0.36 fF), so a measure that waits for
        the output after the input misses them.
@@ -143,16 +144,46 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - ``shard study solver`` at the four extreme anchors and the reference corner, table in
        :doc:`solver`. ``signoff run signoff/shard-extremes.toml`` on the R sample written by
        ``shard lib --direct`` at the four extreme anchors, summary in ``reports/extremes.md``.
+   * - R16
+     - A fixed slew axis covering 0.35 V needs 10,240 ps (OAI211xp5_R rises in 9.6 ns at 23.04 fF,
+       0.35 V, -40 C). At 0.90 V those edges give delays of -132 ps (INVx1_R), and the extended
+       points cost about 2.5 s a transient against 0.68 s.
+     - high
+     - The axis is scaled per corner by the flavour's k(V, T), measured at the 24 anchors as a
+       fixed point and carried between them by a spline in supply and a parabola in temperature.
+       The load axis is the same at every corner.
+     - ``shard grid k`` on the 33 cells, k and the slowest slew against each anchor's axis in
+       :doc:`grid` (k of R is 12.59 at 0.35 V, -40 C and 0.650 at 0.90 V, -40 C).
+       ``tests/grid.rs`` tests the interpolation off the anchors in both axes and in the last
+       interval on values that all differ, and refuses a missing or garbled file.
+   * - R18
+     - On the extended axis the reference corner costs 3.6 times as much per table, which
+       brings CI to about 45 minutes, and an 8 by 5 sub-grid would take 36 CPU hours of anchors.
+     - high
+     - The scaled axis keeps every corner's edges near those of the reference, and the time-step
+       limit follows the expected output edge times k with no cap by supply.
+     - The cost table in ``reports/cost.md`` and ``.ci/run`` timed under ``taskset -c 0,1``.
+   * - R20
+     - The shares 2 % or 0.75 ps and 3 % or 1.25 ps add to 2.05 ps between 37.5 and 41.7 ps,
+       above the 2 ps bound.
+     - low
+     - 2 % or 0.80 ps and 3 % or 1.20 ps, both changing over at 40 ps.
+     - ``interp::misses`` with cases just past 2 % and just past 0.80 ps, and the grid report.
+       The fit's share is not built (``spec:fit``).
    * - S1
      - The slew axis ends at 320 ps. INVx1_R at 11.52 fF and 40 ps gives an output slew of
        105 ps at 0.70 V, 301 ps at 0.45 V, -40 C and 1543 ps at 0.35 V, -40 C, so at the lowest
        anchors a next stage reads past the table.
      - high
-     - Before the anchor runs, the slew axis is extended to the slowest output slew within
-       max_capacitance at the lowest supply, max_transition is written, and a path check runs
-       at 0.35 V, -40 C.
-     - ``low_supply_slew_leaves_the_axis`` in ``tests/measure.rs`` shows the case. The fix is
-       not built (``spec:review:slew-axis``).
+     - The reference axis is extended by doubling to cover its own slowest output slew within
+       max_capacitance (1280 ps in R, 640 ps in L and SL), and scaled per corner by k(V, T)
+       (R16). Every library writes max_transition on every pin and max_capacitance on every
+       output. A path check at 0.35 V, -40 C waits for whole paths.
+     - The table of slowest slews against every anchor's axis in :doc:`grid`.
+       ``low_supply_slew_stays_on_the_scaled_axis`` in ``tests/measure.rs`` runs the case at
+       0.70 V, 0.45 V and 0.35 V, -40 C. ``tests/max_slew.rs`` has OpenSTA report a max-slew
+       violation past the table and none inside. The path check is not built
+       (``spec:review:slew-axis``).
    * - S2
      - Additive coefficients of internal energy are absolute, so interpolating them in
        ln(drive) for BUFx8 misses by about 33 %, and class medians mix units across sizes.
@@ -164,9 +195,12 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - A 4 % interpolation error and a 3.7 % fit error together give 7.9 % at a between-point
        entry, and a proof that evaluates the fit's own spline never sees the bilinear error.
      - high
-     - Off-grid proof points are judged by bilinear lookup in the written table, and the
-       insertion threshold is lowered so that both errors together stay within 5 % or 2 ps.
-     - Not built (``spec:review:error-budget``). Reasoned from the plan, not simulated.
+     - Interpolation is held to 2 % or 0.80 ps by the grid rule and the fit to 3 % or 1.20 ps,
+       and off-grid proof points are judged by bilinear lookup in the written table.
+     - ``shard grid check`` on the committed grid (``reports/grid.md``): after one round of
+       insertion 856 centre values of 29 cells still miss, by up to 1.99 of the share
+       (``spec:grid:centres``). The fit share and the proof are not built
+       (``spec:review:error-budget``).
    * - S4
      - Every held-out corner below 0.50 V sits at an anchor temperature, so a temperature term
        wrong between anchors passes every row.
