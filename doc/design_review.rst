@@ -198,7 +198,7 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - Interpolation is held to 2 % or 0.80 ps by the grid rule and the fit to 3 % or 1.20 ps,
        and off-grid proof points are judged by bilinear lookup in the written table.
      - ``shard grid check`` on the committed grid (``reports/grid.md``): after one round of
-       insertion 856 centre values of 29 cells still miss, by up to 1.99 of the share
+       insertion 856 centre values of 28 cells still miss, by up to 1.99 of the share
        (``spec:grid:centres``). The fit share and the proof are not built
        (``spec:review:error-budget``).
    * - S4
@@ -208,3 +208,80 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - At least two low-supply held-out corners move between anchor temperatures, for example
        0.375 V, -10 C and 0.425 V, 75 C, with the same bound.
      - Not built (``spec:review:temperature-heldout``). Reasoned from the plan, not simulated.
+
+Change of the plan with the index grid
+--------------------------------------
+
+The index grid changed the plan in seven places: k as a fixed point with its interpolation, the
+insertion rule and its choice of axis, the time-step limit relative to the expected edge with no
+supply cap, the halving bound of 0.2 % or 0.08 ps, ``.nodeset`` from the switch-level levels,
+the settle check against the ``.op`` level, and max_transition on every pin. One reviewer with
+only the specification and the changed plan worked concrete cases against it, with short
+ngspice runs of the kit's cells on two cores. The findings and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - id
+     - failing case
+     - severity
+     - outcome
+   * - P1
+     - signoff's own logic and arc benches carry the solver options but not the project's
+       ``.nodeset``. BUFx2_L with A=0 at 0.50 V, 0 C put an inner net at -6.5e13 V and then
+       lost every step, in the reviewer's bench without ``.nodeset``. Without ``.nodeset`` 2 of
+       3,666 transient operating points and 6 of 5,328 ``.op`` failed, three of them silently.
+     - high
+     - Open. signoff's benches passed at the reference corner (33 of 33) and at the four
+       extreme anchors in this release. The locked corners are not built, and a signoff bench
+       that fails there will stand under a ``tool:`` row. The project's ``.op`` rail check stops
+       a node far off its rail only at the outputs (``spec:runs:op-nodes``).
+   * - P2
+     - ``.nodeset`` lowers the failure rate but does not guarantee convergence: the leakage
+       ``.op`` of OAI211xp5_R with A1=A2=1, B=C=0 at 0.45 V, -40 C failed ("singular matrix")
+       when its inputs were written ``0.45`` instead of ``0.450000``.
+     - medium
+     - Open (``spec:runs:op-nodes``). The project writes every supply with six decimals, and
+       the solver study at the four extreme anchors converged every ``.op``.
+   * - P3
+     - The expected edge of 8 ps times the load over the smallest load times k overestimates
+       some edges about three times, so halving at the largest slew and load moved the rise
+       slew of XNOR2xp5_SL (input B, A=1) by 0.23 % at 0.70 V and at 0.90 V, -40 C and of
+       BUFx12_SL at 0.35 V, -40 C by 0.201 %.
+     - medium
+     - The whole-grid halving study of the R sample at the three grid corners is in
+       :doc:`grid`. L and SL were studied on three entries per arc state only
+       (``spec:timestep:whole-grid``).
+   * - P4
+     - Agreement under halving is not convergence: AOI22xp5_R at 0.35 V, -40 C, 62.9 ps,
+       23.04 fF reads 2732.2 ps at limits of 107 and 54 ps against 2743.7 ps at 1.2 ps.
+     - low
+     - The ramp sets the limit at such entries, a sixteenth of it since this release, and the
+       ramp term is never relaxed for cost.
+   * - P5
+     - The insertion rule judges each side state, but the library writes the default arc as the
+       worst state at each entry. XNOR2xp5_R input A at 0.35 V, -40 C: bilinear on the worst
+       state gives 502.1 ps at a centre whose true worst is 490.7 ps (1.16 of the share), while
+       each state alone is within 0.04 of it.
+     - medium
+     - Open (``spec:grid:default-arc``). The centre runs exist, so the rule can judge the
+       default tables at no cost in runs.
+   * - P6
+     - The plan's grid-choice row (25,000 transients, 3.5 CPU hours) is far below the runs that
+       the changed rules need, and BUFx12_R at 0.35 V, -40 C, 16.1 ns, 5.76 fF takes 20.9 s a
+       transient.
+     - medium
+     - Measured: round one took 43,287 runs, round two 87,717, and judging round two's choice
+       would take 136,116. The cost table is in ``reports/cost.md``.
+   * - P7
+     - The number of k passes was not bounded, and the plan did not say which k is written.
+     - low
+     - At most eight passes, then an error naming the corner. The measured k is written, within
+       1 % of the k tried.
+   * - P8
+     - The rule's second difference is ambiguous on the doubling axes, and misses left after the
+       last round had no outcome.
+     - low
+     - The divided second difference on the non-uniform axis is used. Misses left stand in
+       ``signoff/pending`` by name (``spec:grid:centres``).

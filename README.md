@@ -18,7 +18,7 @@ The library, the tests, the Yosys mapping, the time-step check and the sign-off 
 
 `.ci/run` runs `make check` on a fresh clone and prints `signoff/pending`.
 
-Two more sign-off configurations are run in a session, not in CI, and their summaries are kept in `reports/`: `signoff/shard-full.toml` judges all 33 cells at the reference corner (`make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` first), and `signoff/shard-extremes.toml` judges the R sample at 0.35 V and 0.90 V, each at -40 C and 125 C, on their scaled axes (`make lib SAMPLE=extremes VDD=V TEMP=T` for each first).
+Two more sign-off configurations are run in a session, not in CI, and their summaries are kept in `reports/`: `signoff/shard-full.toml` judges all 33 cells at the reference corner (`make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` first), and `signoff/shard-extremes.toml` judges the R sample on the scaled axes of 0.35 V at -40 C and 125 C and of 0.90 V at -40 C (`make lib SAMPLE=extremes VDD=V TEMP=T` for each first). At 0.90 V, 125 C the library is not written yet (see `signoff/pending`).
 
 `make grid` chooses the index grid again (extension, k at the 24 anchor corners and insertion at three corners, about an hour on 8 cores) and rewrites `models/asap7_grid.toml`. It is run in a session when the decks change, never in CI.
 

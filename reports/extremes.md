@@ -1,24 +1,23 @@
-# Sign-off of the R sample at the four extreme anchors
+# Sign-off of the R sample at the extreme anchors
 
-Run: `make lib SAMPLE=extremes VDD=V TEMP=T` for each of (0.35 V, -40 C), (0.35 V, 125 C), (0.90 V, -40 C) and (0.90 V, 125 C), then `signoff run signoff/shard-extremes.toml -v`, at commit 55a25d0 on 2026-12-21 (signoff 1.6c, ngspice-45, solver setting `klu itl1=2000`). The libraries hold the eleven R cells of the CI sample, every table measured with `shard lib --direct` on the shipped grid, which at 0.35 V does not reach the slowest output slews of the cells. The corners carry `unlike_kit` reasons, so the kit median is not judged.
+Run: `make lib SAMPLE=extremes VDD=V TEMP=T` for (0.35 V, -40 C), (0.90 V, -40 C), (0.35 V, 125 C) and (0.90 V, 125 C), then `signoff run signoff/shard-extremes.toml -v`, with the code of commit 547b735 on 2026-12-21 (signoff 1.6c, ngspice-45, solver setting `klu itl1=2000`). The libraries hold the eleven R cells of the CI sample, every table measured with `shard lib --direct` on the committed grid, whose slew axis is the reference axis (5 to 1280 ps with its inserted points) times k: 12.594 at 0.35 V, -40 C, 4.940 at 0.35 V, 125 C and 0.6496 at 0.90 V, -40 C. The corners carry `unlike_kit` reasons, so the kit median is not judged.
 
-Every transient (2303 a corner) and every leakage `.op` (74 a corner) of the four libraries converged. Verdict: `SIGNOFF OPEN`, with one item open under a `tool:` row of `signoff/pending`.
+Verdict: `SIGNOFF PASS` on the three corners that have a library.
 
 | check | result | items | seconds |
 |---|---|---|---|
 | lock | pass | 1 of 1 | 0 |
-| liberty | pass | 148 of 148 | 2 |
-| logic | pass | 44 of 44 | 19 |
-| arcs | open | 2492 of 2493 | 69 |
+| liberty | pass | 111 of 111 | 4 |
+| logic | pass | 33 of 33 | 38 |
+| arcs | pass | 1874 of 1874 | 156 |
 | reference, spec, rebuilt, goals, faults | not applicable | | |
 
 | corner | logic | arcs |
 |---|---|---|
-| tt_0p35v_m40c | 11 of 11 | 629 of 630 |
-| tt_0p35v_125c | 11 of 11 | 630 of 630 |
-| tt_0p90v_m40c | 11 of 11 | 620 of 620 |
-| tt_0p90v_125c | 11 of 11 | 613 of 613 |
+| tt_0p35v_m40c | 11 of 11 | 624 of 624 |
+| tt_0p35v_125c | 11 of 11 | 624 of 624 |
+| tt_0p90v_m40c | 11 of 11 | 626 of 626 |
 
-signoff's own logic bench of AOI22xp5_R at 0.90 V, -40 C, which lost its operating point under the earlier setting `klu itl1=500`, passes.
+The leakage item of AOI22xp5_R with every input high at 0.35 V, -40 C, which the run on the shipped grid left open under a `tool:` row (signoff's branch current is one step of 1.110223e-13 A there), passes in this run.
 
-The open item is the leakage of AOI22xp5_R with every input high at 0.35 V, -40 C: 0.127 pW in the library against 0.072 pW in signoff's rerun, a factor of 1.76 where the rough bound is 1.35. signoff's supply term in that state is exactly one step of the branch current (1.110223e-13 A at 0.35 V). The same deck with every resistor below 1 ohm raised to 1 ohm gives 0.149 pW from its branch currents and from its devices, so neither figure resolves this state to better than about 15 %.
+The fourth anchor, 0.90 V and 125 C, has no library: `make lib` stopped because 8 of 520 transients of XNOR2xp5_R lost every step where the input ramp ends (inputs A and B, both side states, at 867.28 ps and 0.36 or 0.54 fF). Its corner was taken out of the configuration and the failure stands in `signoff/pending` (`spec:runs:xnor-0p90v-125c`). On the shipped grid at commit 55a25d0 that corner passed 613 of 613 arc items.

@@ -1,0 +1,59 @@
+# Index grid: bilinear error at every table centre
+
+Run: `shard grid check --cells tests/cases/full_cells.txt --jobs 8` with the code of commit cfa34ca on 2026-12-21, on the grid committed in `models/asap7_grid.toml` (extension, k at the 24 anchors, one round of `shard grid insert`). At the reference corner, 0.35 V, -40 C and 0.90 V, -40 C every arc state of the 33 cells was run on its grid and at the centre of every interval pair, and each of cell_rise, cell_fall, rise_transition and fall_transition was compared with the bilinear lookup of its four neighbours. The share is 2 % of the ngspice value or 0.80 ps, whichever is larger. A value over 1.00 misses.
+
+The grid is not yet within the share everywhere: 856 centre values of 28 cells miss (R 555, L 96, SL 205), by at most 1.99 of the share. They stand in `signoff/pending` (`spec:grid:centres`). A second round of insertion was chosen from these misses, but judging it needs 136,116 runs and was not done in this session.
+
+## Worst entry of each flavour
+
+| flavour | corner | worst over share | entry | bilinear ps | ngspice ps |
+|---|---|---|---|---|---|
+| R | reference | 1.10 | NAND2xp5_R A (B=1) cell_fall at 480 ps, 1.80 fF | 63.725 | 65.153 |
+| R | 0.35 V, -40 C | 1.99 | BUFx12_R A rise_transition at 3022.66 ps, 7.20 fF | 194.449 | 187.024 |
+| R | 0.90 V, -40 C | 1.17 | INVx1_R A cell_fall at 623.611 ps, 3.60 fF | 49.908 | 51.101 |
+| L | reference | 1.38 | NAND2xp5_L A (B=1) cell_fall at 480 ps, 3.60 fF | 47.623 | 48.979 |
+| L | 0.35 V, -40 C | 1.99 | BUFx12_L A fall_transition at 560.322 ps, 7.20 fF | 52.740 | 50.726 |
+| L | 0.90 V, -40 C | 1.18 | NAND2xp5_L A (B=1) cell_fall at 343.134 ps, 7.20 fF | 45.834 | 46.940 |
+| SL | reference | 1.23 | INVx1_SL A cell_fall at 480 ps, 7.20 fF | 54.498 | 55.874 |
+| SL | 0.35 V, -40 C | 1.28 | NAND2xp5_SL A (B=1) cell_fall at 588.762 ps, 0.45 fF | 90.014 | 92.373 |
+| SL | 0.90 V, -40 C | 1.16 | INVx1_SL A cell_fall at 368.867 ps, 7.20 fF | 39.451 | 40.388 |
+
+## Every cell
+
+Grid is slews by loads. The last three columns give the worst centre value over the share at each corner.
+
+| cell | grid | centre values that miss | reference | 0.35 V, -40 C | 0.90 V, -40 C |
+|---|---|---|---|---|---|
+| A2O1A1Ixp33_L | 9x13 | 27 | 1.10 | 1.05 | 0.92 |
+| A2O1A1Ixp33_R | 10x13 | 172 | 1.09 | 1.62 | 1.09 |
+| A2O1A1Ixp33_SL | 9x13 | 64 | 1.09 | 1.20 | 0.97 |
+| AOI22xp5_L | 9x13 | 3 | 1.03 | 1.01 | 0.82 |
+| AOI22xp5_R | 10x13 | 120 | 1.04 | 1.25 | 1.08 |
+| AOI22xp5_SL | 9x13 | 43 | 1.08 | 1.09 | 0.90 |
+| BUFx12_L | 8x9 | 3 | 0.85 | 1.99 | 0.78 |
+| BUFx12_R | 9x9 | 6 | 0.87 | 1.99 | 0.84 |
+| BUFx12_SL | 8x7 | 0 | 0.96 | 0.96 | 0.85 |
+| BUFx2_L | 8x7 | 0 | 0.95 | 0.81 | 0.65 |
+| BUFx2_R | 9x8 | 2 | 0.91 | 1.68 | 0.96 |
+| BUFx2_SL | 8x8 | 0 | 0.88 | 0.99 | 0.64 |
+| BUFx4_L | 8x8 | 1 | 0.87 | 1.28 | 0.79 |
+| BUFx4_R | 9x9 | 4 | 0.86 | 1.20 | 0.84 |
+| BUFx4_SL | 8x7 | 0 | 0.96 | 0.96 | 0.87 |
+| BUFx8_L | 8x8 | 2 | 0.87 | 1.57 | 0.79 |
+| BUFx8_R | 9x9 | 2 | 0.85 | 1.40 | 0.83 |
+| BUFx8_SL | 8x7 | 0 | 0.97 | 0.96 | 0.85 |
+| INVx1_L | 8x13 | 12 | 1.18 | 0.98 | 1.06 |
+| INVx1_R | 9x13 | 52 | 1.09 | 1.41 | 1.17 |
+| INVx1_SL | 8x13 | 20 | 1.23 | 1.27 | 1.16 |
+| MAJIxp5_L | 8x13 | 23 | 1.24 | 1.10 | 1.16 |
+| MAJIxp5_R | 10x13 | 68 | 1.01 | 1.48 | 1.04 |
+| MAJIxp5_SL | 9x13 | 19 | 1.05 | 1.18 | 0.85 |
+| NAND2xp5_L | 8x13 | 21 | 1.38 | 1.07 | 1.18 |
+| NAND2xp5_R | 10x13 | 43 | 1.10 | 1.38 | 1.12 |
+| NAND2xp5_SL | 9x13 | 17 | 1.09 | 1.28 | 0.84 |
+| OAI211xp5_L | 9x13 | 3 | 1.03 | 1.02 | 0.90 |
+| OAI211xp5_R | 10x13 | 72 | 1.02 | 1.33 | 1.00 |
+| OAI211xp5_SL | 9x13 | 33 | 1.10 | 1.18 | 0.98 |
+| XNOR2xp5_L | 9x12 | 1 | 1.00 | 0.91 | 0.71 |
+| XNOR2xp5_R | 10x13 | 14 | 0.98 | 1.20 | 1.06 |
+| XNOR2xp5_SL | 9x13 | 9 | 1.01 | 1.08 | 0.90 |
