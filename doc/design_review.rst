@@ -124,9 +124,11 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        ramp lost steps inside short ramps into large loads, and an edge estimate that grew with
        the input slew moved the output slew of the buffers and XNOR2xp5 by up to 0.85 % when
        halved (see :doc:`characterisation`).
-     - ``shard study timestep --whole-grid`` at the three grid corners, table in :doc:`grid`.
-       ``make timestep`` in CI at the reference corner on three entries of every arc state of the
-       eleven R cells.
+     - ``shard study timestep --whole-grid`` on the R sample at the reference corner and on its
+       seven cells other than the buffers at 0.35 V, -40 C and 0.90 V, -40 C, tables in
+       :doc:`grid`. The rest was halved on three entries per arc state
+       (``spec:timestep:whole-grid``). ``make timestep`` in CI at the reference corner on three
+       entries of every arc state of the eleven R cells.
    * - R14
      - Delays go negative (AOI22xp5_SL at 0.90 V, 320 ps, 0.36 fF), so a measure that waits for
        the output after the input misses them.
@@ -250,9 +252,10 @@ ngspice runs of the kit's cells on two cores. The findings and what was done wit
        slew of XNOR2xp5_SL (input B, A=1) by 0.23 % at 0.70 V and at 0.90 V, -40 C and of
        BUFx12_SL at 0.35 V, -40 C by 0.201 %.
      - medium
-     - The whole-grid halving study of the R sample at the three grid corners is in
-       :doc:`grid`. L and SL were studied on three entries per arc state only
-       (``spec:timestep:whole-grid``).
+     - Open (``spec:timestep:whole-grid``). The whole-grid halving of the R sample passed at
+       the reference corner, and of its cells other than the buffers at the two cold anchors
+       (:doc:`grid`). L and SL and those buffers were halved on three entries per arc state,
+       which do not include the entry of the largest slew and load.
    * - P4
      - Agreement under halving is not convergence: AOI22xp5_R at 0.35 V, -40 C, 62.9 ps,
        23.04 fF reads 2732.2 ps at limits of 107 and 54 ps against 2743.7 ps at 1.2 ps.
