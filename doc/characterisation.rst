@@ -40,8 +40,12 @@ are read from the shipped header of the flavour.
      - input ramp plus three times the expected output edge plus 70 ps times k, where the
        expected edge is 8 ps times the load over the cell's smallest load times k, plus a tenth
        of the slew for an output driven by a single stage (see :doc:`grid`)
+   * - input source
+     - each ramp written as 16 straight pieces, so its breakpoints hold the step inside the ramp
    * - time-step limit
-     - a sixtieth of the expected edge and a sixteenth of the ramp, at least 0.2 ps
+     - a sixtieth of the expected edge, and for an output behind an inner stage a ninetieth of it
+       and a sixteenth of the ramp, at least 0.2 ps, with a whole number of limits and a seventh between
+       breakpoints
    * - run length
      - past the last window by two and a half limits, off the step grid
    * - step count
@@ -67,6 +71,10 @@ switch in the time of their last stage, with about eleven steps an edge at 0.90 
 when halved), so the slew term is kept only for single-stage outputs. Halving the limit must move
 no delay or slew by more than 0.2 % or 0.08 ps, a tenth of the interpolation share, because a
 delay near zero (NAND2xp5_SL at 0.90 V, -40 C reads 0.07 ps) has no meaningful relative change.
+For a single-stage output the ramp term of the limit is replaced by breakpoints at every sixteenth
+of the ramp, which bound the step inside the ramp without bounding it over the rest of the run. An
+output behind an inner stage keeps the ramp term, because that stage switches as fast as a short
+ramp at any load (see :doc:`grid`).
 
 Every run is checked for plausibility: the input and the output must sit within 10 % of their
 rails before and after each edge, and the output where each window ends within 0.5 % of the

@@ -146,6 +146,11 @@ const ARC_MEASURES: [&str; 17] = [
 pub const SETTLE_FRACTION: f64 = 0.005;
 
 pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f64) -> Result<(Job, Window)> {
+    arc_job_refined(setup, prepared, arc, slew, load, 0)
+}
+
+/// the same run with its time-step rule halved `refine` times
+pub fn arc_job_refined(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f64, refine: u32) -> Result<(Job, Window)> {
     let before = with_pin(&prepared.function, &arc.side, &arc.input, false);
     let levels = prepared.levels.get(before).context("input state out of range")?;
     let nodeset = deck::nodeset(levels, &prepared.cell.ports, setup.corner.vdd);
@@ -162,6 +167,7 @@ pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f
         k: setup.k,
         nodeset: &nodeset,
         single_stage: prepared.single_stage.iter().any(|(output, single)| output == &arc.output && *single),
+        refine,
         corner: &setup.corner,
         thresholds: &setup.thresholds,
         model: &setup.model,
@@ -586,7 +592,7 @@ mod tests {
     use super::*;
 
     fn window() -> Window {
-        Window { t_rise: 20.0, ramp: 25.0, t_fall: 1020.0, t_stop: 2020.0, t_max: 1.0 }
+        Window { t_rise: 20.0, ramp: 25.0, t_fall: 1020.0, t_stop: 2020.0, t_max: 1.0, pieces: 16 }
     }
 
     fn values(out_middle: f64, out_end: f64) -> Values {

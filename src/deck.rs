@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Result, bail};
 
 use crate::kit::{Corner, format_number};
 use crate::netlist::Device;
@@ -76,6 +76,13 @@ fn ps(value: f64) -> String {
     format!("{value:.4}")
 }
 
+/// The limit keeps seven decimals. Rounded to four like the times, 0.19998 ps became 0.2000 ps
+/// and put a ramp of XNOR2xp5_R at 0.90 V, 125 C exactly 5420.5 limits long, which ngspice
+/// ended a 2.5e-25 s step short of.
+fn limit(value: f64) -> String {
+    format!("{value:.7}")
+}
+
 /// one arc state at one table entry: the input rises, then falls
 pub struct ArcPoint<'a> {
     pub cell: &'a str,
@@ -95,6 +102,8 @@ pub struct ArcPoint<'a> {
     pub nodeset: &'a str,
     /// every transistor of the output's group is gated by an input
     pub single_stage: bool,
+    /// halvings of the time-step rule, 0 as characterised
+    pub refine: u32,
     pub corner: &'a Corner,
     pub thresholds: &'a Thresholds,
     pub model: &'a Path,
@@ -123,6 +132,8 @@ pub struct Window {
     pub t_fall: f64,
     pub t_stop: f64,
     pub t_max: f64,
+    /// straight pieces of each ramp
+    pub pieces: u32,
 }
 
 /// Output edge time expected at a corner whose slew factor is k: the reference estimate of the
@@ -136,16 +147,23 @@ pub fn edge_estimate_ps(slew_ps: f64, load_ff: f64, load_scale_ff: f64, k: f64, 
     8.0 * load_ff / load_scale_ff * k + follows_input
 }
 
-/// Time-step limit: a sixtieth of the expected output edge and a sixteenth of the input ramp,
-/// at least 0.2 ps. The ramp sets it only where a large load meets a short ramp, and there KLU
-/// lost every step inside the ramp at an inner node of the stack under a quarter of the ramp
-/// (OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V, -40 C, 10 ps) and under an eighth (input C of
-/// OAI211xp5_R at 0.70 V, 40 ps, 23.04 fF, and nine entries at 0.90 V, -40 C). A thirtieth of the
-/// edge let the output slew of XNOR2xp5_R and the buffers at 320 ps move by up to 0.56 % when
-/// halved, because their last stage switches faster than the estimate.
-pub fn time_step_ps(ramp_ps: f64, edge_ps: f64) -> f64 {
-    (edge_ps / 60.0).min(ramp_ps / 16.0).max(0.2)
+/// Time-step limit: a sixtieth of the expected output edge, at least 0.2 ps. An output behind an
+/// inner stage takes a ninetieth, because its last stage switches faster than the estimate (a
+/// sixtieth moved the output slew of XNOR2xp5_SL, input B at A=1, 640 ps and 23.04 fF, by 0.202 %
+/// when halved), and keeps a sixteenth of the ramp as well, because the inner stage switches as
+/// fast as a short ramp whatever the load (without it, halving moved the delay of BUFx12_SL at
+/// 5 ps and 368.64 fF by 0.25 %).
+pub fn time_step_ps(edge_ps: f64, ramp_ps: f64, single_stage: bool) -> f64 {
+    let limit = if single_stage { edge_ps / 60.0 } else { (edge_ps / 90.0).min(ramp_ps / 16.0) };
+    limit.max(0.2)
 }
+
+/// Straight pieces of each input ramp. KLU lost every step inside the ramp at an inner node of
+/// the stack when a step spanned a quarter of the ramp (OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V,
+/// -40 C, 10 ps) or an eighth (input C of OAI211xp5_R at 0.70 V, 40 ps, 23.04 fF). A breakpoint
+/// at every sixteenth holds the step inside the ramp without holding it anywhere else, where a
+/// short ramp into a large load would otherwise set the limit of the whole run.
+pub const RAMP_PIECES: u32 = 16;
 
 /// the run goes on two limits and a seventh past the last measure
 pub fn end_time(window: &Window) -> f64 {
@@ -160,20 +178,39 @@ pub fn max_steps(window: &Window) -> u64 {
 pub fn window(point: &ArcPoint) -> Window {
     let ramp = point.thresholds.ramp_ps(point.slew_ps, true);
     let edge = edge_estimate_ps(point.slew_ps, point.load_ff, point.load_scale_ff, point.k, point.single_stage);
+    let finer = f64::from(1u32 << point.refine);
     // A breakpoint or run end that ngspice reaches after a whole number of limits from another
     // can be left a 1e-23 s step short, which aborts the run as "timestep too small". Every
-    // breakpoint therefore sits at its own seventh of the limit, and no two are a whole or half
-    // number of limits apart.
+    // breakpoint therefore sits at its own seventh of the limit from the one before it. A ramp
+    // piece shorter than the limit is crossed by the breakpoints' own steps.
     let seventh = 1.0 / 7.0;
-    let first = time_step_ps(ramp, edge);
-    let t_max = (ramp / ((ramp / first).ceil() + seventh) * 1e4).round() / 1e4;
+    let first = time_step_ps(edge, ramp, point.single_stage) / finer;
+    let piece = ramp / (f64::from(RAMP_PIECES) * finer);
+    let t_max = if piece > first { piece / ((piece / first).ceil() + seventh) } else { first };
+    let t_max = (t_max * 1e7).round() / 1e7;
     let off_grid = |span: f64| ((span / t_max).ceil() + seventh) * t_max;
     // buffers add an inner stage's delay that no load term sees
     let quiet = 3.0 * edge + 70.0 * point.k;
     let t_rise = off_grid(20.0);
     let t_fall = t_rise + ramp + off_grid(quiet);
     let t_stop = t_fall + point.thresholds.ramp_ps(point.slew_ps, false) + off_grid(quiet);
-    Window { t_rise, ramp, t_fall, t_stop, t_max }
+    Window { t_rise, ramp, t_fall, t_stop, t_max, pieces: RAMP_PIECES << point.refine }
+}
+
+/// the input source: low, a rise in straight pieces, high, a fall in straight pieces, low
+fn input_pwl(window: &Window, fall_ramp: f64, vdd: f64) -> String {
+    let mut points = vec!["0 0".to_string(), format!("{}p 0", ps(window.t_rise))];
+    let pieces = window.pieces;
+    for i in 1..=pieces {
+        let part = f64::from(i) / f64::from(pieces);
+        points.push(format!("{}p {}", ps(window.t_rise + part * window.ramp), volts(vdd * part)));
+    }
+    points.push(format!("{}p {}", ps(window.t_fall), volts(vdd)));
+    for i in 1..=pieces {
+        let part = f64::from(i) / f64::from(pieces);
+        points.push(format!("{}p {}", ps(window.t_fall + part * fall_ramp), volts(vdd * (1.0 - part))));
+    }
+    points.join(" ")
 }
 
 pub fn side_label(side: &[(String, bool)]) -> String {
@@ -224,18 +261,16 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
             ("corner_part", corner_part(vdd, point.corner.temp, point.options)),
             ("side_sources", side_sources),
             ("t_rise", ps(w.t_rise)),
-            ("t_rise_end", ps(w.t_rise + w.ramp)),
-            ("vdd", volts(vdd)),
+            ("input", input_pwl(&w, fall_ramp, vdd)),
             ("t_fall", ps(w.t_fall)),
-            ("t_fall_end", ps(w.t_fall + fall_ramp)),
             ("nodeset", point.nodeset.to_string()),
             ("ports", point.ports.join(" ")),
             ("output", point.output.to_string()),
-            ("t_step", ps(w.t_max)),
+            ("t_step", limit(w.t_max)),
             ("t_stop", ps(w.t_stop)),
             ("t_end", ps(end_time(&w))),
             ("max_steps", max_steps(&w).to_string()),
-            ("t_max", ps(w.t_max)),
+            ("t_max", limit(w.t_max)),
             ("in_first_v", volts(vdd * th.input_rise)),
             ("out_first_v", volts(vdd * out_level(out_first))),
             ("out_first", out_first.to_string()),
@@ -249,27 +284,6 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
         ],
     )?;
     Ok((text, w))
-}
-
-/// the same deck with its time-step limit halved
-pub fn halve_time_step(deck: &str, t_max: f64) -> Result<String> {
-    let line = deck
-        .lines()
-        .find(|line| line.starts_with("tran "))
-        .context("deck has no tran line")?;
-    let fields: Vec<&str> = line.split_whitespace().collect();
-    let limit = format!("{}p", ps(t_max));
-    if fields.len() != 5 || fields[1] != limit || fields[4] != limit {
-        bail!("unexpected tran line '{line}' for a limit of {limit}");
-    }
-    let half = format!("{}p", ps(t_max / 2.0));
-    let changed = format!("tran {half} {} {} {half}", fields[2], fields[3]);
-    let stop = deck
-        .lines()
-        .find(|line| line.starts_with("stop after "))
-        .context("deck has no step count")?;
-    let steps: u64 = stop["stop after ".len()..].trim().parse().with_context(|| format!("step count in '{stop}'"))?;
-    Ok(deck.replacen(line, &changed, 1).replacen(stop, &format!("stop after {}", 2 * steps), 1))
 }
 
 /// the power that every device of the cell takes from its terminals, summed into `leakage_power`;
@@ -418,6 +432,7 @@ mod tests {
             corner: &corner,
             thresholds: &th,
             model: Path::new("/models/7nm_TT.pm"),
+            refine: 0,
             options: None,
         };
         let (text, w) = arc_deck(&point).unwrap();
@@ -446,52 +461,103 @@ mod tests {
         assert!(deck.contains("let out_y = v(y)\nprint out_y"));
     }
 
-    #[test]
-    fn halving_changes_only_the_limit() {
-        let deck = "* t\nstop after 700\ntran 0.5000p 100.0000p 0 0.5000p\n.end\n";
-        let half = halve_time_step(deck, 0.5).unwrap();
-        assert_eq!(half, "* t\nstop after 1400\ntran 0.2500p 100.0000p 0 0.2500p\n.end\n");
-        assert!(halve_time_step(deck, 1.0).is_err());
-        assert!(halve_time_step("* t\ntran 0.5000p 100.0000p 0 0.5000p\n.end\n", 0.5).is_err());
-        assert!(halve_time_step("* t\n.end\n", 0.5).is_err());
+    fn inverter_point<'a>(ports: &'a [String], corner: &'a Corner, th: &'a Thresholds, slew: f64, load: f64, k: f64, refine: u32) -> ArcPoint<'a> {
+        ArcPoint {
+            cell: "INVx1_ASAP7_75t_R",
+            ports,
+            pin: "A",
+            output: "Y",
+            side: &[],
+            positive: false,
+            slew_ps: slew,
+            load_ff: load,
+            load_scale_ff: 0.72,
+            k,
+            nodeset: "",
+            single_stage: true,
+            refine,
+            corner,
+            thresholds: th,
+            model: Path::new("/m.pm"),
+            options: None,
+        }
     }
 
     #[test]
-    fn quiet_spans_end_between_steps() {
+    fn breakpoints_end_between_steps() {
         let th = thresholds();
         let ports: Vec<String> = ["VSS", "VDD", "A", "Y"].iter().map(|s| s.to_string()).collect();
-        for (vdd, k, slew, load) in [(0.7, 1.0, 5.0, 0.72), (0.7, 1.0, 1280.0, 46.08), (0.35, 21.3, 426.0, 11.52), (0.9, 0.43, 2.15, 0.72)] {
-            let corner = Corner::new(Process::TT, vdd, -40.0).unwrap();
-            let point = ArcPoint {
-                cell: "INVx1_ASAP7_75t_R",
-                ports: &ports,
-                pin: "A",
-                output: "Y",
-                side: &[],
-                positive: false,
-                slew_ps: slew,
-                load_ff: load,
-                load_scale_ff: 0.72,
-                k,
-                nodeset: "",
-                single_stage: true,
-                corner: &corner,
-                thresholds: &th,
-                model: Path::new("/m.pm"),
-                options: None,
-            };
-            let w = window(&point);
-            let fall_ramp = th.ramp_ps(slew, false);
-            let breakpoints = [0.0, w.t_rise, w.t_rise + w.ramp, w.t_fall, w.t_fall + fall_ramp, end_time(&w)];
-            for (i, a) in breakpoints.iter().enumerate() {
-                for b in &breakpoints[i + 1..] {
-                    let steps = 2.0 * (b - a) / w.t_max;
+        // the last two: ramps whose pieces came out whole limits long when the limit was rounded to 1e-4 ps
+        let cases = [
+            (0.7, 1.0, 5.0, 0.72, true),
+            (0.7, 1.0, 5.0, 46.08, true),
+            (0.7, 1.0, 1280.0, 46.08, true),
+            (0.35, 21.3, 426.0, 11.52, true),
+            (0.9, 0.43, 2.15, 0.72, true),
+            (0.7, 1.0, 40.0, 23.04, true),
+            (0.9, 0.9034161644543599, 867.28, 0.72, false),
+            (0.7, 1.0, 1280.0, 0.72, false),
+        ];
+        for (vdd, k, slew, load, single_stage) in cases {
+            for refine in [0, 1] {
+                let corner = Corner::new(Process::TT, vdd, -40.0).unwrap();
+                let point = ArcPoint { single_stage, ..inverter_point(&ports, &corner, &th, slew, load, k, refine) };
+                let w = window(&point);
+                let fall_ramp = th.ramp_ps(slew, false);
+
+                // each breakpoint against the one before it
+                let mut breakpoints = vec![0.0, w.t_rise];
+                breakpoints.extend((1..=w.pieces).map(|i| w.t_rise + w.ramp * f64::from(i) / f64::from(w.pieces)));
+                breakpoints.push(w.t_fall);
+                breakpoints.extend((1..=w.pieces).map(|i| w.t_fall + fall_ramp * f64::from(i) / f64::from(w.pieces)));
+                breakpoints.push(end_time(&w));
+                let printed: Vec<f64> = breakpoints.iter().map(|t| ps(*t).parse().unwrap()).collect();
+                let t_max: f64 = limit(w.t_max).parse().unwrap();
+                for pair in printed.windows(2) {
+                    let steps = 2.0 * (pair[1] - pair[0]) / t_max;
+                    if steps < 2.0 {
+                        continue;
+                    }
                     let off = (steps - steps.round()).abs();
-                    assert!(off > 0.1, "{a} ps and {b} ps are {} limits of {} ps apart", steps / 2.0, w.t_max);
+                    assert!(off > 0.1, "{} ps and {} ps are {} limits of {} ps apart", pair[0], pair[1], steps / 2.0, w.t_max);
                 }
+                assert_eq!(w.pieces, 16 << refine);
+                let rule = time_step_ps(edge_estimate_ps(slew, load, 0.72, k, single_stage), w.ramp, single_stage) / f64::from(1u32 << refine);
+                assert!(w.t_max <= rule + 1e-7, "limit {} over the rule {rule}", w.t_max);
             }
-            assert!(w.t_max <= time_step_ps(w.ramp, edge_estimate_ps(slew, load, 0.72, k, true)));
         }
+    }
+
+    #[test]
+    fn short_ramp_into_a_large_load_keeps_the_edge_limit() {
+        let th = thresholds();
+        let ports: Vec<String> = ["VSS", "VDD", "A", "Y"].iter().map(|s| s.to_string()).collect();
+        let corner = Corner::new(Process::TT, 0.7, 25.0).unwrap();
+        let w = window(&inverter_point(&ports, &corner, &th, 5.0, 46.08, 1.0, 0));
+        let edge = edge_estimate_ps(5.0, 46.08, 0.72, 1.0, true);
+        assert!((w.t_max - edge / 60.0).abs() < 1e-7);
+        assert!(w.t_max > w.ramp);
+        let point = inverter_point(&ports, &corner, &th, 5.0, 46.08, 1.0, 0);
+        let behind = window(&ArcPoint { single_stage: false, ..point });
+        assert!((behind.t_max - behind.ramp / 16.0).abs() < 1e-7);
+
+        // a long ramp: whole pieces of the limit and a seventh
+        let w = window(&inverter_point(&ports, &corner, &th, 1280.0, 0.72, 1.0, 0));
+        let piece = w.ramp / 16.0;
+        let limits = piece / w.t_max;
+        assert!((limits - limits.floor() - 1.0 / 7.0).abs() < 1e-3, "{limits}");
+        let half = window(&inverter_point(&ports, &corner, &th, 1280.0, 0.72, 1.0, 1));
+        assert!((half.t_max / w.t_max - 0.5).abs() < 0.01);
+    }
+
+    #[test]
+    fn input_rises_and_falls_in_straight_pieces() {
+        let w = Window { t_rise: 20.0, ramp: 16.0, t_fall: 100.0, t_stop: 200.0, t_max: 1.0, pieces: 4 };
+        let text = input_pwl(&w, 8.0, 0.7);
+        assert_eq!(
+            text,
+            "0 0 20.0000p 0 24.0000p 0.175000 28.0000p 0.350000 32.0000p 0.525000 36.0000p 0.700000 100.0000p 0.700000 102.0000p 0.525000 104.0000p 0.350000 106.0000p 0.175000 108.0000p 0.000000"
+        );
     }
 
     #[test]
@@ -499,16 +565,20 @@ mod tests {
         let edge = edge_estimate_ps(5.0, 0.36, 0.36, 1.0, true);
         assert!((edge - 8.5).abs() < 1e-9);
         assert!((edge_estimate_ps(5.0, 0.36, 0.36, 1.0, false) - 8.0).abs() < 1e-9);
-        assert_eq!(time_step_ps(6.25, edge), 0.2);
-        assert!((time_step_ps(400.0, 60.0) - 1.0).abs() < 1e-9);
-        assert!((time_step_ps(12.5, 512.5) - 0.78125).abs() < 1e-9);
-        assert!((time_step_ps(50.0, 260.0) - 3.125).abs() < 1e-9);
-        assert_eq!(time_step_ps(0.0, 0.0), 0.2);
+        assert_eq!(time_step_ps(edge, 6.25, true), 0.2);
+        assert!((time_step_ps(60.0, 400.0, true) - 1.0).abs() < 1e-9);
+        assert!((time_step_ps(512.5, 6.25, true) - 512.5 / 60.0).abs() < 1e-9);
+        assert_eq!(time_step_ps(0.0, 0.0, true), 0.2);
+
+        // behind an inner stage: a ninetieth, and the ramp still bounds it
+        assert!((time_step_ps(512.5, 12.5, false) - 0.78125).abs() < 1e-9);
+        assert!((time_step_ps(90.0, 400.0, false) - 1.0).abs() < 1e-9);
+        assert_eq!(time_step_ps(8.0, 1.0, false), 0.2);
 
         // no cap by supply: the edge sets the step at a slow corner
         let slow = edge_estimate_ps(320.0 * 20.0, 46.08, 0.72, 20.0, true);
         assert!((slow - (8.0 * 64.0 * 20.0 + 640.0)).abs() < 1e-9);
-        assert!((time_step_ps(8000.0, slow) - slow / 60.0).abs() < 1e-9);
+        assert!((time_step_ps(slow, 8000.0, true) - slow / 60.0).abs() < 1e-9);
         assert!((edge_estimate_ps(0.0, 1.0, 1.0, 0.5, true) - 4.0).abs() < 1e-9);
         assert!((edge_estimate_ps(831.0, 1.44, 0.72, 0.65, false) - 10.4).abs() < 1e-9);
     }

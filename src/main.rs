@@ -8,7 +8,7 @@ use clap::{Parser, Subcommand};
 use shard::characterise::{self, Setup};
 use shard::kit::{self, Corner, Flavour, Process};
 use shard::grid::{self, Grid};
-use shard::{choice, deck, liberty, logic, mapping, ngspice};
+use shard::{choice, liberty, logic, mapping, ngspice};
 
 #[derive(Parser)]
 #[command(name = "shard", about = "re-characterises ASAP7 cells at new supplies and temperatures with ngspice")]
@@ -99,7 +99,7 @@ enum Study {
         #[arg(long, default_value = "build/runs")]
         runs: PathBuf,
     },
-    /// reruns three corner entries of every arc state at half the time-step limit
+    /// reruns the four corner entries of every arc state at half the time-step limit
     Timestep {
         #[command(flatten)]
         at: StudyAt,
@@ -528,17 +528,17 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bo
             let entries: Vec<(f64, f64)> = if whole_grid {
                 prepared.slews.iter().flat_map(|&slew| prepared.loads.iter().map(move |&load| (slew, load))).collect()
             } else {
-                vec![(first_slew, first_load), (last_slew, first_load), (first_slew, last_load)]
+                vec![(first_slew, first_load), (last_slew, first_load), (first_slew, last_load), (last_slew, last_load)]
             };
             let mut list = Vec::new();
             let mut limits = Vec::new();
             for arc in &prepared.arcs {
                 for &(slew, load) in &entries {
                     let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load)?;
-                    let halved = deck::halve_time_step(&job.deck, window.t_max)?;
+                    let (halved, _) = characterise::arc_job_refined(&setup, &prepared, arc, slew, load, 1)?;
                     limits.push(window.t_max);
                     list.push(job.clone());
-                    list.push(ngspice::Job { deck: halved, name: format!("{} at half the time-step limit", job.name), ..job });
+                    list.push(ngspice::Job { name: format!("{} at half the time-step limit", job.name), ..halved });
                 }
             }
             batches.push(Batch { cell: name.clone(), arcs: prepared.arcs.len(), limits, list });

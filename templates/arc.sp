@@ -3,7 +3,7 @@
 .include cell.sp
 {corner_part}
 {side_sources}
-vin {pin} 0 pwl(0 0 {t_rise}p 0 {t_rise_end}p {vdd} {t_fall}p {vdd} {t_fall_end}p 0)
+vin {pin} 0 pwl({input})
 xdut {ports} {cell}
 cload {output} 0 {load_ff}f
 {nodeset}

@@ -46,7 +46,7 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 | `shard corner --vdd V --temp T` | prints the corner's name, for example `tt_0p35v_m40c` |
 | `shard mapped --lib FILE --netlist FILE` | fails when a Yosys netlist holds a generic gate or a cell that is not in the library |
 | `shard study solver` | runs the leakage `.op` of every input state and the four corner entries of every arc state under each solver setting, and times them |
-| `shard study timestep [--whole-grid]` | reruns three corner entries (or every entry) of every arc state at half the time-step limit and fails on a change over 0.2 % or 0.08 ps |
+| `shard study timestep [--whole-grid]` | reruns the four corner entries (or every entry) of every arc state at half the time-step limit and fails on a change over 0.2 % or 0.08 ps |
 | `shard study cost` | transients per arc state and ngspice's CPU seconds per transient of each cell's grid, from the run cache |
 | `shard grid extend`, `shard grid k`, `shard grid insert` | the stages of the index grid, each writing `models/asap7_grid.toml` (see `doc/grid.rst`) |
 
