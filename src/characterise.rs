@@ -360,6 +360,11 @@ fn grid<F: Fn(&Entry) -> f64>(slews: &[f64], loads: &[f64], entries: &[Vec<Entry
     }
 }
 
+/// the arc states of `pin` to `output` with their entries, in arc order, as one default arc takes them
+pub fn pin_states<'a>(arcs: &'a [Arc], entries: &'a [Vec<Vec<Entry>>], pin: &str, output: &str) -> Vec<(&'a Arc, &'a Vec<Vec<Entry>>)> {
+    arcs.iter().zip(entries).filter(|(arc, _)| arc.input == pin && arc.output == output).collect()
+}
+
 /// per table entry, the side state with the largest delay, and that state's slew and energy
 pub fn default_arc(related_pin: &str, sense: Sense, states: &[(&Arc, &Vec<Vec<Entry>>)], slews: &[f64], loads: &[f64]) -> Result<TimingArc> {
     if states.is_empty() {
@@ -510,12 +515,7 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     for (index, output) in function.outputs.iter().enumerate() {
         let mut timing = Vec::new();
         for pin in &function.inputs {
-            let states: Vec<(&Arc, &Vec<Vec<Entry>>)> = prepared
-                .arcs
-                .iter()
-                .zip(&state_entries)
-                .filter(|(arc, _)| &arc.input == pin && &arc.output == output)
-                .collect();
+            let states = pin_states(&prepared.arcs, &state_entries, pin, output);
             if states.is_empty() {
                 continue;
             }

@@ -5,13 +5,14 @@ use std::process::Command;
 
 use anyhow::{Context, Result, bail};
 
-use crate::characterise::{self, Prepared, Setup};
+use crate::characterise::{self, Entry, Prepared, Setup};
 use crate::grid::{self, ANCHOR_SUPPLIES, ANCHOR_TEMPERATURES, CellGrid, FlavourGrid, Grid, Interpolation, Run};
 use crate::interp;
 use crate::kit::{Corner, Flavour, Process};
-use crate::logic::Sense;
+use crate::logic::{self, Arc, Sense};
 use crate::ngspice::{self, Job, Values};
 use crate::shipped;
+use crate::tables::{Table, TimingArc};
 
 /// the corners at which breakpoints are inserted: reference, slowest and fastest anchor
 pub fn grid_corners() -> Result<Vec<Corner>> {
@@ -48,13 +49,21 @@ fn by_flavour(cells: &[String]) -> Result<BTreeMap<Flavour, Vec<String>>> {
     Ok(groups)
 }
 
-/// output edges of one arc run, settled and positive, as (rise, fall) delay and slew in ps
-fn edges(values: &Values, job: &Job, positive: bool, load: f64, setup: &Setup, window: &crate::deck::Window) -> Result<[f64; 4]> {
-    let entry = characterise::entry(values, &job.name, positive, load, setup.corner.vdd, window, 0.0, 0.0)?;
-    Ok([entry.delay_rise, entry.delay_fall, entry.slew_rise, entry.slew_fall])
+/// output edges of one arc run with leakage left in the energies, which the grid does not judge
+fn edges(values: &Values, job: &Job, positive: bool, load: f64, setup: &Setup, window: &crate::deck::Window) -> Result<Entry> {
+    characterise::entry(values, &job.name, positive, load, setup.corner.vdd, window, 0.0, 0.0)
 }
 
 const QUANTITIES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+fn quantity(arc: &TimingArc, q: usize) -> &Table {
+    match q {
+        0 => &arc.cell_rise,
+        1 => &arc.cell_fall,
+        2 => &arc.rise_transition,
+        _ => &arc.fall_transition,
+    }
+}
 
 /// one run per arc state of every cell, each at the given slew and the cell's largest load
 struct Slowest {
@@ -87,8 +96,8 @@ fn slowest_output_slew(setups: &[(&Setup, Vec<Prepared>, f64)], runs: &Path, job
                 continue;
             }
         };
-        let [_, _, rise, fall] = edges(&values, job, positive, load, setups[index].0, &window)?;
-        for (value, edge) in [(rise, "rise"), (fall, "fall")] {
+        let entry = edges(&values, job, positive, load, setups[index].0, &window)?;
+        for (value, edge) in [(entry.slew_rise, "rise"), (entry.slew_fall, "fall")] {
             if best[index].as_ref().is_none_or(|b| value > b.slew_ps) {
                 best[index] = Some(Slowest { slew_ps: value, label: format!("{} {edge} from {slew} ps", job.name) });
             }
@@ -374,7 +383,9 @@ pub struct CellChoice {
     pub inserted_slews: Vec<f64>,
     pub inserted_loads: Vec<f64>,
     pub worst: BTreeMap<String, Worst>,
+    /// centre values that miss, default arcs included
     pub misses: usize,
+    pub default_misses: usize,
     /// grid size after the choice, slews by loads
     pub size: (usize, usize),
 }
@@ -387,6 +398,72 @@ fn midpoint(a: f64, b: f64) -> f64 {
     format!("{:.5e}", 0.5 * (a + b)).parse().unwrap_or(f64::NAN)
 }
 
+fn centres_of(axis: &[f64]) -> Vec<f64> {
+    axis.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect()
+}
+
+/// bilinear lookup at one table centre against ngspice there
+#[derive(Clone, Debug, PartialEq)]
+pub struct Centre {
+    pub slew_interval: usize,
+    pub load_interval: usize,
+    pub measured: f64,
+    pub interpolated: f64,
+    pub ratio: f64,
+    pub misses: bool,
+    /// axes to split for a miss, (slew, load)
+    pub split: (bool, bool),
+}
+
+/// every centre of one table, from its grid values and the ngspice value at each centre
+pub fn judge(slews: &[f64], loads: &[f64], table: &[Vec<f64>], centres: &[Vec<f64>]) -> Result<Vec<Centre>> {
+    let (rows, columns) = (slews.len(), loads.len());
+    if rows < 2 || columns < 2 {
+        bail!("a {rows} by {columns} grid has no centre");
+    }
+    if centres.len() != rows - 1 || centres.iter().any(|row| row.len() != columns - 1) {
+        bail!("centre values are not {} by {} for a {rows} by {columns} grid", rows - 1, columns - 1);
+    }
+    let (centre_slews, centre_loads) = (centres_of(slews), centres_of(loads));
+    let mut judged = Vec::new();
+    for i in 0..rows - 1 {
+        for j in 0..columns - 1 {
+            let measured = centres[i][j];
+            let interpolated = interp::bilinear(slews, loads, table, centre_slews[i], centre_loads[j])?;
+            let misses = interp::misses(measured, interpolated);
+            let split = if misses {
+                let column_a: Vec<f64> = (0..rows).map(|r| table[r][j]).collect();
+                let column_b: Vec<f64> = (0..rows).map(|r| table[r][j + 1]).collect();
+                let along_slew = 0.5 * (curvature_error(slews, &column_a, i) + curvature_error(slews, &column_b, i));
+                split_choice(interpolated - measured, along_slew, allowed(measured))
+            } else {
+                (false, false)
+            };
+            let ratio = (interpolated - measured).abs() / allowed(measured);
+            judged.push(Centre { slew_interval: i, load_interval: j, measured, interpolated, ratio, misses, split });
+        }
+    }
+    Ok(judged)
+}
+
+/// The default arc of one pin on the grid and at the centres, each formed by the library's own
+/// rule from the states' runs there. Its centre value is therefore the worst state's run at the
+/// centre, and the rule is judged where the worst state changes between neighbouring entries.
+pub fn default_at_centres(pin: &str, sense: Sense, slews: &[f64], loads: &[f64], grid: &[(&Arc, &Vec<Vec<Entry>>)], centres: &[(&Arc, &Vec<Vec<Entry>>)]) -> Result<(TimingArc, TimingArc)> {
+    let shape = |states: &[(&Arc, &Vec<Vec<Entry>>)], rows: usize, columns: usize| {
+        states.iter().all(|(_, entries)| entries.len() == rows && entries.iter().all(|row| row.len() == columns))
+    };
+    if slews.len() < 2 || loads.len() < 2 {
+        bail!("pin {pin}: a {} by {} grid has no centre", slews.len(), loads.len());
+    }
+    if grid.len() != centres.len() || !shape(grid, slews.len(), loads.len()) || !shape(centres, slews.len() - 1, loads.len() - 1) {
+        bail!("pin {pin}: the states' grid and centre runs do not match the {} by {} grid", slews.len(), loads.len());
+    }
+    let on_grid = characterise::default_arc(pin, sense, grid, slews, loads)?;
+    let at_centres = characterise::default_arc(pin, sense, centres, &centres_of(slews), &centres_of(loads))?;
+    Ok((on_grid, at_centres))
+}
+
 /// breakpoints inserted where bilinear interpolation at a table centre misses ngspice
 /// With `split` false the grid is only judged: one round, no breakpoint inserted, no run recorded.
 pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usize, split: bool, runs: &Path, jobs: usize) -> Result<Vec<CellChoice>> {
@@ -397,7 +474,7 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
     let mut open: BTreeSet<String> = cells.iter().cloned().collect();
     let mut choices: BTreeMap<String, CellChoice> = cells
         .iter()
-        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0, size: (0, 0) }))
+        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0, default_misses: 0, size: (0, 0) }))
         .collect();
 
     for _ in 0..rounds {
@@ -409,7 +486,9 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
         struct Batch {
             cell: String,
             corner: usize,
-            arcs: usize,
+            arcs: Vec<Arc>,
+            inputs: Vec<String>,
+            outputs: Vec<String>,
             slews: Vec<f64>,
             loads: Vec<f64>,
             start: usize,
@@ -459,7 +538,16 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                     list.push(job);
                 }
             }
-            batches.push(Batch { cell: prepared.cell.name.clone(), corner: *c, arcs: prepared.arcs.len(), slews: slews.clone(), loads: loads.clone(), start });
+            batches.push(Batch {
+                cell: prepared.cell.name.clone(),
+                corner: *c,
+                arcs: prepared.arcs.clone(),
+                inputs: prepared.function.inputs.clone(),
+                outputs: prepared.function.outputs.clone(),
+                slews: slews.clone(),
+                loads: loads.clone(),
+                start,
+            });
         }
         eprintln!("grid choice: {} runs for {} cells", list.len(), open.len());
         let results = ngspice::run_all(&list, runs, jobs);
@@ -471,17 +559,14 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                     let setup = &setups[*c][&Flavour::of_cell(job.name.split(' ').next().unwrap_or(""))?];
                     read.push(edges(&values, job, *positive, *load, setup, window)?);
                 }
-                Err(error) => {
-                    failed.push(format!("{error:#}"));
-                    read.push([f64::NAN; 4]);
-                }
+                Err(error) => failed.push(format!("{error:#}")),
             }
         }
         if !failed.is_empty() {
             bail!("{} runs failed:\n{}", failed.len(), failed.join("\n"));
         }
 
-        // bilinear at every centre against the run there
+        // bilinear at every centre against the run there, every arc state and every default arc
         let mut split_slews: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
         let mut split_loads: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
         for batch in &batches {
@@ -489,35 +574,67 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
             let per_arc = rows * columns + (rows - 1) * (columns - 1);
             let choice = choices.get_mut(&batch.cell).context("cell")?;
             let corner_name = corners[batch.corner].name();
-            for a in 0..batch.arcs {
+            let (centre_slews, centre_loads) = (centres_of(&batch.slews), centres_of(&batch.loads));
+
+            let mut grids = Vec::new();
+            let mut centres = Vec::new();
+            for a in 0..batch.arcs.len() {
                 let base = batch.start + a * per_arc;
-                for q in 0..4 {
-                    let table: Vec<Vec<f64>> = (0..rows).map(|i| (0..columns).map(|j| read[base + i * columns + j][q]).collect()).collect();
-                    for i in 0..rows - 1 {
-                        for j in 0..columns - 1 {
-                            let at = base + rows * columns + i * (columns - 1) + j;
-                            let measured = read[at][q];
-                            let (s, l) = (0.5 * (batch.slews[i] + batch.slews[i + 1]), 0.5 * (batch.loads[j] + batch.loads[j + 1]));
-                            let interpolated = interp::bilinear(&batch.slews, &batch.loads, &table, s, l)?;
-                            let ratio = (interpolated - measured).abs() / allowed(measured);
-                            let worst = choice.worst.entry(corner_name.clone()).or_insert(Worst { ratio: -1.0, measured: 0.0, interpolated: 0.0, label: String::new() });
-                            if ratio > worst.ratio {
-                                *worst = Worst { ratio, measured, interpolated, label: format!("{} {} at {s:.4} ps, {l:.4} fF", list[at].name.split(" slew").next().unwrap_or(""), QUANTITIES[q]) };
-                            }
-                            if !interp::misses(measured, interpolated) {
-                                continue;
-                            }
-                            choice.misses += 1;
-                            let column_a: Vec<f64> = (0..rows).map(|r| table[r][j]).collect();
-                            let column_b: Vec<f64> = (0..rows).map(|r| table[r][j + 1]).collect();
-                            let along_slew = 0.5 * (curvature_error(&batch.slews, &column_a, i) + curvature_error(&batch.slews, &column_b, i));
-                            let (slew, load) = split_choice(interpolated - measured, along_slew, allowed(measured));
-                            if slew {
-                                split_slews.entry(batch.cell.clone()).or_default().insert(i);
-                            }
-                            if load {
-                                split_loads.entry(batch.cell.clone()).or_default().insert(j);
-                            }
+                grids.push((0..rows).map(|i| read[base + i * columns..base + (i + 1) * columns].to_vec()).collect::<Vec<_>>());
+                let middle = base + rows * columns;
+                centres.push((0..rows - 1).map(|i| read[middle + i * (columns - 1)..middle + (i + 1) * (columns - 1)].to_vec()).collect::<Vec<_>>());
+            }
+
+            // label, tables on the grid and at the centres, default or not
+            let mut tables: Vec<(String, TimingArc, TimingArc, bool)> = Vec::new();
+            for (a, arc) in batch.arcs.iter().enumerate() {
+                let label = list[batch.start + a * per_arc].name.split(" slew").next().unwrap_or("").to_string();
+                let on_grid = characterise::state_arc(arc, &grids[a], &batch.slews, &batch.loads);
+                let at_centres = characterise::state_arc(arc, &centres[a], &centre_slews, &centre_loads);
+                tables.push((label, on_grid, at_centres, false));
+            }
+            // a default arc of one state is that state's table, already judged above
+            for output in &batch.outputs {
+                for pin in &batch.inputs {
+                    let grid_states = characterise::pin_states(&batch.arcs, &grids, pin, output);
+                    if grid_states.len() < 2 {
+                        continue;
+                    }
+                    let centre_states = characterise::pin_states(&batch.arcs, &centres, pin, output);
+                    let sense = logic::default_sense(&batch.arcs, pin, output);
+                    let (on_grid, at_centres) = default_at_centres(pin, sense, &batch.slews, &batch.loads, &grid_states, &centre_states)
+                        .with_context(|| format!("{} at {corner_name}", batch.cell))?;
+                    tables.push((format!("{} {pin} default", batch.cell), on_grid, at_centres, true));
+                }
+            }
+
+            for (label, on_grid, at_centres, default) in &tables {
+                for (q, name) in QUANTITIES.iter().enumerate() {
+                    let judged = judge(&batch.slews, &batch.loads, &quantity(on_grid, q).values, &quantity(at_centres, q).values)
+                        .with_context(|| format!("{label} {name} at {corner_name}"))?;
+                    for centre in judged {
+                        let worst = choice.worst.entry(corner_name.clone()).or_insert(Worst { ratio: -1.0, measured: 0.0, interpolated: 0.0, label: String::new() });
+                        if centre.ratio > worst.ratio {
+                            let (s, l) = (centre_slews[centre.slew_interval], centre_loads[centre.load_interval]);
+                            *worst = Worst {
+                                ratio: centre.ratio,
+                                measured: centre.measured,
+                                interpolated: centre.interpolated,
+                                label: format!("{label} {name} at {s:.4} ps, {l:.4} fF"),
+                            };
+                        }
+                        if !centre.misses {
+                            continue;
+                        }
+                        choice.misses += 1;
+                        if *default {
+                            choice.default_misses += 1;
+                        }
+                        if centre.split.0 {
+                            split_slews.entry(batch.cell.clone()).or_default().insert(centre.slew_interval);
+                        }
+                        if centre.split.1 {
+                            split_loads.entry(batch.cell.clone()).or_default().insert(centre.load_interval);
                         }
                     }
                 }
@@ -527,7 +644,10 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
         // this round's misses, for the log
         for choice in choices.values().filter(|c| open.contains(&c.cell)) {
             for (corner, worst) in &choice.worst {
-                eprintln!("  {} at {corner}: {} misses, worst {:.2} of the share ({})", choice.cell, choice.misses, worst.ratio, worst.label);
+                eprintln!(
+                    "  {} at {corner}: {} misses ({} of default arcs), worst {:.2} of the share ({})",
+                    choice.cell, choice.misses, choice.default_misses, worst.ratio, worst.label
+                );
             }
             eprintln!(
                 "  {} splits slew intervals {:?} and load intervals {:?}",
@@ -561,6 +681,7 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                 cell.loads.insert(j + 1, mid);
             }
             choice.misses = 0;
+            choice.default_misses = 0;
             choice.worst.clear();
             still_open.insert(name.clone());
         }
@@ -582,25 +703,26 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
 }
 
 pub fn insert_table(choices: &[CellChoice], corners: &[Corner]) -> String {
-    let mut text = String::from("| cell | grid | rounds | slews inserted ps | loads inserted fF | open misses |");
+    let mut text = String::from("| cell | grid | rounds | slews inserted ps | loads inserted fF | open misses | of default arcs |");
     for corner in corners {
         let _ = write!(text, " worst at {} |", corner.name());
     }
     text.push('\n');
-    text.push_str(&"|---".repeat(6 + corners.len()));
+    text.push_str(&"|---".repeat(7 + corners.len()));
     text.push_str("|\n");
     for choice in choices {
         let list = |values: &[f64]| if values.is_empty() { "none".to_string() } else { values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ") };
         let _ = write!(
             text,
-            "| {} | {}x{} | {} | {} | {} | {} |",
+            "| {} | {}x{} | {} | {} | {} | {} | {} |",
             choice.cell,
             choice.size.0,
             choice.size.1,
             choice.rounds,
             list(&choice.inserted_slews),
             list(&choice.inserted_loads),
-            choice.misses
+            choice.misses,
+            choice.default_misses
         );
         for corner in corners {
             match choice.worst.get(&corner.name()) {
@@ -665,6 +787,108 @@ mod tests {
         assert_eq!(midpoint(320.0, 640.0), 480.0);
         assert_eq!(midpoint(0.72, 1.44), 1.08);
         assert_eq!(midpoint(5.0, 10.0), 7.5);
+    }
+
+    fn entry(delay: f64, slew: f64) -> Entry {
+        Entry { delay_rise: delay, delay_fall: delay, slew_rise: slew, slew_fall: slew, energy_rise: 0.0, energy_fall: 0.0, pin_rise: 0.0, pin_fall: 0.0 }
+    }
+
+    fn state(side: bool) -> Arc {
+        Arc { input: "A".into(), output: "Y".into(), side: vec![("B".into(), side)], sense: if side { Sense::PositiveUnate } else { Sense::NegativeUnate } }
+    }
+
+    const SLEWS: [f64; 2] = [10.0, 20.0];
+    const LOADS: [f64; 2] = [1.0, 2.0];
+
+    /// Grid and centre runs of two states of pin A whose slowest entry lies in different columns.
+    /// Each state's centre run sits on its own bilinear value, so only the default arc can miss.
+    fn swapping(peak: f64) -> Vec<(Vec<Vec<Entry>>, Vec<Vec<Entry>>)> {
+        let first = [[100.0 + peak, 99.0], [98.0, 97.0]];
+        let second = [[99.0, 100.0 + peak], [97.5, 96.0]];
+        [(first, 0.0), (second, 3.0)]
+            .into_iter()
+            .map(|(delays, offset)| {
+                let slew = |delay: f64| 0.5 * delay + offset;
+                let grid = delays.iter().map(|row| row.iter().map(|&d| entry(d, slew(d))).collect()).collect();
+                let centre = delays.iter().flatten().sum::<f64>() / 4.0;
+                (grid, vec![vec![entry(centre, slew(centre))]])
+            })
+            .collect()
+    }
+
+    /// every quantity of the default arc of the two states, judged with the states in the given order
+    fn judge_default(runs: &[(Vec<Vec<Entry>>, Vec<Vec<Entry>>)], arcs: &[Arc]) -> Vec<Vec<Centre>> {
+        let grid: Vec<_> = arcs.iter().zip(runs).map(|(arc, (grid, _))| (arc, grid)).collect();
+        let centres: Vec<_> = arcs.iter().zip(runs).map(|(arc, (_, centres))| (arc, centres)).collect();
+        let (on_grid, at_centres) = default_at_centres("A", Sense::NonUnate, &SLEWS, &LOADS, &grid, &centres).unwrap();
+        (0..4).map(|q| judge(&SLEWS, &LOADS, &quantity(&on_grid, q).values, &quantity(&at_centres, q).values).unwrap()).collect()
+    }
+
+    #[test]
+    fn default_arc_misses_where_each_state_is_inside() {
+        let runs = swapping(8.0);
+        let arcs = [state(false), state(true)];
+        for ((grid, centres), arc) in runs.iter().zip(&arcs) {
+            let on_grid = characterise::state_arc(arc, grid, &SLEWS, &LOADS);
+            let at_centres = characterise::state_arc(arc, centres, &[15.0], &[1.5]);
+            for q in 0..4 {
+                let judged = judge(&SLEWS, &LOADS, &quantity(&on_grid, q).values, &quantity(&at_centres, q).values).unwrap();
+                assert!(judged[0].ratio < 1e-12 && !judged[0].misses, "{arc:?} {}", QUANTITIES[q]);
+            }
+        }
+
+        // default grid 108, 108, 98, 97 looks up 102.75 against the first state's 100.5
+        let forward = judge_default(&runs, &arcs);
+        let cell_rise = &forward[0][0];
+        assert!(cell_rise.misses);
+        assert!((cell_rise.interpolated - 102.75).abs() < 1e-9);
+        assert!((cell_rise.measured - 100.5).abs() < 1e-9);
+        assert!((cell_rise.ratio - 2.25 / 2.01).abs() < 1e-9);
+        // no curvature on a two-point axis, so the load split takes it all
+        assert_eq!(cell_rise.split, (false, true));
+        // the transition follows the state that sets the delay, at the grid and at the centre
+        assert!((forward[2][0].measured - 50.25).abs() < 1e-9);
+        assert!((forward[2][0].interpolated - (54.0 + 57.0 + 49.0 + 48.5) / 4.0).abs() < 1e-9);
+
+        let reversed = judge_default(&[runs[1].clone(), runs[0].clone()], &[arcs[1].clone(), arcs[0].clone()]);
+        assert_eq!(forward, reversed);
+    }
+
+    #[test]
+    fn default_arc_share_edge() {
+        // bilinear 98.75 + peak / 2 against 98.5 + peak / 4, so the share is met at peak 7.02
+        let arcs = [state(false), state(true)];
+        for (peak, misses) in [(7.1, true), (6.95, false)] {
+            for order in [[0, 1], [1, 0]] {
+                let runs = swapping(peak);
+                let runs: Vec<_> = order.iter().map(|&o| runs[o].clone()).collect();
+                let arcs: Vec<_> = order.iter().map(|&o| arcs[o].clone()).collect();
+                let cell_rise = &judge_default(&runs, &arcs)[0][0];
+                assert_eq!(cell_rise.misses, misses, "peak {peak}");
+                assert_eq!(cell_rise.ratio > 1.0, misses, "peak {peak}: {}", cell_rise.ratio);
+            }
+        }
+    }
+
+    #[test]
+    fn garbled_runs_are_refused() {
+        let runs = swapping(8.0);
+        let arcs = [state(false), state(true)];
+        let grid: Vec<_> = arcs.iter().zip(&runs).map(|(arc, (grid, _))| (arc, grid)).collect();
+        let centres: Vec<_> = arcs.iter().zip(&runs).map(|(arc, (_, centres))| (arc, centres)).collect();
+        assert!(default_at_centres("A", Sense::NonUnate, &SLEWS, &LOADS, &[], &[]).is_err());
+        assert!(default_at_centres("A", Sense::NonUnate, &SLEWS, &LOADS, &grid, &centres[..1]).is_err());
+        assert!(default_at_centres("A", Sense::NonUnate, &SLEWS, &LOADS, &grid[..1], &centres[..1]).is_ok());
+        assert!(default_at_centres("A", Sense::NonUnate, &SLEWS, &[1.0], &grid, &centres).is_err());
+        let short = vec![runs[0].0[0].clone()];
+        assert!(default_at_centres("A", Sense::NonUnate, &SLEWS, &LOADS, &[(&arcs[0], &short)], &centres[..1]).is_err());
+
+        let table = vec![vec![100.0, 99.0], vec![98.0, 97.0]];
+        assert!(judge(&SLEWS, &LOADS, &table, &[vec![98.5, 1.0]]).is_err());
+        assert!(judge(&SLEWS, &LOADS, &table, &[]).is_err());
+        assert!(judge(&SLEWS, &LOADS, &[vec![100.0, f64::NAN], vec![98.0, 97.0]], &[vec![98.5]]).is_err());
+        assert!(judge(&SLEWS, &LOADS, &table, &[vec![f64::NAN]]).unwrap()[0].misses);
+        assert!(!judge(&SLEWS, &LOADS, &table, &[vec![98.5]]).unwrap()[0].misses);
     }
 
     #[test]
