@@ -386,6 +386,8 @@ pub struct CellChoice {
     /// centre values that miss, default arcs included
     pub misses: usize,
     pub default_misses: usize,
+    /// of those, transitions of a default arc, which never choose a split
+    pub default_transition_misses: usize,
     /// grid size after the choice, slews by loads
     pub size: (usize, usize),
 }
@@ -396,6 +398,11 @@ fn allowed(measured: f64) -> f64 {
 
 fn midpoint(a: f64, b: f64) -> f64 {
     format!("{:.5e}", 0.5 * (a + b)).parse().unwrap_or(f64::NAN)
+}
+
+/// whether a miss of quantity `q` (cell_rise, cell_fall, rise_transition, fall_transition) may split
+fn chooses_split(default: bool, q: usize) -> bool {
+    !(default && q >= 2)
 }
 
 fn centres_of(axis: &[f64]) -> Vec<f64> {
@@ -474,7 +481,7 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
     let mut open: BTreeSet<String> = cells.iter().cloned().collect();
     let mut choices: BTreeMap<String, CellChoice> = cells
         .iter()
-        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0, default_misses: 0, size: (0, 0) }))
+        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0, default_misses: 0, default_transition_misses: 0, size: (0, 0) }))
         .collect();
 
     for _ in 0..rounds {
@@ -630,6 +637,14 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                         if *default {
                             choice.default_misses += 1;
                         }
+                        // A default transition is the slowest state's, so it jumps where two
+                        // states' delays cross (XNOR2xp5_R input B at 0.35 V, -40 C: fall delays
+                        // 6225 and 6265 ps, transitions 2134 and 592 ps), and no breakpoint cures
+                        // that. Where the slowest state holds, it is that state's table, judged above.
+                        if !chooses_split(*default, q) {
+                            choice.default_transition_misses += 1;
+                            continue;
+                        }
                         if centre.split.0 {
                             split_slews.entry(batch.cell.clone()).or_default().insert(centre.slew_interval);
                         }
@@ -645,8 +660,8 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
         for choice in choices.values().filter(|c| open.contains(&c.cell)) {
             for (corner, worst) in &choice.worst {
                 eprintln!(
-                    "  {} at {corner}: {} misses ({} of default arcs), worst {:.2} of the share ({})",
-                    choice.cell, choice.misses, choice.default_misses, worst.ratio, worst.label
+                    "  {} at {corner}: {} misses ({} of default arcs, {} of their transitions), worst {:.2} of the share ({})",
+                    choice.cell, choice.misses, choice.default_misses, choice.default_transition_misses, worst.ratio, worst.label
                 );
             }
             eprintln!(
@@ -682,6 +697,7 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
             }
             choice.misses = 0;
             choice.default_misses = 0;
+            choice.default_transition_misses = 0;
             choice.worst.clear();
             still_open.insert(name.clone());
         }
@@ -703,18 +719,18 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
 }
 
 pub fn insert_table(choices: &[CellChoice], corners: &[Corner]) -> String {
-    let mut text = String::from("| cell | grid | rounds | slews inserted ps | loads inserted fF | open misses | of default arcs |");
+    let mut text = String::from("| cell | grid | rounds | slews inserted ps | loads inserted fF | open misses | of default arcs | of their transitions |");
     for corner in corners {
         let _ = write!(text, " worst at {} |", corner.name());
     }
     text.push('\n');
-    text.push_str(&"|---".repeat(7 + corners.len()));
+    text.push_str(&"|---".repeat(8 + corners.len()));
     text.push_str("|\n");
     for choice in choices {
         let list = |values: &[f64]| if values.is_empty() { "none".to_string() } else { values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ") };
         let _ = write!(
             text,
-            "| {} | {}x{} | {} | {} | {} | {} | {} |",
+            "| {} | {}x{} | {} | {} | {} | {} | {} | {} |",
             choice.cell,
             choice.size.0,
             choice.size.1,
@@ -722,7 +738,8 @@ pub fn insert_table(choices: &[CellChoice], corners: &[Corner]) -> String {
             list(&choice.inserted_slews),
             list(&choice.inserted_loads),
             choice.misses,
-            choice.default_misses
+            choice.default_misses,
+            choice.default_transition_misses
         );
         for corner in corners {
             match choice.worst.get(&corner.name()) {
@@ -822,6 +839,13 @@ mod tests {
         let centres: Vec<_> = arcs.iter().zip(runs).map(|(arc, (_, centres))| (arc, centres)).collect();
         let (on_grid, at_centres) = default_at_centres("A", Sense::NonUnate, &SLEWS, &LOADS, &grid, &centres).unwrap();
         (0..4).map(|q| judge(&SLEWS, &LOADS, &quantity(&on_grid, q).values, &quantity(&at_centres, q).values).unwrap()).collect()
+    }
+
+    #[test]
+    fn default_transitions_never_split() {
+        assert!(chooses_split(false, 0) && chooses_split(false, 3));
+        assert!(chooses_split(true, 0) && chooses_split(true, 1));
+        assert!(!chooses_split(true, 2) && !chooses_split(true, 3));
     }
 
     #[test]
