@@ -558,13 +558,16 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
 }
 
 /// every arc state at every entry of the cell's grid, arc by arc, slews outer
+/// every table entry of the cell's grid, slews by loads
+pub fn grid_entries(prepared: &Prepared) -> Vec<(f64, f64)> {
+    prepared.slews.iter().flat_map(|&slew| prepared.loads.iter().map(move |&load| (slew, load))).collect()
+}
+
 pub fn grid_jobs(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Job, Window)>> {
     let mut jobs = Vec::new();
     for arc in &prepared.arcs {
-        for &slew in &prepared.slews {
-            for &load in &prepared.loads {
-                jobs.push(arc_job(setup, prepared, arc, slew, load)?);
-            }
+        for (slew, load) in grid_entries(prepared) {
+            jobs.push(arc_job(setup, prepared, arc, slew, load)?);
         }
     }
     Ok(jobs)

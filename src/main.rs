@@ -366,7 +366,7 @@ fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Pa
             let last_slew = *prepared.slews.last().context("empty slew index")?;
             let last_load = *prepared.loads.last().context("empty load index")?;
             let entries: Vec<(f64, f64)> = if whole_grid {
-                prepared.slews.iter().flat_map(|&slew| prepared.loads.iter().map(move |&load| (slew, load))).collect()
+                characterise::grid_entries(&prepared)
             } else {
                 vec![
                     (prepared.slews[0], prepared.loads[0]),
@@ -526,7 +526,7 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bo
             let first_load = prepared.loads[0];
             let last_load = *prepared.loads.last().context("empty load index")?;
             let entries: Vec<(f64, f64)> = if whole_grid {
-                prepared.slews.iter().flat_map(|&slew| prepared.loads.iter().map(move |&load| (slew, load))).collect()
+                characterise::grid_entries(&prepared)
             } else {
                 vec![(first_slew, first_load), (last_slew, first_load), (first_slew, last_load), (last_slew, last_load)]
             };

@@ -485,11 +485,29 @@ fn write(path: &Path, text: &str) -> Result<()> {
     fs::write(path, text).with_context(|| format!("writing {}", path.display()))
 }
 
+/// The lock file of a run folder, shared by one key in 4096. Another process that runs the same
+/// job into the same cache waits on it: two `shard` commands at one corner once ran a deck into
+/// one folder together, and one read the other's half-written output as measures missing.
+pub fn lock_path(root: &Path, key: &str) -> PathBuf {
+    root.join("locks").join(&key[..3.min(key.len())])
+}
+
+fn lock(root: &Path, key: &str) -> Result<File> {
+    let path = lock_path(root, key);
+    if let Some(parent) = path.parent() {
+        fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+    }
+    let file = File::options().create(true).truncate(false).write(true).open(&path).with_context(|| format!("opening {}", path.display()))?;
+    file.lock().with_context(|| format!("locking {}", path.display()))?;
+    Ok(file)
+}
+
 pub fn run(job: &Job, root: &Path, version: &str) -> Result<Values> {
     let key = key(job, version)?;
     let folder = root.join(&key);
     let deck = folder.join("deck.sp");
     let _claim = Claim::take(&folder);
+    let _lock = lock(root, &key)?;
 
     let result = folder.join("result.json");
     if result.exists()

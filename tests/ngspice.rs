@@ -120,6 +120,30 @@ fn rc_step_measures() {
 }
 
 #[test]
+fn a_run_waits_for_another_process_on_its_folder() {
+    let root = fresh_root("a_run_waits_for_another_process_on_its_folder");
+    let version = version();
+    let step = rc_job("rc step", "run_rc_step.sp", &["tpd", "vfinal"]);
+
+    // the lock as another process would hold it
+    let path = ngspice::lock_path(&root, &ngspice::key(&step, &version).unwrap());
+    fs::create_dir_all(path.parent().unwrap()).unwrap();
+    let held = fs::File::options().create(true).truncate(false).write(true).open(&path).unwrap();
+    held.lock().unwrap();
+
+    let waiting = {
+        let (step, root, version) = (step.clone(), root.to_path_buf(), version.clone());
+        std::thread::spawn(move || ngspice::run(&step, &root, &version))
+    };
+    std::thread::sleep(std::time::Duration::from_millis(1500));
+    assert!(!waiting.is_finished(), "the run went ahead under another holder's lock");
+    assert!(!folder(&step, &root, &version).exists());
+    drop(held);
+    let values = waiting.join().unwrap().unwrap();
+    assert!(values["tpd"] > 0.0);
+}
+
+#[test]
 fn cache_hit_skips_ngspice() {
     let root = fresh_root("cache_hit_skips_ngspice");
     let version = version();
