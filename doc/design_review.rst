@@ -118,16 +118,18 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - A time-step limit of a tenth of the input slew aborted on AOI22xp5_R at 0.70 V, -40 C, and
        Gear read 34.8 ps against 41.0 ps.
      - high
-     - The limit is a sixtieth of the expected output edge and a sixteenth of the input ramp, at
-       least 0.2 ps, with the edge scaled by k and no cap by supply (R18), and halving it must
-       move no delay or slew by more than 0.2 % or 0.08 ps. A quarter and then an eighth of the
-       ramp lost steps inside short ramps into large loads, and an edge estimate that grew with
-       the input slew moved the output slew of the buffers and XNOR2xp5 by up to 0.85 % when
-       halved (see :doc:`characterisation`).
+     - The limit is a sixtieth of the expected output edge, at least 0.2 ps, with the edge
+       scaled by k and no cap by supply (R18). An output behind an inner stage takes a
+       ninetieth and at most a sixteenth of the input ramp. Every ramp is written as sixteen
+       straight pieces, whose breakpoints hold the step inside it. Halving must move no delay
+       or slew by more than 0.2 % or 0.08 ps. A quarter and then an eighth of the ramp lost
+       steps inside short ramps into large loads, and an edge estimate that grew with the input
+       slew moved the output slew of the buffers and XNOR2xp5 by up to 0.85 % when halved (see
+       :doc:`characterisation`).
      - ``shard study timestep --whole-grid`` on the R sample at the reference corner and on its
        seven cells other than the buffers at 0.35 V, -40 C and 0.90 V, -40 C, tables in
-       :doc:`grid`. The rest was halved on three entries per arc state
-       (``spec:timestep:whole-grid``). ``make timestep`` in CI at the reference corner on three
+       :doc:`grid`. The rest was halved on four entries per arc state
+       (``spec:timestep:whole-grid``). ``make timestep`` in CI at the reference corner on four
        entries of every arc state of the eleven R cells.
    * - R14
      - Delays go negative (AOI22xp5_SL at 0.90 V, 320 ps, 0.36 fF), so a measure that waits for
@@ -252,24 +254,34 @@ ngspice runs of the kit's cells on two cores. The findings and what was done wit
        slew of XNOR2xp5_SL (input B, A=1) by 0.23 % at 0.70 V and at 0.90 V, -40 C and of
        BUFx12_SL at 0.35 V, -40 C by 0.201 %.
      - medium
-     - Open (``spec:timestep:whole-grid``). The whole-grid halving of the R sample passed at
-       the reference corner, and of its cells other than the buffers at the two cold anchors
-       (:doc:`grid`). L and SL and those buffers were halved on three entries per arc state,
-       which do not include the entry of the largest slew and load.
+     - Since commit e1f3253 an output behind an inner stage takes a ninetieth of the expected
+       edge. The entry of the last slew and load is one of the four that
+       ``shard study timestep`` halves for every arc state. XNOR2xp5_SL there moves by 0.06 % at
+       the reference corner and BUFx12_SL by at most 0.12 % at the three corners (:doc:`grid`).
    * - P4
      - Agreement under halving is not convergence: AOI22xp5_R at 0.35 V, -40 C, 62.9 ps,
        23.04 fF reads 2732.2 ps at limits of 107 and 54 ps against 2743.7 ps at 1.2 ps.
      - low
-     - The ramp sets the limit at such entries, a sixteenth of it since this release, and the
-       ramp term is never relaxed for cost.
+     - Since commit e1f3253 the input ramp is written as sixteen straight pieces, and the ramp
+       term of the limit is kept only for outputs behind an inner stage. At this entry (input A1,
+       A2=1, B1=B2=0) the pieces give a delay of 2743.85 ps at a limit of 107 ps, 2743.80 ps at
+       54 ps and at 1.2 ps, and 2743.77 ps at 4.9 ps, in decks of that rule run by hand with the
+       limit changed. The 2732.2 ps came from a short ramp crossed by a few long steps, which
+       the breakpoints of the pieces prevent. Without the ramp term, the inner stage of BUFx12_SL
+       moved by 0.25 % when halved at 5 ps and 368.64 fF, so outputs behind an inner stage keep it.
    * - P5
      - The insertion rule judges each side state, but the library writes the default arc as the
        worst state at each entry. XNOR2xp5_R input A at 0.35 V, -40 C: bilinear on the worst
        state gives 502.1 ps at a centre whose true worst is 490.7 ps (1.16 of the share), while
        each state alone is within 0.04 of it.
      - medium
-     - Open (``spec:grid:default-arc``). The centre runs exist, so the rule can judge the
-       default tables at no cost in runs.
+     - Since commit 7b9d374 the rule forms every default arc from the states' grid and centre
+       runs as the library does and judges it. On the committed grid that adds 572 misses, 48
+       of them delays (worst 1.32 of the share) and 524 transitions (worst 65.55), because a
+       default transition is taken from the slowest state and jumps where two states' delays
+       cross (``reports/grid.md``). Default transitions choose no split since commit 9a72782,
+       and stand in ``signoff/pending`` (``spec:lib:default-transition``). The review's figures
+       were not reproduced exactly: the nearest centre reads 587.6 against 574.8 ps.
    * - P6
      - The plan's grid-choice row (25,000 transients, 3.5 CPU hours) is far below the runs that
        the changed rules need, and BUFx12_R at 0.35 V, -40 C, 16.1 ns, 5.76 fF takes 20.9 s a

@@ -87,7 +87,8 @@ transients and ``klu itl1=2000 method=gear`` four, all at the 10 ps slew of OAI2
 A2O1A1Ixp33_R. Each aborted with "timestep too small" at 27.375 ps, just before the input ramp
 reached half the supply, and no step from there converged. The 14 decks that failed under any
 setting tried all passed under ``klu itl1=2000`` with a time-step limit of 1.535 ps instead of
-1.75 ps, so the limit is now at most an eighth of the input ramp (see :doc:`characterisation`).
+1.75 ps, so the limit became at most an eighth and later a sixteenth of the input ramp. Since
+commit e1f3253 the ramp is written as sixteen straight pieces instead (see :doc:`grid`).
 
 A KLU pivot threshold of 0.1 (``pivrel=0.1``) was tried as well. It cured the one ``.op`` that
 ``klu itl1=2000`` loses (below), but lost the ``.op`` of NAND2xp5_R with A=1 B=1 at 0.35 V, 125 C

@@ -165,3 +165,30 @@ fn device_leakage_agrees_with_the_sources() {
         }
     }
 }
+
+// The leakage of A2O1A1Ixp33_R with every input high at 0.35 V, -40 C (0.2406 pW), which signoff's
+// bench reads as 0.133 pW or 0.250 pW from run to run, against the same deck with tightened
+// tolerances. A value off by a factor of 2 or taken from the wrong state fails.
+#[test]
+fn low_supply_leakage_holds_under_tight_tolerances() {
+    let setup = setup(Flavour::R, 0.35, -40.0, "tight_leakage");
+    let prepared = characterise::prepare(&setup, "A2O1A1Ixp33_ASAP7_75t_R").unwrap();
+    let version = ngspice::version().unwrap();
+    let high: Vec<(String, bool)> = prepared.function.inputs.iter().map(|pin| (pin.clone(), true)).collect();
+    let job = characterise::leakage_job(&setup, &prepared, &high).unwrap();
+    let written = ngspice::run(&job, &setup.runs, &version).unwrap()["leakage_power"];
+
+    let tight = ngspice::Job {
+        deck: job.deck.replacen(".options klu itl1=2000", ".options klu itl1=2000 reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-17", 1),
+        ..job.clone()
+    };
+    assert_ne!(tight.deck, job.deck, "the tolerances were not tightened");
+    let second = ngspice::run(&tight, &setup.runs, &version).unwrap()["leakage_power"];
+    assert!((written - second).abs() < 0.01 * second, "{written:e} W against {second:e} W at tight tolerances");
+    assert!((second - 0.2406e-12).abs() < 0.02e-12, "{second:e} W");
+
+    let mut low = high.clone();
+    low[0].1 = false;
+    let other = ngspice::run(&characterise::leakage_job(&setup, &prepared, &low).unwrap(), &setup.runs, &version).unwrap()["leakage_power"];
+    assert!((other - written).abs() > 0.1 * written, "{} low: {other:e} W, all high: {written:e} W", low[0].0);
+}

@@ -4,7 +4,20 @@ Run: `shard grid check --cells tests/cases/full_cells.txt --jobs 8` with the cod
 
 The grid is not yet within the share everywhere: 856 centre values of 28 cells miss (R 555, L 96, SL 205), by at most 1.99 of the share. They stand in `signoff/pending` (`spec:grid:centres`). A second round of insertion was chosen from these misses, but judging it needs 136,116 runs and was not done in this session.
 
-## Worst entry of each flavour
+## Default arcs
+
+Run: `shard grid check --cells tests/cases/full_cells.txt --jobs 2` with the code of commit 7b9d374 on 2026-12-21, every run read from the run cache of the check above, so the decks are those of the time-step rule before commit e1f3253. The library's default arc of a pin with two or more side states takes, at every entry, the largest rise and fall delay of its states, and each transition from the state that set that delay. The check forms the default tables the same way from the states' grid runs and from their centre runs, and judges them like the states' tables. The arc states give the same 856 misses as above.
+
+| flavour | misses of arc states | misses of default arcs | worst default, over share |
+|---|---|---|---|
+| R | 555 | 265 | 52.62 at the reference corner, 65.55 at 0.35 V, -40 C, 11.53 at 0.90 V, -40 C |
+| L | 96 | 163 | 11.69, 39.48, 8.03 |
+| SL | 205 | 144 | 10.11, 39.62, 7.53 |
+| all | 856 | 572 | |
+
+Of the 572 default misses, 48 are delays and 524 transitions. The worst default delays are 1.32 of the share in R (XNOR2xp5_R input A cell_rise at 0.35 V, -40 C, 445.0 against 433.6 ps), 1.08 in L and 1.16 in SL, as curable by breakpoints as the states' own misses. The transitions are not. At the worst entry, XNOR2xp5_R input B fall_transition at 0.35 V, -40 C, 14105.7 ps and 1.8 fF, bilinear lookup gives 1368.3 ps against 592.1 ps, because the two side states fall in 6225 and 6265 ps with transitions of 2134 and 592 ps, and the default takes its transition from whichever state is slower at each entry. A2O1A1Ixp33, MAJIxp5 and AOI22xp5 show the same jump, up to 7.4 of the share. Since commit 9a72782 the insertion rule counts these default transitions but never splits an interval for them, because where the slowest state does not change they are that state's table, which is judged already. They stand in `signoff/pending` (`spec:lib:default-transition`).
+
+## Worst entry of each flavour (arc states)
 
 | flavour | corner | worst over share | entry | bilinear ps | ngspice ps |
 |---|---|---|---|---|---|
