@@ -557,12 +557,12 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     })
 }
 
-/// every arc state at every entry of the cell's grid, arc by arc, slews outer
 /// every table entry of the cell's grid, slews by loads
 pub fn grid_entries(prepared: &Prepared) -> Vec<(f64, f64)> {
     prepared.slews.iter().flat_map(|&slew| prepared.loads.iter().map(move |&load| (slew, load))).collect()
 }
 
+/// every arc state at every entry of the cell's grid, arc by arc, slews outer
 pub fn grid_jobs(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Job, Window)>> {
     let mut jobs = Vec::new();
     for arc in &prepared.arcs {

@@ -182,7 +182,8 @@ pub fn window(point: &ArcPoint) -> Window {
     // A breakpoint or run end that ngspice reaches after a whole number of limits from another
     // can be left a 1e-23 s step short, which aborts the run as "timestep too small". Every
     // breakpoint therefore sits at its own seventh of the limit from the one before it. A ramp
-    // piece shorter than the limit is crossed by the breakpoints' own steps.
+    // piece no longer than the limit, as where a sixteenth of the ramp sets it, is crossed by the
+    // short steps that ngspice takes after every breakpoint.
     let seventh = 1.0 / 7.0;
     let first = time_step_ps(edge, ramp, point.single_stage) / finer;
     let piece = ramp / (f64::from(RAMP_PIECES) * finer);
@@ -497,6 +498,7 @@ mod tests {
             (0.7, 1.0, 40.0, 23.04, true),
             (0.9, 0.9034161644543599, 867.28, 0.72, false),
             (0.7, 1.0, 1280.0, 0.72, false),
+            (0.7, 1.0, 5.0, 46.08, false),
         ];
         for (vdd, k, slew, load, single_stage) in cases {
             for refine in [0, 1] {
@@ -514,8 +516,9 @@ mod tests {
                 let printed: Vec<f64> = breakpoints.iter().map(|t| ps(*t).parse().unwrap()).collect();
                 let t_max: f64 = limit(w.t_max).parse().unwrap();
                 for pair in printed.windows(2) {
+                    // a piece of up to one limit, within the rounding of its times
                     let steps = 2.0 * (pair[1] - pair[0]) / t_max;
-                    if steps < 2.0 {
+                    if steps < 2.0 * 1.001 {
                         continue;
                     }
                     let off = (steps - steps.round()).abs();
