@@ -126,11 +126,11 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        steps inside short ramps into large loads, and an edge estimate that grew with the input
        slew moved the output slew of the buffers and XNOR2xp5 by up to 0.85 % when halved (see
        :doc:`characterisation`).
-     - ``shard study timestep --whole-grid`` on the R sample at the reference corner and on its
-       seven cells other than the buffers at 0.35 V, -40 C and 0.90 V, -40 C, tables in
-       :doc:`grid`. The rest was halved on four entries per arc state
-       (``spec:timestep:whole-grid``). ``make timestep`` in CI at the reference corner on four
-       entries of every arc state of the eleven R cells.
+     - ``shard study timestep --whole-grid`` on every entry of every arc state of the 33 cells
+       at the reference corner, 0.35 V, -40 C and 0.90 V, -40 C, worst 0.72 of the bound
+       (:doc:`grid`), and on four entries of every arc state at the reference corner and the four
+       extreme anchors. ``make timestep`` in CI at the reference corner on four entries of every arc
+       state of the eleven R cells.
    * - R14
      - Delays go negative (AOI22xp5_SL at 0.90 V, 320 ps, 0.36 fF), so a measure that waits for
        the output after the input misses them.

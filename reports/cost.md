@@ -39,5 +39,6 @@ The anchors are 24 corners, each on a 6 by 5 sub-grid of the corner's own axes, 
 | round 3 (the check of round 2), not run | 136,116 | |
 | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit 547b735 | | 41 min 40 s (make check 2,500 s), with the other 6 cores busy |
 | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit e1f3253 | | make check 1,980 s (33 min), with the other 6 cores busy; the R sample's library 1,361 s |
+| `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit 98c04cf | | 38 min 42 s (make check 2,322 s), with 11 other jobs on the other 6 cores; the R sample's library 1,635 s |
 
-The first release's CI took 17 min 32 s on the shipped grid (commit 80e25bf). The R sample's library now takes about 28 minutes of it.
+The first release's CI took 17 min 32 s on the shipped grid (commit 80e25bf). The same library took 1,361 s and 1,635 s in the two runs above with the same decks, so the load on the other cores moves these times by about a fifth. The R sample's library now takes about 28 minutes of it.
