@@ -51,7 +51,7 @@ map: shard
 	  netlist=build/map/$${library#build/lib/}; netlist=$${netlist%.lib}.json; \
 	  mkdir -p $$(dirname $$netlist); rm -f $$netlist; \
 	  echo "map: $$library"; \
-	  LIBERTY=$$library NETLIST=$$netlist TMPDIR=/tmp timeout 300 yosys -q -l $${netlist%.json}.log -c yosys/map.tcl || exit 1; \
+	  LIBERTY=$$library NETLIST=$$netlist TMPDIR=/tmp yosys -q -l $${netlist%.json}.log -c yosys/map.tcl || exit 1; \
 	  $(SHARD) mapped --lib $$library --netlist $$netlist || exit 1; \
 	done
 

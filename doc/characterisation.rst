@@ -26,10 +26,18 @@ Arc bench
 ---------
 
 ``templates/arc.sp`` holds one arc state at one table entry. The side inputs are held by ideal
-sources, the output carries the load, and the switching input is a straight ramp that rises and
-then falls. The ramp's full swing takes the table slew times the slew derate, divided by the span
-of the slew thresholds, so that its 10 % to 90 % time is the table's slew. Thresholds and derate
-are read from the shipped header of the flavour.
+sources, the output carries the load, and the deck makes two ``tran`` runs from one netlist: in the
+first the switching input rises, then ``alter`` turns its source into a fall and the second run
+starts over. Each run begins at the DC operating point of its own input state, so no node carries
+a charge that the other edge left on it. The ramp's full swing takes the table slew times the slew
+derate, divided by the span of the slew thresholds, so that its 10 % to 90 % time is the table's
+slew. Thresholds and derate are read from the shipped header of the flavour.
+
+When both edges ran in one transient, the second edge started from the first edge's end state. A
+node that the first edge leaves floating keeps its charge there: A2O1A1Ixp33_R input C with A1=1,
+A2=1, B=0 at 640 ps and 0.36 fF rose in 62.61 ps with a 97.57 ps slew as a second edge, and rises
+in 63.71 ps with 100.10 ps from its own operating point (decks of commit 3050b80 and of this
+release, run by hand at the reference corner).
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +53,12 @@ are read from the shipped header of the flavour.
    * - time-step limit
      - a sixtieth of the expected edge, and for an output behind an inner stage a ninetieth of it
        and a sixteenth of the ramp, at least 0.2 ps, with a whole number of limits and a seventh between
-       breakpoints
+       breakpoints; the R cells take twice this rule (see below)
    * - run length
-     - past the last window by two and a half limits, off the step grid
+     - each run past its window by two limits and a seventh, off the step grid
    * - step count
-     - three times the steps that the limit forces, plus 5000; a run that reaches it fails
+     - three times the steps that the limit forces on the longer run, plus 5000; a run that reaches
+       it fails
    * - delay
      - input at its threshold to output at its threshold, each crossing found on its own, so a
        delay may be negative
@@ -77,22 +86,28 @@ output behind an inner stage keeps the ramp term, because that stage switches as
 ramp at any load (see :doc:`grid`).
 
 Every run is checked for plausibility: the input and the output must sit within 10 % of their
-rails before and after each edge, and the output where each window ends within 0.5 % of the
-supply of its level in the ``.op`` of the same input state. A leaky cell holds its output off the
+rails where each run starts and where its window ends, and the output at both places within 0.5 %
+of the supply of its level in the ``.op`` of the same input state, so a run that started from a
+wrong operating point fails. A leaky cell holds its output off the
 rail: OAI211xp5_SL at 0.35 V, 125 C sits 2.0 mV above ground, 0.57 % of the supply, at every
 window length.
 
 Every deck starts its operating point from the switch-level levels of the cell's nets in the
-state before the first edge, written as ``.nodeset`` lines. Under KLU an operating point started
+state before the rising input, written as ``.nodeset`` lines. ngspice keeps the lines for the second
+run, whose operating point starts from them as well and converges to the other state. Under KLU an operating point started
 from zero converged to internal nodes at 1e16 V for XNOR2xp5_L with A=1, B=0 at 0.55 V, 25 C, and
 the transient then aborted at its first step. Nets that float or fight at switch level get no
 line.
 A run that fails this, a failed measure or an ngspice error stops the command with the deck's path.
 No value is filled in for a failed run.
 
-The timing group of a side state carries its ``when`` and ``sdf_cond``. The default arc of an input
-takes, at every entry, the side state with the largest delay, with that state's slew and energy.
-Its sense is ``non_unate`` where the states disagree.
+The timing group of a side state carries its ``when`` and ``sdf_cond``. Each table of the default arc
+of an input (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition`` and both energy
+tables) takes, at every entry and on its own, the largest value over the side states. Each table is
+then the upper envelope of smooth tables, so it has no jump where two states' delays cross. A
+transition taken from the state with the larger delay jumped there: XNOR2xp5_R input B at 0.35 V,
+-40 C falls in 6225 and 6265 ps under its two states with transitions of 2134 and 592 ps. The
+default arc's sense is ``non_unate`` where the states disagree.
 
 Leakage bench
 -------------

@@ -5,7 +5,8 @@ The design review of the plan took only the specification and the plan, worked c
 through them before any design work, and reported faults with their failing cases. The plan was
 fixed for each finding R1 to R14, and for R15, found by direct runs of the first release at the
 extreme anchors. A second reading of the plan gave the cases S1 to S4, and the review that
-followed the first release gave R16 to R20. S1, S3, R16, R18 and R20 were run here, and S2 and S4
+followed the first release gave R16 to R20. R21 and R23 came from the review after the grid's
+landings. S1, S3, R16, R18, R20, R21 and R23 were run here, and S2 and S4
 are reasoned from the plan. The change of the plan made with the index grid (P rows) was reviewed
 by a reviewer who had only the specification and the changed plan.
 
@@ -174,6 +175,29 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - 2 % or 0.80 ps and 3 % or 1.20 ps, both changing over at 40 ps.
      - ``interp::misses`` with cases just past 2 % and just past 0.80 ps, and the grid report.
        The fit's share is not built (``spec:fit``).
+   * - R21
+     - The second edge of a transient started from the first edge's end state, and a node that
+       the first edge left floating kept its charge. A2O1A1Ixp33_R input C with A1=1, A2=1, B=0
+       at 640 ps and 0.36 fF rose in 62.61 ps with a 97.57 ps slew as a second edge, and in
+       63.72 ps with 100.09 ps from its own DC state. Over the CI library of commit 3050b80, 12
+       of signoff's 168 state-arc grid items differed from the table by more than 1 %.
+     - high
+     - Each output edge starts from the DC operating point of its own input state, in a ``tran``
+       run of its own. The deck holds both runs and turns the rising input into a falling one
+       with ``alter``, so the netlist is read once.
+     - ``arc_deck_edges_follow_sense`` in ``src/deck.rs`` and ``settle_limit_around_the_op_level``
+       in ``src/characterise.rs``, which fails a run that starts away from the ``.op`` level of its
+       state. The tables against signoff's fresh runs before and after, per flavour, are in
+       ``reports/tt_full.md``.
+   * - R23
+     - Twice the time-step rule of commit e1f3253 passed sixteen decks of R cells, but it moves
+       the rise slew of A2O1A1Ixp33_L input C with A1=A2=B=1 at 0.35 V, -40 C, 1494.19 ps and
+       17.28 fF by 1.75 of the halving bound, and six of that cell's ten arc states exceed the
+       bound at that entry.
+     - high
+     - The multiple of the rule is set per flavour: twice for the R cells, once for L and SL.
+       Each is judged by halving the whole rule on the committed grid.
+     - The halving tables in :doc:`grid`.
    * - S1
      - The slew axis ends at 320 ps. INVx1_R at 11.52 fF and 40 ps gives an output slew of
        105 ps at 0.70 V, 301 ps at 0.45 V, -40 C and 1543 ps at 0.35 V, -40 C, so at the lowest

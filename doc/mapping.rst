@@ -14,8 +14,12 @@ the netlist as JSON into ``build/map/SAMPLE/``. The Yosys log is kept beside it.
 
 ABC is run with its classic mapper (``strash; dretime; map``) instead of Yosys's default ``&nf``
 script. The ABC inside Yosys 0.69 crashes in ``&nf`` on a library that contains AOI22xp5 but no
-buffer (INVx1, NAND2xp5 and AOI22xp5 alone), and the classic mapper serves such a subset too. Yosys is started with ``TMPDIR=/tmp`` because ABC
-can hang on a long temporary path when ``TERM`` is unset or ``dumb``.
+buffer (INVx1, NAND2xp5 and AOI22xp5 alone), and the classic mapper serves such a subset too.
+
+Yosys is started with ``TMPDIR=/tmp`` because ABC hangs on a long temporary path when ``TERM`` is
+unset. With ``TERM`` unset, the mapping of add4 onto ``tests/cases/mapping_cells.lib`` ended in
+0.35 to 0.73 s in three runs with ``TMPDIR=/tmp``, and had not ended after 60 s with a temporary
+path of 45 characters. ``make map`` sets no time limit of its own.
 
 The netlist is then checked with::
 

@@ -122,7 +122,7 @@ pub struct Entry {
     pub pin_fall: f64,
 }
 
-const ARC_MEASURES: [&str; 17] = [
+const ARC_MEASURES: [&str; 18] = [
     "delay_first",
     "delay_second",
     "slew_first",
@@ -131,15 +131,16 @@ const ARC_MEASURES: [&str; 17] = [
     "supply_charge_second",
     "pin_charge_first",
     "pin_charge_second",
-    "supply_start",
-    "supply_middle",
-    "supply_end",
-    "pin_start",
-    "pin_middle",
-    "pin_end",
-    "out_start",
-    "out_middle",
-    "out_end",
+    "supply_start_first",
+    "supply_start_second",
+    "pin_start_first",
+    "pin_end_first",
+    "pin_start_second",
+    "pin_end_second",
+    "out_start_first",
+    "out_end_first",
+    "out_start_second",
+    "out_end_second",
 ];
 
 /// the output must sit this close to its rail where an edge window ends, so the charge is complete
@@ -167,6 +168,7 @@ pub fn arc_job_refined(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64,
         k: setup.k,
         nodeset: &nodeset,
         single_stage: prepared.single_stage.iter().any(|(output, single)| output == &arc.output && *single),
+        limit_scale: deck::limit_scale(Flavour::of_cell(&prepared.cell.name)?),
         refine,
         corner: &setup.corner,
         thresholds: &setup.thresholds,
@@ -178,12 +180,14 @@ pub fn arc_job_refined(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64,
     let out_initial = if point.positive { 0.0 } else { vdd };
     let rail = |measure: &str, expected: f64| Rail { measure: measure.to_string(), expected, swing: vdd };
     let rails = vec![
-        rail("pin_start", 0.0),
-        rail("pin_middle", vdd),
-        rail("pin_end", 0.0),
-        rail("out_start", out_initial),
-        rail("out_middle", vdd - out_initial),
-        rail("out_end", out_initial),
+        rail("pin_start_first", 0.0),
+        rail("pin_end_first", vdd),
+        rail("pin_start_second", vdd),
+        rail("pin_end_second", 0.0),
+        rail("out_start_first", out_initial),
+        rail("out_end_first", vdd - out_initial),
+        rail("out_start_second", vdd - out_initial),
+        rail("out_end_second", out_initial),
     ];
     let measures: Vec<String> = ARC_MEASURES.iter().map(|m| m.to_string()).collect();
     let name = format!(
@@ -211,16 +215,24 @@ fn value(values: &Values, name: &str, job: &str) -> Result<f64> {
     values.get(name).copied().with_context(|| format!("{job}: measure {name} missing"))
 }
 
-/// The output where each edge window ends against its level in the `.op` of the same input
-/// state. The rail is not the reference, because a leaky cell at low supply and high
+/// The output where each run starts and where its window ends against its level in the `.op`
+/// of the same input state, so each run starts from that operating point and its edge is
+/// complete. The rail is not the reference, because a leaky cell at low supply and high
 /// temperature holds its output off the rail (OAI211xp5_SL at 0.35 V, 125 C sits 2.0 mV above
-/// ground, 0.57 % of the supply).
-pub fn settled(values: &Values, job: &str, vdd: f64, middle_op: f64, end_op: f64) -> Result<()> {
-    for (name, expected) in [("out_middle", middle_op), ("out_end", end_op)] {
+/// ground, 0.57 % of the supply). `low_op` and `high_op` are the output levels with the
+/// switching pin low and high.
+pub fn settled(values: &Values, job: &str, vdd: f64, low_op: f64, high_op: f64) -> Result<()> {
+    let checks = [
+        ("out_start_first", low_op, "where its run starts"),
+        ("out_end_first", high_op, "where its edge window ends"),
+        ("out_start_second", high_op, "where its run starts"),
+        ("out_end_second", low_op, "where its edge window ends"),
+    ];
+    for (name, expected, place) in checks {
         let level = value(values, name, job)?;
         if !((level - expected).abs() <= SETTLE_FRACTION * vdd) {
             bail!(
-                "{job}: output at {level:.5} V where its edge window ends, not settled within {:.1} % of the supply of its .op level {expected:.5} V",
+                "{job}: {name} at {level:.5} V {place}, not settled within {:.1} % of the supply of its .op level {expected:.5} V",
                 SETTLE_FRACTION * 100.0
             );
         }
@@ -243,8 +255,8 @@ pub fn entry(
     let get = |name: &str| value(values, name, job);
 
     let seconds = 1e-12;
-    let first_window = (window.t_fall - window.t_rise) * seconds;
-    let second_window = (window.t_stop - window.t_fall) * seconds;
+    let first_window = window.first_span() * seconds;
+    let second_window = window.second_span() * seconds;
     let load_energy = load_ff * 1e-15 * vdd * vdd;
     // energy from the supply over each window, less leakage of the two settled states
     let leak_first = 0.5 * (leak_low + leak_high) * first_window;
@@ -371,43 +383,39 @@ pub fn pin_states<'a>(arcs: &'a [Arc], entries: &'a [Vec<Vec<Entry>>], pin: &str
     arcs.iter().zip(entries).filter(|(arc, _)| arc.input == pin && arc.output == output).collect()
 }
 
-/// per table entry, the side state with the largest delay, and that state's slew and energy
+/// Per table entry, each table on its own takes the largest value over the side states. A slew
+/// taken from the state with the larger delay jumps where two states' delays cross, and bilinear
+/// lookup between such entries misses by up to 131 % (XNOR2xp5_R input B at 0.35 V, -40 C).
 pub fn default_arc(related_pin: &str, sense: Sense, states: &[(&Arc, &Vec<Vec<Entry>>)], slews: &[f64], loads: &[f64]) -> Result<TimingArc> {
     if states.is_empty() {
         bail!("pin {related_pin} has no sensitising side state");
     }
-    let rows = slews.len();
-    let columns = loads.len();
-    let mut rise = vec![vec![None::<&Entry>; columns]; rows];
-    let mut fall = vec![vec![None::<&Entry>; columns]; rows];
-    for (_, entries) in states {
-        for i in 0..rows {
-            for j in 0..columns {
-                let candidate = &entries[i][j];
-                if rise[i][j].is_none_or(|best: &Entry| candidate.delay_rise > best.delay_rise) {
-                    rise[i][j] = Some(candidate);
-                }
-                if fall[i][j].is_none_or(|best: &Entry| candidate.delay_fall > best.delay_fall) {
-                    fall[i][j] = Some(candidate);
-                }
-            }
+    for (arc, entries) in states {
+        if entries.len() != slews.len() || entries.iter().any(|row| row.len() != loads.len()) {
+            bail!("pin {related_pin}, side {}: table is not {} by {}", deck::side_label(&arc.side), slews.len(), loads.len());
         }
     }
-    let table = |picked: &Vec<Vec<Option<&Entry>>>, field: fn(&Entry) -> f64| Table {
+    let largest = |field: fn(&Entry) -> f64| Table {
         index_1: slews.to_vec(),
         index_2: loads.to_vec(),
-        values: picked.iter().map(|row| row.iter().map(|e| field(e.unwrap())).collect()).collect(),
+        values: (0..slews.len())
+            .map(|i| {
+                (0..loads.len())
+                    .map(|j| states.iter().map(|(_, entries)| field(&entries[i][j])).fold(f64::NEG_INFINITY, f64::max))
+                    .collect()
+            })
+            .collect(),
     };
     Ok(TimingArc {
         related_pin: related_pin.to_string(),
         side: None,
         sense,
-        cell_rise: table(&rise, |e| e.delay_rise),
-        cell_fall: table(&fall, |e| e.delay_fall),
-        rise_transition: table(&rise, |e| e.slew_rise),
-        fall_transition: table(&fall, |e| e.slew_fall),
-        rise_power: table(&rise, |e| e.energy_rise),
-        fall_power: table(&fall, |e| e.energy_fall),
+        cell_rise: largest(|e| e.delay_rise),
+        cell_fall: largest(|e| e.delay_fall),
+        rise_transition: largest(|e| e.slew_rise),
+        fall_transition: largest(|e| e.slew_fall),
+        rise_power: largest(|e| e.energy_rise),
+        fall_power: largest(|e| e.energy_fall),
     })
 }
 
@@ -493,7 +501,7 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
             for (j, &load) in prepared.loads.iter().enumerate() {
                 let k = a * per_arc + i * prepared.loads.len() + j;
                 let positive = arc.sense == Sense::PositiveUnate;
-                settled(&values[k], &jobs[k].name, vdd, level_high, level_low)?;
+                settled(&values[k], &jobs[k].name, vdd, level_low, level_high)?;
                 row.push(entry(&values[k], &jobs[k].name, positive, load, vdd, &windows[k], leak_low, leak_high)?);
             }
             rows.push(row);
@@ -595,10 +603,11 @@ mod tests {
     use super::*;
 
     fn window() -> Window {
-        Window { t_rise: 20.0, ramp: 25.0, t_fall: 1020.0, t_stop: 2020.0, t_max: 1.0, pieces: 16 }
+        Window { t_edge: 20.0, ramp: 25.0, fall_ramp: 25.0, t_stop_first: 1020.0, t_stop_second: 1020.0, t_max: 1.0, pieces: 16 }
     }
 
-    fn values(out_middle: f64, out_end: f64) -> Values {
+    /// a run whose output sits at `out_high` with the input high and at `out_low` with it low
+    fn values(out_high: f64, out_low: f64) -> Values {
         let mut v = Values::new();
         for (name, value) in [
             ("delay_first", 10e-12),
@@ -609,8 +618,10 @@ mod tests {
             ("supply_charge_second", -2.0e-15),
             ("pin_charge_first", -0.35e-15),
             ("pin_charge_second", 0.42e-15),
-            ("out_middle", out_middle),
-            ("out_end", out_end),
+            ("out_start_first", out_low),
+            ("out_end_first", out_high),
+            ("out_start_second", out_high),
+            ("out_end_second", out_low),
         ] {
             v.insert(name.to_string(), value);
         }
@@ -647,19 +658,31 @@ mod tests {
     #[test]
     fn settle_limit_around_the_op_level() {
         let band = SETTLE_FRACTION * 0.7;
-        assert!(settled(&values(0.0, 0.7 - 0.99 * band), "test", 0.7, 0.0, 0.7).is_ok());
-        let error = settled(&values(0.0, 0.7 - 1.01 * band), "test", 0.7, 0.0, 0.7).unwrap_err();
+        assert!(settled(&values(0.0, 0.7 - 0.99 * band), "test", 0.7, 0.7, 0.0).is_ok());
+        let error = settled(&values(0.0, 0.7 - 1.01 * band), "test", 0.7, 0.7, 0.0).unwrap_err();
         assert!(error.to_string().contains("not settled"));
-        assert!(settled(&values(1.01 * band, 0.7), "test", 0.7, 0.0, 0.7).is_err());
+        assert!(settled(&values(1.01 * band, 0.7), "test", 0.7, 0.7, 0.0).is_err());
 
         // an output held 2 mV off ground by leakage is settled at its .op level, not at the rail
-        assert!(settled(&values(0.002, 0.7), "test", 0.7, 0.002, 0.7).is_ok());
-        assert!(settled(&values(0.002 + 1.01 * band, 0.7), "test", 0.7, 0.002, 0.7).is_err());
-        assert!(settled(&values(0.002 - 1.01 * band, 0.7), "test", 0.7, 0.002, 0.7).is_err());
-        assert!(settled(&values(f64::NAN, 0.7), "test", 0.7, 0.0, 0.7).is_err());
-        let mut v = values(0.0, 0.7);
-        v.remove("out_end");
-        assert!(settled(&v, "test", 0.7, 0.0, 0.7).is_err());
+        assert!(settled(&values(0.002, 0.7), "test", 0.7, 0.7, 0.002).is_ok());
+        assert!(settled(&values(0.002 + 1.01 * band, 0.7), "test", 0.7, 0.7, 0.002).is_err());
+        assert!(settled(&values(0.002 - 1.01 * band, 0.7), "test", 0.7, 0.7, 0.002).is_err());
+        assert!(settled(&values(f64::NAN, 0.7), "test", 0.7, 0.7, 0.0).is_err());
+
+        // each run's start and end on its own, a low and a high level in both orders
+        for (low, high) in [(0.7, 0.0), (0.0, 0.7)] {
+            assert!(settled(&values(high, low), "test", 0.7, low, high).is_ok());
+            for name in ["out_start_first", "out_end_first", "out_start_second", "out_end_second"] {
+                let mut v = values(high, low);
+                *v.get_mut(name).unwrap() += 1.01 * band * if v[name] > 0.35 { -1.0 } else { 1.0 };
+                let error = settled(&v, "test", 0.7, low, high).unwrap_err().to_string();
+                assert!(error.contains(name), "{error}");
+                v.remove(name);
+                assert!(settled(&v, "test", 0.7, low, high).is_err());
+            }
+            // levels swapped: each run started in the other state
+            assert!(settled(&values(low, high), "test", 0.7, low, high).is_err());
+        }
     }
 
     #[test]
@@ -704,13 +727,30 @@ mod tests {
             let d = default_arc("A", Sense::NegativeUnate, &states, &[5.0], &[1.0, 2.0]).unwrap();
             assert_eq!(d.cell_rise.values, vec![vec![30.0, 9.0]]);
             assert_eq!(d.cell_fall.values, vec![vec![40.0, 10.0]]);
-            // slew and energy come from the state that sets the delay
-            assert_eq!(d.rise_transition.values, vec![vec![5.0, 8.0]]);
-            assert_eq!(d.fall_transition.values, vec![vec![8.0, 7.0]]);
-            assert_eq!(d.rise_power.values, vec![vec![50.0, 80.0]]);
+            // the slowest state in delay is not the slowest in slew at either entry
+            assert_eq!(d.rise_transition.values, vec![vec![7.0, 8.0]]);
+            assert_eq!(d.fall_transition.values, vec![vec![8.0, 9.0]]);
+            assert_eq!(d.rise_power.values, vec![vec![70.0, 80.0]]);
             assert!(d.side.is_none());
         }
         assert!(default_arc("A", Sense::NegativeUnate, &[], &[5.0], &[1.0]).is_err());
+        let short = vec![vec![flat(1.0, 1.0, 1.0)]];
+        assert!(default_arc("A", Sense::NegativeUnate, &[(&a, &short)], &[5.0], &[1.0, 2.0]).is_err());
+    }
+
+    // XNOR2xp5_R input B at 0.35 V, -40 C: the states fall in 6225 and 6265 ps with
+    // transitions of 2134 and 592 ps, so the slower delay carries the faster transition
+    #[test]
+    fn default_transition_is_its_own_envelope() {
+        let entry = |delay: f64, slew: f64| Entry { delay_fall: delay, slew_fall: slew, ..flat(1.0, delay, 1.0) };
+        let first = vec![vec![entry(6225.0, 2134.0), entry(6300.0, 2200.0)]];
+        let second = vec![vec![entry(6265.0, 592.0), entry(6200.0, 600.0)]];
+        let (a, b) = (arc(false), arc(true));
+        for states in [vec![(&a, &first), (&b, &second)], vec![(&b, &second), (&a, &first)]] {
+            let d = default_arc("B", Sense::NonUnate, &states, &[5.0], &[1.0, 2.0]).unwrap();
+            assert_eq!(d.cell_fall.values, vec![vec![6265.0, 6300.0]]);
+            assert_eq!(d.fall_transition.values, vec![vec![2134.0, 2200.0]]);
+        }
     }
 
     #[test]

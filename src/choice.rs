@@ -637,10 +637,9 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                         if *default {
                             choice.default_misses += 1;
                         }
-                        // A default transition is the slowest state's, so it jumps where two
-                        // states' delays cross (XNOR2xp5_R input B at 0.35 V, -40 C: fall delays
-                        // 6225 and 6265 ps, transitions 2134 and 592 ps), and no breakpoint cures
-                        // that. Where the slowest state holds, it is that state's table, judged above.
+                        // Default transitions are counted but choose no split. Each is the envelope
+                        // of its states' transitions, judged above state by state, and the points
+                        // that its own misses need are left to the second insertion round.
                         if !chooses_split(*default, q) {
                             choice.default_transition_misses += 1;
                             continue;
@@ -870,9 +869,9 @@ mod tests {
         assert!((cell_rise.ratio - 2.25 / 2.01).abs() < 1e-9);
         // no curvature on a two-point axis, so the load split takes it all
         assert_eq!(cell_rise.split, (false, true));
-        // the transition follows the state that sets the delay, at the grid and at the centre
-        assert!((forward[2][0].measured - 50.25).abs() < 1e-9);
-        assert!((forward[2][0].interpolated - (54.0 + 57.0 + 49.0 + 48.5) / 4.0).abs() < 1e-9);
+        // the transition is its own envelope, at the grid and at the centre
+        assert!((forward[2][0].measured - 53.0625).abs() < 1e-9);
+        assert!((forward[2][0].interpolated - (54.0 + 57.0 + 51.75 + 51.0) / 4.0).abs() < 1e-9);
 
         let reversed = judge_default(&[runs[1].clone(), runs[0].clone()], &[arcs[1].clone(), arcs[0].clone()]);
         assert_eq!(forward, reversed);

@@ -2,7 +2,7 @@ use std::path::Path;
 
 use anyhow::{Result, bail};
 
-use crate::kit::{Corner, format_number};
+use crate::kit::{Corner, Flavour, format_number};
 use crate::netlist::Device;
 
 const ARC_TEMPLATE: &str = include_str!("../templates/arc.sp");
@@ -102,6 +102,8 @@ pub struct ArcPoint<'a> {
     pub nodeset: &'a str,
     /// every transistor of the output's group is gated by an input
     pub single_stage: bool,
+    /// multiple of the time-step rule that the cell's flavour takes
+    pub limit_scale: f64,
     /// halvings of the time-step rule, 0 as characterised
     pub refine: u32,
     pub corner: &'a Corner,
@@ -124,16 +126,31 @@ pub fn nodeset(levels: &[(String, bool)], ports: &[String], vdd: f64) -> String 
         .join("\n")
 }
 
-/// edge times of an arc deck, in ps
+/// edge times of the two runs of an arc deck, in ps
 #[derive(Clone, Debug, PartialEq)]
 pub struct Window {
-    pub t_rise: f64,
+    /// start of the input ramp in either run
+    pub t_edge: f64,
     pub ramp: f64,
-    pub t_fall: f64,
-    pub t_stop: f64,
+    pub fall_ramp: f64,
+    /// end of the measured window of the run whose input rises
+    pub t_stop_first: f64,
+    /// the same for the run whose input falls
+    pub t_stop_second: f64,
     pub t_max: f64,
     /// straight pieces of each ramp
     pub pieces: u32,
+}
+
+impl Window {
+    /// measured span of the run whose input rises
+    pub fn first_span(&self) -> f64 {
+        self.t_stop_first - self.t_edge
+    }
+
+    pub fn second_span(&self) -> f64 {
+        self.t_stop_second - self.t_edge
+    }
 }
 
 /// Output edge time expected at a corner whose slew factor is k: the reference estimate of the
@@ -158,6 +175,19 @@ pub fn time_step_ps(edge_ps: f64, ramp_ps: f64, single_stage: bool) -> f64 {
     limit.max(0.2)
 }
 
+/// Multiple of the time-step rule per flavour. The R cells take twice the rule: on sixteen decks
+/// of AOI22xp5_R, XNOR2xp5_R and BUFx12_R at the reference corner and at 0.35 V, -40 C, twice the
+/// rule moved no delay or slew by more than 0.82 of the halving bound against a limit eight times
+/// tighter, where four times moved a slew by 0.61 %. The L and SL cells keep the rule, because
+/// twice the rule moved the rise slew of A2O1A1Ixp33_L at 0.35 V, -40 C, 1494 ps and 17.28 fF by
+/// 1.75 of the bound.
+pub fn limit_scale(flavour: Flavour) -> f64 {
+    match flavour {
+        Flavour::R => 2.0,
+        Flavour::L | Flavour::SL => 1.0,
+    }
+}
+
 /// Straight pieces of each input ramp. KLU lost every step inside the ramp at an inner node of
 /// the stack when a step spanned a quarter of the ramp (OAI211xp5_R and A2O1A1Ixp33_R at 0.90 V,
 /// -40 C, 10 ps) or an eighth (input C of OAI211xp5_R at 0.70 V, 40 ps, 23.04 fF). A breakpoint
@@ -165,18 +195,19 @@ pub fn time_step_ps(edge_ps: f64, ramp_ps: f64, single_stage: bool) -> f64 {
 /// short ramp into a large load would otherwise set the limit of the whole run.
 pub const RAMP_PIECES: u32 = 16;
 
-/// the run goes on two limits and a seventh past the last measure
-pub fn end_time(window: &Window) -> f64 {
-    window.t_stop + (2.0 + 1.0 / 7.0) * window.t_max
+/// a run goes on two limits and a seventh past its last measure
+pub fn end_time(window: &Window, t_stop: f64) -> f64 {
+    t_stop + (2.0 + 1.0 / 7.0) * window.t_max
 }
 
-/// three times the steps that the limit alone forces, and room for the edges
+/// three times the steps that the limit alone forces on the longer run, and room for the edge
 pub fn max_steps(window: &Window) -> u64 {
-    (3.0 * window.t_stop / window.t_max) as u64 + 5000
+    (3.0 * window.t_stop_first.max(window.t_stop_second) / window.t_max) as u64 + 5000
 }
 
 pub fn window(point: &ArcPoint) -> Window {
     let ramp = point.thresholds.ramp_ps(point.slew_ps, true);
+    let fall_ramp = point.thresholds.ramp_ps(point.slew_ps, false);
     let edge = edge_estimate_ps(point.slew_ps, point.load_ff, point.load_scale_ff, point.k, point.single_stage);
     let finer = f64::from(1u32 << point.refine);
     // A breakpoint or run end that ngspice reaches after a whole number of limits from another
@@ -185,33 +216,54 @@ pub fn window(point: &ArcPoint) -> Window {
     // piece no longer than the limit, as where a sixteenth of the ramp sets it, is crossed by the
     // short steps that ngspice takes after every breakpoint.
     let seventh = 1.0 / 7.0;
-    let first = time_step_ps(edge, ramp, point.single_stage) / finer;
+    let first = time_step_ps(edge, ramp, point.single_stage) * point.limit_scale / finer;
     let piece = ramp / (f64::from(RAMP_PIECES) * finer);
     let t_max = if piece > first { piece / ((piece / first).ceil() + seventh) } else { first };
     let t_max = (t_max * 1e7).round() / 1e7;
     let off_grid = |span: f64| ((span / t_max).ceil() + seventh) * t_max;
     // buffers add an inner stage's delay that no load term sees
     let quiet = 3.0 * edge + 70.0 * point.k;
-    let t_rise = off_grid(20.0);
-    let t_fall = t_rise + ramp + off_grid(quiet);
-    let t_stop = t_fall + point.thresholds.ramp_ps(point.slew_ps, false) + off_grid(quiet);
-    Window { t_rise, ramp, t_fall, t_stop, t_max, pieces: RAMP_PIECES << point.refine }
+    let t_edge = off_grid(20.0);
+    Window {
+        t_edge,
+        ramp,
+        fall_ramp,
+        t_stop_first: t_edge + ramp + off_grid(quiet),
+        t_stop_second: t_edge + fall_ramp + off_grid(quiet),
+        t_max,
+        pieces: RAMP_PIECES << point.refine,
+    }
 }
 
-/// the input source: low, a rise in straight pieces, high, a fall in straight pieces, low
-fn input_pwl(window: &Window, fall_ramp: f64, vdd: f64) -> String {
-    let mut points = vec!["0 0".to_string(), format!("{}p 0", ps(window.t_rise))];
-    let pieces = window.pieces;
-    for i in 1..=pieces {
-        let part = f64::from(i) / f64::from(pieces);
-        points.push(format!("{}p {}", ps(window.t_rise + part * window.ramp), volts(vdd * part)));
+/// input times and levels of one run: the state before the edge, a ramp in straight pieces, the
+/// state after
+fn input_points(window: &Window, rising: bool, vdd: f64) -> Vec<(f64, f64)> {
+    let ramp = if rising { window.ramp } else { window.fall_ramp };
+    let level = |part: f64| if rising { vdd * part } else { vdd * (1.0 - part) };
+    let mut points = vec![(0.0, level(0.0)), (window.t_edge, level(0.0))];
+    for i in 1..=window.pieces {
+        let part = f64::from(i) / f64::from(window.pieces);
+        points.push((window.t_edge + part * ramp, level(part)));
     }
-    points.push(format!("{}p {}", ps(window.t_fall), volts(vdd)));
-    for i in 1..=pieces {
-        let part = f64::from(i) / f64::from(pieces);
-        points.push(format!("{}p {}", ps(window.t_fall + part * fall_ramp), volts(vdd * (1.0 - part))));
-    }
-    points.join(" ")
+    points
+}
+
+/// the rising input as a pwl source
+fn input_pwl(window: &Window, vdd: f64) -> String {
+    input_points(window, true, vdd)
+        .iter()
+        .map(|(time, level)| if *time == 0.0 { format!("0 {}", volts(*level)) } else { format!("{}p {}", ps(*time), volts(*level)) })
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// the falling input as the vector that `alter` gives the pwl source, times in seconds
+fn input_vector(window: &Window, vdd: f64) -> String {
+    input_points(window, false, vdd)
+        .iter()
+        .map(|(time, level)| if *time == 0.0 { format!("0 {}", volts(*level)) } else { format!("{}e-12 {}", ps(*time), volts(*level)) })
+        .collect::<Vec<_>>()
+        .join(" ")
 }
 
 pub fn side_label(side: &[(String, bool)]) -> String {
@@ -228,7 +280,6 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
     let vdd = point.corner.vdd;
     let th = point.thresholds;
     let w = window(point);
-    let fall_ramp = th.ramp_ps(point.slew_ps, false);
 
     let (out_first, out_second) = if point.positive { ("rise", "fall") } else { ("fall", "rise") };
     let out_level = |edge: &str| if edge == "rise" { th.output_rise } else { th.output_fall };
@@ -261,15 +312,17 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
             ("model", point.model.display().to_string()),
             ("corner_part", corner_part(vdd, point.corner.temp, point.options)),
             ("side_sources", side_sources),
-            ("t_rise", ps(w.t_rise)),
-            ("input", input_pwl(&w, fall_ramp, vdd)),
-            ("t_fall", ps(w.t_fall)),
+            ("t_edge", ps(w.t_edge)),
+            ("input_rise", input_pwl(&w, vdd)),
+            ("input_fall", input_vector(&w, vdd)),
             ("nodeset", point.nodeset.to_string()),
             ("ports", point.ports.join(" ")),
             ("output", point.output.to_string()),
             ("t_step", limit(w.t_max)),
-            ("t_stop", ps(w.t_stop)),
-            ("t_end", ps(end_time(&w))),
+            ("t_stop_first", ps(w.t_stop_first)),
+            ("t_stop_second", ps(w.t_stop_second)),
+            ("t_end_first", ps(end_time(&w, w.t_stop_first))),
+            ("t_end_second", ps(end_time(&w, w.t_stop_second))),
             ("max_steps", max_steps(&w).to_string()),
             ("t_max", limit(w.t_max)),
             ("in_first_v", volts(vdd * th.input_rise)),
@@ -433,6 +486,7 @@ mod tests {
             corner: &corner,
             thresholds: &th,
             model: Path::new("/models/7nm_TT.pm"),
+            limit_scale: 1.0,
             refine: 0,
             options: None,
         };
@@ -442,7 +496,22 @@ mod tests {
         assert!(text.contains("vB B 0 0.700000"));
         assert!(text.contains("xdut VSS VDD A B Y NAND2xp5_ASAP7_75t_R"));
         assert!(text.contains("cload Y 0 1.44f\n.nodeset v(xdut.n1)=0.700000\n"));
-        assert!(w.t_fall > w.t_rise + w.ramp && w.t_stop > w.t_fall + w.ramp);
+        assert!(w.t_stop_first > w.t_edge + w.ramp && w.t_stop_second > w.t_edge + w.fall_ramp);
+        // the second run starts high and falls, from its own operating point
+        let alter = text.lines().find(|line| line.starts_with("alter @vin[pwl] = [ 0 0.700000 ")).unwrap();
+        assert!(alter.ends_with(" 0.000000 ]"), "{alter}");
+        let runs: Vec<&str> = text.lines().filter(|line| line.starts_with("tran ")).collect();
+        assert_eq!(runs.len(), 2);
+        let (first, alter_at, second) = (
+            text.find(runs[0]).unwrap(),
+            text.find("alter @vin").unwrap(),
+            text.rfind(runs[1]).unwrap(),
+        );
+        assert!(first < alter_at && alter_at < second);
+        assert!(text.find("meas tran delay_first").unwrap() < alter_at);
+        assert!(text.find("meas tran delay_second").unwrap() > second);
+        // ngspice's CPU time and time points of both runs, for the cost study
+        assert!(text.contains("\nrusage time\nrusage tranpoints\n"));
         let positive = ArcPoint { positive: true, ..point };
         let (text, _) = arc_deck(&positive).unwrap();
         assert!(text.contains("targ v(Y) val=0.350000 rise=1\n"));
@@ -476,6 +545,7 @@ mod tests {
             k,
             nodeset: "",
             single_stage: true,
+            limit_scale: 1.0,
             refine,
             corner,
             thresholds: th,
@@ -500,32 +570,31 @@ mod tests {
             (0.7, 1.0, 1280.0, 0.72, false),
             (0.7, 1.0, 5.0, 46.08, false),
         ];
-        for (vdd, k, slew, load, single_stage) in cases {
+        for ((vdd, k, slew, load, single_stage), limit_scale) in cases.into_iter().flat_map(|case| [(case, 1.0), (case, 2.0)]) {
             for refine in [0, 1] {
                 let corner = Corner::new(Process::TT, vdd, -40.0).unwrap();
-                let point = ArcPoint { single_stage, ..inverter_point(&ports, &corner, &th, slew, load, k, refine) };
+                let point = ArcPoint { single_stage, limit_scale, ..inverter_point(&ports, &corner, &th, slew, load, k, refine) };
                 let w = window(&point);
-                let fall_ramp = th.ramp_ps(slew, false);
 
-                // each breakpoint against the one before it
-                let mut breakpoints = vec![0.0, w.t_rise];
-                breakpoints.extend((1..=w.pieces).map(|i| w.t_rise + w.ramp * f64::from(i) / f64::from(w.pieces)));
-                breakpoints.push(w.t_fall);
-                breakpoints.extend((1..=w.pieces).map(|i| w.t_fall + fall_ramp * f64::from(i) / f64::from(w.pieces)));
-                breakpoints.push(end_time(&w));
-                let printed: Vec<f64> = breakpoints.iter().map(|t| ps(*t).parse().unwrap()).collect();
-                let t_max: f64 = limit(w.t_max).parse().unwrap();
-                for pair in printed.windows(2) {
-                    // a piece of up to one limit, within the rounding of its times
-                    let steps = 2.0 * (pair[1] - pair[0]) / t_max;
-                    if steps < 2.0 * 1.001 {
-                        continue;
+                // each breakpoint of either run against the one before it
+                for (ramp, t_stop) in [(w.ramp, w.t_stop_first), (w.fall_ramp, w.t_stop_second)] {
+                    let mut breakpoints = vec![0.0, w.t_edge];
+                    breakpoints.extend((1..=w.pieces).map(|i| w.t_edge + ramp * f64::from(i) / f64::from(w.pieces)));
+                    breakpoints.push(end_time(&w, t_stop));
+                    let printed: Vec<f64> = breakpoints.iter().map(|t| ps(*t).parse().unwrap()).collect();
+                    let t_max: f64 = limit(w.t_max).parse().unwrap();
+                    for pair in printed.windows(2) {
+                        // a piece of up to one limit, within the rounding of its times
+                        let steps = 2.0 * (pair[1] - pair[0]) / t_max;
+                        if steps < 2.0 * 1.001 {
+                            continue;
+                        }
+                        let off = (steps - steps.round()).abs();
+                        assert!(off > 0.1, "{} ps and {} ps are {} limits of {} ps apart", pair[0], pair[1], steps / 2.0, w.t_max);
                     }
-                    let off = (steps - steps.round()).abs();
-                    assert!(off > 0.1, "{} ps and {} ps are {} limits of {} ps apart", pair[0], pair[1], steps / 2.0, w.t_max);
                 }
                 assert_eq!(w.pieces, 16 << refine);
-                let rule = time_step_ps(edge_estimate_ps(slew, load, 0.72, k, single_stage), w.ramp, single_stage) / f64::from(1u32 << refine);
+                let rule = time_step_ps(edge_estimate_ps(slew, load, 0.72, k, single_stage), w.ramp, single_stage) * limit_scale / f64::from(1u32 << refine);
                 assert!(w.t_max <= rule + 1e-7, "limit {} over the rule {rule}", w.t_max);
             }
         }
@@ -544,6 +613,12 @@ mod tests {
         let behind = window(&ArcPoint { single_stage: false, ..point });
         assert!((behind.t_max - behind.ramp / 16.0).abs() < 1e-7);
 
+        // the R flavour's twice the rule
+        assert_eq!((limit_scale(Flavour::R), limit_scale(Flavour::L), limit_scale(Flavour::SL)), (2.0, 1.0, 1.0));
+        let point = inverter_point(&ports, &corner, &th, 5.0, 46.08, 1.0, 0);
+        let doubled = window(&ArcPoint { limit_scale: 2.0, ..point });
+        assert!((doubled.t_max - 2.0 * edge / 60.0).abs() < 1e-7);
+
         // a long ramp: whole pieces of the limit and a seventh
         let w = window(&inverter_point(&ports, &corner, &th, 1280.0, 0.72, 1.0, 0));
         let piece = w.ramp / 16.0;
@@ -555,11 +630,14 @@ mod tests {
 
     #[test]
     fn input_rises_and_falls_in_straight_pieces() {
-        let w = Window { t_rise: 20.0, ramp: 16.0, t_fall: 100.0, t_stop: 200.0, t_max: 1.0, pieces: 4 };
-        let text = input_pwl(&w, 8.0, 0.7);
+        let w = Window { t_edge: 20.0, ramp: 16.0, fall_ramp: 8.0, t_stop_first: 100.0, t_stop_second: 90.0, t_max: 1.0, pieces: 4 };
         assert_eq!(
-            text,
-            "0 0 20.0000p 0 24.0000p 0.175000 28.0000p 0.350000 32.0000p 0.525000 36.0000p 0.700000 100.0000p 0.700000 102.0000p 0.525000 104.0000p 0.350000 106.0000p 0.175000 108.0000p 0.000000"
+            input_pwl(&w, 0.7),
+            "0 0.000000 20.0000p 0.000000 24.0000p 0.175000 28.0000p 0.350000 32.0000p 0.525000 36.0000p 0.700000"
+        );
+        assert_eq!(
+            input_vector(&w, 0.7),
+            "0 0.700000 20.0000e-12 0.700000 22.0000e-12 0.525000 24.0000e-12 0.350000 26.0000e-12 0.175000 28.0000e-12 0.000000"
         );
     }
 

@@ -127,6 +127,11 @@ enum GridStage {
     Check {
         #[command(flatten)]
         on: GridOn,
+        /// one corner's supply instead of the three grid corners, with --temp
+        #[arg(long, requires = "temp")]
+        vdd: Option<f64>,
+        #[arg(long, allow_negative_numbers = true, requires = "vdd")]
+        temp: Option<f64>,
     },
     /// breakpoints where bilinear interpolation at a table centre misses ngspice
     Insert {
@@ -217,9 +222,12 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", choice::k_table(&rows));
             write_atomic(&on.grid, &grid.text()?)
         }
-        Command::Grid { stage: GridStage::Check { on } } => {
+        Command::Grid { stage: GridStage::Check { on, vdd, temp } } => {
             let mut grid = Grid::load(&on.grid)?;
-            let corners = choice::grid_corners()?;
+            let corners = match (vdd, temp) {
+                (Some(vdd), Some(temp)) => vec![Corner::new(Process::TT, vdd, temp)?],
+                _ => choice::grid_corners()?,
+            };
             let choices = choice::insert(&mut grid, &resolve_cells(&on.cells)?, &corners, 1, false, &on.runs, jobs_or_cores(on.jobs))?;
             print!("{}", choice::insert_table(&choices, &corners));
             let misses: usize = choices.iter().map(|c| c.misses).sum();
@@ -404,7 +412,7 @@ fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Pa
             .filter(|&i| outcome[i].is_ok())
             .map(|i| batch.list[i].clone())
             .collect();
-        let cpu = analysis_seconds(&passed, &folder)?;
+        let (cpu, _) = analysis_cost(&passed, &folder)?;
         println!(
             "| {} | {} | {} | {} | {op_failed} | {} | {} | {:.3} |",
             batch.cell,
@@ -429,9 +437,9 @@ fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Pa
 /// The grid of every cell as `shard lib` runs it, from the run cache where it was run before.
 /// The CPU time is ngspice's own analysis time, taken when each run was made.
 fn study_cost(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -> Result<()> {
-    println!("| cell | corner | arc states | entries per state | transients | CPU s per transient |");
-    println!("|---|---|---|---|---|---|");
-    let (mut states, mut transients, mut seconds) = (0, 0, 0.0);
+    println!("| cell | corner | arc states | entries per state | transients | time points per transient | CPU s per transient |");
+    println!("|---|---|---|---|---|---|---|");
+    let (mut states, mut transients, mut seconds, mut all_points) = (0, 0, 0.0, 0);
     for (flavour, names) in flavour_of_all(cells)? {
         let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
         for name in &names {
@@ -441,43 +449,62 @@ fn study_cost(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -> Re
             if let Some(error) = results.into_iter().find_map(|r| r.err()) {
                 bail!("{name}: {error:#}");
             }
-            let cpu = analysis_seconds(&list, runs)?;
+            let (cpu, points) = analysis_cost(&list, runs)?;
             let entries = prepared.slews.len() * prepared.loads.len();
             println!(
-                "| {name} | {} | {} | {entries} | {} | {:.3} |",
+                "| {name} | {} | {} | {entries} | {} | {:.0} | {:.3} |",
                 corner.name(),
                 prepared.arcs.len(),
                 list.len(),
+                points as f64 / list.len() as f64,
                 cpu / list.len() as f64
             );
             states += prepared.arcs.len();
             transients += list.len();
             seconds += cpu;
+            all_points += points;
         }
     }
     println!(
-        "| all | {} | {states} | {:.1} | {transients} | {:.3} |",
+        "| all | {} | {states} | {:.1} | {transients} | {:.0} | {:.3} |",
         corner.name(),
         transients as f64 / states.max(1) as f64,
+        all_points as f64 / transients.max(1) as f64,
         seconds / transients.max(1) as f64
     );
     Ok(())
 }
 
-/// ngspice's own analysis time of each run, summed; a run without it is an error
-fn analysis_seconds(jobs: &[ngspice::Job], root: &Path) -> Result<f64> {
+/// ngspice's own analysis time and time points of each run, summed; a run without either is an
+/// error. A deck of two runs prints its data rows once for each.
+fn analysis_cost(jobs: &[ngspice::Job], root: &Path) -> Result<(f64, u64)> {
     let version = ngspice::version()?;
-    let mut total = 0.0;
+    let (mut seconds, mut points) = (0.0, 0);
     for job in jobs {
         let output = root.join(ngspice::key(job, &version)?).join("ngspice.out");
-        let text = kit::read_text(&output)?;
-        let seconds = text
-            .lines()
-            .find_map(|line| line.strip_prefix("Total analysis time (seconds) ="))
-            .with_context(|| format!("{} has no analysis time", output.display()))?;
-        total += seconds.trim().parse::<f64>().with_context(|| format!("{}: analysis time '{seconds}'", output.display()))?;
+        let (run_seconds, run_points) = run_cost(&kit::read_text(&output)?).with_context(|| output.display().to_string())?;
+        seconds += run_seconds;
+        points += run_points;
     }
-    Ok(total)
+    Ok((seconds, points))
+}
+
+fn run_cost(text: &str) -> Result<(f64, u64)> {
+    let seconds = text
+        .lines()
+        .find_map(|line| line.strip_prefix("Total analysis time (seconds) ="))
+        .context("no analysis time")?;
+    let seconds = seconds.trim().parse::<f64>().with_context(|| format!("analysis time '{seconds}'"))?;
+    let mut points = 0;
+    let mut runs = 0;
+    for rows in text.lines().filter_map(|line| line.strip_prefix("No. of Data Rows :")) {
+        points += rows.trim().parse::<u64>().with_context(|| format!("data rows '{rows}'"))?;
+        runs += 1;
+    }
+    if runs == 0 {
+        bail!("no data rows");
+    }
+    Ok((seconds, points))
 }
 
 /// Bound on the change of any delay or slew when the time-step limit is halved: 0.2 % or
@@ -610,10 +637,20 @@ mod tests {
     #[test]
     fn cell_lists() {
         assert_eq!(resolve_cells("A_ASAP7_75t_R, B_ASAP7_75t_L").unwrap(), vec!["A_ASAP7_75t_R", "B_ASAP7_75t_L"]);
-        assert_eq!(resolve_cells("tests/cases/ci_cells.txt").unwrap().len(), 11);
+        assert_eq!(resolve_cells("tests/cases/ci_cells.txt").unwrap().len(), 7);
         assert!(resolve_cells("tests/cases/nokit.txt").is_err());
         assert!(resolve_cells(" , ").is_err());
         assert!(resolve_cells("nokit*").is_err());
+    }
+
+    #[test]
+    fn run_cost_counts_both_runs() {
+        let text = "No. of Data Rows : 548\nx = 1\nNo. of Data Rows : 500\nTotal analysis time (seconds) = 0.110402\n";
+        assert_eq!(run_cost(text).unwrap(), (0.110402, 1048));
+        assert_eq!(run_cost("No. of Data Rows : 1044\nTotal analysis time (seconds) = 0.09\n").unwrap(), (0.09, 1044));
+        assert!(run_cost("Total analysis time (seconds) = 0.1\n").is_err());
+        assert!(run_cost("No. of Data Rows : 548\n").is_err());
+        assert!(run_cost("No. of Data Rows : many\nTotal analysis time (seconds) = 0.1\n").is_err());
     }
 
     fn measured(delay_ps: f64) -> ngspice::Values {

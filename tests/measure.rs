@@ -67,7 +67,7 @@ fn leakage_agrees_with_a_transient() {
     let version = ngspice::version().unwrap();
     for arc in &prepared.arcs {
         let (job, _) = characterise::arc_job(&setup, &prepared, arc, prepared.slews[0], prepared.loads[0]).unwrap();
-        let transient = -ngspice::run(&job, &setup.runs, &version).unwrap()["supply_start"];
+        let transient = -ngspice::run(&job, &setup.runs, &version).unwrap()["supply_start_first"];
         let mut state = arc.side.clone();
         state.push((arc.input.clone(), false));
         let state: Vec<(String, bool)> = prepared

@@ -2,7 +2,7 @@
 
 SHARD (Supply and Heat Alternate-corner Re-characterisation of Delay) re-characterises ASAP7 standard cells at supplies and temperatures that the kit's NLDM libraries do not carry. One Rust binary, `shard`, reads a cell's extracted netlist from the kit, finds its function and timing arcs, writes ngspice decks from the templates in `templates/`, runs them in batch mode and writes Liberty whose every number comes from those runs. Thresholds, slew derate and units are read from the kit's shipped Liberty header. The index breakpoints come from the committed grid in `models/asap7_grid.toml`: the shipped breakpoints of each cell, the slew axis extended past 320 ps, points inserted where bilinear interpolation missed ngspice, and the slew axis scaled at each corner by the flavour's slew factor k(V, T).
 
-This release characterises the whole cell set on that grid (AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5, each in the R, L and SL flavours) at the reference corner, TT models, 0.70 V and 25 C. CI builds and signs off the R flavour of all eleven; the 33 cells are signed off with `signoff/shard-full.toml` in a session, and the last run's summary is in `reports/`. What is not built yet is listed in `signoff/pending`.
+This release characterises the whole cell set on that grid (AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5, each in the R, L and SL flavours) at the reference corner, TT models, 0.70 V and 25 C. CI builds and signs off seven R cells (`tests/cases/ci_cells.txt`: INVx1, NAND2xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2 and BUFx8), which hold every kind of arc that CI must show; the 33 cells are signed off with `signoff/shard-full.toml` in a session, and the last run's summary is in `reports/`. What is not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -18,7 +18,7 @@ The library, the tests, the Yosys mapping, the time-step check and the sign-off 
 
 `.ci/run` runs `make check` on a fresh clone and prints `signoff/pending`.
 
-Two more sign-off configurations are run in a session, not in CI, and their summaries are kept in `reports/`: `signoff/shard-full.toml` judges all 33 cells at the reference corner (`make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` first), and `signoff/shard-extremes.toml` judges the R sample on the scaled axes of 0.35 V at -40 C and 125 C and of 0.90 V at -40 C (`make lib SAMPLE=extremes VDD=V TEMP=T` for each first). At 0.90 V, 125 C the library is not written yet (see `signoff/pending`).
+Two more sign-off configurations are run in a session, not in CI, and their summaries are kept in `reports/`: `signoff/shard-full.toml` judges all 33 cells at the reference corner (`make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` first), and `signoff/shard-extremes.toml` judges the eleven R cells on the scaled axes of the four extreme anchors, 0.35 V and 0.90 V at -40 C and 125 C (`make lib CELLS=tests/cases/r_cells.txt SAMPLE=extremes VDD=V TEMP=T` for each first).
 
 `make grid` chooses the index grid again (extension, k at the 24 anchor corners and insertion at three corners, about an hour on 8 cores) and rewrites `models/asap7_grid.toml`. It is run in a session when the decks change, never in CI.
 
@@ -47,7 +47,8 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 | `shard mapped --lib FILE --netlist FILE` | fails when a Yosys netlist holds a generic gate or a cell that is not in the library |
 | `shard study solver` | runs the leakage `.op` of every input state and the four corner entries of every arc state under each solver setting, and times them |
 | `shard study timestep [--whole-grid]` | reruns the four corner entries (or every entry) of every arc state at half the time-step limit and fails on a change over 0.2 % or 0.08 ps |
-| `shard study cost` | transients per arc state and ngspice's CPU seconds per transient of each cell's grid, from the run cache |
+| `shard study cost` | transients per arc state, time points and ngspice's CPU seconds per transient of each cell's grid, from the run cache |
 | `shard grid extend`, `shard grid k`, `shard grid insert` | the stages of the index grid, each writing `models/asap7_grid.toml` (see `doc/grid.rst`) |
+| `shard grid check [--vdd V --temp T]` | judges the committed grid at every table centre of the three grid corners, or of the one corner given, and changes nothing |
 
 `--cells` takes a list file, comma-separated names or a glob over kit cell names. Every command takes `--jobs N` (default: the number of cores). The reference manual is in `doc/`.
