@@ -152,9 +152,11 @@ pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f
 
 /// the same run with its time-step rule halved `refine` times
 pub fn arc_job_refined(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f64, refine: u32) -> Result<(Job, Window)> {
-    let before = with_pin(&prepared.function, &arc.side, &arc.input, false);
-    let levels = prepared.levels.get(before).context("input state out of range")?;
-    let nodeset = deck::nodeset(levels, &prepared.cell.ports, setup.corner.vdd);
+    let low = with_pin(&prepared.function, &arc.side, &arc.input, false);
+    let high = with_pin(&prepared.function, &arc.side, &arc.input, true);
+    let low_levels = prepared.levels.get(low).context("input state out of range")?;
+    let high_levels = prepared.levels.get(high).context("input state out of range")?;
+    let nodeset = deck::arc_nodeset(low_levels, high_levels, &prepared.cell.ports, setup.corner.vdd);
     let point = ArcPoint {
         cell: &prepared.cell.name,
         ports: &prepared.cell.ports,
@@ -168,7 +170,7 @@ pub fn arc_job_refined(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64,
         k: setup.k,
         nodeset: &nodeset,
         single_stage: prepared.single_stage.iter().any(|(output, single)| output == &arc.output && *single),
-        limit_scale: deck::limit_scale(Flavour::of_cell(&prepared.cell.name)?),
+        limit_scale: deck::limit_scale(&prepared.cell.name)?,
         refine,
         corner: &setup.corner,
         thresholds: &setup.thresholds,

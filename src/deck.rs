@@ -51,19 +51,27 @@ impl Thresholds {
     }
 }
 
+/// Fills every `{name}` of the template. A value may hold braces of its own (a nodeset
+/// expression), so placeholders are looked for in the template only.
 pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
+    let mut rest = template;
+    while let Some(start) = rest.find('{') {
+        let after = &rest[start + 1..];
+        let end = after.find('}').unwrap_or(after.len());
+        let name = &after[..end];
+        let placeholder = !name.is_empty() && name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
+        if placeholder && !values.iter().any(|(given, _)| *given == name) {
+            bail!("template placeholder {{{name}}} left unfilled");
+        }
+        rest = &after[end.min(after.len())..];
+    }
     let mut text = template.to_string();
     for (name, value) in values {
         let key = format!("{{{name}}}");
-        if !text.contains(&key) {
+        if !template.contains(&key) {
             bail!("template has no placeholder {key}");
         }
         text = text.replace(&key, value);
-    }
-    if let Some(start) = text.find('{') {
-        let rest = &text[start..];
-        let end = rest.find('}').map(|e| e + 1).unwrap_or(rest.len().min(30));
-        bail!("template placeholder {} left unfilled", &rest[..end]);
     }
     Ok(text)
 }
@@ -98,7 +106,7 @@ pub struct ArcPoint<'a> {
     pub load_scale_ff: f64,
     /// slew factor of the flavour at the corner, the scale of its edges
     pub k: f64,
-    /// `.nodeset` lines of the state before the first edge
+    /// `.nodeset` lines of both runs, from `arc_nodeset`
     pub nodeset: &'a str,
     /// every transistor of the output's group is gated by an input
     pub single_stage: bool,
@@ -124,6 +132,30 @@ pub fn nodeset(levels: &[(String, bool)], ports: &[String], vdd: f64) -> String 
         })
         .collect::<Vec<_>>()
         .join("\n")
+}
+
+/// `.nodeset` lines of an arc deck, whose two runs start in the states with the switching input
+/// low and high. A net at the same level in both states gets a number, and a net that differs
+/// follows the parameter `flip`, 0 in the first run and 1 in the second. Started from the first
+/// state's levels, the second run's operating point took 2039 Newton iterations and gmin stepping
+/// (A2O1A1Ixp33_R input C at A1=1, A2=1, B=0, 640 ps, 0.36 fF), against 5 for the first. A net
+/// with no switch-level level in either state gets no line.
+pub fn arc_nodeset(low: &[(String, bool)], high: &[(String, bool)], ports: &[String], vdd: f64) -> String {
+    let mut lines = vec![".param flip=0".to_string()];
+    for (net, low_level) in low {
+        let Some((_, high_level)) = high.iter().find(|(other, _)| other == net) else {
+            continue;
+        };
+        let node = if ports.contains(net) { net.clone() } else { format!("xdut.{net}") };
+        let value = match (low_level, high_level) {
+            (true, true) => volts(vdd),
+            (false, false) => "0".to_string(),
+            (false, true) => format!("{{{}*flip}}", volts(vdd)),
+            (true, false) => format!("{{{}*(1-flip)}}", volts(vdd)),
+        };
+        lines.push(format!(".nodeset v({node})={value}"));
+    }
+    lines.join("\n")
 }
 
 /// edge times of the two runs of an arc deck, in ps
@@ -175,17 +207,22 @@ pub fn time_step_ps(edge_ps: f64, ramp_ps: f64, single_stage: bool) -> f64 {
     limit.max(0.2)
 }
 
-/// Multiple of the time-step rule per flavour. The R cells take twice the rule: on sixteen decks
-/// of AOI22xp5_R, XNOR2xp5_R and BUFx12_R at the reference corner and at 0.35 V, -40 C, twice the
+/// Cells of the R flavour that keep the rule. At twice the rule, halving moved the delay of
+/// A2O1A1Ixp33_R input C at A1=1, A2=1, B=0, 1280 ps and 0.36 fF by 1.18 of the bound at the
+/// reference corner (94.40 against 94.62 ps).
+const R_CELLS_AT_THE_RULE: [&str; 1] = ["A2O1A1Ixp33_ASAP7_75t_R"];
+
+/// Multiple of the time-step rule per cell. The R cells take twice the rule: on sixteen decks of
+/// AOI22xp5_R, XNOR2xp5_R and BUFx12_R at the reference corner and at 0.35 V, -40 C, twice the
 /// rule moved no delay or slew by more than 0.82 of the halving bound against a limit eight times
 /// tighter, where four times moved a slew by 0.61 %. The L and SL cells keep the rule, because
 /// twice the rule moved the rise slew of A2O1A1Ixp33_L at 0.35 V, -40 C, 1494 ps and 17.28 fF by
 /// 1.75 of the bound.
-pub fn limit_scale(flavour: Flavour) -> f64 {
-    match flavour {
-        Flavour::R => 2.0,
-        Flavour::L | Flavour::SL => 1.0,
-    }
+pub fn limit_scale(cell: &str) -> Result<f64> {
+    Ok(match Flavour::of_cell(cell)? {
+        Flavour::R if !R_CELLS_AT_THE_RULE.contains(&cell) => 2.0,
+        _ => 1.0,
+    })
 }
 
 /// Straight pieces of each input ramp. KLU lost every step inside the ramp at an inner node of
@@ -462,6 +499,9 @@ mod tests {
         assert!(fill("a {x} b", &[("y", "1".into())]).is_err());
         assert!(fill("a {x} {y}", &[("x", "1".into())]).is_err());
         assert_eq!(fill("a {x}", &[("x", "1".into())]).unwrap(), "a 1");
+        // braces inside a value are the value's own
+        assert_eq!(fill("a {x} b", &[("x", "{0.7*flip}".into())]).unwrap(), "a {0.7*flip} b");
+        assert!(fill("a {x} {y_2}", &[("x", "{y_2}".into())]).is_err());
     }
 
     #[test]
@@ -511,11 +551,26 @@ mod tests {
         assert!(text.find("meas tran delay_first").unwrap() < alter_at);
         assert!(text.find("meas tran delay_second").unwrap() > second);
         // ngspice's CPU time and time points of both runs, for the cost study
-        assert!(text.contains("\nrusage time\nrusage tranpoints\n"));
+        assert_eq!(text.matches("\nrusage time\n").count(), 2);
+        let reset = text.find("alterparam flip=1\nreset\nalter @vin[pwl]").unwrap();
+        assert!(alter_at > reset && reset > first);
         let positive = ArcPoint { positive: true, ..point };
         let (text, _) = arc_deck(&positive).unwrap();
         assert!(text.contains("targ v(Y) val=0.350000 rise=1\n"));
         assert!(text.contains("slew_first trig v(Y) val=0.070000 rise=1 targ v(Y) val=0.630000 rise=1"));
+    }
+
+    #[test]
+    fn nodesets_follow_each_run_state() {
+        let ports: Vec<String> = ["VSS", "VDD", "A", "B", "Y"].iter().map(|s| s.to_string()).collect();
+        let level = |net: &str, high: bool| (net.to_string(), high);
+        let low = vec![level("A", false), level("Y", true), level("n1", false), level("n2", true), level("n3", true)];
+        let high = vec![level("A", true), level("Y", false), level("n1", false), level("n2", true), level("n4", false)];
+        let text = arc_nodeset(&low, &high, &ports, 0.7);
+        assert_eq!(
+            text,
+            ".param flip=0\n.nodeset v(A)={0.700000*flip}\n.nodeset v(Y)={0.700000*(1-flip)}\n.nodeset v(xdut.n1)=0\n.nodeset v(xdut.n2)=0.700000"
+        );
     }
 
     #[test]
@@ -614,7 +669,15 @@ mod tests {
         assert!((behind.t_max - behind.ramp / 16.0).abs() < 1e-7);
 
         // the R flavour's twice the rule
-        assert_eq!((limit_scale(Flavour::R), limit_scale(Flavour::L), limit_scale(Flavour::SL)), (2.0, 1.0, 1.0));
+        for (cell, scale) in [
+            ("INVx1_ASAP7_75t_R", 2.0),
+            ("A2O1A1Ixp33_ASAP7_75t_R", 1.0),
+            ("A2O1A1Ixp33_ASAP7_75t_L", 1.0),
+            ("INVx1_ASAP7_75t_SL", 1.0),
+        ] {
+            assert_eq!(limit_scale(cell).unwrap(), scale, "{cell}");
+        }
+        assert!(limit_scale("INVx1_nokit").is_err());
         let point = inverter_point(&ports, &corner, &th, 5.0, 46.08, 1.0, 0);
         let doubled = window(&ArcPoint { limit_scale: 2.0, ..point });
         assert!((doubled.t_max - 2.0 * edge / 60.0).abs() < 1e-7);

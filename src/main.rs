@@ -476,7 +476,7 @@ fn study_cost(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -> Re
 }
 
 /// ngspice's own analysis time and time points of each run, summed; a run without either is an
-/// error. A deck of two runs prints its data rows once for each.
+/// error. A deck of two runs prints both for each, because `reset` starts ngspice's counts again.
 fn analysis_cost(jobs: &[ngspice::Job], root: &Path) -> Result<(f64, u64)> {
     let version = ngspice::version()?;
     let (mut seconds, mut points) = (0.0, 0);
@@ -490,21 +490,21 @@ fn analysis_cost(jobs: &[ngspice::Job], root: &Path) -> Result<(f64, u64)> {
 }
 
 fn run_cost(text: &str) -> Result<(f64, u64)> {
-    let seconds = text
-        .lines()
-        .find_map(|line| line.strip_prefix("Total analysis time (seconds) ="))
-        .context("no analysis time")?;
-    let seconds = seconds.trim().parse::<f64>().with_context(|| format!("analysis time '{seconds}'"))?;
-    let mut points = 0;
-    let mut runs = 0;
-    for rows in text.lines().filter_map(|line| line.strip_prefix("No. of Data Rows :")) {
-        points += rows.trim().parse::<u64>().with_context(|| format!("data rows '{rows}'"))?;
-        runs += 1;
+    let sum = |prefix: &str| -> Result<(f64, usize)> {
+        let mut total = 0.0;
+        let mut count = 0;
+        for value in text.lines().filter_map(|line| line.strip_prefix(prefix)) {
+            total += value.trim().parse::<f64>().with_context(|| format!("'{prefix}{value}'"))?;
+            count += 1;
+        }
+        Ok((total, count))
+    };
+    let (seconds, timed) = sum("Total analysis time (seconds) =")?;
+    let (points, runs) = sum("No. of Data Rows :")?;
+    if timed == 0 || runs == 0 {
+        bail!("no analysis time or no data rows");
     }
-    if runs == 0 {
-        bail!("no data rows");
-    }
-    Ok((seconds, points))
+    Ok((seconds, points as u64))
 }
 
 /// Bound on the change of any delay or slew when the time-step limit is halved: 0.2 % or
@@ -645,12 +645,13 @@ mod tests {
 
     #[test]
     fn run_cost_counts_both_runs() {
-        let text = "No. of Data Rows : 548\nx = 1\nNo. of Data Rows : 500\nTotal analysis time (seconds) = 0.110402\n";
-        assert_eq!(run_cost(text).unwrap(), (0.110402, 1048));
+        let text = "No. of Data Rows : 548\nTotal analysis time (seconds) = 0.25\nx = 1\nNo. of Data Rows : 500\nTotal analysis time (seconds) = 0.125\n";
+        assert_eq!(run_cost(text).unwrap(), (0.375, 1048));
         assert_eq!(run_cost("No. of Data Rows : 1044\nTotal analysis time (seconds) = 0.09\n").unwrap(), (0.09, 1044));
         assert!(run_cost("Total analysis time (seconds) = 0.1\n").is_err());
         assert!(run_cost("No. of Data Rows : 548\n").is_err());
         assert!(run_cost("No. of Data Rows : many\nTotal analysis time (seconds) = 0.1\n").is_err());
+        assert!(run_cost("No. of Data Rows : 5\nTotal analysis time (seconds) = soon\n").is_err());
     }
 
     fn measured(delay_ps: f64) -> ngspice::Values {

@@ -9,8 +9,8 @@ cload {output} 0 {load_ff}f
 {nodeset}
 
 * Each edge starts from the operating point of its own input state, in a run of its own, so no
-* node keeps a charge that an earlier edge left on it. The step count bounds a run whose time
-* step collapses.
+* node keeps a charge that an earlier edge left on it. flip moves the nodesets to the second
+* state, and reset makes it take effect. The step count bounds each run whose time step collapses.
 .control
 stop after {max_steps}
 tran {t_step}p {t_end_first}p 0 {t_max}p
@@ -23,7 +23,10 @@ meas tran pin_start_first find v({pin}) at={t_edge}p
 meas tran pin_end_first find v({pin}) at={t_stop_first}p
 meas tran out_start_first find v({output}) at={t_edge}p
 meas tran out_end_first find v({output}) at={t_stop_first}p
+rusage time
 
+alterparam flip=1
+reset
 alter @vin[pwl] = [ {input_fall} ]
 tran {t_step}p {t_end_second}p 0 {t_max}p
 meas tran delay_second trig v({pin}) val={in_second_v} fall=1 targ v({output}) val={out_second_v} {out_second}=1
@@ -35,9 +38,6 @@ meas tran pin_start_second find v({pin}) at={t_edge}p
 meas tran pin_end_second find v({pin}) at={t_stop_second}p
 meas tran out_start_second find v({output}) at={t_edge}p
 meas tran out_end_second find v({output}) at={t_stop_second}p
-
-* cost of both runs
 rusage time
-rusage tranpoints
 .endc
 .end
