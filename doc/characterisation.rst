@@ -92,12 +92,15 @@ wrong operating point fails. A leaky cell holds its output off the
 rail: OAI211xp5_SL at 0.35 V, 125 C sits 2.0 mV above ground, 0.57 % of the supply, at every
 window length.
 
-Every deck starts its operating point from the switch-level levels of the cell's nets in the
-state before the rising input, written as ``.nodeset`` lines. ngspice keeps the lines for the second
-run, whose operating point starts from them as well and converges to the other state. Under KLU an operating point started
-from zero converged to internal nodes at 1e16 V for XNOR2xp5_L with A=1, B=0 at 0.55 V, 25 C, and
-the transient then aborted at its first step. Nets that float or fight at switch level get no
-line.
+Every deck starts each operating point from the switch-level levels of the cell's nets in that
+run's input state, written as ``.nodeset`` lines. A net whose level differs between the two states
+takes its value from the parameter ``flip``, which ``alterparam`` sets to 1 before ``reset`` and
+the second run. Started from the first state's levels, the second operating point of A2O1A1Ixp33_R
+input C at A1=1, A2=1, B=0 (640 ps, 0.36 fF, reference corner) took 2039 Newton iterations and
+gmin stepping, against 5 for the first, and 30 % of the deck's analysis time (one deck run by
+hand). Under KLU an operating point started from zero converged to internal nodes at 1e16 V for
+XNOR2xp5_L with A=1, B=0 at 0.55 V, 25 C, and the transient then aborted at its first step. A net
+that floats or fights at switch level in either state gets no line.
 A run that fails this, a failed measure or an ngspice error stops the command with the deck's path.
 No value is filled in for a failed run.
 

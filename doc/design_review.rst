@@ -183,8 +183,9 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        of signoff's 168 state-arc grid items differed from the table by more than 1 %.
      - high
      - Each output edge starts from the DC operating point of its own input state, in a ``tran``
-       run of its own. The deck holds both runs and turns the rising input into a falling one
-       with ``alter``, so the netlist is read once.
+       run of its own. The deck holds both runs. Between them ``alterparam`` moves the nodesets to
+       the second state, ``reset`` applies it, and ``alter`` turns the rising input into a falling
+       one, so the netlist is read from disk once.
      - ``arc_deck_edges_follow_sense`` in ``src/deck.rs`` and ``settle_limit_around_the_op_level``
        in ``src/characterise.rs``, which fails a run that starts away from the ``.op`` level of its
        state. The tables against signoff's fresh runs before and after, per flavour, are in

@@ -257,12 +257,12 @@ pub fn entry(
     let get = |name: &str| value(values, name, job);
 
     let seconds = 1e-12;
-    let first_window = window.first_span() * seconds;
-    let second_window = window.second_span() * seconds;
     let load_energy = load_ff * 1e-15 * vdd * vdd;
-    // energy from the supply over each window, less leakage of the two settled states
-    let leak_first = 0.5 * (leak_low + leak_high) * first_window;
-    let leak_second = 0.5 * (leak_low + leak_high) * second_window;
+    // Energy from the supply over each window, less leakage: the mean of the two states over
+    // the ramp, then the state that the run ends in.
+    let mean = 0.5 * (leak_low + leak_high);
+    let leak_first = (mean * window.ramp + leak_high * (window.first_span() - window.ramp)) * seconds;
+    let leak_second = (mean * window.fall_ramp + leak_low * (window.second_span() - window.fall_ramp)) * seconds;
     let mut energy_first = -get("supply_charge_first")? * vdd - leak_first;
     let mut energy_second = -get("supply_charge_second")? * vdd - leak_second;
     if positive {
@@ -652,9 +652,15 @@ mod tests {
 
     #[test]
     fn entry_removes_leakage_over_each_window() {
-        // 1 nW over 1 ns is 1e-18 J, 0.001 fJ
-        let e = entry(&values(0.0, 0.7), "test", false, 1.0, 0.7, &window(), 0.5e-9, 1.5e-9).unwrap();
-        assert!((e.energy_rise - (0.91 - 0.001)).abs() < 1e-9);
+        // ramps of 25 ps in windows of 1000 ps; 1 nW over 1 ns is 0.001 fJ
+        for (low, high) in [(0.5e-9, 1.5e-9), (1.5e-9, 0.5e-9)] {
+            let e = entry(&values(0.0, 0.7), "test", false, 1.0, 0.7, &window(), low, high).unwrap();
+            // the input rises into the high state, then falls into the low state
+            let rising = (0.5 * (low + high) * 25.0 + high * 975.0) * 1e-12 * 1e15;
+            let falling = (0.5 * (low + high) * 25.0 + low * 975.0) * 1e-12 * 1e15;
+            assert!((e.energy_fall - (-0.07 - rising)).abs() < 1e-12, "{}", e.energy_fall);
+            assert!((e.energy_rise - (0.91 - falling)).abs() < 1e-12, "{}", e.energy_rise);
+        }
     }
 
     #[test]

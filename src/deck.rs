@@ -52,18 +52,24 @@ impl Thresholds {
 }
 
 /// Fills every `{name}` of the template. A value may hold braces of its own (a nodeset
-/// expression), so placeholders are looked for in the template only.
+/// expression), so placeholders are looked for in the template only, where every brace must open
+/// one.
 pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
     let mut rest = template;
     while let Some(start) = rest.find('{') {
         let after = &rest[start + 1..];
-        let end = after.find('}').unwrap_or(after.len());
+        let Some(end) = after.find('}') else {
+            bail!("template brace at '{}' is never closed", &rest[start..rest.len().min(start + 30)]);
+        };
         let name = &after[..end];
         let placeholder = !name.is_empty() && name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
-        if placeholder && !values.iter().any(|(given, _)| *given == name) {
+        if !placeholder {
+            bail!("template brace {{{name}}} is not a placeholder");
+        }
+        if !values.iter().any(|(given, _)| *given == name) {
             bail!("template placeholder {{{name}}} left unfilled");
         }
-        rest = &after[end.min(after.len())..];
+        rest = &after[end + 1..];
     }
     let mut text = template.to_string();
     for (name, value) in values {
@@ -207,10 +213,12 @@ pub fn time_step_ps(edge_ps: f64, ramp_ps: f64, single_stage: bool) -> f64 {
     limit.max(0.2)
 }
 
-/// Cells of the R flavour that keep the rule. At twice the rule, halving moved the delay of
-/// A2O1A1Ixp33_R input C at A1=1, A2=1, B=0, 1280 ps and 0.36 fF by 1.18 of the bound at the
-/// reference corner (94.40 against 94.62 ps).
-const R_CELLS_AT_THE_RULE: [&str; 1] = ["A2O1A1Ixp33_ASAP7_75t_R"];
+/// Cells of the R flavour that keep the rule, because halving twice the rule moved a value by
+/// more than the bound on the whole grid at the reference corner: the delay of A2O1A1Ixp33_R input
+/// C at A1=1, A2=1, B=0, 1280 ps, 0.36 fF by 1.18 of it (94.40 against 94.62 ps), the fall slew of
+/// AOI22xp5_R input B1 at A1=A2=0, B2=1, 1280 ps, 0.36 fF by 1.06, and the rise slew of XNOR2xp5_R
+/// input A at B=1, 1280 ps, 11.52 fF by 1.04.
+const R_CELLS_AT_THE_RULE: [&str; 3] = ["A2O1A1Ixp33_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"];
 
 /// Multiple of the time-step rule per cell. The R cells take twice the rule: on sixteen decks of
 /// AOI22xp5_R, XNOR2xp5_R and BUFx12_R at the reference corner and at 0.35 V, -40 C, twice the
@@ -502,6 +510,9 @@ mod tests {
         // braces inside a value are the value's own
         assert_eq!(fill("a {x} b", &[("x", "{0.7*flip}".into())]).unwrap(), "a {0.7*flip} b");
         assert!(fill("a {x} {y_2}", &[("x", "{y_2}".into())]).is_err());
+        for broken in ["a {x} {T_edge}", "a {x} {t-edge}", "a {ports {x}", "a {x} {", "a {x} {}"] {
+            assert!(fill(broken, &[("x", "1".into())]).is_err(), "{broken}");
+        }
     }
 
     #[test]
@@ -552,7 +563,8 @@ mod tests {
         assert!(text.find("meas tran delay_second").unwrap() > second);
         // ngspice's CPU time and time points of both runs, for the cost study
         assert_eq!(text.matches("\nrusage time\n").count(), 2);
-        let reset = text.find("alterparam flip=1\nreset\nalter @vin[pwl]").unwrap();
+        // reset drops the step bound with the old circuit, so it is given again
+        let reset = text.find("alterparam flip=1\nreset\nstop after ").unwrap();
         assert!(alter_at > reset && reset > first);
         let positive = ArcPoint { positive: true, ..point };
         let (text, _) = arc_deck(&positive).unwrap();
@@ -672,6 +684,9 @@ mod tests {
         for (cell, scale) in [
             ("INVx1_ASAP7_75t_R", 2.0),
             ("A2O1A1Ixp33_ASAP7_75t_R", 1.0),
+            ("AOI22xp5_ASAP7_75t_R", 1.0),
+            ("XNOR2xp5_ASAP7_75t_R", 1.0),
+            ("BUFx12_ASAP7_75t_R", 2.0),
             ("A2O1A1Ixp33_ASAP7_75t_L", 1.0),
             ("INVx1_ASAP7_75t_SL", 1.0),
         ] {

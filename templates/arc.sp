@@ -10,7 +10,8 @@ cload {output} 0 {load_ff}f
 
 * Each edge starts from the operating point of its own input state, in a run of its own, so no
 * node keeps a charge that an earlier edge left on it. flip moves the nodesets to the second
-* state, and reset makes it take effect. The step count bounds each run whose time step collapses.
+* state, and reset makes it take effect. The step count bounds a run whose time step collapses,
+* and is given again because reset drops it.
 .control
 stop after {max_steps}
 tran {t_step}p {t_end_first}p 0 {t_max}p
@@ -27,6 +28,7 @@ rusage time
 
 alterparam flip=1
 reset
+stop after {max_steps}
 alter @vin[pwl] = [ {input_fall} ]
 tran {t_step}p {t_end_second}p 0 {t_max}p
 meas tran delay_second trig v({pin}) val={in_second_v} fall=1 targ v({output}) val={out_second_v} {out_second}=1
