@@ -53,20 +53,22 @@ release, run by hand at the reference corner).
    * - time-step limit
      - a sixtieth of the expected edge, and for an output behind an inner stage a ninetieth of it
        and a sixteenth of the ramp, at least 0.2 ps, with a whole number of limits and a seventh between
-       breakpoints; the R cells take twice this rule (see below)
+       breakpoints; the R cells other than A2O1A1Ixp33_R, AOI22xp5_R and XNOR2xp5_R take twice this
+       rule (see :doc:`grid`)
    * - run length
      - each run past its window by two limits and a seventh, off the step grid
    * - step count
-     - three times the steps that the limit forces on the longer run, plus 5000; a run that reaches
-       it fails
+     - three times the steps that the limit forces on the longer run, plus 5000, given to each run
+       because ``reset`` drops it; a run that reaches it fails
    * - delay
      - input at its threshold to output at its threshold, each crossing found on its own, so a
        delay may be negative
    * - slew
      - output between the slew thresholds, divided by the slew derate
    * - internal energy
-     - supply energy over the edge window, less the supply leakage of the two settled states over
-       the window, less C V\ :sup:`2` where the output rises
+     - supply energy over the run's window, less the supply leakage of the two settled states'
+       mean over the ramp and of the state that the run ends in after it, less C V\ :sup:`2`
+       where the output rises
    * - pin capacitance
      - charge drawn from the input source over each edge window over the supply, the largest over
        the pin's side states, read at the reference slew of 20 ps (times k) and the smallest load

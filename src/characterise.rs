@@ -143,7 +143,7 @@ const ARC_MEASURES: [&str; 18] = [
     "out_end_second",
 ];
 
-/// the output must sit this close to its rail where an edge window ends, so the charge is complete
+/// the output must sit this close to its .op level where each run starts and where its window ends
 pub const SETTLE_FRACTION: f64 = 0.005;
 
 pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f64) -> Result<(Job, Window)> {

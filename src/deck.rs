@@ -214,18 +214,25 @@ pub fn time_step_ps(edge_ps: f64, ramp_ps: f64, single_stage: bool) -> f64 {
 }
 
 /// Cells of the R flavour that keep the rule, because halving twice the rule moved a value by
-/// more than the bound on the whole grid at the reference corner: the delay of A2O1A1Ixp33_R input
-/// C at A1=1, A2=1, B=0, 1280 ps, 0.36 fF by 1.18 of it (94.40 against 94.62 ps), the fall slew of
-/// AOI22xp5_R input B1 at A1=A2=0, B2=1, 1280 ps, 0.36 fF by 1.06, and the rise slew of XNOR2xp5_R
-/// input A at B=1, 1280 ps, 11.52 fF by 1.04.
-const R_CELLS_AT_THE_RULE: [&str; 3] = ["A2O1A1Ixp33_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"];
+/// more than the bound on the whole grid: at the reference corner the delay of A2O1A1Ixp33_R input
+/// C at A1=1, A2=1, B=0, 1280 ps, 0.36 fF by 1.18 of it, the fall slew of AOI22xp5_R input B1 at
+/// A1=A2=0, B2=1, 1280 ps, 0.36 fF by 1.06 and the rise slew of XNOR2xp5_R input A at B=1,
+/// 1280 ps, 11.52 fF by 1.04, and at 0.35 V, -40 C the fall slew of MAJIxp5_R input B at A=1,
+/// C=0, 4030.21 ps, 0.36 fF by 1.19 and the fall slew of INVx1_R at 16120.8 ps, 34.56 fF by 1.07.
+const R_CELLS_AT_THE_RULE: [&str; 5] = [
+    "A2O1A1Ixp33_ASAP7_75t_R",
+    "AOI22xp5_ASAP7_75t_R",
+    "XNOR2xp5_ASAP7_75t_R",
+    "MAJIxp5_ASAP7_75t_R",
+    "INVx1_ASAP7_75t_R",
+];
 
-/// Multiple of the time-step rule per cell. The R cells take twice the rule: on sixteen decks of
-/// AOI22xp5_R, XNOR2xp5_R and BUFx12_R at the reference corner and at 0.35 V, -40 C, twice the
-/// rule moved no delay or slew by more than 0.82 of the halving bound against a limit eight times
-/// tighter, where four times moved a slew by 0.61 %. The L and SL cells keep the rule, because
-/// twice the rule moved the rise slew of A2O1A1Ixp33_L at 0.35 V, -40 C, 1494 ps and 17.28 fF by
-/// 1.75 of the bound.
+/// Multiple of the time-step rule per cell. The other R cells take twice the rule: on sixteen
+/// decks of AOI22xp5_R, XNOR2xp5_R and BUFx12_R at the reference corner and at 0.35 V, -40 C,
+/// twice the rule moved no delay or slew by more than 0.82 of the halving bound against a limit
+/// eight times tighter, where four times moved a slew by 0.61 %. The L and SL cells keep the rule,
+/// because twice the rule moved the rise slew of A2O1A1Ixp33_L at 0.35 V, -40 C, 1494 ps and
+/// 17.28 fF by 1.75 of the bound.
 pub fn limit_scale(cell: &str) -> Result<f64> {
     Ok(match Flavour::of_cell(cell)? {
         Flavour::R if !R_CELLS_AT_THE_RULE.contains(&cell) => 2.0,
@@ -682,7 +689,8 @@ mod tests {
 
         // the R flavour's twice the rule
         for (cell, scale) in [
-            ("INVx1_ASAP7_75t_R", 2.0),
+            ("INVx1_ASAP7_75t_R", 1.0),
+            ("NAND2xp5_ASAP7_75t_R", 2.0),
             ("A2O1A1Ixp33_ASAP7_75t_R", 1.0),
             ("AOI22xp5_ASAP7_75t_R", 1.0),
             ("XNOR2xp5_ASAP7_75t_R", 1.0),

@@ -1,24 +1,38 @@
 # Sign-off of the 33 cells at the reference corner
 
-Run: `make lib CELLS=tests/cases/full_cells.txt SAMPLE=full JOBS=2`, then `signoff run signoff/shard-full.toml`, at commit e1f3253 on 2026-12-21 (signoff 1.6c, ngspice-45). The libraries are the R, L and SL flavours of AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5 at TT, 0.70 V and 25 C, every table measured with `shard lib --direct` on the committed grid of `models/asap7_grid.toml` (slew axes extended to 1280 ps in R and 640 ps in L and SL, one round of inserted breakpoints), with the input ramps in sixteen straight pieces and the time-step limit of that commit.
+Run: `shard lib --vdd 0.7 --temp 25 --direct --cells tests/cases/full_cells.txt` and `make merge CELLS=tests/cases/full_cells.txt SAMPLE=full`, then `signoff run signoff/shard-full.toml`, with the binary of commit 19a0d45 on 2026-12-21 (signoff 1.6c, ngspice-45). The libraries are the R, L and SL flavours of AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5 at TT, 0.70 V and 25 C, on the committed grid of `models/asap7_grid.toml`. Each output edge is measured in a run of its own from the operating point of its input state, the default arcs are the envelope of their side states table by table, and the R cells other than A2O1A1Ixp33_R, AOI22xp5_R and XNOR2xp5_R take twice the time-step rule.
 
 Verdict: `SIGNOFF OPEN`. The open items are the two corners of the locked limits that have no library yet (`shard-full:liberty:tt_0p50v_0c/present` and `shard-full:liberty:tt_0p80v_100c/present`), which stand in `signoff/pending`. No cell was left out.
 
 | check | result | items | seconds |
 |---|---|---|---|
 | lock | pass | 2 of 2 | 0 |
-| liberty | open | 103 of 105 | 9 |
-| logic | pass | 33 of 33 | 34 |
-| arcs | pass | 1860 of 1860 | 80 |
-| reference | pass | 1 of 1 | 67 |
+| liberty | open | 103 of 105 | 8 |
+| logic | pass | 33 of 33 | 17 |
+| arcs | pass | 1800 of 1800 | 81 |
+| reference | pass | 1 of 1 | 81 |
 | spec, rebuilt, goals, faults | not applicable | | |
 
-The median error of delays and slews against the kit's TT tables is 2.28 % over all three flavours (`kit_median_error_tt_plain_pct` = 2.2795), against the plain bound of 25 % and the project's goal of 10 %. Per flavour, taken from signoff's `models/reference.tt.csv` of the same run as the median of |own / kit - 1| over the rows of each flavour (the same rule over all rows gives signoff's 2.2795):
+The decks of commit 3050b80 gave 1860 arc items. The 60 items that are gone are the sharp bends that signoff found in the default delay tables of XNOR2xp5_L, XNOR2xp5_SL and XNOR2xp5_R, where a default arc took each entry from whichever state had the larger delay.
 
-| flavour | rows | median error |
-|---|---|---|
-| R | 23,548 | 2.68 % |
-| L | 23,296 | 2.15 % |
-| SL | 23,380 | 2.09 % |
+The median error of delays and slews against the kit's TT tables is 2.26 % over all three flavours (`kit_median_error_tt_plain_pct` = 2.2607), against the plain bound of 25 %. Per flavour, taken from signoff's `models/reference.tt.csv` as the median of |own / kit - 1| over the rows of each flavour:
 
-The same grid with the time-step limit of commit 547b735 (a sixteenth of the ramp for every output, no ramp pieces) gave 2.27 % (R 2.67 %, L 2.15 %, SL 2.08 %). The run on the shipped grid at commit 55a25d0 gave 2.28 % (R 2.68 %, L 2.16 %, SL 2.12 %) over 38,808 rows, against 70,224 rows here.
+| flavour | rows | median error | decks of commit 3050b80 |
+|---|---|---|---|
+| R | 23,548 | 2.65 % | 2.68 % |
+| L | 23,296 | 2.10 % | 2.15 % |
+| SL | 23,380 | 2.03 % | 2.09 % |
+
+## Tables against signoff's fresh runs
+
+signoff runs every state arc of a library at one grid entry per table again from the DC state (`table_ps` and `ngspice_ps` of its `arcs` items in `report.json`). Per flavour, over the 168 state-arc grid items (delay and slew, rise and fall, the items named with a side state and not `between`), the table against signoff's run, before with the libraries of commit 3050b80 (same grid, both edges in one transient, `signoff run signoff/shard-full.toml` on a clone of that commit, 2026-12-21) and after with the run above:
+
+| flavour | median, before | median, after | worst, before | worst, after | items over 1 %, before | after |
+|---|---|---|---|---|---|---|
+| R | 0.374 % | 0.314 % | -3.28 % | -1.51 % | 12 | 5 |
+| L | 0.361 % | 0.289 % | -2.86 % | -1.22 % | 14 | 12 |
+| SL | 0.285 % | 0.266 % | -4.68 % | -4.68 % | 5 | 5 |
+
+The worst item before, A2O1A1Ixp33_R input C rise slew with A1=1, A2=1, B=0 at 640 ps and 0.36 fF, read 97.57 ps against signoff's 100.88 ps as a second edge and reads 100.10 ps now, and every other item whose output edge had been the second one of its transient moved towards signoff's run. The median of R is still above 0.3 %.
+
+Of the 22 items that remain over 1 %, 20 have the same table value as before within 0.001 ps, so edge history is not their cause. The other two were second edges and moved away from signoff's run: A2O1A1Ixp33_L input A2 rise slew at A1=1, B=0, C=1, 80 ps, 0.72 fF (30.21 ps before, 29.64 ps now, signoff 29.99 ps) and MAJIxp5_L input C rise slew at A=1, B=0, 80 ps, 0.72 fF (30.88, 30.79 and 31.11 ps). Fifteen of the 22 are delays under 60 ps or slews under 45 ps that differ from signoff's run by 0.10 to 0.60 ps (the worst in per cent, AOI22xp5_SL input B1 fall delay at A1=1, A2=0, B2=1, 320 ps, 0.54 fF, is -3.125 against -3.278 ps). The other seven are slews of 82 to 388 ps at input slews of 320 to 960 ps that read 1.03 to 1.33 % below signoff's run, the largest AOI22xp5_R input B2 fall slew at A1=0, A2=1, B1=1, 960 ps, 17.28 fF (387.33 against 392.55 ps). The source of these differences between two runs of the same edge was not found.
