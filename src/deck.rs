@@ -219,12 +219,15 @@ pub fn time_step_ps(edge_ps: f64, ramp_ps: f64, single_stage: bool) -> f64 {
 /// A1=A2=0, B2=1, 1280 ps, 0.36 fF by 1.06 and the rise slew of XNOR2xp5_R input A at B=1,
 /// 1280 ps, 11.52 fF by 1.04, and at 0.35 V, -40 C the fall slew of MAJIxp5_R input B at A=1,
 /// C=0, 4030.21 ps, 0.36 fF by 1.19 and the fall slew of INVx1_R at 16120.8 ps, 34.56 fF by 1.07.
-const R_CELLS_AT_THE_RULE: [&str; 5] = [
+/// NAND2xp5_R passed the whole grid at both corners (0.95 at most) but its four-entry halving at
+/// 0.90 V, -40 C moved the fall slew of input B at A=1, 831.48 ps, 0.36 fF by 1.10.
+const R_CELLS_AT_THE_RULE: [&str; 6] = [
     "A2O1A1Ixp33_ASAP7_75t_R",
     "AOI22xp5_ASAP7_75t_R",
     "XNOR2xp5_ASAP7_75t_R",
     "MAJIxp5_ASAP7_75t_R",
     "INVx1_ASAP7_75t_R",
+    "NAND2xp5_ASAP7_75t_R",
 ];
 
 /// Multiple of the time-step rule per cell. The other R cells take twice the rule: on sixteen
@@ -690,7 +693,8 @@ mod tests {
         // the R flavour's twice the rule
         for (cell, scale) in [
             ("INVx1_ASAP7_75t_R", 1.0),
-            ("NAND2xp5_ASAP7_75t_R", 2.0),
+            ("NAND2xp5_ASAP7_75t_R", 1.0),
+            ("OAI211xp5_ASAP7_75t_R", 2.0),
             ("A2O1A1Ixp33_ASAP7_75t_R", 1.0),
             ("AOI22xp5_ASAP7_75t_R", 1.0),
             ("XNOR2xp5_ASAP7_75t_R", 1.0),
