@@ -53,8 +53,7 @@ release, run by hand at the reference corner).
    * - time-step limit
      - a sixtieth of the expected edge, and for an output behind an inner stage a ninetieth of it
        and a sixteenth of the ramp, at least 0.2 ps, with a whole number of limits and a seventh between
-       breakpoints; the R cells other than A2O1A1Ixp33_R, AOI22xp5_R and XNOR2xp5_R take twice this
-       rule (see :doc:`grid`)
+       breakpoints; OAI211xp5_R and the four R buffers take twice this rule (see :doc:`grid`)
    * - run length
      - each run past its window by two limits and a seventh, off the step grid
    * - step count

@@ -196,9 +196,12 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        17.28 fF by 1.75 of the halving bound, and six of that cell's ten arc states exceed the
        bound at that entry.
      - high
-     - The multiple of the rule is set per flavour: twice for the R cells, once for L and SL.
-       Each is judged by halving the whole rule on the committed grid.
-     - The halving tables in :doc:`grid`.
+     - The multiple of the rule is set per cell, at the largest that the halving bound allows,
+       tried at one and two: twice for OAI211xp5_R and the four R buffers, once for the other R
+       cells, which missed at twice, and for every L and SL cell.
+     - The halving tables in :doc:`grid`: the whole grid of the R cells at the reference corner
+       and at 0.35 V, -40 C, and four entries per arc state of all 33 cells at those corners and
+       at 0.90 V, -40 C and 125 C. The rest of the whole grid is not halved (``spec:timestep:whole-grid``).
    * - S1
      - The slew axis ends at 320 ps. INVx1_R at 11.52 fF and 40 ps gives an output slew of
        105 ps at 0.70 V, 301 ps at 0.45 V, -40 C and 1543 ps at 0.35 V, -40 C, so at the lowest

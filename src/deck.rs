@@ -303,20 +303,13 @@ fn input_points(window: &Window, rising: bool, vdd: f64) -> Vec<(f64, f64)> {
     points
 }
 
-/// the rising input as a pwl source
-fn input_pwl(window: &Window, vdd: f64) -> String {
-    input_points(window, true, vdd)
+/// One run's input as text: the rising input as a pwl source in ps, the falling input as the
+/// vector that `alter` gives that source, in seconds.
+fn input_text(window: &Window, rising: bool, vdd: f64) -> String {
+    let unit = if rising { "p" } else { "e-12" };
+    input_points(window, rising, vdd)
         .iter()
-        .map(|(time, level)| if *time == 0.0 { format!("0 {}", volts(*level)) } else { format!("{}p {}", ps(*time), volts(*level)) })
-        .collect::<Vec<_>>()
-        .join(" ")
-}
-
-/// the falling input as the vector that `alter` gives the pwl source, times in seconds
-fn input_vector(window: &Window, vdd: f64) -> String {
-    input_points(window, false, vdd)
-        .iter()
-        .map(|(time, level)| if *time == 0.0 { format!("0 {}", volts(*level)) } else { format!("{}e-12 {}", ps(*time), volts(*level)) })
+        .map(|(time, level)| if *time == 0.0 { format!("0 {}", volts(*level)) } else { format!("{}{unit} {}", ps(*time), volts(*level)) })
         .collect::<Vec<_>>()
         .join(" ")
 }
@@ -368,8 +361,8 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
             ("corner_part", corner_part(vdd, point.corner.temp, point.options)),
             ("side_sources", side_sources),
             ("t_edge", ps(w.t_edge)),
-            ("input_rise", input_pwl(&w, vdd)),
-            ("input_fall", input_vector(&w, vdd)),
+            ("input_rise", input_text(&w, true, vdd)),
+            ("input_fall", input_text(&w, false, vdd)),
             ("nodeset", point.nodeset.to_string()),
             ("ports", point.ports.join(" ")),
             ("output", point.output.to_string()),
@@ -722,11 +715,11 @@ mod tests {
     fn input_rises_and_falls_in_straight_pieces() {
         let w = Window { t_edge: 20.0, ramp: 16.0, fall_ramp: 8.0, t_stop_first: 100.0, t_stop_second: 90.0, t_max: 1.0, pieces: 4 };
         assert_eq!(
-            input_pwl(&w, 0.7),
+            input_text(&w, true, 0.7),
             "0 0.000000 20.0000p 0.000000 24.0000p 0.175000 28.0000p 0.350000 32.0000p 0.525000 36.0000p 0.700000"
         );
         assert_eq!(
-            input_vector(&w, 0.7),
+            input_text(&w, false, 0.7),
             "0 0.700000 20.0000e-12 0.700000 22.0000e-12 0.525000 24.0000e-12 0.350000 26.0000e-12 0.175000 28.0000e-12 0.000000"
         );
     }

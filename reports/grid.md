@@ -17,6 +17,19 @@ Run: `shard grid check --cells tests/cases/full_cells.txt --jobs 2` with the cod
 
 Of the 572 default misses, 48 are delays and 524 transitions. The worst default delays are 1.32 of the share in R (XNOR2xp5_R input A cell_rise at 0.35 V, -40 C, 445.0 against 433.6 ps), 1.08 in L and 1.16 in SL, as curable by breakpoints as the states' own misses. The transitions are not. At the worst entry, XNOR2xp5_R input B fall_transition at 0.35 V, -40 C, 14105.7 ps and 1.8 fF, bilinear lookup gives 1368.3 ps against 592.1 ps, because the two side states fall in 6225 and 6265 ps with transitions of 2134 and 592 ps, and the default takes its transition from whichever state is slower at each entry. A2O1A1Ixp33, MAJIxp5 and AOI22xp5 show the same jump, up to 7.4 of the share. Since commit 9a72782 the insertion rule counts these default transitions but never splits an interval for them, because where the slowest state does not change they are that state's table, which is judged already. They stand in `signoff/pending` (`spec:lib:default-transition`).
 
+## Default arcs as envelopes, at 0.35 V, -40 C
+
+Run: `shard grid check --cells XNOR2xp5_ASAP7_75t_R,A2O1A1Ixp33_ASAP7_75t_R,MAJIxp5_ASAP7_75t_R,AOI22xp5_ASAP7_75t_R --vdd 0.35 --temp -40 --jobs 3` with the binary of commit 8109cc0 on 2026-12-21, 7,616 runs. The decks are those of two runs, each edge from its own operating point. Since commit e59a74c each of the four tables of a default arc is, at every entry, the largest value over the pin's side states, so a default transition no longer jumps where two states' delays cross. The check forms the default tables the same way from the states' grid and centre runs.
+
+| cell | centre values that miss | of default arcs | of default transitions | worst over share |
+|---|---|---|---|---|
+| A2O1A1Ixp33_R | 154 | 23 | 23 | 1.85, input C at A1=1, A2=1, B=0, rise_transition at 1511.33 ps, 0.45 fF (282.04 against 272.00 ps) |
+| AOI22xp5_R | 147 | 36 | 36 | 1.43, input B2 default rise_transition at 1511.33 ps, 0.45 fF (321.98 against 313.03 ps) |
+| MAJIxp5_R | 102 | 33 | 33 | 1.48, input B at A=1, C=0, fall_transition at 1511.33 ps, 0.45 fF (198.81 against 193.11 ps) |
+| XNOR2xp5_R | 29 | 16 | 15 | 1.52, input B default fall_transition at 755.66 ps, 0.45 fF (201.29 against 195.36 ps) |
+
+The default transitions still miss the share at 107 centre values of these four cells, by up to 1.52 of it, against 65.55 when they jumped. The envelope is continuous but has a kink where two states cross, and bilinear lookup across it misses like a state's table across its own bend, so inserted breakpoints can narrow these misses, as none could narrow a jump. The insertion rule still lets no default transition choose a split, and the second insertion round decides them. The misses of the states themselves are the grid's open misses (`spec:grid:centres`). Every one of the worst entries lies in the smallest load interval.
+
 ## Worst entry of each flavour (arc states)
 
 | flavour | corner | worst over share | entry | bilinear ps | ngspice ps |
