@@ -29,13 +29,14 @@ At the other corners, after only (the CPU seconds before are those of the runs o
 |---|---|---|---|
 | 0.70 V, 25 C | 1266 | 0.473 | 0.460 |
 | 0.35 V, -40 C | 1331 | 0.522 | 0.560 |
+| 0.35 V, 125 C | 1335 | 0.509 | 0.460 |
 | 0.90 V, -40 C | 1219 | 0.438 | 0.528 |
 
 The second run's operating point takes a few Newton iterations from the nodesets of its own state. Started from the first state's nodesets, as in the first decks of two runs (commit e59a74c), it took 2039 iterations and gmin stepping on A2O1A1Ixp33_R and 30 % of the deck's analysis time.
 
 ## Anchors of the fit
 
-The anchors are 24 corners, each on a 6 by 5 sub-grid of the corner's own axes, for 141 arc states: 101,520 transients. At the mean of the three corners above on the decks of two runs, 0.516 s a transient, that is 14.6 CPU hours (109 minutes on 8 cores, 7.3 hours on 2). On the decks of commit e1f3253 the estimate was 13.7 CPU hours at 0.486 s, from runs under a similar load. The plan's figure was 11.3 CPU hours at 0.4 s. The sub-grid holds the last slew breakpoint and the largest loads, where the buffers and XNOR2xp5 cost most, so the whole-grid mean may understate it.
+The anchors are 24 corners, each on a 6 by 5 sub-grid of the corner's own axes, for 141 arc states: 101,520 transients. At the mean of the four corners above on the decks of two runs, 0.502 s a transient, that is 14.2 CPU hours (106 minutes on 8 cores, 7.1 hours on 2). On the decks of commit e1f3253 the estimate was 13.7 CPU hours at 0.486 s, from runs under a similar load. The plan's figure was 11.3 CPU hours at 0.4 s. The sub-grid holds the last slew breakpoint and the largest loads, where the buffers and XNOR2xp5 cost most, so the whole-grid mean may understate it.
 
 ## Grid choice and CI
 

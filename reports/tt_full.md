@@ -1,21 +1,21 @@
 # Sign-off of the 33 cells at the reference corner
 
-Run: `shard lib --vdd 0.7 --temp 25 --direct --cells tests/cases/full_cells.txt` and `make merge CELLS=tests/cases/full_cells.txt SAMPLE=full`, then `signoff run signoff/shard-full.toml`, with the binary of commit 5cf6bcf on 2026-12-21 (signoff 1.6c, ngspice-45). The libraries are the R, L and SL flavours of AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5 at TT, 0.70 V and 25 C, on the committed grid of `models/asap7_grid.toml`. Each output edge is measured in a run of its own from the operating point of its input state, the default arcs are the envelope of their side states table by table, and NAND2xp5_R, OAI211xp5_R and the four R buffers take twice the time-step rule.
+Run: `shard lib --vdd 0.7 --temp 25 --direct --cells tests/cases/full_cells.txt` and `make merge CELLS=tests/cases/full_cells.txt SAMPLE=full`, then `signoff run signoff/shard-full.toml`, with the binary of commit 8109cc0 on 2026-12-21 (signoff 1.6c, ngspice-45). The libraries are the R, L and SL flavours of AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5 at TT, 0.70 V and 25 C, on the committed grid of `models/asap7_grid.toml`. Each output edge is measured in a run of its own from the operating point of its input state, the default arcs are the envelope of their side states table by table, and OAI211xp5_R and the four R buffers take twice the time-step rule.
 
 Verdict: `SIGNOFF OPEN`. The open items are the two corners of the locked limits that have no library yet (`shard-full:liberty:tt_0p50v_0c/present` and `shard-full:liberty:tt_0p80v_100c/present`), which stand in `signoff/pending`. No cell was left out.
 
 | check | result | items | seconds |
 |---|---|---|---|
 | lock | pass | 2 of 2 | 0 |
-| liberty | open | 103 of 105 | 11 |
-| logic | pass | 33 of 33 | 31 |
-| arcs | pass | 1800 of 1800 | 88 |
-| reference | pass | 1 of 1 | 85 |
+| liberty | open | 103 of 105 | 8 |
+| logic | pass | 33 of 33 | 12 |
+| arcs | pass | 1800 of 1800 | 74 |
+| reference | pass | 1 of 1 | 69 |
 | spec, rebuilt, goals, faults | not applicable | | |
 
 The decks of commit 3050b80 gave 1860 arc items. The 60 items that are gone are the sharp bends that signoff found in the default delay tables of XNOR2xp5_L, XNOR2xp5_SL and XNOR2xp5_R, where a default arc took each entry from whichever state had the larger delay.
 
-The median error of delays and slews against the kit's TT tables is 2.26 % over all three flavours (`kit_median_error_tt_plain_pct` = 2.2596), against the plain bound of 25 %. Per flavour, taken from signoff's `models/reference.tt.csv` as the median of |own / kit - 1| over the rows of each flavour:
+The median error of delays and slews against the kit's TT tables is 2.26 % over all three flavours (`kit_median_error_tt_plain_pct` = 2.2597), against the plain bound of 25 %. Per flavour, taken from signoff's `models/reference.tt.csv` as the median of |own / kit - 1| over the rows of each flavour:
 
 | flavour | rows | median error | decks of commit 3050b80 |
 |---|---|---|---|
