@@ -116,7 +116,7 @@ pub struct ArcPoint<'a> {
     pub nodeset: &'a str,
     /// every transistor of the output's group is gated by an input
     pub single_stage: bool,
-    /// multiple of the time-step rule that the cell's flavour takes
+    /// multiple of the time-step rule that the cell takes, from `limit_scale`
     pub limit_scale: f64,
     /// halvings of the time-step rule, 0 as characterised
     pub refine: u32,
@@ -132,12 +132,14 @@ pub struct ArcPoint<'a> {
 pub fn nodeset(levels: &[(String, bool)], ports: &[String], vdd: f64) -> String {
     levels
         .iter()
-        .map(|(net, high)| {
-            let node = if ports.contains(net) { net.clone() } else { format!("xdut.{net}") };
-            format!(".nodeset v({node})={}", if *high { volts(vdd) } else { "0".to_string() })
-        })
+        .map(|(net, high)| format!(".nodeset v({})={}", node_of(net, ports), if *high { volts(vdd) } else { "0".to_string() }))
         .collect::<Vec<_>>()
         .join("\n")
+}
+
+/// a net of the cell as the deck names it: a port as itself, an inner net inside `xdut`
+fn node_of(net: &str, ports: &[String]) -> String {
+    if ports.iter().any(|port| port == net) { net.to_string() } else { format!("xdut.{net}") }
 }
 
 /// `.nodeset` lines of an arc deck, whose two runs start in the states with the switching input
@@ -145,21 +147,20 @@ pub fn nodeset(levels: &[(String, bool)], ports: &[String], vdd: f64) -> String 
 /// follows the parameter `flip`, 0 in the first run and 1 in the second. Started from the first
 /// state's levels, the second run's operating point took 2039 Newton iterations and gmin stepping
 /// (A2O1A1Ixp33_R input C at A1=1, A2=1, B=0, 640 ps, 0.36 fF), against 5 for the first. A net
-/// with no switch-level level in either state gets no line.
+/// that has no switch-level level in one of the two states gets no line.
 pub fn arc_nodeset(low: &[(String, bool)], high: &[(String, bool)], ports: &[String], vdd: f64) -> String {
     let mut lines = vec![".param flip=0".to_string()];
     for (net, low_level) in low {
         let Some((_, high_level)) = high.iter().find(|(other, _)| other == net) else {
             continue;
         };
-        let node = if ports.contains(net) { net.clone() } else { format!("xdut.{net}") };
         let value = match (low_level, high_level) {
             (true, true) => volts(vdd),
             (false, false) => "0".to_string(),
             (false, true) => format!("{{{}*flip}}", volts(vdd)),
             (true, false) => format!("{{{}*(1-flip)}}", volts(vdd)),
         };
-        lines.push(format!(".nodeset v({node})={value}"));
+        lines.push(format!(".nodeset v({})={value}", node_of(net, ports)));
     }
     lines.join("\n")
 }

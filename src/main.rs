@@ -490,21 +490,22 @@ fn analysis_cost(jobs: &[ngspice::Job], root: &Path) -> Result<(f64, u64)> {
 }
 
 fn run_cost(text: &str) -> Result<(f64, u64)> {
-    let sum = |prefix: &str| -> Result<(f64, usize)> {
-        let mut total = 0.0;
-        let mut count = 0;
-        for value in text.lines().filter_map(|line| line.strip_prefix(prefix)) {
-            total += value.trim().parse::<f64>().with_context(|| format!("'{prefix}{value}'"))?;
-            count += 1;
-        }
-        Ok((total, count))
-    };
-    let (seconds, timed) = sum("Total analysis time (seconds) =")?;
-    let (points, runs) = sum("No. of Data Rows :")?;
-    if timed == 0 || runs == 0 {
-        bail!("no analysis time or no data rows");
+    let mut seconds = 0.0;
+    let mut timed = 0;
+    for value in text.lines().filter_map(|line| line.strip_prefix("Total analysis time (seconds) =")) {
+        seconds += value.trim().parse::<f64>().with_context(|| format!("analysis time '{value}'"))?;
+        timed += 1;
     }
-    Ok((seconds, points as u64))
+    let mut points = 0;
+    let mut runs = 0;
+    for value in text.lines().filter_map(|line| line.strip_prefix("No. of Data Rows :")) {
+        points += value.trim().parse::<u64>().with_context(|| format!("data rows '{value}'"))?;
+        runs += 1;
+    }
+    if runs == 0 || timed != runs {
+        bail!("{runs} runs printed data rows and {timed} an analysis time; each run must print both");
+    }
+    Ok((seconds, points))
 }
 
 /// Bound on the change of any delay or slew when the time-step limit is halved: 0.2 % or
@@ -652,6 +653,9 @@ mod tests {
         assert!(run_cost("No. of Data Rows : 548\n").is_err());
         assert!(run_cost("No. of Data Rows : many\nTotal analysis time (seconds) = 0.1\n").is_err());
         assert!(run_cost("No. of Data Rows : 5\nTotal analysis time (seconds) = soon\n").is_err());
+        assert!(run_cost("No. of Data Rows : 5.5\nTotal analysis time (seconds) = 0.1\n").is_err());
+        // a second run that printed rows but no time
+        assert!(run_cost("No. of Data Rows : 5\nTotal analysis time (seconds) = 0.1\nNo. of Data Rows : 6\n").is_err());
     }
 
     fn measured(delay_ps: f64) -> ngspice::Values {

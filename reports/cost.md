@@ -21,7 +21,7 @@ Run: `shard study cost --cells tests/cases/r_cells.txt --vdd V --temp T --jobs 2
 | BUFx12_R | 2 | 3134 | 1673 | 2.250 | 1.595 |
 | all (5,892 transients) | | 1400 | 1266 | 0.438 | 0.460 |
 
-The mean time points per transient of the R sample at the reference corner fell by 9.6 %, not by the 40 % that twice the rule for every R cell would have given (794 time points in a run of commit e59a74c). The cells that keep the rule take 3 % more time points than before, for the lead-in and the operating point of the second run. Twice the rule halves the time points of OAI211xp5_R and of the buffers. Where the rule's limit sets the step, ramps and tails after the output settles cost the same share as before, because the windows did not change.
+The mean time points per transient of the R sample at the reference corner fell by 9.6 %, short of the 40 % that this release aimed at. With twice the rule for every R cell, the run of commit e59a74c took 794 time points per transient, 43 % fewer than before, but six R cells failed the halving bound at twice the rule (`doc/grid.rst`). The cells that keep the rule take about 3 % more time points than before, and each deck now has a lead-in before the second run's edge and a second run end. Twice the rule cuts the time points of OAI211xp5_R by 42 % and of the buffers by 47 %. The quiet windows after each edge are as before, and how much of the time points they take was not measured on these decks.
 
 At the other corners, after only (the CPU seconds before are those of the runs of commit e1f3253 in the table that this report held before, on the same decks as commit 3050b80):
 
