@@ -36,8 +36,8 @@ slew. Thresholds and derate are read from the shipped header of the flavour.
 When both edges ran in one transient, the second edge started from the first edge's end state. A
 node that the first edge leaves floating keeps its charge there: A2O1A1Ixp33_R input C with A1=1,
 A2=1, B=0 at 640 ps and 0.36 fF rose in 62.61 ps with a 97.57 ps slew as a second edge, and rises
-in 63.71 ps with 100.10 ps from its own operating point (decks of commit 3050b80 and of this
-release, run by hand at the reference corner).
+in 63.71 ps with 100.10 ps from its own operating point (the deck of commit 3050b80, and the same
+deck split by hand into two runs, both run at the reference corner on 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +98,8 @@ run's input state, written as ``.nodeset`` lines. A net whose level differs betw
 takes its value from the parameter ``flip``, which ``alterparam`` sets to 1 before ``reset`` and
 the second run. Started from the first state's levels, the second operating point of A2O1A1Ixp33_R
 input C at A1=1, A2=1, B=0 (640 ps, 0.36 fF, reference corner) took 2039 Newton iterations and
-gmin stepping, against 5 for the first, and 30 % of the deck's analysis time (one deck run by
-hand). Under KLU an operating point started from zero converged to internal nodes at 1e16 V for
+gmin stepping, against 5 for the first, and 30 % of the deck's analysis time (a deck of the
+template of commit e59a74c with ``rusage everything`` added, run by hand on 2026-12-21). Under KLU an operating point started from zero converged to internal nodes at 1e16 V for
 XNOR2xp5_L with A=1, B=0 at 0.55 V, 25 C, and the transient then aborted at its first step. A net
 that floats or fights at switch level in either state gets no line.
 A run that fails this, a failed measure or an ngspice error stops the command with the deck's path.

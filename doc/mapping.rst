@@ -19,7 +19,7 @@ buffer (INVx1, NAND2xp5 and AOI22xp5 alone), and the classic mapper serves such 
 Yosys is started with ``TMPDIR=/tmp`` because ABC hangs on a long temporary path when ``TERM`` is
 unset. With ``TERM`` unset, the mapping of add4 onto ``tests/cases/mapping_cells.lib`` ended in
 0.35 to 0.73 s in three runs with ``TMPDIR=/tmp``, and had not ended after 60 s with a temporary
-path of 45 characters. ``make map`` sets no time limit of its own.
+path of 45 characters (``yosys/map.tcl`` of commit 3050b80, run by hand on 2026-12-21). ``make map`` sets no time limit of its own.
 
 The netlist is then checked with::
 
