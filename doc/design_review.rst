@@ -328,3 +328,89 @@ ngspice runs of the kit's cells on two cores. The findings and what was done wit
      - low
      - The divided second difference on the non-uniform axis is used. Misses left stand in
        ``signoff/pending`` by name (``spec:grid:centres``).
+
+Change of the plan with the coarser tail
+----------------------------------------
+
+The decks changed in two places: each run holds the time-step limit to the end of its input ramp
+and until its output has settled within 0.2 % of the supply of its end level, then resumes at
+ngspice's own limit of a fiftieth of the run, and the project's decks damp the trapezoidal rule
+with ``xmu=0.48``. One reviewer with only the specification and the changed plan worked concrete
+cases against it, with 37 ngspice runs of the kit's cells on one core, on 2026-12-21. The plan it
+read had no stop at the ramp end and put the damping into signoff's runs as well. The findings
+and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - id
+     - failing case
+     - severity
+     - outcome
+   * - T1
+     - A ``stop when`` stays armed after ``resume`` and fires again at the next point, so a run
+       never reaches its window end (BUFx8_L, 0.70 V, 25 C, 20 ps, 2.88 fF).
+     - high
+     - Every stop is deleted (``delete all``) before the run resumes, and the step bound is given
+       again. The unit test ``arc_deck_edges_follow_sense`` counts the deletes and bounds.
+   * - T2
+     - ``nostepsizelimit`` is a shell variable and stays set into the second run, which then
+       steps at a fiftieth of the run through its edge (slew +25 %).
+     - high
+     - ``unset nostepsizelimit`` before each ``tran``, tested as T1.
+   * - T3
+     - A first run that ends before its settle stop fires leaves that stop armed, and it fires at
+       the second run's first point (slew +15.7 %).
+     - high
+     - Covered by T1: the stops of each run are deleted after it whether or not they fired, and
+       ``reset`` drops them as well.
+   * - T4
+     - The deck cannot tell which stop fired, and a resumed run that the step count had stopped
+       ran its edge at steps of up to 4.4 ps.
+     - medium
+     - The deck resumes only while the run holds fewer points than the step bound, which is given
+       again as an absolute count after each delete. A run stopped by the bound is not resumed and
+       fails at its end-of-window measures. The first of the hand runs on 2026-12-21 (bound of 300
+       points) failed so.
+   * - T5
+     - ngspice printed "doAnalyses: Too many iterations without convergence" on an ordinary stop
+       in the reviewer's runs; a parser that lets it through also hides a real failure.
+     - medium
+     - The log reader passes an interruption only where it directly follows a planned stop on a
+       node or on the time and "pause requested"; any other line in between is an alarm (unit
+       test ``planned_stops_are_not_alarms``). That message was not printed by any run of this
+       change's flow.
+   * - T6
+     - The output of BUFx8_L at 320 ps and 0.72 fF settles at 297 ps while its input ramp runs to
+       420 ps, and the coarser tail then holds 25 % of the pin charge (moved by 0.155 %).
+     - medium
+     - Each run now holds the limit to the end of its ramp first (``stop when time =`` the ramp
+       end), and the tail check of ``shard study timestep`` judges the pin charge of both edges
+       as well as the supply charge.
+   * - T7
+     - A relative bound of 0.2 % is ill-conditioned on the small supply charge of a falling
+       output (A2O1A1Ixp33_L at 0.35 V, -40 C: 1.04e-17 C against 8.17e-15 C for the rise).
+     - medium
+     - Kept relative, as the release's rule states it. A miss is listed by name. The floors per
+       quantity class are not built (``spec:floors``).
+   * - T8
+     - With the damping in signoff's fresh runs as well, its reference carries the same bias and
+       is no longer independent. The damping adds a first-order error (BUFx8_L at 20 ps,
+       2.88 fF: delay -3.9 fs at a 0.2 ps limit against +0.2 fs undamped).
+     - medium
+     - signoff's ``[spice] options`` stay ``klu itl1=2000``, undamped, and only the project's
+       decks carry ``xmu=0.48`` (``deck::DAMPING``). signoff's fresh runs therefore measure the
+       damping error with every other error of the tables (``reports/tt_full.md``).
+   * - T9
+     - A leaky output that settles off the rail never comes within 0.2 % of it (A2O1A1Ixp33_SL at
+       0.35 V, 125 C: 1.09 mV), so its run gets no coarser tail.
+     - low
+     - Not changed. The run is correct and only costs more. A threshold from the ``.op`` level of
+       the end state is not built.
+   * - T10
+     - The damping takes about 29 steps to cut the ringing tenfold, and the reviewer's own deck
+       of A2O1A1Ixp33_L (A1=A2=1, B=0) did not show the 11 % that this change quotes (0.014 %
+       undamped).
+     - low
+     - The tail check runs on every entry that the halving study runs, whatever the damping.
