@@ -17,9 +17,7 @@ Corner
 
 ``deck::corner_part`` writes the supply sources, ``.temp`` and the solver options of every deck.
 The solver setting is ``klu itl1=2000`` with no shunt (see :doc:`solver`). signoff's ``[spice] options``
-carry the same setting, which a unit test compares. The project's own decks add ``xmu=0.48``, a
-slightly damped trapezoidal rule (below), and signoff's fresh runs stay undamped, so that they
-measure the damping's error along with every other error of the tables.
+carry the same setting, which a unit test compares.
 
 A corner is named ``tt`` at the reference (TT, 0.70 V, 25 C) and from its values elsewhere, for
 example ``tt_0p50v_0c`` and ``tt_0p375v_m40c``.
@@ -56,10 +54,6 @@ deck split by hand into two runs, both run at the reference corner on 2026-12-21
      - a sixtieth of the expected edge, and for an output behind an inner stage a ninetieth of it
        and a sixteenth of the ramp, at least 0.2 ps, with a whole number of limits and a seventh between
        breakpoints; OAI211xp5_R and the four R buffers take twice this rule (see :doc:`grid`)
-   * - coarser tail
-     - the limit holds to the end of the input ramp and until the output is within 0.2 % of the
-       supply of its end level; the run then resumes to its window end at ngspice's own limit of
-       a fiftieth of the run
    * - run length
      - each run past its window by two limits and a seventh, off the step grid
    * - step count
@@ -91,29 +85,6 @@ For a single-stage output the ramp term of the limit is replaced by breakpoints 
 of the ramp, which bound the step inside the ramp without bounding it over the rest of the run. An
 output behind an inner stage keeps the ramp term, because that stage switches as fast as a short
 ramp at any load (see :doc:`grid`).
-
-The limit is given as the ``tran`` print step with no maximum step, which ngspice takes as the
-limit while the shell variable ``nostepsizelimit`` is unset and the step is below a fiftieth of
-the run (``deck::arc_deck`` refuses a limit that is not). Two ``stop when`` lines end the fine
-part: one at the ramp end, then one on the output. Each stop is deleted before the run resumes,
-because a stop stays armed, and the run resumes only while it holds fewer points than its step
-bound, so a run stopped by the bound fails at its end-of-window measures. Delays and slews are
-read before the second stop, so they are those of a run held at the limit to its end, to every
-printed digit. The supply and pin charges of the tail are judged by ``shard study timestep``
-against the same deck held at the limit, within 0.2 % (see :doc:`grid`). The log reader passes
-the interruption that each planned stop prints and nothing else.
-
-Undamped, the trapezoidal rule left the current of every source ringing from step to step after
-the input ramp. In A2O1A1Ixp33_L input C at A1=A2=1, B=0, 0.35 V, -40 C, 23.35 ps and 23.04 fF the
-input source alternated by 2e-7 A while its true current was near zero, and an integrated charge
-was right only where equal steps cancelled the ringing. The coarser tail, without the stop at the
-ramp end, moved that edge's supply charge from 1.0322e-17 to 1.1453e-17 C (11 %) and its pin charge
-by 12 %. With ``xmu=0.48`` it moved them by 0.003 % and 0.006 % (the deck written by this release's
-binary for ``shard study timestep``, run by hand with and without its stop line on 2026-12-21).
-On nine costly decks (three cells of each flavour at the four extreme anchors and the reference
-corner), with delays and slews read before any tail, the damping moved the worst delay or slew against a
-reference run (an eighth of the limit, ``reltol=1e-4``, undamped) from 0.50 to 0.76 of the halving
-bound, and at ``xmu=0.45`` to 1.16 (hand runs on 2026-12-21).
 
 Every run is checked for plausibility: the input and the output must sit within 10 % of their
 rails where each run starts and where its window ends, and the output at both places within 0.5 %

@@ -8,7 +8,8 @@ extreme anchors. A second reading of the plan gave the cases S1 to S4, and the r
 followed the first release gave R16 to R20. R21 and R23 came from the review after the grid's
 landings. S1, S3, R16, R18, R20, R21 and R23 were run here, and S2 and S4
 are reasoned from the plan. The change of the plan made with the index grid (P rows) was reviewed
-by a reviewer who had only the specification and the changed plan.
+by a reviewer who had only the specification and the changed plan, and so was a change of the
+decks that was built and withdrawn (T rows).
 
 A row whose test or run is not built says so. Such a part has its own row in ``signoff/pending``.
 
@@ -197,8 +198,9 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        bound at that entry.
      - high
      - The multiple of the rule is set per cell, at the largest that the halving bound allows,
-       tried at one and two: twice for OAI211xp5_R and the four R buffers, once for the other R
-       cells, which missed at twice, and for every L and SL cell.
+       tried at one and two: twice for OAI211xp5_R, BUFx2_R, BUFx4_R and BUFx8_R, once for the
+       other R cells, which missed at twice, and for every L and SL cell. BUFx12_R missed at twice
+       once the decks were damped (1.08 of the bound at the reference corner).
      - The halving tables in :doc:`grid`: the whole grid of the R cells at the reference corner
        and at 0.35 V, -40 C, and four entries per arc state of all 33 cells at those corners and
        at 0.90 V, -40 C and 125 C. The rest of the whole grid is not halved (``spec:timestep:whole-grid``).
@@ -332,13 +334,14 @@ ngspice runs of the kit's cells on two cores. The findings and what was done wit
 Change of the plan with the coarser tail
 ----------------------------------------
 
-The decks changed in two places: each run holds the time-step limit to the end of its input ramp
-and until its output has settled within 0.2 % of the supply of its end level, then resumes at
-ngspice's own limit of a fiftieth of the run, and the project's decks damp the trapezoidal rule
-with ``xmu=0.48``. One reviewer with only the specification and the changed plan worked concrete
-cases against it, with 37 ngspice runs of the kit's cells on one core, on 2026-12-21. The plan it
-read had no stop at the ramp end and put the damping into signoff's runs as well. The findings
-and what was done with each:
+A change of the decks was reviewed, built at commit cabdc6e, measured and withdrawn. Each run was
+to hold the time-step limit past the end of its input ramp and until its output had settled within
+0.2 % of the supply of its end level, then resume to its window end at ngspice's own limit of a
+fiftieth of the run, and the project's decks were to damp the trapezoidal rule with ``xmu=0.48``.
+One reviewer with only the specification and the changed plan worked concrete cases against it,
+with 37 ngspice runs of the kit's cells on one core, on 2026-12-21. The plan it read had no stop
+at the ramp end and put the damping into signoff's runs as well. The findings and what the built
+change did with each:
 
 .. list-table::
    :header-rows: 1
@@ -352,8 +355,8 @@ and what was done with each:
      - A ``stop when`` stays armed after ``resume`` and fires again at the next point, so a run
        never reaches its window end (BUFx8_L, 0.70 V, 25 C, 20 ps, 2.88 fF).
      - high
-     - Every stop is deleted (``delete all``) before the run resumes, and the step bound is given
-       again. The unit test ``arc_deck_edges_follow_sense`` counts the deletes and bounds.
+     - Every stop was deleted (``delete all``) before the run resumed, and the step bound was
+       given again, which a unit test counted.
    * - T2
      - ``nostepsizelimit`` is a shell variable and stays set into the second run, which then
        steps at a fiftieth of the run through its edge (slew +25 %).
@@ -363,54 +366,72 @@ and what was done with each:
      - A first run that ends before its settle stop fires leaves that stop armed, and it fires at
        the second run's first point (slew +15.7 %).
      - high
-     - Covered by T1: the stops of each run are deleted after it whether or not they fired, and
-       ``reset`` drops them as well.
+     - Covered by T1: the stops of each run were deleted after it whether or not they fired,
+       and ``reset`` drops them as well.
    * - T4
      - The deck cannot tell which stop fired, and a resumed run that the step count had stopped
        ran its edge at steps of up to 4.4 ps.
      - medium
-     - The deck resumes only while the run holds fewer points than the step bound, which is given
-       again as an absolute count after each delete. A run stopped by the bound is not resumed and
-       fails at its end-of-window measures. The first of the hand runs on 2026-12-21 (bound of 300
-       points) failed so.
+     - The deck resumed only while the run held fewer points than the step bound, given again as
+       an absolute count after each delete, so a run stopped by the bound failed at its
+       end-of-window measures (a hand run with a bound of 300 points, 2026-12-21).
    * - T5
      - ngspice printed "doAnalyses: Too many iterations without convergence" on an ordinary stop
        in the reviewer's runs; a parser that lets it through also hides a real failure.
      - medium
-     - The log reader passes an interruption only where it directly follows a planned stop on a
-       node or on the time and "pause requested"; any other line in between is an alarm (unit
-       test ``planned_stops_are_not_alarms``). That message was not printed by any run of this
-       change's flow.
+     - The log reader passed an interruption only where it directly followed a planned stop and
+       "pause requested". That message was not printed by any run of the change's flow.
    * - T6
      - The output of BUFx8_L at 320 ps and 0.72 fF settles at 297 ps while its input ramp runs to
        420 ps, and the coarser tail then holds 25 % of the pin charge (moved by 0.155 %).
      - medium
-     - Each run now holds the limit to the end of its ramp first (``stop when time =`` the ramp
-       end), and the tail check of ``shard study timestep`` judges the pin charge of both edges
-       as well as the supply charge.
+     - Each run held the limit past the end of its ramp first, a limit and a seventh after it,
+       because a stop on the ramp's own breakpoint moved the pin charge of OAI211xp5_R input A2 at
+       0.35 V, -40 C, 62.97 ps, 8.64 fF by 0.68 %. The tail check judged the pin charge of both
+       edges as well as the supply charge.
    * - T7
      - A relative bound of 0.2 % is ill-conditioned on the small supply charge of a falling
        output (A2O1A1Ixp33_L at 0.35 V, -40 C: 1.04e-17 C against 8.17e-15 C for the rise).
      - medium
-     - Kept relative, as the release's rule states it. A miss is listed by name. The floors per
-       quantity class are not built (``spec:floors``).
+     - The check allowed the larger of 0.2 % and what halving the held run moved the charge by,
+       and counted the edges over 0.2 % apart. The floors per quantity class are not built
+       (``spec:floors``).
    * - T8
      - With the damping in signoff's fresh runs as well, its reference carries the same bias and
        is no longer independent. The damping adds a first-order error (BUFx8_L at 20 ps,
        2.88 fF: delay -3.9 fs at a 0.2 ps limit against +0.2 fs undamped).
      - medium
-     - signoff's ``[spice] options`` stay ``klu itl1=2000``, undamped, and only the project's
-       decks carry ``xmu=0.48`` (``deck::DAMPING``). signoff's fresh runs therefore measure the
-       damping error with every other error of the tables (``reports/tt_full.md``).
+     - signoff's ``[spice] options`` stayed ``klu itl1=2000``, undamped, and only the project's
+       decks carried ``xmu=0.48``.
    * - T9
      - A leaky output that settles off the rail never comes within 0.2 % of it (A2O1A1Ixp33_SL at
        0.35 V, 125 C: 1.09 mV), so its run gets no coarser tail.
      - low
-     - Not changed. The run is correct and only costs more. A threshold from the ``.op`` level of
-       the end state is not built.
+     - Not changed. Such a run was correct and only cost more.
    * - T10
      - The damping takes about 29 steps to cut the ringing tenfold, and the reviewer's own deck
        of A2O1A1Ixp33_L (A1=A2=1, B=0) did not show the 11 % that this change quotes (0.014 %
        undamped).
      - low
-     - The tail check runs on every entry that the halving study runs, whatever the damping.
+     - The tail check ran on every entry that the halving study ran, whatever the damping.
+
+The built change was measured on 2026-12-21 with ``shard study timestep --whole-grid``, which ran
+each entry with the tail, at half the limit and held at the limit to its end. At the reference
+corner (binary of commit cabdc6e) every delay and slew of the eleven R cells was within the halving
+bound, and the tail moved no supply or pin charge by more than its bound except three near-zero
+supply charges of XNOR2xp5_R input B at A=0, 160 ps (1.4e-20 C of 2.6e-18 C, 2.4 times the bound).
+BUFx12_R at twice the rule missed halving once the decks were damped (fall slew at 1280 ps,
+368.64 fF: 265.560 against 264.987 ps, 1.08 of the bound, 0.76 undamped), so it was moved to the
+rule. The R sample took 913 time points a transient against 1266 on the decks of commit 68fcc47
+and 1400 on those of commit e1f3253 (``shard study cost``), and CI took 921 s under
+``taskset -c 0,1``. At 0.35 V, -40 C (the same study with the first stop a limit and a seventh
+after the ramp end) every delay and slew was within the halving bound (0.97 at most), but the tail
+moved 181 charges of nine of the eleven cells past their bound: pin charges by up to 1.0 %
+(BUFx4_R at 503.78 ps, 92.16 fF: -0.160862 against -0.162535 fC), and the supply charges of
+OAI211xp5_R input A2 at A1=0, B=1, C=1 by up to 6.8 % (0.017979 against 0.019289 fC at
+12090.6 ps, 4.32 fF, 15.5 times the bound). In three decks of that arc (commit cabdc6e) run by hand with settle
+thresholds of 0.02 % and 0.002 %, the supply charge read 1.5 % below to 0.6 % above the held run
+at 0.02 % and -0.02 % to +0.42 % at 0.002 %, with no trend towards it. Each stop and resume changes
+the step sequence, and the source currents of the trapezoidal rule, damped or not, integrate to a
+charge that moves with every such change by more than 0.2 % at the cold low-supply corner. The change was withdrawn, and
+the decks are those of commit 68fcc47 again.

@@ -22,10 +22,7 @@ unit test compares.
        of a small cell in some states.
 
 The setting is a count limit and a solver method. No tolerance is loosened, and a failed run is
-never run again under another setting. The arc and leakage decks of the project add ``xmu=0.48``
-(``deck::DAMPING``), which damps the trapezoidal rule a little so that the source currents do not
-ring after the input ramp (see :doc:`characterisation`). It changes no ``.op``. signoff's own runs
-stay undamped, and ``shard study solver`` with the option ``default`` writes no options at all. A transient is bounded by a step count, three times the
+never run again under another setting. A transient is bounded by a step count, three times the
 steps that the time-step limit forces plus 5000.
 
 Timing of every bench

@@ -150,15 +150,8 @@ pub fn arc_job(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f
     arc_job_refined(setup, prepared, arc, slew, load, 0)
 }
 
-/// the same run with its time-step rule halved `refine` times; a halved rule holds its limit to
-/// the end of each run
+/// the same run with its time-step rule halved `refine` times
 pub fn arc_job_refined(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f64, refine: u32) -> Result<(Job, Window)> {
-    arc_job_with(setup, prepared, arc, slew, load, refine, refine == 0)
-}
-
-/// the same run with its time-step rule halved `refine` times, with or without the coarser tail
-/// after the output settles
-pub fn arc_job_with(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, load: f64, refine: u32, coarse_tail: bool) -> Result<(Job, Window)> {
     let low = with_pin(&prepared.function, &arc.side, &arc.input, false);
     let high = with_pin(&prepared.function, &arc.side, &arc.input, true);
     let low_levels = prepared.levels.get(low).context("input state out of range")?;
@@ -179,7 +172,6 @@ pub fn arc_job_with(setup: &Setup, prepared: &Prepared, arc: &Arc, slew: f64, lo
         single_stage: prepared.single_stage.iter().any(|(output, single)| output == &arc.output && *single),
         limit_scale: deck::limit_scale(&prepared.cell.name)?,
         refine,
-        coarse_tail,
         corner: &setup.corner,
         thresholds: &setup.thresholds,
         model: &setup.model,

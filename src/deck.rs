@@ -14,21 +14,12 @@ const LEAKAGE_TEMPLATE: &str = include_str!("../templates/leakage.sp");
 /// was not enough.
 pub const SOLVER_OPTIONS: &str = "klu itl1=2000";
 
-/// Damping of the trapezoidal rule in the project's own decks, not in signoff's, whose fresh runs
-/// stay an undamped reference. Undamped, the current of every source rang from step to step after
-/// the input ramp (input C of A2O1A1Ixp33_L at A1=A2=1, B=0, 0.35 V, -40 C, 23.35 ps, 23.04 fF:
-/// +-2e-7 A at the input), and an integrated charge was right only where equal steps cancelled the
-/// ringing. The coarser tail moved that edge's supply charge by 11 % undamped and by 0.003 % at
-/// xmu=0.48.
-pub const DAMPING: &str = "xmu=0.48";
-
 /// supplies, temperature and solver options: the one writer of the corner part of every deck
 pub fn corner_part(vdd: f64, temp: f64, options: Option<&str>) -> String {
     let options = options.unwrap_or(SOLVER_OPTIONS);
     let mut text = format!(".temp {}\n", format_number(temp));
-    // empty options: ngspice's own defaults, undamped
     if !options.trim().is_empty() {
-        text.push_str(&format!(".options {options} {DAMPING}\n"));
+        text.push_str(&format!(".options {options}\n"));
     }
     text.push_str(&format!("vdd VDD 0 {}\nvss VSS 0 0", format_number(vdd)));
     text
@@ -129,8 +120,6 @@ pub struct ArcPoint<'a> {
     pub limit_scale: f64,
     /// halvings of the time-step rule, 0 as characterised
     pub refine: u32,
-    /// each run goes on under ngspice's coarser limit once its output has settled
-    pub coarse_tail: bool,
     pub corner: &'a Corner,
     pub thresholds: &'a Thresholds,
     pub model: &'a Path,
@@ -232,17 +221,14 @@ pub fn time_step_ps(edge_ps: f64, ramp_ps: f64, single_stage: bool) -> f64 {
 /// 1280 ps, 11.52 fF by 1.04, and at 0.35 V, -40 C the fall slew of MAJIxp5_R input B at A=1,
 /// C=0, 4030.21 ps, 0.36 fF by 1.19 and the fall slew of INVx1_R at 16120.8 ps, 34.56 fF by 1.07.
 /// NAND2xp5_R passed the whole grid at both corners (0.95 at most) but its four-entry halving at
-/// 0.90 V, -40 C moved the fall slew of input B at A=1, 831.48 ps, 0.36 fF by 1.10. With the
-/// damped decks, twice the rule moved the rise slew of BUFx12_R at the reference corner, 1280 ps,
-/// 368.64 fF by 1.08 (265.560 against 264.987 ps; 0.76 undamped).
-const R_CELLS_AT_THE_RULE: [&str; 7] = [
+/// 0.90 V, -40 C moved the fall slew of input B at A=1, 831.48 ps, 0.36 fF by 1.10.
+const R_CELLS_AT_THE_RULE: [&str; 6] = [
     "A2O1A1Ixp33_ASAP7_75t_R",
     "AOI22xp5_ASAP7_75t_R",
     "XNOR2xp5_ASAP7_75t_R",
     "MAJIxp5_ASAP7_75t_R",
     "INVx1_ASAP7_75t_R",
     "NAND2xp5_ASAP7_75t_R",
-    "BUFx12_ASAP7_75t_R",
 ];
 
 /// Multiple of the time-step rule per cell. The other R cells take twice the rule: on sixteen
@@ -264,41 +250,6 @@ pub fn limit_scale(cell: &str) -> Result<f64> {
 /// at every sixteenth holds the step inside the ramp without holding it anywhere else, where a
 /// short ramp into a large load would otherwise set the limit of the whole run.
 pub const RAMP_PIECES: u32 = 16;
-
-/// An output within this share of the supply from its end level has settled: its run goes on
-/// under ngspice's coarser limit. Delays and slews are measured before it, so they are those of a
-/// run held at the limit to its end; the supply charge of the coarser tail is judged by the
-/// halving study, whose halved runs hold the limit to their end.
-pub const SETTLED_WITHIN: f64 = 0.002;
-
-/// The stops of a run with the coarser tail: the first at the end of the input ramp, the second
-/// where the output has settled, after which the run resumes at ngspice's coarser limit. Without
-/// the tail, a comment and nothing.
-fn tail_lines(output: &str, edge: &str, vdd: f64, ramp_end_ps: f64, max_steps: u64, coarse_tail: bool) -> (String, String) {
-    if !coarse_tail {
-        return ("* no coarser tail: the limit holds to the end".to_string(), String::new());
-    }
-    let settled = if edge == "rise" {
-        format!("stop when v({output}) > {}", volts(vdd * (1.0 - SETTLED_WITHIN)))
-    } else {
-        format!("stop when v({output}) < {}", volts(vdd * SETTLED_WITHIN))
-    };
-    let tail = [
-        format!("if length(time) < {max_steps}"),
-        "delete all".to_string(),
-        format!("stop after {max_steps}"),
-        settled,
-        "resume".to_string(),
-        format!("if length(time) < {max_steps}"),
-        "delete all".to_string(),
-        "set nostepsizelimit".to_string(),
-        format!("stop after {max_steps}"),
-        "resume".to_string(),
-        "end".to_string(),
-        "end".to_string(),
-    ];
-    (format!("stop when time = {}e-12", ps(ramp_end_ps)), tail.join("\n"))
-}
 
 /// a run goes on two limits and a seventh past its last measure
 pub fn end_time(window: &Window, t_stop: f64) -> f64 {
@@ -398,17 +349,6 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
         .collect::<Vec<_>>()
         .join("\n");
 
-    // ngspice takes the print step as the limit only while it is below a fiftieth of the run
-    for t_end in [end_time(&w, w.t_stop_first), end_time(&w, w.t_stop_second)] {
-        if !(w.t_max < t_end / 50.0) {
-            bail!("time-step limit {} ps is not below a fiftieth of the run of {t_end} ps", w.t_max);
-        }
-    }
-
-    let steps = max_steps(&w);
-    let tail_first = tail_lines(point.output, out_first, vdd, w.t_edge + w.ramp, steps, point.coarse_tail);
-    let tail_second = tail_lines(point.output, out_second, vdd, w.t_edge + w.fall_ramp, steps, point.coarse_tail);
-
     let text = fill(
         ARC_TEMPLATE,
         &[
@@ -432,11 +372,8 @@ pub fn arc_deck(point: &ArcPoint) -> Result<(String, Window)> {
             ("t_stop_second", ps(w.t_stop_second)),
             ("t_end_first", ps(end_time(&w, w.t_stop_first))),
             ("t_end_second", ps(end_time(&w, w.t_stop_second))),
-            ("max_steps", steps.to_string()),
-            ("ramp_end_first", tail_first.0),
-            ("tail_first", tail_first.1),
-            ("ramp_end_second", tail_second.0),
-            ("tail_second", tail_second.1),
+            ("max_steps", max_steps(&w).to_string()),
+            ("t_max", limit(w.t_max)),
             ("in_first_v", volts(vdd * th.input_rise)),
             ("out_first_v", volts(vdd * out_level(out_first))),
             ("out_first", out_first.to_string()),
@@ -547,7 +484,7 @@ mod tests {
         let text = corner_part(0.55, -40.0, None);
         assert!(text.contains(".temp -40\n"));
         assert!(text.contains("vdd VDD 0 0.55"));
-        assert!(text.contains(&format!(".options {SOLVER_OPTIONS} {DAMPING}\n")));
+        assert!(text.contains(&format!(".options {SOLVER_OPTIONS}\n")));
         assert!(!corner_part(0.7, 25.0, Some("")).contains(".options"));
     }
 
@@ -606,7 +543,6 @@ mod tests {
             model: Path::new("/models/7nm_TT.pm"),
             limit_scale: 1.0,
             refine: 0,
-            coarse_tail: true,
             options: None,
         };
         let (text, w) = arc_deck(&point).unwrap();
@@ -632,28 +568,8 @@ mod tests {
         // ngspice's CPU time and time points of both runs, for the cost study
         assert_eq!(text.matches("\nrusage time\n").count(), 2);
         // reset drops the step bound with the old circuit, so it is given again
-        let reset = text.find("alterparam flip=1\nreset\nalter @vin").unwrap();
+        let reset = text.find("alterparam flip=1\nreset\nstop after ").unwrap();
         assert!(alter_at > reset && reset > first);
-        assert_eq!(text.matches("\nstop after ").count(), 6);
-        // the limit is the print step until the output settles, then a fiftieth of the run
-        let limit = limit(w.t_max);
-        assert!(runs.iter().all(|run| run.starts_with(&format!("tran {limit}p ")) && run.matches('p').count() == 2), "{runs:?}");
-        // fine to the ramp end, then until the output settles, then coarser; each stop deleted
-        let ramp_end = format!("\nstop when time = {}e-12\ntran ", ps(w.t_edge + w.ramp));
-        assert_eq!(text.matches(&ramp_end).count(), 2, "{ramp_end}");
-        let settle_fall = text.find("\ndelete all\nstop after ").unwrap();
-        assert!(settle_fall > first && settle_fall < alter_at);
-        let fall = text.find("\nstop when v(Y) < 0.001400\nresume\n").unwrap();
-        let rise = text.find("\nstop when v(Y) > 0.698600\nresume\n").unwrap();
-        assert!(first < fall && fall < alter_at && second < rise);
-        assert_eq!(text.matches("\nif length(time) < ").count(), 4);
-        assert_eq!(text.matches("\ndelete all\n").count(), 4);
-        assert_eq!(text.matches("\nunset nostepsizelimit\n").count(), 2);
-        assert_eq!(text.matches("\nset nostepsizelimit\nstop after ").count(), 2);
-        assert!(text.contains(&format!(".options {SOLVER_OPTIONS} {DAMPING}\n")));
-        // without the tail the limit holds to the end of both runs
-        let (held, _) = arc_deck(&ArcPoint { coarse_tail: false, ..point }).unwrap();
-        assert!(!held.contains("stop when") && !held.contains("\nresume\n") && !held.contains("\nset nostepsizelimit"));
         let positive = ArcPoint { positive: true, ..point };
         let (text, _) = arc_deck(&positive).unwrap();
         assert!(text.contains("targ v(Y) val=0.350000 rise=1\n"));
@@ -702,7 +618,6 @@ mod tests {
             single_stage: true,
             limit_scale: 1.0,
             refine,
-            coarse_tail: refine == 0,
             corner,
             thresholds: th,
             model: Path::new("/m.pm"),
@@ -777,8 +692,7 @@ mod tests {
             ("A2O1A1Ixp33_ASAP7_75t_R", 1.0),
             ("AOI22xp5_ASAP7_75t_R", 1.0),
             ("XNOR2xp5_ASAP7_75t_R", 1.0),
-            ("BUFx12_ASAP7_75t_R", 1.0),
-            ("BUFx8_ASAP7_75t_R", 2.0),
+            ("BUFx12_ASAP7_75t_R", 2.0),
             ("A2O1A1Ixp33_ASAP7_75t_L", 1.0),
             ("INVx1_ASAP7_75t_SL", 1.0),
         ] {

@@ -535,49 +535,6 @@ fn halving_change(full: &ngspice::Values, half: &ngspice::Values) -> Result<(f64
     Ok(worst)
 }
 
-/// Bound on the change of an edge's supply or input pin charge when a run goes on under ngspice's
-/// coarser limit once its ramp has ended and its output has settled, against the same run held at
-/// the limit to its end: 0.2 % of the held charge (cutting at the output's settling moved
-/// BUFx12_R's supply charge by 3.9 %), or what halving the held run's limit moves it by, if that
-/// is more. The supply charge of a falling output is near zero and carries the step's own noise:
-/// OAI211xp5_R input A2 at A1=0, B=1, C=1, 320 ps, 2.16 fF reads -7.43e-20 C held and -1.52e-20 C
-/// at half the limit, and the tail moved it by 1e-21 C, 1.3 % of it.
-const TAIL_CHARGE_RELATIVE: f64 = 0.002;
-
-/// largest change of an edge's supply or pin charge between a run with the coarser tail and the
-/// same run held at the limit, as a fraction of its bound, with the measure and the values; the
-/// bound is 0.2 % of the held charge or the held run's change when its limit is halved
-fn tail_change(tail: &ngspice::Values, held: &ngspice::Values, halved: &ngspice::Values) -> Result<(f64, String)> {
-    let mut worst = (0.0f64, String::new());
-    for measure in ["supply_charge_first", "supply_charge_second", "pin_charge_first", "pin_charge_second"] {
-        let (Some(a), Some(b), Some(c)) = (tail.get(measure), held.get(measure), halved.get(measure)) else {
-            bail!("tail comparison lacks {measure}");
-        };
-        let (a, b, c) = (a * 1e15, b * 1e15, c * 1e15);
-        if !(a.is_finite() && b.is_finite() && c.is_finite()) {
-            bail!("tail comparison of {measure}: {a} fC against {b} fC held and {c} fC halved");
-        }
-        let bound = (TAIL_CHARGE_RELATIVE * b.abs()).max((b - c).abs());
-        let ratio = if a == b { 0.0 } else if bound > 0.0 { (a - b).abs() / bound } else { f64::INFINITY };
-        if ratio > worst.0 {
-            worst = (ratio, format!("{measure} {a:.6} fC, held {b:.6} fC, halved {c:.6} fC"));
-        }
-    }
-    Ok(worst)
-}
-
-/// edges whose supply or pin charge the tail moves by more than 0.2 % of the held charge, the
-/// rule as the release states it, with no allowance for the step's noise
-fn tail_over_relative(tail: &ngspice::Values, held: &ngspice::Values) -> usize {
-    ["supply_charge_first", "supply_charge_second", "pin_charge_first", "pin_charge_second"]
-        .iter()
-        .filter(|measure| match (tail.get(**measure), held.get(**measure)) {
-            (Some(a), Some(b)) => !((a - b).abs() <= TAIL_CHARGE_RELATIVE * b.abs()),
-            _ => true,
-        })
-        .count()
-}
-
 fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bool, jobs: usize) -> Result<()> {
     struct Batch {
         cell: String,
@@ -607,11 +564,9 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bo
                 for &(slew, load) in &entries {
                     let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load)?;
                     let (halved, _) = characterise::arc_job_refined(&setup, &prepared, arc, slew, load, 1)?;
-                    let (held, _) = characterise::arc_job_with(&setup, &prepared, arc, slew, load, 0, false)?;
                     limits.push(window.t_max);
                     list.push(job.clone());
                     list.push(ngspice::Job { name: format!("{} at half the time-step limit", job.name), ..halved });
-                    list.push(ngspice::Job { name: format!("{} held at the limit to its end", job.name), ..held });
                 }
             }
             batches.push(Batch { cell: name.clone(), arcs: prepared.arcs.len(), limits, list });
@@ -620,65 +575,48 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bo
     let all: Vec<ngspice::Job> = batches.iter().flat_map(|b| b.list.iter().cloned()).collect();
     let mut results = ngspice::run_all(&all, runs, jobs).into_iter();
 
-    let mut worst_halving = 0.0f64;
-    let mut worst_tail = 0.0f64;
+    let mut worst_all = 0.0f64;
     let mut failed = 0;
-    println!("| cell | corner | arc states | entries | limits ps | halving: worst change over bound | worst run | tail: worst charge change over bound | worst run | tail: charges over 0.2 % |");
-    println!("|---|---|---|---|---|---|---|---|---|---|");
+    println!("| cell | corner | arc states | entries | limits ps | worst change over bound | worst run |");
+    println!("|---|---|---|---|---|---|---|");
     for batch in &batches {
         let outcome: Vec<Result<ngspice::Values>> = results.by_ref().take(batch.list.len()).collect();
-        let (mut halving, mut halving_name) = (0.0f64, String::new());
-        let (mut tail, mut tail_name) = (0.0f64, String::new());
-        let mut literal = 0;
-        for (three, jobs) in outcome.chunks(3).zip(batch.list.chunks(3)) {
-            let (Ok(full), Ok(half), Ok(held)) = (&three[0], &three[1], &three[2]) else {
+        let mut worst = 0.0f64;
+        let mut worst_name = String::new();
+        for (pair, jobs) in outcome.chunks(2).zip(batch.list.chunks(2)) {
+            let (Ok(full), Ok(half)) = (&pair[0], &pair[1]) else {
                 eprintln!("  {}: a time-step run failed", jobs[0].name);
                 failed += 1;
                 continue;
             };
             let (change, what) = halving_change(full, half)?;
             if change > 1.0 {
-                eprintln!("  {}: halving {change:.3} of the bound ({what})", jobs[0].name);
+                eprintln!("  {}: {change:.3} of the bound ({what})", jobs[0].name);
             }
-            if !(change <= halving) {
-                halving = change;
-                halving_name = format!("{} ({what})", jobs[0].name);
-            }
-            let (change, what) = tail_change(full, held, half)?;
-            literal += tail_over_relative(full, held);
-            if change > 1.0 {
-                eprintln!("  {}: tail {change:.3} of the bound ({what})", jobs[0].name);
-            }
-            if !(change <= tail) {
-                tail = change;
-                tail_name = format!("{} ({what})", jobs[0].name);
+            if !(change <= worst) {
+                worst = change;
+                worst_name = format!("{} ({what})", jobs[0].name);
             }
         }
-        worst_halving = worst_halving.max(halving);
-        worst_tail = worst_tail.max(tail);
+        worst_all = worst_all.max(worst);
         let least = batch.limits.iter().copied().fold(f64::INFINITY, f64::min);
         let most = batch.limits.iter().copied().fold(0.0, f64::max);
         println!(
-            "| {} | {} | {} | {} | {least:.3} to {most:.3} | {halving:.4} | {halving_name} | {tail:.4} | {tail_name} | {literal} |",
+            "| {} | {} | {} | {} | {least:.3} to {most:.3} | {:.4} | {worst_name} |",
             batch.cell,
             corner.name(),
             batch.arcs,
-            batch.list.len() / 3 / batch.arcs.max(1),
+            batch.list.len() / 2 / batch.arcs.max(1),
+            worst
         );
     }
     if failed > 0 {
-        bail!("{failed} time-step triples failed");
+        bail!("{failed} time-step pairs failed");
     }
-    if !(worst_halving <= 1.0) {
+    if !(worst_all <= 1.0) {
         bail!(
-            "halving the time-step limit moved a delay or slew by {worst_halving:.3} times the bound of {:.1} % or {HALVING_ABSOLUTE_PS} ps",
+            "halving the time-step limit moved a delay or slew by {worst_all:.3} times the bound of {:.1} % or {HALVING_ABSOLUTE_PS} ps",
             HALVING_RELATIVE * 100.0
-        );
-    }
-    if !(worst_tail <= 1.0) {
-        bail!(
-            "the coarser tail moved a supply or pin charge by {worst_tail:.3} times its bound of {:.1} % or the change at half the limit",
-            TAIL_CHARGE_RELATIVE * 100.0
         );
     }
     Ok(())
@@ -721,74 +659,10 @@ mod tests {
     }
 
     fn measured(delay_ps: f64) -> ngspice::Values {
-        let mut values: ngspice::Values = ["delay_first", "delay_second", "slew_first", "slew_second"]
+        ["delay_first", "delay_second", "slew_first", "slew_second"]
             .iter()
             .map(|m| (m.to_string(), delay_ps * 1e-12))
-            .collect();
-        values.insert("supply_charge_first".into(), -0.5e-15);
-        values.insert("supply_charge_second".into(), -1.5e-15);
-        values.insert("pin_charge_first".into(), -0.2e-15);
-        values.insert("pin_charge_second".into(), 0.2e-15);
-        values
-    }
-
-    #[test]
-    fn tail_bound() {
-        let charged = |first: f64| {
-            let mut values = measured(100.0);
-            values.insert("supply_charge_first".into(), first);
-            values
-        };
-        let held = measured(100.0);
-
-        // 0.2 % of the held charge where halving moves it less, either order
-        let inside = tail_change(&charged(-0.5e-15 * (1.0 + 0.99 * TAIL_CHARGE_RELATIVE)), &held, &held).unwrap().0;
-        assert!(inside <= 1.0, "{inside}");
-        let (ratio, what) = tail_change(&charged(-0.5e-15 * (1.0 + 1.01 * TAIL_CHARGE_RELATIVE)), &held, &held).unwrap();
-        assert!(ratio > 1.0 && what.starts_with("supply_charge_first"), "{ratio} {what}");
-        let lower = charged(-0.5e-15 * (1.0 - 1.01 * TAIL_CHARGE_RELATIVE));
-        let (ratio, _) = tail_change(&held, &lower, &lower).unwrap();
-        assert!(ratio > 1.0, "{ratio}");
-
-        // the halved run's change where it is larger: a near-zero charge, just inside and past it
-        let noisy = charged(-7.43e-20);
-        let halved = charged(-1.52e-20);
-        assert!(tail_change(&charged(-7.43e-20 - 5.9e-20 * 0.99), &noisy, &halved).unwrap().0 <= 1.0);
-        assert!(tail_change(&charged(-7.43e-20 + 5.9e-20 * 1.01), &noisy, &halved).unwrap().0 > 1.0);
-        assert!(tail_change(&charged(-7.33e-20), &noisy, &noisy).unwrap().0 > 1.0);
-
-        // the worst of the four charges, whichever holds it
-        let mut second = measured(100.0);
-        second.insert("supply_charge_second".into(), -1.5e-15 * 1.01);
-        let (ratio, what) = tail_change(&second, &charged(-0.5e-15 * 1.001), &held).unwrap();
-        assert!((ratio - 5.0).abs() < 1e-6 && what.starts_with("supply_charge_second"), "{ratio} {what}");
-        let (ratio, what) = tail_change(&charged(-0.5e-15 * 1.01), &second, &second).unwrap();
-        assert!(ratio > 4.9 && what.starts_with("supply_charge_first"), "{ratio} {what}");
-        let mut pin = measured(100.0);
-        pin.insert("pin_charge_second".into(), 0.2e-15 * (1.0 + 1.01 * TAIL_CHARGE_RELATIVE));
-        let (ratio, what) = tail_change(&pin, &held, &held).unwrap();
-        assert!(ratio > 1.0 && what.starts_with("pin_charge_second"), "{ratio} {what}");
-
-        // a zero bound, missing and garbled values
-        assert!(tail_change(&charged(1e-18), &charged(0.0), &charged(0.0)).unwrap().0.is_infinite());
-        assert_eq!(tail_change(&charged(0.0), &charged(0.0), &charged(0.0)).unwrap().0, 0.0);
-        for measure in ["supply_charge_second", "pin_charge_first"] {
-            let mut uncharged = measured(1.0);
-            uncharged.remove(measure);
-            assert!(tail_change(&uncharged, &held, &held).is_err());
-            assert!(tail_change(&held, &uncharged, &held).is_err());
-            assert!(tail_change(&held, &held, &uncharged).is_err());
-        }
-        let mut garbled = measured(1.0);
-        garbled.insert("supply_charge_first".into(), f64::NAN);
-        assert!(tail_change(&garbled, &held, &held).is_err());
-        assert!(tail_change(&held, &held, &garbled).is_err());
-
-        // the release's rule as stated, counted apart
-        assert_eq!(tail_over_relative(&charged(-7.33e-20), &noisy), 1);
-        assert_eq!(tail_over_relative(&pin, &held), 1);
-        assert_eq!(tail_over_relative(&held, &held), 0);
-        assert_eq!(tail_over_relative(&measured(1.0), &{ let mut v = measured(1.0); v.remove("pin_charge_first"); v }), 1);
+            .collect()
     }
 
     #[test]

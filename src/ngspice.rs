@@ -287,35 +287,12 @@ fn alarming(line: &str) -> bool {
     !benign(line) && ALARMS.iter().any(|alarm| lower.contains(alarm))
 }
 
-/// A deck's own `stop when` on a node: ngspice interrupts the run and the deck resumes it. A
-/// stop by `stop after`, the bound on a collapsing step, is not one.
-fn planned_stop(line: &str) -> bool {
-    let Some((number, rest)) = line.trim().split_once(" : condition met: stop ") else {
-        return false;
-    };
-    let rest = rest.trim_start();
-    !number.is_empty() && number.chars().all(|c| c.is_ascii_digit()) && (rest.starts_with("when v(") || rest.starts_with("when time = "))
-}
-
 fn read_report(stdout: &str, stderr: &str) -> Report {
     let mut report = Report::default();
     for (file, text) in [("ngspice.err", stderr), ("ngspice.out", stdout)] {
         let mut wants_context = false;
-        // the lines that ngspice prints between a planned stop and its interruption
-        let mut stopped = false;
         for (index, line) in text.lines().enumerate() {
             let place = format!("{file}:{}", index + 1);
-            let trimmed = line.trim();
-            if planned_stop(line) {
-                stopped = true;
-                continue;
-            }
-            if stopped && trimmed.is_empty() || stopped && trimmed == "doAnalyses: pause requested" {
-                continue;
-            }
-            if std::mem::take(&mut stopped) && (trimmed == "tran simulation interrupted" || trimmed == "simulation interrupted") {
-                continue;
-            }
 
             if let Ok((_, name)) = measure_error(line) {
                 report.failed.insert(name.to_lowercase());
@@ -726,23 +703,6 @@ Stack = 0 bytes.
 
         let unloaded = "Unknown model type bsimcmg_va - ignored\n";
         assert_eq!(read_report("", unloaded).alarms.len(), 1);
-    }
-
-    #[test]
-    fn planned_stops_are_not_alarms() {
-        let settled = "\n2 : condition met: stop  when v(y) < 0.0014\ndoAnalyses: pause requested\n\ntran simulation interrupted\nNote: run starting\n";
-        assert!(read_report("", settled).alarms.is_empty());
-        let ramp_end = "1 : condition met: stop  when time = 1.62247e-09\ndoAnalyses: pause requested\n\ntran simulation interrupted\n";
-        assert!(read_report("", ramp_end).alarms.is_empty());
-        // the step bound is an alarm, and so is an interruption that no stop explains
-        let bound = "\n1 : condition met: stop  after 300\ndoAnalyses: pause requested\n\ntran simulation interrupted\n";
-        assert_eq!(read_report("", bound).alarms.len(), 1);
-        let twice = "2 : condition met: stop  when v(y) < 0.0014\ntran simulation interrupted\ntran simulation interrupted\n";
-        assert_eq!(read_report("", twice).alarms.len(), 1);
-        let garbled = "x : condition met: stop  when v(y) < 0.0014\ntran simulation interrupted\n";
-        assert_eq!(read_report("", garbled).alarms.len(), 1);
-        let other = "2 : condition met: stop  when v(y) < 0.0014\nTimestep too small\ntran simulation interrupted\n";
-        assert_eq!(read_report("", other).alarms.len(), 2);
     }
 
     #[test]

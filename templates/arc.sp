@@ -12,16 +12,9 @@ cload {output} 0 {load_ff}f
 * node keeps a charge that an earlier edge left on it. flip moves the nodesets to the second
 * state, and reset makes it take effect. The step count bounds a run whose time step collapses,
 * and is given again because reset drops it.
-* A run holds the print step as its limit to the end of the input ramp and until its output has
-* settled at its end level. It then resumes under ngspice's own limit of a fiftieth of the run,
-* with nostepsizelimit set, to the end of the window. A run stopped by the step count is not
-* resumed, and each stop is deleted before the run resumes, because a stop stays armed.
 .control
-unset nostepsizelimit
 stop after {max_steps}
-{ramp_end_first}
-tran {t_step}p {t_end_first}p
-{tail_first}
+tran {t_step}p {t_end_first}p 0 {t_max}p
 meas tran delay_first trig v({pin}) val={in_first_v} rise=1 targ v({output}) val={out_first_v} {out_first}=1
 meas tran slew_first trig v({output}) val={first_from_v} {out_first}=1 targ v({output}) val={first_to_v} {out_first}=1
 meas tran supply_charge_first integ i(vdd) from={t_edge}p to={t_stop_first}p
@@ -35,12 +28,9 @@ rusage time
 
 alterparam flip=1
 reset
-alter @vin[pwl] = [ {input_fall} ]
-unset nostepsizelimit
 stop after {max_steps}
-{ramp_end_second}
-tran {t_step}p {t_end_second}p
-{tail_second}
+alter @vin[pwl] = [ {input_fall} ]
+tran {t_step}p {t_end_second}p 0 {t_max}p
 meas tran delay_second trig v({pin}) val={in_second_v} fall=1 targ v({output}) val={out_second_v} {out_second}=1
 meas tran slew_second trig v({output}) val={second_from_v} {out_second}=1 targ v({output}) val={second_to_v} {out_second}=1
 meas tran supply_charge_second integ i(vdd) from={t_edge}p to={t_stop_second}p

@@ -23,6 +23,8 @@ Run: `shard study cost --cells tests/cases/r_cells.txt --vdd V --temp T --jobs 2
 
 The mean time points per transient of the R sample at the reference corner fell by 9.6 %, short of the 40 % that this release aimed at. With twice the rule for every R cell, the run of commit e59a74c took 794 time points per transient, 43 % fewer than before, but six R cells failed the halving bound at twice the rule (`doc/grid.rst`). The cells that keep the rule take about 3 % more time points than before, and each deck now has a lead-in before the second run's edge and a second run end. Twice the rule cuts the time points of OAI211xp5_R by 42 % and of the buffers by 47 %. The quiet windows after each edge are as before, and how much of the time points they take was not measured on these decks.
 
+A coarser tail after each output had settled, with the decks damped (`xmu=0.48`) and BUFx12_R at the rule, gave 913 time points and 0.307 CPU s a transient on the same grid (`shard study cost` with the binary of commit cabdc6e, 2026-12-21), 35 % fewer time points than the decks of commit e1f3253. It moved supply and pin charges past the release's 0.2 % at 0.35 V, -40 C and was withdrawn (Design review, Change of the plan with the coarser tail). The decks are those of commit 68fcc47, and the figures in this report are theirs.
+
 At the other corners, after only (the CPU seconds before are those of the runs of commit e1f3253 in the table that this report held before, on the same decks as commit 3050b80):
 
 | corner | time points after | CPU s before | CPU s after |
