@@ -8,8 +8,8 @@ extreme anchors. A second reading of the plan gave the cases S1 to S4, and the r
 followed the first release gave R16 to R20. R21 and R23 came from the review after the grid's
 landings. S1, S3, R16, R18, R20, R21 and R23 were run here, and S2 and S4
 are reasoned from the plan. The change of the plan made with the index grid (P rows) was reviewed
-by a reviewer who had only the specification and the changed plan, and so was a change of the
-decks that was built and withdrawn (T rows).
+by a reviewer who had only the specification and the changed plan, and so was the plan of a
+change of the decks that was built and withdrawn (T rows).
 
 A row whose test or run is not built says so. Such a part has its own row in ``signoff/pending``.
 
@@ -198,12 +198,13 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        bound at that entry.
      - high
      - The multiple of the rule is set per cell, at the largest that the halving bound allows,
-       tried at one and two: twice for OAI211xp5_R, BUFx2_R, BUFx4_R and BUFx8_R, once for the
-       other R cells, which missed at twice, and for every L and SL cell. BUFx12_R missed at twice
-       once the decks were damped (1.08 of the bound at the reference corner).
-     - The halving tables in :doc:`grid`: the whole grid of the R cells at the reference corner
-       and at 0.35 V, -40 C, and four entries per arc state of all 33 cells at those corners and
-       at 0.90 V, -40 C and 125 C. The rest of the whole grid is not halved (``spec:timestep:whole-grid``).
+       tried at one and two: twice for OAI211xp5_R and the four R buffers, once for the other R
+       cells, which missed at twice, and for every L and SL cell. On the damped decks of the
+       withdrawn change below, BUFx12_R missed at twice (1.08 of the bound at the reference corner).
+     - The halving tables in :doc:`grid`: the whole grid of the R cells at all four corners, of
+       the L and SL cells at the reference corner, 0.35 V, -40 C and 0.90 V, -40 C, and four entries
+       per arc state of all 33 cells at those corners and at 0.90 V, 125 C. The L and SL whole grid
+       at 0.90 V, 125 C is not halved (``spec:timestep:whole-grid``).
    * - S1
      - The slew axis ends at 320 ps. INVx1_R at 11.52 fF and 40 ps gives an output slew of
        105 ps at 0.70 V, 301 ps at 0.45 V, -40 C and 1543 ps at 0.35 V, -40 C, so at the lowest
@@ -334,8 +335,9 @@ ngspice runs of the kit's cells on two cores. The findings and what was done wit
 Change of the plan with the coarser tail
 ----------------------------------------
 
-A change of the decks was reviewed, built at commit cabdc6e, measured and withdrawn. Each run was
-to hold the time-step limit past the end of its input ramp and until its output had settled within
+The plan of a change of the decks was reviewed, and the change was built at commit cabdc6e,
+measured and withdrawn. The reviewer read the plan only, not the built code. Each run was to hold
+the time-step limit past the end of its input ramp and until its output had settled within
 0.2 % of the supply of its end level, then resume to its window end at ngspice's own limit of a
 fiftieth of the run, and the project's decks were to damp the trapezoidal rule with ``xmu=0.48``.
 One reviewer with only the specification and the changed plan worked concrete cases against it,
@@ -429,9 +431,9 @@ after the ramp end) every delay and slew was within the halving bound (0.97 at m
 moved 181 charges of nine of the eleven cells past their bound: pin charges by up to 1.0 %
 (BUFx4_R at 503.78 ps, 92.16 fF: -0.160862 against -0.162535 fC), and the supply charges of
 OAI211xp5_R input A2 at A1=0, B=1, C=1 by up to 6.8 % (0.017979 against 0.019289 fC at
-12090.6 ps, 4.32 fF, 15.5 times the bound). In three decks of that arc (commit cabdc6e) run by hand with settle
-thresholds of 0.02 % and 0.002 %, the supply charge read 1.5 % below to 0.6 % above the held run
+12090.6 ps, 4.32 fF, 15.5 times the bound). In three decks of that arc (commit cabdc6e) run by
+hand with settle thresholds of 0.02 % and 0.002 %, the supply charge read 1.5 % below to 0.6 % above the held run
 at 0.02 % and -0.02 % to +0.42 % at 0.002 %, with no trend towards it. Each stop and resume changes
 the step sequence, and the source currents of the trapezoidal rule, damped or not, integrate to a
-charge that moves with every such change by more than 0.2 % at the cold low-supply corner. The change was withdrawn, and
-the decks are those of commit 68fcc47 again.
+charge that moves with every such change by more than 0.2 % at the cold low-supply corner. The
+change was withdrawn, and the decks are those of commit 68fcc47 again.
