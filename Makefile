@@ -30,7 +30,10 @@ merge: shard
 	  lib=build/lib/$(SAMPLE)/$$corner/shard_$${flavour}_$$corner.lib; \
 	  mkdir -p $$(dirname $$lib); \
 	  { cat $(FRAGMENTS)/$$corner/header_$$flavour.lib || exit 1; \
-	    for cell in $$cells; do cat $(FRAGMENTS)/$$corner/$$cell.lib || exit 1; done; \
+	    for cell in $$cells; do \
+	      if [ -f $(FRAGMENTS)/$$corner/$$cell.left_out ]; then cat $(FRAGMENTS)/$$corner/$$cell.left_out >&2; continue; fi; \
+	      cat $(FRAGMENTS)/$$corner/$$cell.lib || exit 1; \
+	    done; \
 	    cat $(FRAGMENTS)/$$corner/end.lib || exit 1; } > $$lib.partial; \
 	  mv $$lib.partial $$lib; \
 	  echo "wrote $$lib"; \

@@ -119,18 +119,69 @@ Leakage bench
 ``templates/leakage.sp`` runs one ``.op`` per input state. The leakage is the power that the devices
 of the cell take, summed over every device as the drain, source and gate currents (``ideff``,
 ``iseff`` and ``igtot`` of the OSDI model) times their terminal voltages, with the bulk current as
-the remainder. By energy conservation this is the power delivered by the supply and by every input
-held high, less the negligible loss in the parasitic resistors. The cell leakage is the mean over
-all states.
+the remainder. The cell leakage is the mean over all states.
 
-The branch currents of the sources are not used for leakage. They flow through parasitic
-resistors of down to 0.05 ohm, and at picoamperes the ``.op`` does not resolve them: for
-OAI211xp5_R with A2=1 A1=1 B=0 C=0 at the reference corner they give 33.69 pW against 20.86 pW
-from the devices. The same deck with every resistor below 1 ohm raised to 1 ohm gives 20.75 pW
-from its branch currents. ``device_leakage_agrees_with_the_sources`` in ``tests/measure.rs``
-holds the device sum of every state of OAI211xp5_R to 1 % of that second simulation's branch
-currents at the reference corner and at 0.90 V, 125 C. The supply's branch current is still
-read for the energy bench, where the leakage over a window is a small correction.
+The leakage netlist is the cell's netlist with every resistance below 0.05 ohm raised to 0.05 ohm
+(``netlist::RESISTANCE_FLOOR_OHMS``, which the PPA decks take too). With the kit's 1e-5 ohm and
+0.031 ohm resistors the operating point of a state that leaks a few picoamperes turns on the
+solver. A2O1A1Ixp33_R with every input high at 0.454 V, -12.7 C gave 1.546 pW under KLU and
+1.970 pW under ngspice's own solver, and gives 2.016 pW and 2.032 pW on the floored netlist. The
+transients keep the kit's values, which signoff simulates.
+
+Every state is solved twice, and the two device sums must agree within 1 % of the larger or
+0.02 pW, whichever is larger. The first solution is the value written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - solution
+     - solver
+     - start
+     - netlist
+   * - first, written
+     - ``klu itl1=2000``, as every deck
+     - ``.nodeset`` from the switch-level levels
+     - floored
+   * - second
+     - ``itl1=2000``, ngspice's own sparse solver
+     - the same levels
+     - floored
+
+A state whose second solution fails, or whose two sums disagree, gets no value. ``shard lib`` then
+leaves the cell out of that corner's library and writes ``DIR/CORNER/CELL.left_out`` with each
+such state, its values or its failed run, and both decks, and ``make merge`` skips the cell. A
+failed first solution stops the command, as every failed run does. A second solution started from
+zero under the sparse solver was tried on the 33 cells at the seven corners of the leakage report
+and not taken. It settled NAND2xp5_R with A=B=1 at 0.469 V, 108.1 C with its output at -2e31 V,
+which says nothing of the first solution, and five states missed the rule against two for the
+start from the levels.
+
+The sources' branch currents are no witness at these currents. The kit's model card sets no
+source or drain sheet resistance, so BSIM-CMG puts 1 milliohm in series with every source and
+drain (``rsgeo`` and ``rdgeo`` of 0.001 in the device listing), and currents through it are
+resolved in steps of 2\ :sup:`-43` A (1.1e-13 A). For OAI211xp5_R with A2=A1=1, B=C=0 at the
+reference corner the sources deliver 21.22 pW on the floored netlist and the devices take
+20.85 pW. The device sum leaves nothing out. ``ideff``, ``iseff`` and ``igtot`` are the model's
+whole terminal currents, with GIDL, GISL, junction and gate currents, the bulk remainder equals
+the model's ``isub`` within 6e-25 A, and the resistors dissipate 1.1e-7 pW. With a copy of the
+model card whose source and drain sheet resistances are 1 ohm, used only to find this, the device
+sum, 0 V sources in series with every device terminal and the supply agree within 0.011 pW in
+every state tried at 0.35 V, -40 C, 0.70 V, 25 C and 0.90 V, 125 C (diagnostic decks run outside
+the project on 2026-12-22). ``device_leakage_agrees_with_the_sources_at_a_warm_corner`` in
+``tests/measure.rs`` holds the device sum to 1 % of the sources in every state of OAI211xp5_R at
+0.90 V, 125 C, where the steps are small against the leakage. At the reference corner the same
+comparison misses in 4 of 16 states and is a listed miss.
+
+The same steps limit how closely the two solutions can agree at -40 C, where the states with every
+input high leak a few tenths of a picowatt through stacks whose inner nodes float. The runs and
+the states that miss are in ``reports/leakage.md``. The supply's branch current is still read for
+the energy bench, where the leakage over a window is a small correction.
+
+``shard study leakage --cells LIST --corners V/T,...`` runs both solutions of every state, and the
+first solution on the kit's netlist beside them, writes ``build/study/leakage/CORNER.csv`` and
+prints the change and the disagreement per corner and flavour. With ``--floors FILE`` it writes
+the largest disagreement of each flavour at each corner as the leakage floor, over the states that
+met the rule.
 
 Runs
 ----

@@ -6,9 +6,9 @@ through them before any design work, and reported faults with their failing case
 fixed for each finding R1 to R14, and for R15, found by direct runs of the first release at the
 extreme anchors. A second reading of the plan gave the cases S1 to S4, and the review that
 followed the first release gave R16 to R20. R21 and R23 came from the review after the grid's
-landings. S1, S3, R16, R18, R20, R21 and R23 were run here, R2, R3, R19 and R25 with the PPA
-protocol, and S2 and S4
-are reasoned from the plan. The change of the plan made with the index grid (P rows) was reviewed
+landings. R28, R29, R32 and R33 came from the fourth round, on leakage at low supply. S1, S3,
+R16, R18, R20, R21, R23, R28 and R29 were run here, R2, R3, R19 and R25 with the PPA protocol, and
+S2 and S4 are reasoned from the plan. The change of the plan made with the index grid (P rows) was reviewed
 by a reviewer who had only the specification and the changed plan, and so was the plan of a
 change of the decks that was built and withdrawn (T rows).
 
@@ -186,8 +186,11 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - medium
      - The library's leakage is the sum of the OSDI device currents, checked once against the
        branch current at a warm corner.
-     - ``device_leakage_agrees_with_the_sources`` in ``tests/measure.rs`` (listed as a miss in
-       ``signoff/pending``). The PPA protocol's leakage is the cell's mean supply power from its
+     - ``device_leakage_agrees_with_the_sources_at_a_warm_corner`` in ``tests/measure.rs`` holds
+       every state of OAI211xp5_R to 1 % at 0.90 V, 125 C. At the reference corner the same
+       comparison misses in 4 of 16 states, because the model's 1 milliohm source and drain
+       resistances resolve branch currents in steps of 1.1e-13 A (:doc:`characterisation`), and it
+       is a listed miss in ``signoff/pending``. The PPA protocol's leakage is the cell's mean supply power from its
        transient, as the reference paper defines it, and ``ppa_leakage_agrees_with_the_leakage_run``
        in ``tests/ppa.rs`` compares it with the supply current of the leakage ``.op`` within 2 %
        at the reference corner.
@@ -236,6 +239,46 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        INVx1_R with a rising input stopped with "timestep too small" at the driver's input gate.
        It takes ``method=gear reltol=1e-4`` against the PPA setting ``method=gear``
        (:doc:`measure`, ``models/asap7_floors.toml``).
+   * - R28
+     - A state that leaks a few picoamperes has no single operating point on the kit's netlist.
+       A2O1A1Ixp33_R with every input high at 0.454 V, -12.7 C gives a device sum of 1.546 pW
+       under KLU and 1.970 pW without it, and signoff read 2.037 pW.
+     - high
+     - The leakage ``.op`` reads the netlist with every resistance below 0.05 ohm raised to
+       0.05 ohm, the floor of the PPA decks, written once in ``netlist``. The transients keep the
+       kit's values.
+     - ``resistance_floor_raises_only_what_lies_below`` in ``src/netlist.rs``. ``shard study
+       leakage`` at the seven corners of ``reports/leakage.md``: that state now reads 2.016 pW,
+       and 2.032 pW from its second solution.
+   * - R29
+     - A rule against the sources' sum refuses good values, because the branch currents come in
+       steps of 1.11e-13 A. INVx1_R with A=1 at 0.35 V, -40 C reads 0.1041 pW from the devices
+       under every recipe and 21 to 43 % more from the sources.
+     - high
+     - The witness is a second device sum, from ngspice's own solver started from the same
+       levels, within 1 % or 0.02 pW. A state that fails gets no value, and the cell is left out
+       of that corner's library and listed by name.
+     - The rule's tests in ``src/leakage.rs`` just past each part in both orders and with a
+       missing sum, and ``only_an_unconfirmed_leakage_state_leaves_a_cell_out`` in
+       ``src/main.rs``. At the seven corners 2 of 1554 states miss, and at the 24 anchors 25 of
+       5350, every one at -40 C (``reports/leakage.md``, ``signoff/pending``). The fit's test of
+       a missing anchor value is not built (``spec:fit``).
+   * - R32
+     - A resistance floor taken into the transients would change the run key of every cached
+       transient, and anchors run before the repair would carry values it forbids.
+     - medium
+     - The floor is taken in the leakage decks only, and the repair lands before the anchors
+       are run.
+     - ``only_the_leakage_netlist_is_floored`` in ``tests/leakage.rs``. The transients of the
+       leakage report's corners ran before the change and were read back from the cache after
+       it.
+   * - R33
+     - The repair was to be judged against the leakage that signoff prints, which reads branch
+       currents at its own tolerances.
+     - medium
+     - It is judged by the witness rule and by the value of the failing state. signoff's figures
+       are listed for information.
+     - ``reports/leakage.md``.
    * - S1
      - The slew axis ends at 320 ps. INVx1_R at 11.52 fF and 40 ps gives an output slew of
        105 ps at 0.70 V, 301 ps at 0.45 V, -40 C and 1543 ps at 0.35 V, -40 C, so at the lowest

@@ -2,9 +2,10 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use crate::deck::{self, ArcPoint, Thresholds, Window};
+use crate::deck::{self, ArcPoint, Solution, Thresholds, Window};
 use crate::grid::{self, Grid};
 use crate::kit::{self, Corner, Flavour};
+use crate::leakage;
 use crate::lef;
 use crate::logic::{self, Arc, Function, Sense};
 use crate::netlist::{self, Cell};
@@ -72,8 +73,10 @@ pub fn thresholds(header: &Header) -> Thresholds {
 /// a cell read and analysed, ready for decks
 pub struct Prepared {
     pub cell: Cell,
-    /// the ngspice copy written into every run folder
+    /// the ngspice copy written into every transient's run folder, with the kit's resistances
     pub netlist: String,
+    /// the same with the resistance floor, for the leakage `.op`
+    pub leakage_netlist: String,
     pub function: Function,
     pub arcs: Vec<Arc>,
     /// slew breakpoints at the corner
@@ -98,6 +101,7 @@ pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
     let loads = loads.to_vec();
     let area = lef::area(name)?;
     let netlist = cell.ngspice_text();
+    let leakage_netlist = cell.with_resistance_floor(netlist::RESISTANCE_FLOOR_OHMS).ngspice_text();
     let levels = (0..1usize << function.inputs.len())
         .map(|vector| logic::node_levels(&cell, &state_of(&function, vector)))
         .collect::<Result<Vec<_>>>()?;
@@ -106,7 +110,7 @@ pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
         .iter()
         .map(|output| Ok((output.clone(), logic::single_stage(&cell, output)?)))
         .collect::<Result<Vec<_>>>()?;
-    Ok(Prepared { cell, netlist, function, arcs, slews, reference_slews, levels, single_stage, loads, area })
+    Ok(Prepared { cell, netlist, leakage_netlist, function, arcs, slews, reference_slews, levels, single_stage, loads, area })
 }
 
 /// measured values of one arc state at one table entry, in ps, fJ and fF
@@ -309,12 +313,33 @@ pub fn entry(
     Ok(entry)
 }
 
+/// the leakage `.op` of one input state, solved as the value written
 pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]) -> Result<Job> {
+    leakage_job_from(setup, prepared, inputs, Solution::First)
+}
+
+/// the same state solved again by ngspice's own solver
+pub fn witness_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]) -> Result<Job> {
+    leakage_job_from(setup, prepared, inputs, Solution::Second)
+}
+
+fn leakage_job_from(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)], solution: Solution) -> Result<Job> {
     let cell = &prepared.cell;
     let outputs = &prepared.function.outputs;
     let vector = vector_of(&prepared.function, inputs);
     let levels = prepared.levels.get(vector).context("input state out of range")?;
-    let deck = deck::leakage_deck(&cell.name, &cell.ports, &cell.devices, inputs, outputs, levels, &setup.corner, &setup.model, setup.options.as_deref())?;
+    let deck = deck::leakage_deck(
+        &cell.name,
+        &cell.ports,
+        &cell.devices,
+        inputs,
+        outputs,
+        levels,
+        &setup.corner,
+        &setup.model,
+        solution,
+        setup.options.as_deref(),
+    )?;
     let vdd = setup.corner.vdd;
     let rails = outputs
         .iter()
@@ -327,10 +352,14 @@ pub fn leakage_job(setup: &Setup, prepared: &Prepared, inputs: &[(String, bool)]
         .collect::<Vec<_>>();
     let mut measures = vec!["supply_current".to_string(), "source_power".to_string(), "leakage_power".to_string()];
     measures.extend(rails.iter().map(|r| r.measure.clone()));
+    let name = match solution {
+        Solution::First => format!("{} leakage {} at {}", cell.name, deck::side_label(inputs), setup.corner.name()),
+        Solution::Second => format!("{} leakage {} at {}, second solution", cell.name, deck::side_label(inputs), setup.corner.name()),
+    };
     Ok(Job {
-        name: format!("{} leakage {} at {}", cell.name, deck::side_label(inputs), setup.corner.name()),
+        name,
         deck,
-        netlist: prepared.netlist.clone(),
+        netlist: prepared.leakage_netlist.clone(),
         model: setup.model.clone(),
         osdi: setup.osdi.clone(),
         measures,
@@ -344,6 +373,52 @@ pub fn leakage_jobs(setup: &Setup, prepared: &Prepared) -> Result<Vec<Job>> {
     (0..1usize << function.inputs.len())
         .map(|vector| leakage_job(setup, prepared, &state_of(function, vector)))
         .collect()
+}
+
+/// both solutions of every input state, in vector order
+pub fn leakage_pairs(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Job, Job)>> {
+    let function = &prepared.function;
+    (0..1usize << function.inputs.len())
+        .map(|vector| {
+            let state = state_of(function, vector);
+            Ok((leakage_job(setup, prepared, &state)?, witness_job(setup, prepared, &state)?))
+        })
+        .collect()
+}
+
+/// Runs both solutions of every state. A failed first solution stops the command like any failed
+/// run. A state whose second solution fails, or whose two device sums disagree, gets no value, and
+/// every such state of the cell is given with its decks in one `leakage::Unwitnessed`.
+pub fn leakage_values(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Values, f64)>> {
+    let pairs = leakage_pairs(setup, prepared)?;
+    let jobs: Vec<Job> = pairs.iter().flat_map(|(first, second)| [first.clone(), second.clone()]).collect();
+    let mut results = ngspice::run_all(&jobs, &setup.runs, setup.jobs).into_iter();
+    let (mut firsts, mut seconds) = (Vec::new(), Vec::new());
+    while let (Some(first), Some(second)) = (results.next(), results.next()) {
+        firsts.push(first);
+        seconds.push(second);
+    }
+    let first_jobs: Vec<Job> = pairs.iter().map(|(first, _)| first.clone()).collect();
+    let firsts = collect(firsts, &first_jobs)?;
+
+    let mut readings = Vec::new();
+    let mut failures = Vec::new();
+    for (vector, ((first_values, second), (first, second_job))) in firsts.iter().zip(seconds).zip(&pairs).enumerate() {
+        let state = deck::side_label(&state_of(&prepared.function, vector));
+        let verdict = second.and_then(|second_values| leakage::witnessed(first_values, &second_values));
+        match verdict {
+            Ok(watts) => readings.push((first_values.clone(), watts)),
+            Err(error) => failures.push(format!(
+                "{state}: {error:#} ({} and {})",
+                ngspice::deck_path(first, &setup.runs)?.display(),
+                ngspice::deck_path(second_job, &setup.runs)?.display()
+            )),
+        }
+    }
+    if !failures.is_empty() {
+        return Err(leakage::Unwitnessed { cell: prepared.cell.name.clone(), corner: setup.corner.name(), states: failures }.into());
+    }
+    Ok(readings)
 }
 
 pub fn vector_of(function: &Function, inputs: &[(String, bool)]) -> usize {
@@ -463,25 +538,19 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
         bail!("{}: {} inputs, too many for every input state", prepared.cell.name, function.inputs.len());
     }
 
-    // leakage of every input state
-    let leak_jobs = leakage_jobs(setup, prepared)?;
-    let leak_values = collect(ngspice::run_all(&leak_jobs, &setup.runs, setup.jobs), &leak_jobs)?;
+    // leakage of every input state, solved twice
     let mut supply_watts = Vec::new();
     let mut leak_watts = Vec::new();
     let mut levels = Vec::new();
-    for (values, job) in leak_values.iter().zip(&leak_jobs) {
+    for (vector, (values, total)) in leakage_values(setup, prepared)?.into_iter().enumerate() {
+        let name = format!("{} leakage {}", prepared.cell.name, deck::side_label(&state_of(function, vector)));
         let outputs: Vec<f64> = function
             .outputs
             .iter()
-            .map(|pin| value(values, &format!("out_{}", pin.to_ascii_lowercase()), &job.name))
+            .map(|pin| value(&values, &format!("out_{}", pin.to_ascii_lowercase()), &name))
             .collect::<Result<_>>()?;
         levels.push(outputs);
-        let supply = value(values, "supply_current", &job.name)? * vdd;
-        let total = value(values, "leakage_power", &job.name)?;
-        if !(total > 0.0 && total.is_finite()) {
-            bail!("{}: the devices take {total:e} W, not a leakage drawn by the cell", job.name);
-        }
-        supply_watts.push(supply);
+        supply_watts.push(value(&values, "supply_current", &name)? * vdd);
         leak_watts.push(total);
     }
 

@@ -415,6 +415,29 @@ pub fn device_power(ports: &[String], devices: &[Device]) -> String {
     lines.join("\n")
 }
 
+/// The two solutions of every leakage state, whose device sums must agree. Both start from the
+/// switch-level levels. The first takes the chosen solver and is the value written, the second
+/// takes ngspice's own sparse solver. A second solution started from zero instead settled
+/// NAND2xp5_R with A=B=1 at 0.469 V, 108.1 C with its output at -2e31 V, which tells nothing of
+/// the first.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Solution {
+    First,
+    Second,
+}
+
+impl Solution {
+    pub fn label(self) -> &'static str {
+        match self {
+            Solution::First => "first",
+            Solution::Second => "second",
+        }
+    }
+}
+
+/// solver options of the second leakage solution: ngspice's own sparse solver
+pub const WITNESS_OPTIONS: &str = "itl1=2000";
+
 pub fn leakage_deck(
     cell: &str,
     ports: &[String],
@@ -424,9 +447,14 @@ pub fn leakage_deck(
     levels: &[(String, bool)],
     corner: &Corner,
     model: &Path,
+    solution: Solution,
     options: Option<&str>,
 ) -> Result<String> {
     let vdd = corner.vdd;
+    let options = match solution {
+        Solution::First => options,
+        Solution::Second => Some(WITNESS_OPTIONS),
+    };
     let input_sources = inputs
         .iter()
         .map(|(pin, level)| format!("v{pin} {pin} 0 {}", if *level { volts(vdd) } else { "0".into() }))
@@ -449,6 +477,7 @@ pub fn leakage_deck(
             ("cell", cell.to_string()),
             ("state", side_label(inputs)),
             ("corner", corner.name()),
+            ("solution", solution.label().to_string()),
             ("model", model.display().to_string()),
             ("corner_part", corner_part(vdd, corner.temp, options)),
             ("input_sources", input_sources),
@@ -615,7 +644,7 @@ mod tests {
 
     #[test]
     fn signoff_simulates_with_the_same_options() {
-        for name in ["shard", "shard-full", "shard-extremes"] {
+        for name in ["shard", "shard-full", "shard-extremes", "shard-drawn"] {
             let text = std::fs::read_to_string(format!("signoff/{name}.toml")).unwrap();
             let config: toml::Table = toml::from_str(&text).unwrap();
             let options = config["spice"]["options"].as_str().unwrap();
@@ -720,11 +749,20 @@ mod tests {
         let inputs = vec![("A".to_string(), true), ("B".to_string(), false)];
         let corner = Corner::new(Process::TT, 0.7, 25.0).unwrap();
         let levels = vec![("Y".to_string(), true), ("n1".to_string(), false)];
-        let deck = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &[], &inputs, &["Y".into()], &levels, &corner, Path::new("/m.pm"), None).unwrap();
+        let deck = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &[], &inputs, &["Y".into()], &levels, &corner, Path::new("/m.pm"), Solution::First, None).unwrap();
+        assert!(deck.starts_with("* shard leakage NAND2xp5_ASAP7_75t_R state A=1,B=0 corner tt solution first\n"));
         assert!(deck.contains(".nodeset v(Y)=0.700000\n.nodeset v(xdut.n1)=0\n"));
         assert!(deck.contains("let source_power = -vdd#branch*0.700000 - vA#branch*0.700000\n"));
         assert!(deck.contains("vA A 0 0.700000\nvB B 0 0\n"));
         assert!(deck.contains("let out_y = v(y)\nprint out_y"));
+        assert!(deck.contains(&format!(".options {SOLVER_OPTIONS}\n")));
+
+        // the second solution: ngspice's own solver from the same levels
+        let second = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &[], &inputs, &["Y".into()], &levels, &corner, Path::new("/m.pm"), Solution::Second, None).unwrap();
+        assert!(!WITNESS_OPTIONS.contains("klu") && SOLVER_OPTIONS.contains("klu"));
+        assert_eq!(second, deck.replace(SOLVER_OPTIONS, WITNESS_OPTIONS).replace("solution first", "solution second"));
+        let asked = leakage_deck("NAND2xp5_ASAP7_75t_R", &ports, &[], &inputs, &["Y".into()], &levels, &corner, Path::new("/m.pm"), Solution::Second, Some("klu itl1=500")).unwrap();
+        assert_eq!(asked, second, "the second solution keeps its own solver");
     }
 
     fn inverter_point<'a>(ports: &'a [String], corner: &'a Corner, th: &'a Thresholds, slew: f64, load: f64, k: f64, refine: u32) -> ArcPoint<'a> {

@@ -8,7 +8,7 @@ use clap::{Parser, Subcommand};
 use shard::characterise::{self, Setup};
 use shard::kit::{self, Corner, Flavour, Process};
 use shard::grid::{self, Grid};
-use shard::{choice, deck, liberty, logic, mapping, measure, ngspice, shipped};
+use shard::{choice, deck, leakage, liberty, logic, mapping, measure, ngspice, shipped, study};
 
 #[derive(Parser)]
 #[command(name = "shard", about = "re-characterises ASAP7 cells at new supplies and temperatures with ngspice")]
@@ -129,6 +129,24 @@ enum Study {
         #[arg(long, default_value = "models/asap7_floors.toml")]
         out: PathBuf,
     },
+    /// both leakage solutions of every input state against each other and against the kit's netlist
+    Leakage {
+        /// list file, comma-separated names, or a glob over kit cell names
+        #[arg(long)]
+        cells: String,
+        /// corners as supply/temperature, for example 0.35/-40,0.9/125
+        #[arg(long, value_delimiter = ',', allow_hyphen_values = true, required = true)]
+        corners: Vec<String>,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
+        #[arg(long, default_value = "build/study/leakage")]
+        out: PathBuf,
+        /// writes each flavour's floor from the disagreement of the two solutions into this file
+        #[arg(long)]
+        floors: Option<PathBuf>,
+    },
     /// reruns the four corner entries of every arc state at half the time-step limit
     Timestep {
         #[command(flatten)]
@@ -245,6 +263,9 @@ fn run(cli: Cli) -> Result<()> {
         Command::Study { study: Study::Floors { at, runs, out } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
             study_floors(&corner, &at.cells, &resolve_cells(&at.cells)?, &runs, &out, jobs_or_cores(at.jobs))
+        }
+        Command::Study { study: Study::Leakage { cells, corners, jobs, runs, out, floors } } => {
+            study_leakage(&cells, &corners, &runs, &out, floors.as_deref(), jobs_or_cores(jobs))
         }
         Command::Study { study: Study::Cost { at, runs } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
@@ -369,8 +390,42 @@ fn study_floors(corner: &Corner, list: &str, cells: &[String], runs: &Path, out:
         floors.internal_energy,
         floors.internal_energy_cell
     );
-    write_atomic(out, &text)?;
+    let existing = if out.exists() { kit::read_text(out)? } else { String::new() };
+    write_atomic(out, &study::replace_block(&existing, study::PPA_MARK, &text)?)?;
     println!("leakage floor {:e} W ({}), internal energy floor {:e} J ({}); wrote {}", floors.leakage, floors.leakage_cell, floors.internal_energy, floors.internal_energy_cell, out.display());
+    Ok(())
+}
+
+/// a corner written as supply/temperature
+fn parse_corner(text: &str) -> Result<Corner> {
+    let (vdd, temp) = text.split_once('/').with_context(|| format!("corner {text} is not supply/temperature"))?;
+    let number = |part: &str| part.trim().parse::<f64>().with_context(|| format!("corner {text}: {part} is not a number"));
+    Corner::new(Process::TT, number(vdd)?, number(temp)?)
+}
+
+fn study_leakage(list: &str, corners: &[String], runs: &Path, out: &Path, floors: Option<&Path>, jobs: usize) -> Result<()> {
+    let corners = corners.iter().map(|text| parse_corner(text)).collect::<Result<Vec<_>>>()?;
+    let cells = resolve_cells(list)?;
+    let rows = study::leakage_rows(&corners, &flavour_of_all(&cells)?, runs, jobs)?;
+    for corner in &corners {
+        let own: Vec<study::LeakageRow> = rows.iter().filter(|r| r.reading.corner == corner.name()).cloned().collect();
+        write_atomic(&out.join(format!("{}.csv", corner.name())), &study::leakage_csv(&own))?;
+    }
+    print!("{}", study::leakage_summary(&rows));
+    if let Some(path) = floors {
+        let command = format!("--cells {list} --corners {}", corners.iter().map(|c| format!("{}/{}", kit::format_number(c.vdd), kit::format_number(c.temp))).collect::<Vec<_>>().join(","));
+        let block = study::leakage_floor_block(&rows, &command)?;
+        let existing = if path.exists() { kit::read_text(path)? } else { String::new() };
+        write_atomic(path, &study::replace_block(&existing, study::WITNESS_MARK, &block)?)?;
+        println!("wrote the leakage floors of the two solutions to {}", path.display());
+    }
+    let failed: Vec<String> = rows
+        .iter()
+        .filter_map(|r| r.verdict.as_ref().err().map(|error| format!("{} {} at {}: {error}", r.reading.cell, r.reading.state, r.reading.corner)))
+        .collect();
+    if !failed.is_empty() {
+        bail!("{} leakage states failed:\n{}", failed.len(), failed.join("\n"));
+    }
     Ok(())
 }
 
@@ -518,10 +573,17 @@ fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tabl
     for (flavour, names) in flavour_of_all(cells)? {
         let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
         let mut fragments = Vec::new();
+        let mut left_out = Vec::new();
         for name in &names {
             let started = Instant::now();
             let prepared = characterise::prepare(&setup, name)?;
-            let measured = characterise::characterise(&setup, &prepared)?;
+            let measured = match characterise::characterise(&setup, &prepared) {
+                Ok(measured) => measured,
+                Err(error) => {
+                    left_out.push((name.clone(), left_out_reason(error)?));
+                    continue;
+                }
+            };
             let fragment = liberty::write_fragment(&measured, &setup.header)?;
             let json = serde_json::to_string_pretty(&measured)?;
             fragments.push((name.clone(), fragment, json));
@@ -535,9 +597,34 @@ fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tabl
         for (name, fragment, json) in fragments {
             write_atomic(&corner_dir.join(format!("{name}.lib")), &fragment)?;
             write_atomic(&tables.join(corner.name()).join(format!("{name}.json")), &json)?;
+            remove_if_present(&corner_dir.join(format!("{name}.left_out")))?;
+        }
+
+        // a cell left out keeps no fragment, and make merge skips it by its note
+        for (name, reason) in left_out {
+            remove_if_present(&corner_dir.join(format!("{name}.lib")))?;
+            remove_if_present(&tables.join(corner.name()).join(format!("{name}.json")))?;
+            write_atomic(&corner_dir.join(format!("{name}.left_out")), &format!("{reason}\n"))?;
+            eprintln!("left out: {reason}");
         }
     }
     Ok(())
+}
+
+/// A cell with a leakage state that its second solution does not confirm is left out of the
+/// corner's library, and every other failure stops the command.
+fn left_out_reason(error: anyhow::Error) -> Result<String> {
+    match error.downcast_ref::<leakage::Unwitnessed>() {
+        Some(disagreement) => Ok(disagreement.to_string()),
+        None => Err(error),
+    }
+}
+
+fn remove_if_present(path: &Path) -> Result<()> {
+    match std::fs::remove_file(path) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => Err(error).with_context(|| format!("removing {}", path.display())),
+        _ => Ok(()),
+    }
 }
 
 fn study_solver(corner: &Corner, cells: &[String], options: &[String], runs: &Path, whole_grid: bool, jobs: usize) -> Result<()> {
@@ -813,6 +900,41 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bo
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn only_an_unconfirmed_leakage_state_leaves_a_cell_out() {
+        let disagreement = leakage::Unwitnessed {
+            cell: "AOI22xp5_ASAP7_75t_R".to_string(),
+            corner: "tt_0p90v_m40c".to_string(),
+            states: vec!["A1=1,A2=1,B2=1,B1=1: the two solutions disagree".to_string()],
+        };
+        let reason = left_out_reason(anyhow::Error::new(disagreement).context("characterising")).unwrap();
+        assert!(reason.starts_with("AOI22xp5_ASAP7_75t_R at tt_0p90v_m40c: 1 leakage states are not confirmed"), "{reason}");
+        assert!(reason.contains("A1=1,A2=1,B2=1,B1=1"), "{reason}");
+        let failed_run = anyhow::anyhow!("build/runs/x/deck.sp failed: timestep too small");
+        assert!(left_out_reason(failed_run).is_err());
+    }
+
+    #[test]
+    fn removing_an_absent_file_is_no_error() {
+        let folder = std::env::temp_dir().join(format!("shard-remove-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("X.left_out");
+        remove_if_present(&path).unwrap();
+        std::fs::write(&path, "x").unwrap();
+        remove_if_present(&path).unwrap();
+        assert!(!path.exists());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn corners_as_supply_and_temperature() {
+        let corner = parse_corner("0.35/-40").unwrap();
+        assert_eq!((corner.vdd, corner.temp), (0.35, -40.0));
+        for garbled in ["0.35", "0.35/x", "/25", "0.35/-40/1"] {
+            assert!(parse_corner(garbled).is_err(), "{garbled}");
+        }
+    }
 
     #[test]
     fn globs() {

@@ -16,12 +16,6 @@ use crate::sta;
 
 pub const DRIVER: &str = "BUFx2_ASAP7_75t_R";
 
-/// Least resistance in the PPA decks' netlists, in ohms. The kit's BUFx2_R holds two 1e-5 ohm
-/// resistors on its inner net, and with BUFx2_R both driver and cell every operating point failed
-/// in NaN at 0.70 V, 25 C, under KLU and under ngspice's own solver; with them at 0.05 ohm the
-/// delay moved from 21.38671 to 21.38675 ps.
-pub const LEAST_OHMS: f64 = 0.05;
-
 /// Solver setting of the PPA decks: the characterisation's, with Gear integration. Under the
 /// trapezoidal rule with tighter tolerances, runs of INVx1_R and NAND2xp5_R with a rising input
 /// stopped with "timestep too small" at the driver's input gate after the source's edge
@@ -175,12 +169,10 @@ fn read(name: &str) -> Result<Loaded> {
     Ok(Loaded { cell, function })
 }
 
+/// With BUFx2_R both driver and cell, raising its two 1e-5 ohm resistors to the floor moved its
+/// delay from 21.38671 to 21.38675 ps at 0.70 V, 25 C.
 fn floored(cell: &Cell) -> Cell {
-    let mut cell = cell.clone();
-    for resistor in &mut cell.resistors {
-        resistor.value = resistor.value.max(LEAST_OHMS);
-    }
-    cell
+    cell.with_resistance_floor(netlist::RESISTANCE_FLOOR_OHMS)
 }
 
 /// the ngspice copy of the driver and the cell, once when the cell is the driver itself

@@ -426,7 +426,24 @@ pub fn load(cell: &str) -> Result<Cell> {
 
 // cell queries
 
+/// Least resistance of the leakage and PPA netlists, in ohms. The kit's 1e-5 ohm and 0.031 ohm
+/// resistors leave the operating point of a state that leaks a few picoamperes to the solver:
+/// A2O1A1Ixp33_R with every input high at 0.454 V, -12.7 C gave a device sum of 1.546 pW under
+/// KLU and 1.970 pW without it, and 2.016 pW once they were raised to 0.05 ohm. With BUFx2_R as
+/// both PPA driver and cell every operating point failed in NaN until they were raised. The
+/// transients keep the kit's values, which signoff simulates.
+pub const RESISTANCE_FLOOR_OHMS: f64 = 0.05;
+
 impl Cell {
+    /// the cell with every resistance below `least` raised to it
+    pub fn with_resistance_floor(&self, least: f64) -> Cell {
+        let mut cell = self.clone();
+        for resistor in &mut cell.resistors {
+            resistor.value = resistor.value.max(least);
+        }
+        cell
+    }
+
     /// nets after shorting every resistor: node name -> net index (ports get the first indices)
     pub fn nets(&self) -> (HashMap<String, usize>, usize) {
         let mut id: HashMap<String, usize> = HashMap::new();
@@ -595,6 +612,23 @@ mod tests {
         assert!(text.starts_with(".subckt TINYINV VSS VDD A Y\n"));
         assert!(text.contains("NM0 "));
         assert!(!text.contains('$') && !text.contains("W="));
+    }
+
+    #[test]
+    fn resistance_floor_raises_only_what_lies_below() {
+        let mut cell = read_cell(&case("tiny.sp"), "TINYINV").unwrap();
+        let values = [1e-5, 0.031, 0.05, 0.0500001, 12.5];
+        cell.resistors = values
+            .iter()
+            .enumerate()
+            .map(|(i, &value)| Passive { name: format!("R{i}"), a: "A".into(), b: format!("n{i}"), value })
+            .collect();
+        let floored = cell.with_resistance_floor(RESISTANCE_FLOOR_OHMS);
+        let raised: Vec<f64> = floored.resistors.iter().map(|r| r.value).collect();
+        assert_eq!(raised, [0.05, 0.05, 0.05, 0.0500001, 12.5]);
+        assert_eq!(floored.devices, cell.devices);
+        assert_eq!(floored.capacitors, cell.capacitors);
+        assert!(floored.ngspice_text().contains("R0 A n0 5e-2\n"), "{}", floored.ngspice_text());
     }
 
     #[test]

@@ -502,6 +502,11 @@ fn lock(root: &Path, key: &str) -> Result<File> {
     Ok(file)
 }
 
+/// the deck of a job's run folder under `root`, for messages
+pub fn deck_path(job: &Job, root: &Path) -> Result<PathBuf> {
+    Ok(root.join(key(job, &version()?)?).join("deck.sp"))
+}
+
 pub fn run(job: &Job, root: &Path, version: &str) -> Result<Values> {
     let key = key(job, version)?;
     let folder = root.join(&key);

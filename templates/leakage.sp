@@ -1,4 +1,4 @@
-* shard leakage {cell} state {state} corner {corner}
+* shard leakage {cell} state {state} corner {corner} solution {solution}
 .include {model}
 .include cell.sp
 {corner_part}

@@ -117,3 +117,30 @@ fn fixture_of_another_cell_or_state_fails() {
     assert!(compare(&text, "NAND2xp5_ASAP7_75t_R", STATE, Some(2.0e-9)).is_err());
     assert!(compare(&text, CELL, "A=1", Some(2.0e-9)).is_err());
 }
+
+// the resistance floor reaches the leakage decks and no transient, whose cached runs and
+// signoff's own decks keep the kit's values
+#[test]
+fn only_the_leakage_netlist_is_floored() {
+    let root = std::env::temp_dir().join(format!("shard-floor-{}", std::process::id()));
+    let corner = Corner::new(Process::TT, 0.7, 25.0).unwrap();
+    let setup = Setup::new(corner, Flavour::R, &root, 1).unwrap();
+    let prepared = characterise::prepare(&setup, "A2O1A1Ixp33_ASAP7_75t_R").unwrap();
+    let least = |netlist: &str| {
+        netlist
+            .lines()
+            .filter(|line| line.starts_with(['r', 'R']))
+            .map(|line| line.split_whitespace().nth(3).unwrap().parse::<f64>().unwrap())
+            .fold(f64::INFINITY, f64::min)
+    };
+    let state: Vec<(String, bool)> = prepared.function.inputs.iter().map(|pin| (pin.clone(), true)).collect();
+    let first = characterise::leakage_job(&setup, &prepared, &state).unwrap();
+    let second = characterise::witness_job(&setup, &prepared, &state).unwrap();
+    let (arc, _) = characterise::arc_job(&setup, &prepared, &prepared.arcs[0], prepared.slews[0], prepared.loads[0]).unwrap();
+    assert!(least(&arc.netlist) < 1e-4, "the arc deck's netlist lost the kit's 1e-5 ohm resistor");
+    assert_eq!(arc.netlist, prepared.netlist);
+    for job in [&first, &second] {
+        assert_eq!(least(&job.netlist), shard::netlist::RESISTANCE_FLOOR_OHMS, "{}", job.name);
+    }
+    assert_ne!(first.deck, second.deck);
+}

@@ -3,7 +3,7 @@ use std::path::PathBuf;
 use shard::characterise::{self, Setup};
 use shard::kit::{Corner, Flavour, Process};
 use shard::logic::Sense;
-use shard::{deck, ngspice};
+use shard::ngspice;
 
 fn runs(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("shard-measure-{}-{name}", std::process::id()));
@@ -108,67 +108,56 @@ fn low_supply_slew_stays_on_the_scaled_axis() {
     assert!(slews[2] > 320.0, "0.35 V slew {} ps", slews[2]);
 }
 
-/// the cell's ngspice copy with every resistor below 1 ohm raised to 1 ohm
-fn without_sub_ohm_resistors(netlist: &str) -> String {
-    let mut raised = 0;
-    let lines: Vec<String> = netlist
-        .lines()
-        .map(|line| {
-            let fields: Vec<&str> = line.split_whitespace().collect();
-            if fields.len() == 4 && fields[0].starts_with(['r', 'R']) {
-                let ohms: f64 = fields[3].parse().unwrap();
-                if ohms < 1.0 {
-                    raised += 1;
-                    return format!("{} {} {} 1", fields[0], fields[1], fields[2]);
-                }
-            }
-            line.to_string()
-        })
-        .collect();
-    assert!(raised > 0, "no sub-ohm resistor in the netlist");
-    lines.join("\n") + "\n"
-}
-
-// Leakage summed over the devices against the sources' branch currents, in every state of
-// OAI211xp5_R at the reference corner and at 0.90 V, 125 C. The branch currents of the kit's
-// netlist pass through sub-ohm resistors and miss by up to 60 % (33.69 against 20.86 pW in
-// A2=1 A1=1 B=0 C=0 at 0.70 V), so the second simulation raises those resistors to 1 ohm,
-// which moves no device's leakage by 1 %, and reads its branch currents.
-// A listed miss (signoff/pending, spec:leakage:device-against-branch): since the operating points
-// start from .nodeset, the second simulation's branch currents differ from the device sum by
-// 1.1 % (A2=1 A1=0 B=0 C=0 at the reference corner, 45.20 against 45.70 pW), over the 1 % of
-// this test. Run it with --ignored.
-#[test]
-#[ignore = "listed miss: branch currents of the second simulation differ by 1.1 %"]
-fn device_leakage_agrees_with_the_sources() {
-    let reference = setup(Flavour::R, 0.7, 25.0, "device");
-    let prepared = characterise::prepare(&reference, "OAI211xp5_ASAP7_75t_R").unwrap();
+/// the device sum and the sources' power of every state of OAI211xp5_R at one corner, from the
+/// first solution's own run on the floored netlist
+fn device_and_source_sums(vdd: f64, temp: f64, name: &str) -> Vec<(String, f64, f64)> {
+    let setup = setup(Flavour::R, vdd, temp, name);
+    let prepared = characterise::prepare(&setup, "OAI211xp5_ASAP7_75t_R").unwrap();
     let version = ngspice::version().unwrap();
-    let states = 1usize << prepared.function.inputs.len();
-    for (vdd, temp) in [(0.7, 25.0), (0.9, 125.0)] {
-        let setup = setup(Flavour::R, vdd, temp, "device");
-        for vector in 0..states {
+    (0..1usize << prepared.function.inputs.len())
+        .map(|vector| {
             let state = characterise::state_of(&prepared.function, vector);
             let job = characterise::leakage_job(&setup, &prepared, &state).unwrap();
-            let devices = ngspice::run(&job, &setup.runs, &version).unwrap()["leakage_power"];
-            // the default abstol of 1 pA is coarser than 1 % of these sums, so the second
-            // simulation runs at the tightened tolerances of the floor run
-            let options = format!(".options {}", deck::SOLVER_OPTIONS);
-            assert!(job.deck.contains(&options), "{}: no solver options line", job.name);
-            let deck = job.deck.replacen(&options, &format!("{options}\n.options reltol=1e-5 abstol=1e-15 chgtol=1e-17"), 1);
-            let raised = ngspice::Job { netlist: without_sub_ohm_resistors(&job.netlist), deck, ..job.clone() };
-            let second = ngspice::run(&raised, &setup.runs, &version).unwrap();
-            let (sources, devices_raised) = (second["source_power"], second["leakage_power"]);
-            eprintln!("{}: devices {devices:e} W, sources {sources:e} W", job.name);
-            assert!((devices - sources).abs() < 0.01 * sources, "{}: devices {devices:e} W, sources {sources:e} W", job.name);
-            assert!((devices - devices_raised).abs() < 0.01 * devices, "{}: {devices:e} W, raised {devices_raised:e} W", job.name);
-        }
+            let values = ngspice::run(&job, &setup.runs, &version).unwrap();
+            (job.name.clone(), values["leakage_power"], values["source_power"])
+        })
+        .collect()
+}
+
+// Leakage summed over the devices against the power that the sources deliver, in every state of
+// OAI211xp5_R at 0.90 V, 125 C, where the sources' branch currents resolve the leakage. The
+// device currents are the model's own terminal currents, so a sum that left out a term or read
+// a terminal at the wrong node would miss by far more than 1 %.
+#[test]
+fn device_leakage_agrees_with_the_sources_at_a_warm_corner() {
+    for (name, devices, sources) in device_and_source_sums(0.9, 125.0, "device-warm") {
+        assert!((devices - sources).abs() < 0.01 * sources, "{name}: devices {devices:e} W, sources {sources:e} W");
     }
 }
 
-// The leakage of A2O1A1Ixp33_R with every input high at 0.35 V, -40 C (0.2406 pW), which signoff's
-// bench reads as 0.133 pW or 0.250 pW from run to run, against the same deck with tightened
-// tolerances. A value off by a factor of 2 or taken from the wrong state fails.
+// A listed miss (signoff/pending, spec:leakage:device-against-branch): at the reference corner the
+// sources' branch currents are not resolved at these currents. The kit's model card sets no
+// source or drain sheet resistance, so every device carries 1 milliohm in series, and branch
+// currents through it come in steps of 1.1e-13 A. The sources deliver 0.2 to 1.8 % more than the
+// devices, past 1 % in 4 of the 16 states, worst in A2=1 A1=1 B=0 C=0 (21.22 against 20.85 pW).
+// Run it with --ignored.
+#[test]
+#[ignore = "listed miss: branch currents at the reference corner come in steps of 1.1e-13 A"]
+fn device_leakage_agrees_with_the_sources_at_the_reference_corner() {
+    let mut misses = Vec::new();
+    for (name, devices, sources) in device_and_source_sums(0.7, 25.0, "device-reference") {
+        eprintln!("{name}: devices {devices:e} W, sources {sources:e} W");
+        if !((devices - sources).abs() < 0.01 * sources) {
+            misses.push(name);
+        }
+    }
+    assert!(misses.is_empty(), "past 1 %: {}", misses.join("; "));
+}
+
+// The leakage of A2O1A1Ixp33_R with every input high at 0.35 V, -40 C (0.1429 pW on the floored
+// netlist, 0.2406 pW on the kit's), which signoff's bench reads as 0.133 pW or 0.250 pW from run to
+// run, against the same deck with tightened tolerances. A value off by a factor of 2 or taken from
+// the wrong state fails.
 #[test]
 fn low_supply_leakage_holds_under_tight_tolerances() {
     let setup = setup(Flavour::R, 0.35, -40.0, "tight_leakage");
@@ -185,7 +174,7 @@ fn low_supply_leakage_holds_under_tight_tolerances() {
     assert_ne!(tight.deck, job.deck, "the tolerances were not tightened");
     let second = ngspice::run(&tight, &setup.runs, &version).unwrap()["leakage_power"];
     assert!((written - second).abs() < 0.01 * second, "{written:e} W against {second:e} W at tight tolerances");
-    assert!((second - 0.2406e-12).abs() < 0.02e-12, "{second:e} W");
+    assert!((second - 0.1431e-12).abs() < 0.02e-12, "{second:e} W");
 
     let mut low = high.clone();
     low[0].1 = false;

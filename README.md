@@ -18,7 +18,7 @@ The library, the tests, the Yosys mapping, the PPA protocol against OpenSTA, the
 
 `.ci/run` runs `make check` on a fresh clone and prints `signoff/pending`.
 
-Two more sign-off configurations are run in a session, not in CI, and their summaries are kept in `reports/`: `signoff/shard-full.toml` judges all 33 cells at the reference corner (`make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` first), and `signoff/shard-extremes.toml` judges the eleven R cells on the scaled axes of the four extreme anchors, 0.35 V and 0.90 V at -40 C and 125 C (`make lib CELLS=tests/cases/r_cells.txt SAMPLE=extremes VDD=V TEMP=T` for each first).
+Three more sign-off configurations are run in a session, not in CI, and their summaries are kept in `reports/`: `signoff/shard-full.toml` judges all 33 cells at the reference corner (`make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` first), `signoff/shard-extremes.toml` judges the eleven R cells on the scaled axes of the four extreme anchors, 0.35 V and 0.90 V at -40 C and 125 C (`make lib CELLS=tests/cases/r_cells.txt SAMPLE=extremes VDD=V TEMP=T` for each first), and `signoff/shard-drawn.toml` judges them at two corners drawn at random, 0.454 V, -12.7 C and 0.469 V, 108.1 C (`SAMPLE=drawn`).
 
 `make grid` chooses the index grid again (extension, k at the 24 anchor corners and insertion at three corners, about an hour on 8 cores) and rewrites `models/asap7_grid.toml`. It is run in a session when the decks change, never in CI.
 
@@ -47,6 +47,7 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 | `shard corner --vdd V --temp T` | prints the corner's name, for example `tt_0p35v_m40c` |
 | `shard measure --cells LIST --vdd V --temp T --libs LIB,...` | the PPA protocol of the reference paper on every listed cell, written to `build/measure/CORNER/ppa.csv`, and each figure against the written libraries (delays through OpenSTA, `sta/ppa.tcl`); fails when a worst delay differs from OpenSTA's by more than 10 % (see `doc/measure.rst`) |
 | `shard study floors --cells LIST --vdd V --temp T` | runs the PPA protocol at the chosen and at tightened tolerances and writes the leakage and internal-energy floors to `models/asap7_floors.toml` |
+| `shard study leakage --cells LIST --corners V/T,... [--floors FILE]` | solves every leakage state twice, under KLU and under ngspice's own solver, and compares the two and the kit's unfloored netlist; with `--floors` writes each flavour's leakage floor at each corner into the floors file |
 | `shard mapped --lib FILE --netlist FILE` | fails when a Yosys netlist holds a generic gate or a cell that is not in the library |
 | `shard study solver` | runs the leakage `.op` of every input state and the four corner entries of every arc state under each solver setting, and times them |
 | `shard study timestep [--whole-grid]` | reruns the four corner entries (or every entry) of every arc state at half the time-step limit and fails on a change over 0.2 % or 0.08 ps |
