@@ -162,7 +162,7 @@ pub fn leakage_csv(rows: &[LeakageRow]) -> String {
         let r = &row.reading;
         let verdict = match &row.verdict {
             Ok(()) => "agree".to_string(),
-            Err(error) => format!("\"{}\"", error.replace('"', "'")),
+            Err(error) => format!("\"{}\"", error.replace('"', "'").lines().map(str::trim).collect::<Vec<_>>().join("; ")),
         };
         text.push_str(&format!(
             "{},{},{},\"{}\",{:.6},{:.6},{:.6},{:.4},{:.4},{verdict}\n",
