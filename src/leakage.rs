@@ -49,7 +49,7 @@ pub struct Unwitnessed {
 
 impl std::fmt::Display for Unwitnessed {
     fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        write!(f, "{} at {}: {} leakage states are not confirmed by their second solution: {}", self.cell, self.corner, self.states.len(), self.states.join("; "))
+        write!(f, "{} at {}: the second leakage solution does not confirm {}", self.cell, self.corner, self.states.join("; "))
     }
 }
 

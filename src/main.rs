@@ -909,7 +909,7 @@ mod tests {
             states: vec!["A1=1,A2=1,B2=1,B1=1: the two solutions disagree".to_string()],
         };
         let reason = left_out_reason(anyhow::Error::new(disagreement).context("characterising")).unwrap();
-        assert!(reason.starts_with("AOI22xp5_ASAP7_75t_R at tt_0p90v_m40c: 1 leakage states are not confirmed"), "{reason}");
+        assert!(reason.starts_with("AOI22xp5_ASAP7_75t_R at tt_0p90v_m40c: the second leakage solution does not confirm A1=1,A2=1,B2=1,B1=1"), "{reason}");
         assert!(reason.contains("A1=1,A2=1,B2=1,B1=1"), "{reason}");
         let failed_run = anyhow::anyhow!("build/runs/x/deck.sp failed: timestep too small");
         assert!(left_out_reason(failed_run).is_err());
