@@ -261,7 +261,7 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - The rule's tests in ``src/leakage.rs`` just past each part in both orders and with a
        missing sum, and ``only_an_unconfirmed_leakage_state_leaves_a_cell_out`` in
        ``src/main.rs``. At the seven corners 2 of 1554 states miss, and at the 24 anchors 25 of
-       5350, every one at -40 C (``reports/leakage.md``, ``signoff/pending``). The fit's test of
+       5328, every one at -40 C (``reports/leakage.md``, ``signoff/pending``). The fit's test of
        a missing anchor value is not built (``spec:fit``).
    * - R32
      - A resistance floor taken into the transients would change the run key of every cached

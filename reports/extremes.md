@@ -1,5 +1,20 @@
 # Sign-off of the R cells at the extreme anchors
 
+## Run of commit 9903732
+
+Run: `make lib CELLS=tests/cases/r_cells.txt SAMPLE=extremes VDD=V TEMP=T` at the four corners, then `signoff run signoff/shard-extremes.toml`, with the binary of commit 9903732 on 2026-12-22 (signoff 1.6c, ngspice-45). The transients were read from the cache of runs made the same day with the binary of commit 1e1fd7a, whose arc decks are the same, and the leakage comes from the floored netlist, solved twice (`reports/leakage.md`).
+
+Verdict: `SIGNOFF OPEN`. AOI22xp5_R is left out at 0.90 V, -40 C, because the second solution of its leakage with every input high does not confirm the first (12.00991 against 11.88595 pW), and `shard-extremes:liberty:AOI22xp5_ASAP7_75t_R/tt_0p90v_m40c/present` stands in `signoff/pending`. The leakage of A2O1A1Ixp33_R with every input high at 0.35 V, -40 C, the one open item of the run below, now reads 0.1429 pW in the library against signoff's 0.133 pW and passes, so its `tool:` row is removed.
+
+| corner | liberty | logic | arcs |
+|---|---|---|---|
+| tt_0p35v_m40c | 37 of 37 | 11 of 11 | 600 of 600 |
+| tt_0p35v_125c | 37 of 37 | 11 of 11 | 600 of 600 |
+| tt_0p90v_m40c | 34 of 35 | 10 of 10 | 465 of 465 |
+| tt_0p90v_125c | 37 of 37 | 11 of 11 | 601 of 601 |
+
+## Run of commit 8109cc0
+
 Run: `shard lib --vdd V --temp T --direct --cells tests/cases/r_cells.txt` and `make merge CELLS=tests/cases/r_cells.txt SAMPLE=extremes VDD=V TEMP=T` for (0.35 V, -40 C), (0.90 V, -40 C), (0.90 V, 125 C) and (0.35 V, 125 C), then `signoff run signoff/shard-extremes.toml`, with the binary of commit 8109cc0 on 2026-12-21 (signoff 1.6c, ngspice-45, solver setting `klu itl1=2000`). The libraries hold the eleven R cells, every table measured on the committed grid, whose slew axis is the reference axis (5 to 1280 ps with its inserted points) times k: 12.594 at 0.35 V, -40 C, 4.940 at 0.35 V, 125 C, 0.6496 at 0.90 V, -40 C and 0.9034 at 0.90 V, 125 C. Each output edge is measured in a run of its own from the operating point of its input state, the default arcs are envelopes of their states, and OAI211xp5_R and the four buffers take twice the time-step rule. The corners carry `unlike_kit` reasons, so the kit median is not judged.
 
 Verdict: `SIGNOFF OPEN`. The one open item is the leakage of A2O1A1Ixp33_R with every input high at 0.35 V, -40 C, under a `tool:` row of `signoff/pending`.
