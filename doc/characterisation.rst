@@ -172,9 +172,9 @@ the project on 2026-12-22). ``device_leakage_agrees_with_the_sources_at_a_warm_c
 0.90 V, 125 C, where the steps are small against the leakage. At the reference corner the same
 comparison misses in 4 of 16 states and is a listed miss.
 
-The same steps limit how closely the two solutions can agree at -40 C, where the states with every
-input high leak a few tenths of a picowatt through stacks whose inner nodes float. The runs and
-the states that miss are in ``reports/leakage.md``. The supply's branch current is still read for
+At -40 C the two solutions of some states disagree by more than the rule, most of them states
+with every input high, and tighter tolerances did not settle them. The runs and the states that
+miss are in ``reports/leakage.md``. The supply's branch current is still read for
 the energy bench, where the leakage over a window is a small correction.
 
 ``shard study leakage --cells LIST --corners V/T,...`` runs both solutions of every state, and the
