@@ -402,23 +402,29 @@ pub fn leakage_values(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Values,
     let firsts = collect(firsts, &first_jobs)?;
 
     let mut readings = Vec::new();
-    let mut failures = Vec::new();
-    for (vector, ((first_values, second), (first, second_job))) in firsts.iter().zip(seconds).zip(&pairs).enumerate() {
-        let state = deck::side_label(&state_of(&prepared.function, vector));
-        let verdict = second.and_then(|second_values| leakage::witnessed(first_values, &second_values));
-        match verdict {
+    let mut failed = Vec::new();
+    for (vector, ((first_values, second), pair)) in firsts.iter().zip(seconds).zip(&pairs).enumerate() {
+        match second.and_then(|second_values| leakage::witnessed(first_values, &second_values)) {
             Ok(watts) => readings.push((first_values.clone(), watts)),
-            Err(error) => failures.push(format!(
-                "{state}: {error:#} ({} and {})",
-                ngspice::deck_path(first, &setup.runs)?.display(),
-                ngspice::deck_path(second_job, &setup.runs)?.display()
-            )),
+            Err(error) => failed.push((vector, error, pair)),
         }
     }
-    if !failures.is_empty() {
-        return Err(leakage::Unwitnessed { cell: prepared.cell.name.clone(), corner: setup.corner.name(), states: failures }.into());
+    if failed.is_empty() {
+        return Ok(readings);
     }
-    Ok(readings)
+
+    // name both decks of every unconfirmed state
+    let version = ngspice::version()?;
+    let mut states = Vec::new();
+    for (vector, error, (first, second)) in failed {
+        states.push(format!(
+            "{}: {error:#} ({} and {})",
+            deck::side_label(&state_of(&prepared.function, vector)),
+            ngspice::deck_path(first, &setup.runs, &version)?.display(),
+            ngspice::deck_path(second, &setup.runs, &version)?.display()
+        ));
+    }
+    Err(leakage::Unwitnessed { cell: prepared.cell.name.clone(), corner: setup.corner.name(), states }.into())
 }
 
 pub fn vector_of(function: &Function, inputs: &[(String, bool)]) -> usize {

@@ -503,8 +503,8 @@ fn lock(root: &Path, key: &str) -> Result<File> {
 }
 
 /// the deck of a job's run folder under `root`, for messages
-pub fn deck_path(job: &Job, root: &Path) -> Result<PathBuf> {
-    Ok(root.join(key(job, &version()?)?).join("deck.sp"))
+pub fn deck_path(job: &Job, root: &Path, version: &str) -> Result<PathBuf> {
+    Ok(root.join(key(job, version)?).join("deck.sp"))
 }
 
 pub fn run(job: &Job, root: &Path, version: &str) -> Result<Values> {
