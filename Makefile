@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 FRAGMENTS := build/frag
 CORNER = $$($(SHARD) corner --vdd $(VDD) --temp $(TEMP))
 
-.PHONY: all shard lib merge fragment map measure test timestep grid signoff check clean
+.PHONY: all shard lib merge fragment map measure test timestep grid fit signoff check clean
 
 all: lib
 
@@ -71,6 +71,10 @@ test:
 # halving the time-step limit must move no delay or slew by more than 0.2 %
 timestep: shard
 	$(SHARD) study timestep --cells $(CELLS) --vdd $(VDD) --temp $(TEMP) --jobs $(JOBS)
+
+# the R model from its anchors, fitted in a session and committed; CI never runs it
+fit: shard
+	$(SHARD) fit --flavours R --corners models/asap7_anchors.toml --cells tests/cases/r_cells.txt --jobs $(JOBS)
 
 # the index grid, chosen once in a session and committed; CI never runs it
 GRID_CELLS ?= tests/cases/full_cells.txt

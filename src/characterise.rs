@@ -114,7 +114,7 @@ pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
 }
 
 /// measured values of one arc state at one table entry, in ps, fJ and fF
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Entry {
     pub delay_rise: f64,
     pub delay_fall: f64,
@@ -386,10 +386,16 @@ pub fn leakage_pairs(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Job, Job
         .collect()
 }
 
-/// Runs both solutions of every state. A failed first solution stops the command like any failed
-/// run. A state whose second solution fails, or whose two device sums disagree, gets no value, and
-/// every such state of the cell is given with its decks in one `leakage::Unwitnessed`.
-pub fn leakage_values(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Values, f64)>> {
+/// one leakage state: the first solution's results, and its device sum once the second
+/// solution confirms it, else why not, with both decks
+pub struct LeakageReading {
+    pub values: Values,
+    pub witnessed: std::result::Result<f64, String>,
+}
+
+/// Runs both solutions of every state. A failed first solution stops the command like any
+/// failed run, and a state whose second solution fails or disagrees is read without a value.
+pub fn leakage_readings(setup: &Setup, prepared: &Prepared) -> Result<Vec<LeakageReading>> {
     let pairs = leakage_pairs(setup, prepared)?;
     let jobs: Vec<Job> = pairs.iter().flat_map(|(first, second)| [first.clone(), second.clone()]).collect();
     let mut results = ngspice::run_all(&jobs, &setup.runs, setup.jobs).into_iter();
@@ -401,28 +407,42 @@ pub fn leakage_values(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Values,
     let first_jobs: Vec<Job> = pairs.iter().map(|(first, _)| first.clone()).collect();
     let firsts = collect(firsts, &first_jobs)?;
 
+    let mut version = None;
     let mut readings = Vec::new();
-    let mut failed = Vec::new();
-    for (vector, ((first_values, second), pair)) in firsts.iter().zip(seconds).zip(&pairs).enumerate() {
-        match second.and_then(|second_values| leakage::witnessed(first_values, &second_values)) {
-            Ok(watts) => readings.push((first_values.clone(), watts)),
-            Err(error) => failed.push((vector, error, pair)),
+    for (vector, ((values, second), (first, witness))) in firsts.into_iter().zip(seconds).zip(&pairs).enumerate() {
+        let witnessed = match second.and_then(|second_values| leakage::witnessed(&values, &second_values)) {
+            Ok(watts) => Ok(watts),
+            Err(error) => {
+                let version = match &version {
+                    Some(version) => version,
+                    None => version.insert(ngspice::version()?),
+                };
+                Err(format!(
+                    "{}: {error:#} ({} and {})",
+                    deck::side_label(&state_of(&prepared.function, vector)),
+                    ngspice::deck_path(first, &setup.runs, version)?.display(),
+                    ngspice::deck_path(witness, &setup.runs, version)?.display()
+                ))
+            }
+        };
+        readings.push(LeakageReading { values, witnessed });
+    }
+    Ok(readings)
+}
+
+/// Every state's first-solution results and confirmed device sum. Every unconfirmed state of
+/// the cell is given with its decks in one `leakage::Unwitnessed`.
+pub fn leakage_values(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Values, f64)>> {
+    let mut values = Vec::new();
+    let mut states = Vec::new();
+    for reading in leakage_readings(setup, prepared)? {
+        match reading.witnessed {
+            Ok(watts) => values.push((reading.values, watts)),
+            Err(state) => states.push(state),
         }
     }
-    if failed.is_empty() {
-        return Ok(readings);
-    }
-
-    // name both decks of every unconfirmed state
-    let version = ngspice::version()?;
-    let mut states = Vec::new();
-    for (vector, error, (first, second)) in failed {
-        states.push(format!(
-            "{}: {error:#} ({} and {})",
-            deck::side_label(&state_of(&prepared.function, vector)),
-            ngspice::deck_path(first, &setup.runs, &version)?.display(),
-            ngspice::deck_path(second, &setup.runs, &version)?.display()
-        ));
+    if states.is_empty() {
+        return Ok(values);
     }
     Err(leakage::Unwitnessed { cell: prepared.cell.name.clone(), corner: setup.corner.name(), states }.into())
 }
@@ -539,52 +559,20 @@ pub fn largest_charge(readings: &[&Entry]) -> Option<(f64, f64)> {
 /// characterises one cell at the setup's corner: leakage first, then every arc state on the grid
 pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     let function = &prepared.function;
-    let vdd = setup.corner.vdd;
     if function.inputs.len() > 12 {
         bail!("{}: {} inputs, too many for every input state", prepared.cell.name, function.inputs.len());
     }
 
     // leakage of every input state, solved twice
-    let mut supply_watts = Vec::new();
-    let mut leak_watts = Vec::new();
-    let mut levels = Vec::new();
-    for (vector, (values, total)) in leakage_values(setup, prepared)?.into_iter().enumerate() {
-        let name = format!("{} leakage {}", prepared.cell.name, deck::side_label(&state_of(function, vector)));
-        let outputs: Vec<f64> = function
-            .outputs
-            .iter()
-            .map(|pin| value(&values, &format!("out_{}", pin.to_ascii_lowercase()), &name))
-            .collect::<Result<_>>()?;
-        levels.push(outputs);
-        supply_watts.push(value(&values, "supply_current", &name)? * vdd);
-        leak_watts.push(total);
-    }
+    let readings = leakage_values(setup, prepared)?;
+    let first: Vec<&Values> = readings.iter().map(|(values, _)| values).collect();
+    let levels = state_levels(setup, prepared, &first)?;
+    let leak_watts: Vec<f64> = readings.iter().map(|(_, watts)| *watts).collect();
 
     // every arc state on the grid
-    let (jobs, windows): (Vec<Job>, Vec<Window>) = grid_jobs(setup, prepared)?.into_iter().unzip();
-    let values = collect(ngspice::run_all(&jobs, &setup.runs, setup.jobs), &jobs)?;
-
-    let per_arc = prepared.slews.len() * prepared.loads.len();
-    let mut state_entries: Vec<Vec<Vec<Entry>>> = Vec::new();
-    for (a, arc) in prepared.arcs.iter().enumerate() {
-        let low = with_pin(function, &arc.side, &arc.input, false);
-        let high = with_pin(function, &arc.side, &arc.input, true);
-        let (leak_low, leak_high) = (supply_watts[low], supply_watts[high]);
-        let output = function.outputs.iter().position(|o| o == &arc.output).context("arc output is not an output")?;
-        let (level_low, level_high) = (levels[low][output], levels[high][output]);
-        let mut rows = Vec::new();
-        for (i, _) in prepared.slews.iter().enumerate() {
-            let mut row = Vec::new();
-            for (j, &load) in prepared.loads.iter().enumerate() {
-                let k = a * per_arc + i * prepared.loads.len() + j;
-                let positive = arc.sense == Sense::PositiveUnate;
-                settled(&values[k], &jobs[k].name, vdd, level_low, level_high)?;
-                row.push(entry(&values[k], &jobs[k].name, positive, load, vdd, &windows[k], leak_low, leak_high)?);
-            }
-            rows.push(row);
-        }
-        state_entries.push(rows);
-    }
+    let every_slew: Vec<usize> = (0..prepared.slews.len()).collect();
+    let every_load: Vec<usize> = (0..prepared.loads.len()).collect();
+    let state_entries = arc_entries(setup, prepared, &levels, &every_slew, &every_load)?;
 
     // timing groups and pin capacitance
     let (cap_i, cap_j) = capacitance_entry(&prepared.reference_slews);
@@ -642,6 +630,73 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     })
 }
 
+/// supply leakage (W) and output levels of every input state, from its first solution
+pub struct StateLevels {
+    pub supply_watts: Vec<f64>,
+    pub outputs: Vec<Vec<f64>>,
+}
+
+pub fn state_levels(setup: &Setup, prepared: &Prepared, first: &[&Values]) -> Result<StateLevels> {
+    let function = &prepared.function;
+    let mut supply_watts = Vec::new();
+    let mut outputs = Vec::new();
+    for (vector, values) in first.iter().enumerate() {
+        let name = format!("{} leakage {}", prepared.cell.name, deck::side_label(&state_of(function, vector)));
+        let levels: Vec<f64> = function
+            .outputs
+            .iter()
+            .map(|pin| value(values, &format!("out_{}", pin.to_ascii_lowercase()), &name))
+            .collect::<Result<_>>()?;
+        outputs.push(levels);
+        supply_watts.push(value(values, "supply_current", &name)? * setup.corner.vdd);
+    }
+    Ok(StateLevels { supply_watts, outputs })
+}
+
+/// every arc state at the given slew and load positions of the cell's grid, arc by arc, slews outer
+pub fn entry_jobs(setup: &Setup, prepared: &Prepared, slews: &[usize], loads: &[usize]) -> Result<Vec<(Job, Window)>> {
+    let mut jobs = Vec::new();
+    for arc in &prepared.arcs {
+        for &i in slews {
+            for &j in loads {
+                jobs.push(arc_job(setup, prepared, arc, prepared.slews[i], prepared.loads[j])?);
+            }
+        }
+    }
+    Ok(jobs)
+}
+
+/// runs every arc state at the given positions and reads its entries, rows by slew
+pub fn arc_entries(setup: &Setup, prepared: &Prepared, levels: &StateLevels, slews: &[usize], loads: &[usize]) -> Result<Vec<Vec<Vec<Entry>>>> {
+    let function = &prepared.function;
+    let vdd = setup.corner.vdd;
+    let (jobs, windows): (Vec<Job>, Vec<Window>) = entry_jobs(setup, prepared, slews, loads)?.into_iter().unzip();
+    let values = collect(ngspice::run_all(&jobs, &setup.runs, setup.jobs), &jobs)?;
+
+    let per_arc = slews.len() * loads.len();
+    let mut state_entries = Vec::new();
+    for (a, arc) in prepared.arcs.iter().enumerate() {
+        let low = with_pin(function, &arc.side, &arc.input, false);
+        let high = with_pin(function, &arc.side, &arc.input, true);
+        let (leak_low, leak_high) = (levels.supply_watts[low], levels.supply_watts[high]);
+        let output = function.outputs.iter().position(|o| o == &arc.output).context("arc output is not an output")?;
+        let (level_low, level_high) = (levels.outputs[low][output], levels.outputs[high][output]);
+        let positive = arc.sense == Sense::PositiveUnate;
+        let mut rows = Vec::new();
+        for (row_index, _) in slews.iter().enumerate() {
+            let mut row = Vec::new();
+            for (column, &j) in loads.iter().enumerate() {
+                let k = a * per_arc + row_index * loads.len() + column;
+                settled(&values[k], &jobs[k].name, vdd, level_low, level_high)?;
+                row.push(entry(&values[k], &jobs[k].name, positive, prepared.loads[j], vdd, &windows[k], leak_low, leak_high)?);
+            }
+            rows.push(row);
+        }
+        state_entries.push(rows);
+    }
+    Ok(state_entries)
+}
+
 /// every table entry of the cell's grid, slews by loads
 pub fn grid_entries(prepared: &Prepared) -> Vec<(f64, f64)> {
     prepared.slews.iter().flat_map(|&slew| prepared.loads.iter().map(move |&load| (slew, load))).collect()
@@ -649,13 +704,9 @@ pub fn grid_entries(prepared: &Prepared) -> Vec<(f64, f64)> {
 
 /// every arc state at every entry of the cell's grid, arc by arc, slews outer
 pub fn grid_jobs(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Job, Window)>> {
-    let mut jobs = Vec::new();
-    for arc in &prepared.arcs {
-        for (slew, load) in grid_entries(prepared) {
-            jobs.push(arc_job(setup, prepared, arc, slew, load)?);
-        }
-    }
-    Ok(jobs)
+    let every_slew: Vec<usize> = (0..prepared.slews.len()).collect();
+    let every_load: Vec<usize> = (0..prepared.loads.len()).collect();
+    entry_jobs(setup, prepared, &every_slew, &every_load)
 }
 
 /// every failed run is reported, none is filled in

@@ -1,6 +1,9 @@
+pub mod anchors;
 pub mod characterise;
 pub mod choice;
 pub mod deck;
+pub mod fit;
+pub mod fit_report;
 pub mod grid;
 pub mod interp;
 pub mod kit;
@@ -12,6 +15,7 @@ pub mod measure;
 pub mod mapping;
 pub mod netlist;
 pub mod ngspice;
+pub mod shape;
 pub mod shipped;
 pub mod sta;
 pub mod study;

@@ -212,6 +212,55 @@ pub fn single_stage(cell: &Cell, output: &str) -> Result<bool> {
     Ok(true)
 }
 
+/// Devices in series on the shortest conducting path from the output to its rail under one input
+/// state: the depth of the stack that holds the output there. Inner stages settle first, so a
+/// buffer's output stage counts alone.
+pub fn stack_depth(cell: &Cell, state: &[(String, bool)], output: &str) -> Result<usize> {
+    let network = Network::new(cell)?;
+    let mut vector = 0;
+    for (k, input) in network.inputs.iter().enumerate() {
+        let Some((_, high)) = state.iter().find(|(pin, _)| pin == input) else {
+            bail!("{}: input {input} has no level in the state", cell.name);
+        };
+        if *high {
+            vector |= 1 << k;
+        }
+    }
+    let Some(&start) = network.nets.get(output) else {
+        bail!("{}: no output {output}", cell.name);
+    };
+    let level = network.settle(vector);
+    let rail = match level[start] {
+        Level::One => network.nets[&network.vdd],
+        Level::Zero => network.nets[&network.vss],
+        Level::X => bail!("{}: output {output} has no level under {}", cell.name, vector_text(&network.inputs, vector)),
+    };
+    let conducts = |s: &Switch| matches!((s.channel, level[s.gate]), (Channel::N, Level::One) | (Channel::P, Level::Zero));
+
+    // breadth first, so the first arrival at the rail is the shortest stack
+    let mut depth = vec![usize::MAX; network.count];
+    depth[start] = 0;
+    let mut queue = std::collections::VecDeque::from([start]);
+    while let Some(n) = queue.pop_front() {
+        for &k in &network.adjacency[n] {
+            let switch = &network.switches[k];
+            if !conducts(switch) {
+                continue;
+            }
+            let other = if switch.a == n { switch.b } else { switch.a };
+            if other == rail {
+                return Ok(depth[n] + 1);
+            }
+            if network.fixed[other] || depth[other] != usize::MAX {
+                continue;
+            }
+            depth[other] = depth[n] + 1;
+            queue.push_back(other);
+        }
+    }
+    bail!("{}: no conducting path from {output} to its rail under {}", cell.name, vector_text(&network.inputs, vector))
+}
+
 /// The switch-level level of every net that is not a supply or an input, under one input state,
 /// by net name. Nets that float or are driven both ways are left out.
 pub fn node_levels(cell: &Cell, state: &[(String, bool)]) -> Result<Vec<(String, bool)>> {

@@ -8,7 +8,7 @@ use clap::{Parser, Subcommand};
 use shard::characterise::{self, Setup};
 use shard::kit::{self, Corner, Flavour, Process};
 use shard::grid::{self, Grid};
-use shard::{choice, deck, leakage, liberty, logic, mapping, measure, ngspice, shipped, study};
+use shard::{anchors, choice, fit, fit_report, shape, deck, leakage, liberty, logic, mapping, measure, ngspice, shipped, study};
 
 #[derive(Parser)]
 #[command(name = "shard", about = "re-characterises ASAP7 cells at new supplies and temperatures with ngspice")]
@@ -69,6 +69,27 @@ enum Command {
         jobs: Option<usize>,
         #[arg(long, default_value = "build/runs")]
         runs: PathBuf,
+    },
+    /// runs the anchor corners of the flavours and fits their voltage and temperature model
+    Fit {
+        #[arg(long, value_delimiter = ',', required = true)]
+        flavours: Vec<String>,
+        /// anchors file: corners and sub-grid
+        #[arg(long, default_value = anchors::DEFAULT_PATH)]
+        corners: PathBuf,
+        /// list file, comma-separated names, or a glob over kit cell names; only the flavours' cells are fitted
+        #[arg(long, default_value = "tests/cases/full_cells.txt")]
+        cells: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
+        /// anchor tables and fit reports
+        #[arg(long, default_value = "build/fit")]
+        out: PathBuf,
+        /// folder of the model files
+        #[arg(long, default_value = "models")]
+        models: PathBuf,
     },
     /// the name of the corner at a supply and temperature
     Corner {
@@ -146,6 +167,26 @@ enum Study {
         /// writes each flavour's floor from the disagreement of the two solutions into this file
         #[arg(long)]
         floors: Option<PathBuf>,
+    },
+    /// leave-one-anchor-out error of every candidate basis, and the committed model on the whole grid
+    Fit {
+        #[arg(long, value_delimiter = ',', required = true)]
+        flavours: Vec<String>,
+        #[arg(long, default_value = anchors::DEFAULT_PATH)]
+        corners: PathBuf,
+        #[arg(long, default_value = "tests/cases/full_cells.txt")]
+        cells: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
+        #[arg(long, default_value = "build/fit")]
+        out: PathBuf,
+        #[arg(long, default_value = "models")]
+        models: PathBuf,
+        /// folder of the direct tables, a folder per corner
+        #[arg(long, default_value = "build/tables")]
+        direct: PathBuf,
     },
     /// reruns the four corner entries of every arc state at half the time-step limit
     Timestep {
@@ -244,6 +285,9 @@ fn run(cli: Cli) -> Result<()> {
             let corner = Corner::new(Process::parse(&model)?, vdd, temp)?;
             run_measure(&corner, &resolve_cells(&cells)?, &libs, &out, &runs, jobs_or_cores(jobs))
         }
+        Command::Fit { flavours, corners, cells, jobs, runs, out, models } => {
+            run_fit(&flavours, &corners, &cells, &runs, &out, &models, jobs_or_cores(jobs))
+        }
         Command::Corner { vdd, temp, model } => {
             println!("{}", Corner::new(Process::parse(&model)?, vdd, temp)?.name());
             Ok(())
@@ -266,6 +310,9 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Study { study: Study::Leakage { cells, corners, jobs, runs, out, floors } } => {
             study_leakage(&cells, &corners, &runs, &out, floors.as_deref(), jobs_or_cores(jobs))
+        }
+        Command::Study { study: Study::Fit { flavours, corners, cells, jobs, runs, out, models, direct } } => {
+            study_fit(&flavours, &corners, &cells, &runs, &out, &models, &direct, jobs_or_cores(jobs))
         }
         Command::Study { study: Study::Cost { at, runs } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
@@ -303,6 +350,169 @@ fn run(cli: Cli) -> Result<()> {
             write_atomic(&on.grid, &grid.text()?)
         }
     }
+}
+
+fn flavours_in(names: &[String], anchors: &anchors::Anchors, corners: &Path) -> Result<Vec<Flavour>> {
+    let mut wanted = Vec::new();
+    for name in names {
+        let flavour = match name.as_str() {
+            "R" => Flavour::R,
+            "L" => Flavour::L,
+            "SL" => Flavour::SL,
+            other => bail!("unknown flavour {other} (R, L or SL)"),
+        };
+        if !anchors.flavours.contains(&flavour) {
+            bail!("{}: flavour {} has no anchors", corners.display(), flavour.name());
+        }
+        wanted.push(flavour);
+    }
+    Ok(wanted)
+}
+
+/// the anchors of one flavour's cells, run or read from the cache, with their tables written under `out`
+fn flavour_anchors(flavour: Flavour, anchors: &anchors::Anchors, cells: &str, runs: &Path, out: &Path, jobs: usize) -> Result<Vec<anchors::AnchorCell>> {
+    let names: Vec<String> = resolve_cells(cells)?.into_iter().filter(|cell| Flavour::of_cell(cell).is_ok_and(|f| f == flavour)).collect();
+    if names.is_empty() {
+        bail!("{cells}: no cell of flavour {}", flavour.name());
+    }
+    let read = anchors::run(anchors, &names, runs, jobs)?;
+    for cell in &read {
+        write_atomic(&out.join("anchors").join(&cell.corner).join(format!("{}.json", cell.cell)), &serde_json::to_string(cell)?)?;
+    }
+    Ok(read)
+}
+
+fn delay_shift(flavour: Flavour) -> Result<f64> {
+    fit::delay_shift(&characterise::thresholds(&shipped::shipped_header(flavour)?))
+}
+
+fn run_fit(flavours: &[String], corners: &Path, cells: &str, runs: &Path, out: &Path, models: &Path, jobs: usize) -> Result<()> {
+    let anchors = anchors::Anchors::load(corners)?;
+    for flavour in flavours_in(flavours, &anchors, corners)? {
+        let ranks = fit_report::chosen(flavour)?;
+        let readings = flavour_anchors(flavour, &anchors, cells, runs, out, jobs)?;
+        let series = fit_report::all_series(&readings)?;
+        let shift = delay_shift(flavour)?;
+        let args: Vec<String> = std::env::args().collect();
+        let model = fit_report::model(flavour, &series, &ranks, shift, fit_report::command_line(&args))?;
+        let text = model.text()?;
+        let path = shape::model_path(models, flavour);
+        write_atomic(&path, &text)?;
+        println!("wrote {} ({} bytes, shapes of {})", path.display(), text.len(), ranks.label());
+
+        let misses = shape::leave_one_out(&series, &ranks, shift, &fit::Kind::ALL)?;
+        write_atomic(&out.join(format!("loao_{}.csv", flavour.name())), &fit_report::csv(&misses))?;
+        let summary = fit_report::summary_text(&misses);
+        write_atomic(&out.join(format!("loao_{}.md", flavour.name())), &summary)?;
+        println!("leave-one-anchor-out, shapes of {}:\n\n{summary}", ranks.label());
+
+        // the model as written, at every anchor
+        let mut residual = Vec::new();
+        for one in &series {
+            residual.extend(shape::judge(&model, model.cell(&one.cell)?, one)?);
+        }
+        let text = fit_report::summary_text(&residual);
+        write_atomic(&out.join(format!("residual_{}.md", flavour.name())), &text)?;
+        println!("the model as written at the anchors:\n\n{text}");
+    }
+    Ok(())
+}
+
+fn study_fit(flavours: &[String], corners: &Path, cells: &str, runs: &Path, out: &Path, models: &Path, direct: &Path, jobs: usize) -> Result<()> {
+    let anchors = anchors::Anchors::load(corners)?;
+    for flavour in flavours_in(flavours, &anchors, corners)? {
+        let readings = flavour_anchors(flavour, &anchors, cells, runs, out, jobs)?;
+        let series = fit_report::all_series(&readings)?;
+        let shift = delay_shift(flavour)?;
+
+        // the per-entry yardstick, the bases shared by every entry, and the shapes
+        let mut text = fit_report::study_header(&fit_report::TIMING);
+        let yardstick = fit_report::yardstick(&series, shift)?;
+        write_atomic(&out.join(format!("yardstick_{}.csv", flavour.name())), &fit_report::csv(&yardstick))?;
+        text.push_str(&fit_report::study_row("per entry: spline in 1/V, parabola in T", "720", &yardstick, &fit_report::TIMING));
+        text.push('\n');
+        for basis in fit_report::candidates() {
+            let started = Instant::now();
+            let misses = fit_report::leave_one_out(&series, &basis, shift)?;
+            text.push_str(&fit_report::study_row(&basis.label(), &basis.count().to_string(), &misses, &fit_report::TIMING));
+            text.push('\n');
+            eprintln!("{}: {:.0} s", basis.label(), started.elapsed().as_secs_f64());
+        }
+        for rank in fit_report::shape_candidates() {
+            let ranks = shape::Ranks { delay: rank, slew: rank, energy: rank, capacitance: rank, leakage: rank };
+            let misses = shape::leave_one_out(&series, &ranks, shift, &fit_report::TIMING)?;
+            let count = 30 * rank;
+            text.push_str(&fit_report::study_row(&format!("{rank} shapes, per entry"), &count.to_string(), &misses, &fit_report::TIMING));
+            text.push('\n');
+            eprintln!("{rank} shapes done");
+        }
+        text.push('\n');
+        text.push_str(&fit_report::study_header(&fit_report::SCALAR));
+        text.push_str(&fit_report::study_row("per corner: spline in 1/V, parabola in T", "24", &yardstick, &fit_report::SCALAR));
+        text.push('\n');
+        for basis in fit_report::scalar_candidates() {
+            let misses = fit_report::leave_one_out(&series, &basis, shift)?;
+            text.push_str(&fit_report::study_row(&basis.scalar_label(), &basis.scalar_count().to_string(), &misses, &fit_report::SCALAR));
+            text.push('\n');
+        }
+        for rank in fit_report::shape_candidates() {
+            let ranks = shape::Ranks { delay: rank, slew: rank, energy: rank, capacitance: rank, leakage: rank };
+            let misses = shape::leave_one_out(&series, &ranks, shift, &fit_report::SCALAR)?;
+            text.push_str(&fit_report::study_row(&format!("{rank} shapes"), &rank.to_string(), &misses, &fit_report::SCALAR));
+            text.push('\n');
+        }
+        write_atomic(&out.join(format!("study_{}.md", flavour.name())), &text)?;
+        println!("{text}");
+
+        // the committed model carried to the held-out cells
+        let model = shape::Model::load(&shape::model_path(models, flavour), flavour)?;
+        let suffix = format!("_ASAP7_75t_{}", flavour.name());
+        let name = |base: &str| format!("{base}{suffix}");
+        let size = fit_report::size_transfer(&model, &series, &name("BUFx8"), [(&name("BUFx4"), 4.0), (&name("BUFx12"), 12.0)], 8.0)?;
+        let function = fit_report::function_transfer(&model, &series, &name("MAJIxp5"))?;
+        let transfer = fit_report::transfer_text(&[
+            ("BUFx8 from BUFx4 and BUFx12 in ln(drive)".to_string(), size),
+            ("MAJIxp5 from the class medians".to_string(), function),
+        ]);
+        write_atomic(&out.join(format!("transfer_{}.md", flavour.name())), &transfer)?;
+        println!("transfer to held-out cells, shapes of {}:\n\n{transfer}", model.ranks.label());
+
+        // what the anchors cost, from ngspice's own analysis times
+        let names: Vec<String> = readings.iter().map(|r| r.cell.clone()).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+        let mut cost = String::from("| corner | transients | CPU s per transient | CPU h |\n|---|---|---|---|\n");
+        let (mut all_transients, mut all_seconds) = (0, 0.0);
+        let work = anchors::plan(&anchors, &names, runs, jobs)?;
+        for corner in &anchors.corners {
+            let mut list = Vec::new();
+            for (setup, prepared, positions) in work.iter().filter(|(setup, _, _)| setup.corner == *corner) {
+                list.extend(characterise::entry_jobs(setup, prepared, &positions.slews, &positions.loads)?.into_iter().map(|(job, _)| job));
+            }
+            let (seconds, _) = analysis_cost(&list, runs)?;
+            cost.push_str(&format!("| {} | {} | {:.3} | {:.2} |\n", corner.name(), list.len(), seconds / list.len().max(1) as f64, seconds / 3600.0));
+            all_transients += list.len();
+            all_seconds += seconds;
+        }
+        cost.push_str(&format!("| all | {all_transients} | {:.3} | {:.2} |\n", all_seconds / all_transients.max(1) as f64, all_seconds / 3600.0));
+        write_atomic(&out.join(format!("cost_{}.md", flavour.name())), &cost)?;
+        println!("anchor cost:\n\n{cost}");
+
+        // the committed model on the whole grid of every anchor with direct tables
+        let grid = Grid::load(Path::new(grid::DEFAULT_PATH))?;
+        let mut rows = Vec::new();
+        for corner in &anchors.corners {
+            let folder = direct.join(corner.name());
+            if corner.is_reference() || !folder.is_dir() {
+                continue;
+            }
+            let positions = |cell: &str| anchors.sub_grid.cell_positions(&grid, cell);
+            let (list, absent) = fit_report::full_grid(&model, &grid, corner.vdd, corner.temp, &direct.join("tt"), &folder, &positions)?;
+            rows.push((corner.name(), list, absent));
+        }
+        let whole = fit_report::full_grid_text(&rows);
+        write_atomic(&out.join(format!("full_grid_{}.md", flavour.name())), &whole)?;
+        println!("the committed model on the whole grid:\n\n{whole}");
+    }
+    Ok(())
 }
 
 fn ppa_setup(corner: &Corner, runs: &Path, jobs: usize, options: Option<String>) -> Result<measure::PpaSetup> {

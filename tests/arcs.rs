@@ -426,3 +426,30 @@ fn single_and_multi_stage_outputs() {
     let inverter = netlist::load("INVx1_ASAP7_75t_R").unwrap();
     assert!(logic::single_stage(&inverter, "nokit").is_err());
 }
+
+fn depth(cell: &str, state: &[(&str, bool)], output: &str) -> usize {
+    let cell = netlist::load(cell).unwrap();
+    let state: Vec<(String, bool)> = state.iter().map(|(pin, level)| (pin.to_string(), *level)).collect();
+    logic::stack_depth(&cell, &state, output).unwrap()
+}
+
+#[test]
+fn stack_depth_of_the_conducting_path() {
+    // NAND2: two NMOS in series pull down, one PMOS pulls up
+    assert_eq!(depth("NAND2xp5_ASAP7_75t_R", &[("A", true), ("B", true)], "Y"), 2);
+    assert_eq!(depth("NAND2xp5_ASAP7_75t_R", &[("A", false), ("B", true)], "Y"), 1);
+    // A2O1A1Ixp33 with A1=1 A2=1 B=0 falls through its three-device stack, and with B=1 through two
+    assert_eq!(depth("A2O1A1Ixp33_ASAP7_75t_R", &[("A1", true), ("A2", true), ("B", false), ("C", true)], "Y"), 3);
+    assert_eq!(depth("A2O1A1Ixp33_ASAP7_75t_R", &[("A1", false), ("A2", true), ("B", true), ("C", true)], "Y"), 2);
+    // a buffer's output stage holds its output alone, in either direction
+    assert_eq!(depth("BUFx2_ASAP7_75t_R", &[("A", true)], "Y"), 1);
+    assert_eq!(depth("BUFx2_ASAP7_75t_R", &[("A", false)], "Y"), 1);
+    assert_eq!(depth("MAJIxp5_ASAP7_75t_R", &[("A", true), ("B", true), ("C", false)], "Y"), 2);
+}
+
+#[test]
+fn stack_depth_needs_every_input() {
+    let cell = netlist::load("NAND2xp5_ASAP7_75t_R").unwrap();
+    assert!(logic::stack_depth(&cell, &[("A".to_string(), true)], "Y").is_err());
+    assert!(logic::stack_depth(&cell, &[("A".to_string(), true), ("B".to_string(), true)], "nokit").is_err());
+}
