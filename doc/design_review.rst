@@ -6,11 +6,12 @@ through them before any design work, and reported faults with their failing case
 fixed for each finding R1 to R14, and for R15, found by direct runs of the first release at the
 extreme anchors. A second reading of the plan gave the cases S1 to S4, and the review that
 followed the first release gave R16 to R20. R21 and R23 came from the review after the grid's
-landings. R28, R29, R32 and R33 came from the fourth round, on leakage at low supply. S1, S3,
-R16, R18, R20, R21, R23, R28 and R29 were run here, R2, R3, R19 and R25 with the PPA protocol, and
-S2 and S4 are reasoned from the plan. The change of the plan made with the index grid (P rows) was reviewed
-by a reviewer who had only the specification and the changed plan, and so was the plan of a
-change of the decks that was built and withdrawn (T rows).
+landings, and R24 from the same round. R28, R29, R32 and R33 came from the fourth round, on
+leakage at low supply. S1, S2, S3, R6, R14, R16, R18, R20, R21, R23, R24, R28 and R29 were run
+here, R2, R3, R19 and R25 with the PPA protocol, and S4 is reasoned from the plan. The change of
+the plan made with the index grid (P rows) was reviewed by a reviewer who had only the
+specification and the changed plan, and so were the plan of a change of the decks that was built
+and withdrawn (T rows) and the change of the fit's form and delay scale (F rows).
 
 A row whose test or run is not built says so. Such a part has its own row in ``signoff/pending``.
 
@@ -78,8 +79,11 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
    * - R6
      - Internal energy changes sign within one table, so its logarithm is undefined.
      - high
-     - Internal energy is fitted on a linear scale.
-     - Not built (``spec:fit:linear-scale``).
+     - Internal energy is fitted on a linear scale, (E - E_ref) / E_arc with E_arc the table's
+       mean magnitude at the reference corner.
+     - ``shape::tests::an_energy_that_crosses_zero_between_anchors_is_fitted_linearly`` recovers
+       an energy whose sign changes between anchors. On the R anchors no energy scale or basis
+       meets the share (:doc:`fit`, ``spec:fit:share:energy``).
    * - R7
      - A cache key without the netlist copy and ``.spiceinit`` read stale results.
      - medium
@@ -148,9 +152,12 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - Delays go negative (AOI22xp5_SL at 0.90 V, 320 ps, 0.36 fF), so a measure that waits for
        the output after the input misses them.
      - high
-     - The delay measure finds input and output crossings independently. Fitting on a linear
-       scale is for the fit.
-     - ``negative_delay_is_measured`` in ``tests/measure.rs``. The fit test is not built.
+     - The delay measure finds input and output crossings independently. The fit takes every
+       delay on one scale, the logarithm of the delay plus the ramp's time to the input threshold
+       over k (R16), which is positive where the delay is negative, so no arc needs a linear scale.
+     - ``negative_delay_is_measured`` in ``tests/measure.rs``.
+       ``shape::tests::a_negative_delay_at_an_anchor_is_fitted_on_the_shifted_scale`` and
+       ``fit::tests::a_crossing_before_the_ramp_starts_is_refused``.
    * - R15
      - ``klu itl1=500``, chosen at 0.70 V and 0.35 V, -40 C on arc transients, fails the leakage
        ``.op`` of AOI22xp5_R with every input low at 0.35 V, -40 C, and signoff's own logic bench
@@ -172,7 +179,10 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - ``shard grid k`` on the 33 cells, k and the slowest slew against each anchor's axis in
        :doc:`grid` (k of R is 12.59 at 0.35 V, -40 C and 0.650 at 0.90 V, -40 C).
        ``tests/grid.rs`` tests the interpolation off the anchors in both axes and in the last
-       interval on values that all differ, and refuses a missing or garbled file.
+       interval on values that all differ, and refuses a missing or garbled file. The fit's
+       leave-one-anchor-out error at the sub-grid of every anchor and the committed model on the
+       whole grid of the four extreme anchors, with the delay on the shifted time over k
+       (:doc:`fit`).
    * - R18
      - On the extended axis the reference corner costs 3.6 times as much per table, which
        brings CI to about 45 minutes, and an 8 by 5 sub-grid would take 36 CPU hours of anchors.
@@ -229,6 +239,16 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - The halving tables in :doc:`grid`: the whole grid of all 33 cells at the four corners
        (reference, 0.35 V, -40 C, 0.90 V, -40 C and 0.90 V, 125 C; worst 0.81 of the bound in R,
        0.72 in L and SL), and four entries per arc state of all 33 cells at the same corners.
+   * - R24
+     - Leaving an end anchor out measures extrapolation. With a spline in 1/V per entry on
+       INVx1_R at 25 C, leaving out 0.90 V misses the share at 96 of 117 entries and 0.35 V at
+       all 117, while interior supplies miss at most once.
+     - high
+     - The basis is scored at the anchors from 0.40 to 0.70 V, and the end supplies are reported
+       apart.
+     - The fit study's tables give interior and end anchors apart (:doc:`fit`). On the eleven R
+       cells the committed model's worst delay is 3.39 of the share at the interior anchors and
+       21.31 at the ends.
    * - R25
      - The floor recipe's abstol of 1e-15 aborts transients: all 48 corner-entry transients of
        AOI22xp5_R and 16 of XNOR2xp5_R stop with "timestep too small" at 0.70 V, 25 C.
@@ -299,7 +319,9 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - high
      - Linear-scale coefficients are normalised by a reference quantity of each cell, one scale
        per class, and the transfer is tested on held-out cells before the model form is fixed.
-     - Not built (``spec:review:coefficient-transfer``). Reasoned from the plan, not simulated.
+     - ``shard study fit`` carries the committed R model to BUFx8_R (ln(drive) between BUFx4_R and
+       BUFx12_R) and to MAJIxp5_R (class medians), table in :doc:`fit`. BUFx8_R holds delay within
+       the share at every anchor; MAJIxp5_R misses (``spec:review:coefficient-transfer``).
    * - S3
      - A 4 % interpolation error and a 3.7 % fit error together give 7.9 % at a between-point
        entry, and a proof that evaluates the fit's own spline never sees the bilinear error.

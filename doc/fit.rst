@@ -1,0 +1,1080 @@
+Fit
+===
+
+The voltage and temperature model of a flavour predicts every table of a cell at any corner of the
+supported range from the same table at the reference corner (0.70 V, 25 C). It is fitted on 24
+anchor corners by ``shard fit`` and committed as ``models/asap7_tt_vt_R.toml`` for the R flavour.
+Every anchor is characterised on a fixed 6 by 5 sub-grid of each cell's committed index grid, so
+the fit never extrapolates in slew or load, and an entry between sub-grid points is carried by the
+model's slew and load terms.
+
+Anchors
+-------
+
+``models/asap7_anchors.toml`` lists the anchor corners and the sub-grid. A missing or unknown key,
+an unknown flavour, a duplicate corner, a corner outside 0.35 to 0.90 V or -40 to 125 C, or an
+anchor set without the reference corner is an error that names the file and line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - holds
+   * - ``process``, ``flavours``
+     - TT, and the flavours that the anchors serve (R, L, SL)
+   * - ``sub_grid.slews``, ``sub_grid.loads``
+     - breakpoints of each cell's shipped axes, counted from 1 (1, 3, 5, 6 and 7 of each)
+   * - ``sub_grid.slew_axis_end``
+     - adds the last point of the flavour's extended reference axis (1280 ps in R)
+   * - ``[[corner]]`` ``vdd``, ``temp``
+     - 0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70 and 0.90 V at -40, 25 and 125 C
+
+The slews are in reference terms, and each anchor runs them times its own k. A sub-grid point that
+is not a breakpoint of the committed grid is an error, so every anchor run is the same deck as the
+direct library's entry at that corner and is read from the run cache. The R sub-grid is 5, 20, 80,
+160, 320 and 1280 ps by 0.36, 1.44, 5.76, 11.52 and 23.04 fF for the single-stage cells, and each
+buffer's own loads. Every arc state is run at every sub-grid entry, every input state is solved
+twice for leakage, and pin capacitance is read where the direct library reads it (the reference
+slew nearest 20 ps and the smallest load). A leakage state that the second solution does not
+confirm at an anchor gets no value there, and the fit leaves that anchor out of that state and
+lists it under ``fitted_without``. The 21 such states of the R cells are all at -40 C
+(:doc:`characterisation`).
+
+Scales
+------
+
+Each quantity has one scale for every arc, and the model gives the scaled value z at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - z at (V, T) against the reference
+   * - delay d
+     - ln((d + 0.625 s_V) / k) - ln(d_ref + 0.625 s), where s_V = k s is the entry's slew at the
+       corner and 0.625 s the ramp's time to the input threshold (50 %, slews read 10 to 90 %,
+       derate 1, from the shipped header)
+   * - slew, pin capacitance, leakage
+     - ln(q / q_ref)
+   * - internal energy E
+     - (E - E_ref) / E_arc, where E_arc is the table's mean magnitude at the reference corner
+
+The shifted time is positive where the delay is negative, and it is divided by k because the ramp's
+own part of it is exactly k times the reference's. On a slow ramp that part is most of the time
+(NAND2xp5_R at 0.70 V, 125 C falls 13.4 ps after the input's midpoint on a 1522 ps ramp), so an
+interpolation of ln(d + 0.625 s) that misses ln k by 0.5 % misses the delay by 4.8 ps. With the
+division the per-entry yardstick's worst leave-one-anchor-out delay fell from 5.91 to 3.04 of the
+share, and its count past the share from 3211 to 325. Energy changes sign within a table and moves
+its zero with the corner, so it is scaled linearly.
+
+Model
+-----
+
+The scaled value of an entry at slew s and load c is a sum of shapes of the corner:
+
+    z(V, T, s, c) = sum over i of beta_i(s, c) Phi_i(V, T)
+
+The shapes of a quantity are shared by every entry of every arc state of the flavour. They are the
+leading right singular vectors of the matrix of scaled values, a row per sub-grid entry (a pin and
+edge, or an input state, for capacitance and leakage) and a column per anchor, each signed so that
+its largest value is positive. A shape is zero at the reference corner, so the model gives the
+reference table back there. Between anchors a shape is carried by a natural cubic spline in 1/V
+through the anchor supplies at each anchor temperature, then by the parabola through the three
+temperatures, the planning probe's interpolation. Every sub-grid entry of an arc state has its own
+coefficients, fitted by least squares on the anchors, and an entry between sub-grid points takes
+its coefficients by natural cubic splines in ln c along each sub-grid slew and then in ln s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - shapes
+     - numbers a table
+   * - delay
+     - 10
+     - 300
+   * - slew
+     - 8
+     - 240
+   * - internal energy
+     - 6
+     - 180
+   * - pin capacitance
+     - 2
+     - 2 per pin and edge
+   * - leakage
+     - 8
+     - 8 per input state
+
+The model file holds the shapes, which are a basis of the flavour and not any table's values, the
+coefficients and E_arc of every energy table, never anchor values. With these ranks the R file is
+803 kB. It names its generator, its command, and the commit and date of the last change to the
+sources and inputs that the fit reads (``src``, ``templates``, ``Cargo.toml``, ``Cargo.lock``, the
+anchors file and the grid), with ``-dirty`` when they differ from it, so a fit run again from the
+cache on the same sources writes the same file byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - writes
+   * - ``shard fit --flavours R --corners models/asap7_anchors.toml``
+     - the anchor tables (``build/fit/anchors/CORNER/CELL.json``), the model, the
+       leave-one-anchor-out error of every value (``build/fit/loao_R.csv`` and ``loao_R.md``) and
+       the model's own error at the anchors (``residual_R.md``); ``make fit`` runs it on the
+       eleven R cells
+   * - ``shard study fit --flavours R``
+     - the basis study (``study_R.md``), the committed model carried to the held-out cells
+       (``transfer_R.md``), the anchors' cost (``cost_R.md``) and the committed model on the whole
+       grid at the anchors with direct tables (``full_grid_R.md``)
+
+Basis study
+-----------
+
+A candidate is scored by its worst leave-one-anchor-out error over the share at the sub-grid
+entries of the anchors from 0.40 to 0.70 V, the reference corner aside, because every table is
+scaled from it and it is never left out. The share is 3 % or 1.20 ps for delay and slew, 3 % or 3 %
+of the table's mean magnitude at that anchor for internal energy, 3 % for capacitance, and 3 % or
+0.02 pW for leakage. Leaving an anchor out means learning the shapes, fitting the coefficients and
+carrying the shapes without it. The anchors at 0.35 and 0.90 V measure extrapolation, which no
+held-out corner needs, and are given apart. Each cell gives the worst error over the share and, in
+parentheses, the number of values past it. The shared bases are polynomials in 0.70/V - 1 or
+natural regression splines in 1/V through the listed knots, times a parabola in (T - 25 C)/100 C,
+times monomials of the normalised ln s and ln c up to the listed degree, with ln k(V, T) as one
+more term where listed. Run: ``shard study fit --flavours R --cells tests/cases/r_cells.txt`` at
+commit b50a9e9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - basis
+     - coefficients
+     - delay 0.40-0.70 V
+     - delay ends
+     - slew 0.40-0.70 V
+     - slew ends
+     - internal energy 0.40-0.70 V
+     - internal energy ends
+   * - per entry: spline in 1/V, parabola in T
+     - 720
+     - 3.04 (325)
+     - 22.58 (4951)
+     - 4.59 (2213)
+     - 13.12 (12768)
+     - 414.88 (13292)
+     - 40.82 (15707)
+   * - degree 3 in 1/V; degree 2 in T; degree 1 in ln s, ln c
+     - 33
+     - 44.66 (15264)
+     - 54.69 (9923)
+     - 15.25 (24789)
+     - 23.92 (10457)
+     - 4591.59 (46624)
+     - 15983.46 (16186)
+   * - degree 5 in 1/V; degree 2 in T; degree 1 in ln s, ln c
+     - 51
+     - 46.53 (14563)
+     - 45.58 (13093)
+     - 16.28 (24820)
+     - 22.15 (10757)
+     - 2844.84 (45408)
+     - 14079.54 (16332)
+   * - spline in 1/V, knots 0.35 0.45 0.55 0.7 0.9; degree 2 in T; degree 1 in ln s, ln c
+     - 42
+     - 44.95 (14639)
+     - 53.05 (9072)
+     - 16.72 (24638)
+     - 20.39 (11107)
+     - 2451.52 (44824)
+     - 4709.30 (16122)
+   * - spline in 1/V, knots 0.35 0.4 0.45 0.55 0.7 0.9; degree 2 in T; degree 1 in ln s, ln c
+     - 51
+     - 46.00 (14610)
+     - 46.15 (11574)
+     - 17.25 (25011)
+     - 24.29 (11652)
+     - 4566.79 (45650)
+     - 32936.93 (16360)
+   * - degree 3 in 1/V; degree 2 in T; ln k; degree 1 in ln s, ln c
+     - 36
+     - 45.49 (15045)
+     - 50.13 (8752)
+     - 15.70 (25234)
+     - 27.78 (9773)
+     - 4238.88 (46324)
+     - 14716.40 (15894)
+   * - degree 5 in 1/V; degree 2 in T; ln k; degree 1 in ln s, ln c
+     - 54
+     - 45.26 (14434)
+     - 58.25 (8223)
+     - 16.64 (24894)
+     - 23.65 (10856)
+     - 2864.48 (45141)
+     - 21781.32 (16471)
+   * - spline in 1/V, knots 0.35 0.45 0.55 0.7 0.9; degree 2 in T; ln k; degree 1 in ln s, ln c
+     - 45
+     - 44.97 (14692)
+     - 53.05 (8511)
+     - 15.96 (25003)
+     - 22.97 (11377)
+     - 2347.16 (44614)
+     - 4373.09 (16187)
+   * - spline in 1/V, knots 0.35 0.4 0.45 0.55 0.7 0.9; degree 2 in T; ln k; degree 1 in ln s, ln c
+     - 54
+     - 45.85 (14432)
+     - 47.29 (10261)
+     - 17.62 (25185)
+     - 25.00 (11795)
+     - 4538.63 (46112)
+     - 43986.09 (16605)
+   * - degree 3 in 1/V; degree 2 in T; degree 2 in ln s, ln c
+     - 66
+     - 16.55 (10604)
+     - 41.93 (9531)
+     - 12.85 (19947)
+     - 22.63 (8849)
+     - 4395.10 (45300)
+     - 23712.52 (16168)
+   * - degree 5 in 1/V; degree 2 in T; degree 2 in ln s, ln c
+     - 102
+     - 16.56 (9985)
+     - 26.81 (13062)
+     - 13.75 (19330)
+     - 26.90 (9843)
+     - 1521.27 (41997)
+     - 20947.74 (16328)
+   * - spline in 1/V, knots 0.35 0.45 0.55 0.7 0.9; degree 2 in T; degree 2 in ln s, ln c
+     - 84
+     - 16.14 (10003)
+     - 32.04 (7082)
+     - 14.51 (19694)
+     - 17.81 (10575)
+     - 992.79 (42636)
+     - 3243.38 (15914)
+   * - spline in 1/V, knots 0.35 0.4 0.45 0.55 0.7 0.9; degree 2 in T; degree 2 in ln s, ln c
+     - 102
+     - 16.14 (10601)
+     - 36.18 (11022)
+     - 14.42 (19447)
+     - 28.08 (10730)
+     - 4309.10 (43849)
+     - 48291.55 (16175)
+   * - degree 3 in 1/V; degree 2 in T; ln k; degree 2 in ln s, ln c
+     - 72
+     - 20.33 (10458)
+     - 34.27 (7240)
+     - 12.37 (20358)
+     - 24.69 (8825)
+     - 3785.77 (45171)
+     - 21832.51 (16380)
+   * - degree 5 in 1/V; degree 2 in T; ln k; degree 2 in ln s, ln c
+     - 108
+     - 16.40 (9686)
+     - 39.21 (5497)
+     - 14.10 (19430)
+     - 26.92 (9257)
+     - 1549.90 (41834)
+     - 31933.66 (16159)
+   * - spline in 1/V, knots 0.35 0.45 0.55 0.7 0.9; degree 2 in T; ln k; degree 2 in ln s, ln c
+     - 90
+     - 16.20 (9875)
+     - 24.86 (7040)
+     - 13.66 (19543)
+     - 20.47 (10414)
+     - 952.63 (42688)
+     - 2679.35 (15899)
+   * - spline in 1/V, knots 0.35 0.4 0.45 0.55 0.7 0.9; degree 2 in T; ln k; degree 2 in ln s, ln c
+     - 108
+     - 21.25 (10061)
+     - 27.11 (10618)
+     - 14.79 (19960)
+     - 28.11 (10800)
+     - 4265.61 (44275)
+     - 62291.48 (16098)
+   * - degree 3 in 1/V; degree 2 in T; degree 3 in ln s, ln c
+     - 110
+     - 11.43 (7069)
+     - 37.29 (9153)
+     - 9.79 (11664)
+     - 18.27 (7604)
+     - 4029.36 (41078)
+     - 24704.29 (15944)
+   * - degree 5 in 1/V; degree 2 in T; degree 3 in ln s, ln c
+     - 170
+     - 8.33 (6123)
+     - 54.61 (13827)
+     - 7.14 (10609)
+     - 28.29 (8743)
+     - 996.73 (35091)
+     - 20316.46 (15400)
+   * - spline in 1/V, knots 0.35 0.45 0.55 0.7 0.9; degree 2 in T; degree 3 in ln s, ln c
+     - 140
+     - 8.23 (6202)
+     - 22.25 (6621)
+     - 7.31 (11644)
+     - 15.91 (9827)
+     - 627.32 (38225)
+     - 2560.73 (15679)
+   * - spline in 1/V, knots 0.35 0.4 0.45 0.55 0.7 0.9; degree 2 in T; degree 3 in ln s, ln c
+     - 170
+     - 9.35 (6696)
+     - 22.36 (10856)
+     - 10.85 (10874)
+     - 29.56 (10801)
+     - 3905.33 (39846)
+     - 50631.78 (15963)
+   * - degree 3 in 1/V; degree 2 in T; ln k; degree 3 in ln s, ln c
+     - 120
+     - 10.49 (6731)
+     - 37.49 (7307)
+     - 7.44 (11709)
+     - 16.32 (8218)
+     - 3336.31 (40449)
+     - 22867.99 (16090)
+   * - degree 5 in 1/V; degree 2 in T; ln k; degree 3 in ln s, ln c
+     - 180
+     - 10.80 (5965)
+     - 65.83 (4079)
+     - 6.55 (10516)
+     - 27.24 (8959)
+     - 1586.88 (35619)
+     - 31476.92 (15524)
+   * - spline in 1/V, knots 0.35 0.45 0.55 0.7 0.9; degree 2 in T; ln k; degree 3 in ln s, ln c
+     - 150
+     - 8.38 (6230)
+     - 18.37 (6930)
+     - 6.18 (10723)
+     - 18.60 (9154)
+     - 581.89 (38354)
+     - 1987.52 (15574)
+   * - spline in 1/V, knots 0.35 0.4 0.45 0.55 0.7 0.9; degree 2 in T; ln k; degree 3 in ln s, ln c
+     - 180
+     - 8.02 (6367)
+     - 50.69 (11018)
+     - 11.34 (10978)
+     - 28.92 (11206)
+     - 3932.98 (40178)
+     - 60416.65 (16113)
+   * - 2 shapes, per entry
+     - 60
+     - 41.06 (13317)
+     - 133.19 (11279)
+     - 8.91 (20244)
+     - 18.17 (11986)
+     - 338.06 (36873)
+     - 347.03 (13330)
+   * - 3 shapes, per entry
+     - 90
+     - 28.35 (5103)
+     - 35.89 (6954)
+     - 5.18 (13255)
+     - 17.85 (12425)
+     - 408.74 (19487)
+     - 175.27 (15184)
+   * - 4 shapes, per entry
+     - 120
+     - 8.06 (1585)
+     - 23.33 (6153)
+     - 6.55 (5316)
+     - 16.00 (13038)
+     - 410.01 (17734)
+     - 51.67 (15573)
+   * - 5 shapes, per entry
+     - 150
+     - 8.99 (1100)
+     - 23.34 (6164)
+     - 4.52 (2355)
+     - 12.53 (12558)
+     - 405.26 (16160)
+     - 47.59 (15662)
+   * - 6 shapes, per entry
+     - 180
+     - 4.43 (555)
+     - 22.92 (5689)
+     - 4.61 (2269)
+     - 12.52 (12581)
+     - 416.87 (13762)
+     - 41.00 (15716)
+   * - 8 shapes, per entry
+     - 240
+     - 3.90 (360)
+     - 21.26 (5072)
+     - 4.19 (2175)
+     - 12.48 (12581)
+     - 416.50 (13592)
+     - 51.00 (15723)
+   * - 10 shapes, per entry
+     - 300
+     - 3.39 (331)
+     - 21.31 (5015)
+     - 4.20 (2174)
+     - 12.77 (12730)
+     - 414.50 (13341)
+     - 40.87 (15694)
+
+.. list-table::
+   :header-rows: 1
+
+   * - basis
+     - coefficients
+     - pin capacitance 0.40-0.70 V
+     - pin capacitance ends
+     - leakage 0.40-0.70 V
+     - leakage ends
+   * - per corner: spline in 1/V, parabola in T
+     - 24
+     - 0.09 (0)
+     - 0.46 (0)
+     - -
+     - -
+   * - total degree 1 in 1/V and T
+     - 2
+     - 0.88 (0)
+     - 1.90 (54)
+     - 41.62 (1202)
+     - 42.16 (442)
+   * - total degree 2 in 1/V and T
+     - 5
+     - 0.15 (0)
+     - 0.32 (0)
+     - 21.66 (970)
+     - 257.17 (423)
+   * - total degree 3 in 1/V and T
+     - 8
+     - 0.09 (0)
+     - 0.24 (0)
+     - 9.52 (310)
+     - 406.80 (381)
+   * - total degree 4 in 1/V and T
+     - 11
+     - 0.04 (0)
+     - 0.14 (0)
+     - 55.16 (105)
+     - 176.29 (379)
+   * - 2 shapes
+     - 2
+     - 0.17 (0)
+     - 0.46 (0)
+     - 29.09 (918)
+     - 36.75 (398)
+   * - 3 shapes
+     - 3
+     - 0.09 (0)
+     - 0.46 (0)
+     - 13.54 (275)
+     - 40.63 (339)
+   * - 4 shapes
+     - 4
+     - 0.09 (0)
+     - 0.46 (0)
+     - 5.23 (81)
+     - 18711.58 (342)
+   * - 5 shapes
+     - 5
+     - 0.09 (0)
+     - 0.46 (0)
+     - 9.35 (52)
+     - 394.32 (355)
+   * - 6 shapes
+     - 6
+     - 0.09 (0)
+     - 0.46 (0)
+     - 9.81 (31)
+     - 22.39 (341)
+   * - 8 shapes
+     - 8
+     - 0.09 (0)
+     - 0.46 (0)
+     - 24.15 (25)
+     - 28.49 (334)
+   * - 10 shapes
+     - 10
+     - 0.09 (0)
+     - 0.46 (0)
+     - 12.60 (26)
+     - 59.51 (347)
+
+No candidate is within the share at every interior anchor in delay, slew, energy or leakage. The
+bases shared by the entries of an arc miss delay by 8 to 47 times the share and slew by 6 to 18
+times. The shapes come to within 0.35 of the yardstick in delay at ten shapes (3.39 against 3.04)
+and pass it in slew from five (4.52 against 4.59). The ranks were taken as the fewest interior values
+past the share among the ranks tried, the smaller rank where two differ by less than 1 % (slew at
+8), energy at 6 to keep the file under 1 MB (rank 10 in every quantity would be about 1 MB for 3 %
+fewer energy misses), and capacitance at the smallest rank within the share (2). No internal-energy
+candidate comes near the share. An entry on a slow ramp moves by a factor of 100 between 0.625 and
+0.70 V at -40 C (XNOR2xp5_R input B with A=0, fall_power at 1280 ps and 0.36 fF, 0.0013 against 0.135 fJ).
+
+Leave-one-anchor-out error
+--------------------------
+
+The committed ranks, every value of the eleven R cells at every anchor but the reference. Run:
+``shard fit --flavours R --corners models/asap7_anchors.toml --cells tests/cases/r_cells.txt`` at
+commit b50a9e9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - anchors
+     - values
+     - past the share
+     - median error
+     - worst over the share
+     - worst value
+   * - delay
+     - 0.40 to 0.70 V
+     - 47940
+     - 331
+     - 0.181 %
+     - 3.39
+     - MAJIxp5_ASAP7_75t_R C to Y side B=0,A=1 cell_fall at tt_0p70v_m40c, 1097.4 ps, 0.36 fF: 73.41613 against 66.63203 (+10.18 %, 3.39 of the share)
+   * - delay
+     - 0.35 and 0.90 V
+     - 16920
+     - 5015
+     - 2.316 %
+     - 21.31
+     - A2O1A1Ixp33_ASAP7_75t_R A1 to Y side A2=1,B=0,C=1 cell_fall at tt_0p90v_m40c, 831.5 ps, 0.36 fF: 14.06784 against 39.64392 (-64.51 %, 21.31 of the share)
+   * - slew
+     - 0.40 to 0.70 V
+     - 47940
+     - 2175
+     - 0.250 %
+     - 4.19
+     - AOI22xp5_ASAP7_75t_R A1 to Y side A2=1,B2=0,B1=1 fall_transition at tt_0p70v_m40c, 1097.4 ps, 0.36 fF: 103.88754 against 92.29650 (+12.56 %, 4.19 of the share)
+   * - slew
+     - 0.35 and 0.90 V
+     - 16920
+     - 12581
+     - 6.161 %
+     - 12.48
+     - AOI22xp5_ASAP7_75t_R A1 to Y side A2=1,B2=0,B1=1 fall_transition at tt_0p90v_m40c, 831.5 ps, 0.36 fF: 53.23600 against 85.08193 (-37.43 %, 12.48 of the share)
+   * - internal energy
+     - 0.40 to 0.70 V
+     - 47940
+     - 13762
+     - 1.426 %
+     - 416.87
+     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p625v_m40c, 1296.4 ps, 0.36 fF: -0.11275 against 0.00130 (-8784.33 %, 416.87 of the share)
+   * - internal energy
+     - 0.35 and 0.90 V
+     - 16920
+     - 15716
+     - 19.330 %
+     - 41.00
+     - MAJIxp5_ASAP7_75t_R B to Y side C=0,A=1 fall_power at tt_0p90v_m40c, 831.5 ps, 23.04 fF: -0.13151 against 0.57144 (-123.01 %, 41.00 of the share)
+   * - pin capacitance
+     - 0.40 to 0.70 V
+     - 816
+     - 0
+     - 0.053 %
+     - 0.17
+     - NAND2xp5_ASAP7_75t_R A rise_capacitance at tt_0p70v_m40c: 0.48591 against 0.48347 (+0.50 %, 0.17 of the share)
+   * - pin capacitance
+     - 0.35 and 0.90 V
+     - 288
+     - 0
+     - 0.366 %
+     - 0.46
+     - A2O1A1Ixp33_ASAP7_75t_R A1 rise_capacitance at tt_0p35v_m40c: 0.37797 against 0.38327 (-1.38 %, 0.46 of the share)
+   * - leakage
+     - 0.40 to 0.70 V
+     - 1238
+     - 25
+     - 0.294 %
+     - 24.15
+     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=1,A=1 at tt_0p50v_m40c: 1.12716 against 0.64407 (+75.01 %, 24.15 of the share)
+   * - leakage
+     - 0.35 and 0.90 V
+     - 443
+     - 334
+     - 7.459 %
+     - 28.49
+     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=1,A=1 at tt_0p90v_m40c: 2.15415 against 14.83341 (-85.48 %, 28.49 of the share)
+
+The interior anchors past the share in delay or slew, with the anchor that would be added beside
+each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - anchor
+     - delay: worst over the share (values past it)
+     - slew
+     - anchor beside it
+   * - 0.70 V, -40 C
+     - 3.39 (315)
+     - 4.19 (171)
+     - 0.80 V at -40, 25 and 125 C, which splits the widest interior gap (0.70 to 0.90 V) and
+       lies beside the locked corner 0.80 V, 100 C
+   * - 0.70 V, 125 C
+     - 1.53 (5)
+     - 2.35 (138)
+     - the same 0.80 V anchors
+   * - 0.40 V, -40 C
+     - -
+     - 2.51 (1702)
+     - 0.375 V, -40 C, where k moves from 12.6 to 4.7 between 0.35 and 0.40 V
+   * - 0.625 V, -40 C
+     - -
+     - 2.54 (132)
+     - 0.66 V, -40 C
+   * - 0.625 V, 25 C
+     - 1.38 (2)
+     - 1.47 (14)
+     - 0.66 V, 25 C
+   * - 0.55 V, -40 C
+     - -
+     - 1.50 (10)
+     - 0.5875 V, -40 C
+   * - 0.40 V, 125 C
+     - 1.61 (7)
+     - -
+     - 0.425 V, 125 C
+   * - 0.55 V, 25 C; 0.45 V, 25 C; 0.40 V, 25 C
+     - 1.30 (2); -; -
+     - 1.14 (1); 1.25 (2); 1.16 (5)
+     - none chosen, each within 1.3 of the share at five values or fewer
+
+Every interior anchor misses the share in internal energy, by up to 417 times (0.625 V, -40 C).
+In leakage 0.50 V, -40 C misses by 24 times at one state (MAJIxp5_R with every input high, which is
+unconfirmed at five of the eight -40 C anchors and so is fitted on three there) and 0.70 V, -40 C
+by 3 times at 18 states. The misses stand in ``signoff/pending``.
+
+The model as written, at the anchors themselves, with the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - anchors
+     - values
+     - past the share
+     - median error
+     - worst over the share
+     - worst value
+   * - delay
+     - 0.40 to 0.70 V
+     - 47940
+     - 1
+     - 0.021 %
+     - 1.13
+     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 cell_rise at tt_0p55v_25c, 1912.3 ps, 0.36 fF: 177.82309 against 172.00500 (+3.38 %, 1.13 of the share)
+   * - delay
+     - 0.35 and 0.90 V
+     - 16920
+     - 1
+     - 0.020 %
+     - 1.10
+     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 cell_rise at tt_0p35v_125c, 6323.4 ps, 0.36 fF: 231.40181 against 224.03900 (+3.29 %, 1.10 of the share)
+   * - slew
+     - 0.40 to 0.70 V
+     - 47940
+     - 3
+     - 0.092 %
+     - 1.82
+     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=0 rise_transition at tt_0p40v_m40c, 94.0 ps, 0.36 fF: 71.04537 against 75.13789 (-5.45 %, 1.82 of the share)
+   * - slew
+     - 0.35 and 0.90 V
+     - 16920
+     - 6
+     - 0.118 %
+     - 1.25
+     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=0 rise_transition at tt_0p35v_m40c, 251.9 ps, 0.36 fF: 154.29597 against 148.70660 (+3.76 %, 1.25 of the share)
+   * - internal energy
+     - 0.40 to 0.70 V
+     - 47940
+     - 945
+     - 0.238 %
+     - 14.71
+     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p40v_25c, 4821.5 ps, 23.04 fF: -0.00360 against -0.00226 (-58.96 %, 14.71 of the share)
+   * - internal energy
+     - 0.35 and 0.90 V
+     - 16920
+     - 1130
+     - 0.268 %
+     - 28.49
+     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p35v_25c, 8932.5 ps, 23.04 fF: -0.00272 against -0.00102 (-165.66 %, 28.49 of the share)
+   * - pin capacitance
+     - 0.40 to 0.70 V
+     - 816
+     - 0
+     - 0.042 %
+     - 0.17
+     - NAND2xp5_ASAP7_75t_R A rise_capacitance at tt_0p70v_m40c: 0.48591 against 0.48347 (+0.50 %, 0.17 of the share)
+   * - pin capacitance
+     - 0.35 and 0.90 V
+     - 288
+     - 0
+     - 0.061 %
+     - 0.18
+     - NAND2xp5_ASAP7_75t_R A rise_capacitance at tt_0p90v_m40c: 0.51583 against 0.51299 (+0.55 %, 0.18 of the share)
+   * - leakage
+     - 0.40 to 0.70 V
+     - 1238
+     - 0
+     - 0.081 %
+     - 0.68
+     - OAI211xp5_ASAP7_75t_R leakage_power when A2=1,A1=1,B=1,C=1 at tt_0p55v_m40c: 0.97688 against 0.99727 (-2.04 %, 0.68 of the share)
+   * - leakage
+     - 0.35 and 0.90 V
+     - 443
+     - 0
+     - 0.118 %
+     - 0.58
+     - A2O1A1Ixp33_ASAP7_75t_R leakage_power when A1=0,A2=0,B=0,C=0 at tt_0p35v_25c: 5.71116 against 5.61318 (+1.75 %, 0.58 of the share)
+
+Whole grid
+----------
+
+At the four extreme anchors the eleven R cells have direct tables on the whole committed grid
+(``shard lib --direct``, the extremes libraries of :doc:`characterisation`, read from
+``build/tables``). The committed model wrote the same tables from the reference corner's direct
+tables and was compared entry by entry. Only the entries between sub-grid points are predicted
+there, so they measure the slew and load terms, and the sub-grid entries measure the model's own
+error at an anchor. AOI22xp5_R is not compared at 0.90 V, -40 C, because its direct library leaves
+it out there. Run: ``shard study fit --flavours R --cells tests/cases/r_cells.txt`` at commit b50a9e9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - quantity
+     - entries
+     - between sub-grid points: past the share
+     - median
+     - worst over the share
+     - sub-grid entries: worst over the share
+     - worst value
+   * - tt_0p35v_m40c
+     - delay
+     - 11784
+     - 0
+     - 0.198 %
+     - 0.85
+     - 0.07
+     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=0 cell_fall at tt_0p35v_m40c, 8060.4 ps, 17.28 fF: 7145.97237 against 6968.86300 (+2.54 %, 0.85 of the share)
+   * - tt_0p35v_m40c
+     - slew
+     - 11784
+     - 717
+     - 0.461 %
+     - 2.35
+     - 1.25
+     - OAI211xp5_ASAP7_75t_R C to Y side A2=0,A1=1,B=1 rise_transition at tt_0p35v_m40c, 8060.4 ps, 8.64 fF: 2416.83172 against 2257.66600 (+7.05 %, 2.35 of the share)
+   * - tt_0p35v_m40c
+     - internal energy
+     - 11784
+     - 3973
+     - 2.375 %
+     - 621.67
+     - 5.63
+     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p35v_m40c, 8060.4 ps, 11.52 fF: -0.03647 against -0.00172 (-2020.09 %, 621.67 of the share)
+   * - tt_0p35v_125c
+     - delay
+     - 11784
+     - 22
+     - 0.174 %
+     - 1.56
+     - 1.10
+     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 cell_rise at tt_0p35v_125c, 4742.6 ps, 0.36 fF: 263.08618 against 251.32820 (+4.68 %, 1.56 of the share)
+   * - tt_0p35v_125c
+     - slew
+     - 11784
+     - 240
+     - 0.339 %
+     - 2.64
+     - 0.52
+     - MAJIxp5_ASAP7_75t_R A to Y side B=0,C=1 fall_transition at tt_0p35v_125c, 197.6 ps, 0.36 fF: 84.72689 against 78.51106 (+7.92 %, 2.64 of the share)
+   * - tt_0p35v_125c
+     - internal energy
+     - 11784
+     - 2963
+     - 1.562 %
+     - 86.06
+     - 2.03
+     - OAI211xp5_ASAP7_75t_R C to Y side A2=0,A1=1,B=1 fall_power at tt_0p35v_125c, 3161.7 ps, 2.16 fF: -0.01985 against 0.01080 (-283.86 %, 86.06 of the share)
+   * - tt_0p90v_m40c
+     - delay
+     - 8664
+     - 0
+     - 0.125 %
+     - 0.60
+     - 0.38
+     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=0 cell_rise at tt_0p90v_m40c, 623.6 ps, 0.54 fF: 47.63032 against 48.50684 (-1.81 %, 0.60 of the share)
+   * - tt_0p90v_m40c
+     - slew
+     - 8664
+     - 11
+     - 0.282 %
+     - 1.21
+     - 0.67
+     - MAJIxp5_ASAP7_75t_R C to Y side B=1,A=0 rise_transition at tt_0p90v_m40c, 415.7 ps, 0.36 fF: 53.97146 against 52.08486 (+3.62 %, 1.21 of the share)
+   * - tt_0p90v_m40c
+     - internal energy
+     - 8664
+     - 1656
+     - 0.505 %
+     - 10.79
+     - 0.29
+     - INVx1_ASAP7_75t_R A to Y fall_power at tt_0p90v_m40c, 415.7 ps, 23.04 fF: 0.40978 against 0.30632 (+33.77 %, 10.79 of the share)
+   * - tt_0p90v_125c
+     - delay
+     - 11784
+     - 0
+     - 0.209 %
+     - 0.77
+     - 0.20
+     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=1 cell_fall at tt_0p90v_125c, 578.2 ps, 23.04 fF: 214.98647 against 210.13220 (+2.31 %, 0.77 of the share)
+   * - tt_0p90v_125c
+     - slew
+     - 11784
+     - 14
+     - 0.293 %
+     - 1.96
+     - 1.02
+     - MAJIxp5_ASAP7_75t_R B to Y side C=0,A=1 fall_transition at tt_0p90v_125c, 578.2 ps, 0.36 fF: 112.10260 against 105.88380 (+5.87 %, 1.96 of the share)
+   * - tt_0p90v_125c
+     - internal energy
+     - 11784
+     - 2280
+     - 0.696 %
+     - 11.21
+     - 0.02
+     - INVx1_ASAP7_75t_R A to Y fall_power at tt_0p90v_125c, 578.2 ps, 46.08 fF: 1.42460 against 1.06616 (+33.62 %, 11.21 of the share)
+
+Delay between sub-grid points is within the share at three of the four corners and misses at 22
+entries at 0.35 V, 125 C (worst 1.56). Slew misses at 717 entries at 0.35 V, -40 C and 240 at
+0.35 V, 125 C. Where the misses lie in the table was not broken down.
+
+Held-out cells
+--------------
+
+The committed model's coefficients carried to the cells that the proof holds out, judged at every
+anchor against the cells' own runs. BUFx8_R takes, entry by entry, BUFx4_R's and BUFx12_R's
+coefficients interpolated in ln(drive). MAJIxp5_R takes, entry by entry, the median over every
+other cell's tables of its class: the table's name (output edge and quantity) and the depth of the
+stack that holds the output at the end of the edge (``logic::stack_depth``), with one class for
+every pin capacitance edge and one for all leakage states. The shapes are those of the committed
+model. Run: ``shard study fit --flavours R --cells tests/cases/r_cells.txt`` at commit b50a9e9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - held out
+     - quantity
+     - values
+     - past the share
+     - past 5 % or 2 ps
+     - median error
+     - worst over the share
+     - worst value
+   * - BUFx8 from BUFx4 and BUFx12 in ln(drive)
+     - delay
+     - 1380
+     - 0
+     - 0
+     - 0.31 %
+     - 0.86
+     - BUFx8_ASAP7_75t_R A to Y cell_fall at tt_0p90v_m40c, 207.9 ps, 368.64 fF: 174.00402 against 178.60370 (-2.58 %, 0.86 of the share)
+   * - BUFx8 from BUFx4 and BUFx12 in ln(drive)
+     - slew
+     - 1380
+     - 57
+     - 4
+     - 0.77 %
+     - 2.10
+     - BUFx8_ASAP7_75t_R A to Y rise_transition at tt_0p35v_m40c, 4030.2 ps, 23.04 fF: 453.07480 against 483.48990 (-6.29 %, 2.10 of the share)
+   * - BUFx8 from BUFx4 and BUFx12 in ln(drive)
+     - internal energy
+     - 1380
+     - 192
+     - -
+     - 0.81 %
+     - 9.58
+     - BUFx8_ASAP7_75t_R A to Y rise_power at tt_0p35v_m40c, 16120.8 ps, 5.76 fF: 0.19234 against 0.28387 (-32.24 %, 9.58 of the share)
+   * - BUFx8 from BUFx4 and BUFx12 in ln(drive)
+     - pin capacitance
+     - 46
+     - 0
+     - -
+     - 0.32 %
+     - 0.25
+     - BUFx8_ASAP7_75t_R A rise_capacitance at tt_0p35v_m40c: 0.70055 against 0.69525 (+0.76 %, 0.25 of the share)
+   * - BUFx8 from BUFx4 and BUFx12 in ln(drive)
+     - leakage
+     - 46
+     - 0
+     - -
+     - 0.09 %
+     - 0.12
+     - BUFx8_ASAP7_75t_R leakage_power when A=1 at tt_0p90v_25c: 622.99229 against 620.77570 (+0.36 %, 0.12 of the share)
+   * - MAJIxp5 from the class medians
+     - delay
+     - 8280
+     - 2234
+     - 959
+     - 1.49 %
+     - 20.24
+     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 cell_rise at tt_0p90v_125c, 1156.4 ps, 0.36 fF: 48.83055 against 24.53678 (+99.01 %, 20.24 of the share)
+   * - MAJIxp5 from the class medians
+     - slew
+     - 8280
+     - 1449
+     - 850
+     - 0.82 %
+     - 23.29
+     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 rise_transition at tt_0p35v_m40c, 16120.8 ps, 0.36 fF: 2356.73088 against 1387.46600 (+69.86 %, 23.29 of the share)
+   * - MAJIxp5 from the class medians
+     - internal energy
+     - 8280
+     - 6039
+     - -
+     - 14.99 %
+     - 732.98
+     - MAJIxp5_ASAP7_75t_R C to Y side B=0,A=1 fall_power at tt_0p35v_m40c, 16120.8 ps, 0.36 fF: -0.44586 against -0.01939 (-2198.94 %, 732.98 of the share)
+   * - MAJIxp5 from the class medians
+     - pin capacitance
+     - 138
+     - 16
+     - -
+     - 0.49 %
+     - 2.57
+     - MAJIxp5_ASAP7_75t_R C rise_capacitance at tt_0p35v_m40c: 0.76610 against 0.71133 (+7.70 %, 2.57 of the share)
+   * - MAJIxp5 from the class medians
+     - leakage
+     - 178
+     - 165
+     - -
+     - 20.95 %
+     - 273.42
+     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=1,A=0 at tt_0p55v_m40c: 10.49947 against 1.14093 (+820.26 %, 273.42 of the share)
+
+The size transfer holds delay within the share at every anchor. The class medians do not carry to
+MAJIxp5_R, whose delays move with supply and temperature unlike those of any other class member
+(median 1.49 %, 959 values past 5 % or 2 ps).
+
+Cost
+----
+
+ngspice's own analysis time of every anchor transient on the decks of two runs, read from the run
+cache. The first ``shard fit`` of the R cells found the reference corner and the four extreme
+anchors in the cache from the direct libraries and ran the other 19 corners. Its pool of 37,392
+runs (every run at the 24 corners, both leakage solutions included) took 1,319 s on 7 cores, and
+the two second solutions that fail (:doc:`characterisation`) failed again. Run: ``shard study fit
+--flavours R --cells tests/cases/r_cells.txt`` at commit b50a9e9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transients
+     - CPU s per transient
+     - CPU h
+   * - tt_0p35v_m40c
+     - 1410
+     - 0.247
+     - 0.10
+   * - tt_0p35v_25c
+     - 1410
+     - 0.426
+     - 0.17
+   * - tt_0p35v_125c
+     - 1410
+     - 0.270
+     - 0.11
+   * - tt_0p40v_m40c
+     - 1410
+     - 0.351
+     - 0.14
+   * - tt_0p40v_25c
+     - 1410
+     - 0.282
+     - 0.11
+   * - tt_0p40v_125c
+     - 1410
+     - 0.246
+     - 0.10
+   * - tt_0p45v_m40c
+     - 1410
+     - 0.435
+     - 0.17
+   * - tt_0p45v_25c
+     - 1410
+     - 0.288
+     - 0.11
+   * - tt_0p45v_125c
+     - 1410
+     - 0.269
+     - 0.11
+   * - tt_0p50v_m40c
+     - 1410
+     - 0.276
+     - 0.11
+   * - tt_0p50v_25c
+     - 1410
+     - 0.254
+     - 0.10
+   * - tt_0p50v_125c
+     - 1410
+     - 0.240
+     - 0.09
+   * - tt_0p55v_m40c
+     - 1410
+     - 0.437
+     - 0.17
+   * - tt_0p55v_25c
+     - 1410
+     - 0.378
+     - 0.15
+   * - tt_0p55v_125c
+     - 1410
+     - 0.272
+     - 0.11
+   * - tt_0p625v_m40c
+     - 1410
+     - 0.400
+     - 0.16
+   * - tt_0p625v_25c
+     - 1410
+     - 0.262
+     - 0.10
+   * - tt_0p625v_125c
+     - 1410
+     - 0.231
+     - 0.09
+   * - tt_0p70v_m40c
+     - 1410
+     - 0.380
+     - 0.15
+   * - tt
+     - 1410
+     - 0.217
+     - 0.08
+   * - tt_0p70v_125c
+     - 1410
+     - 0.259
+     - 0.10
+   * - tt_0p90v_m40c
+     - 1410
+     - 0.231
+     - 0.09
+   * - tt_0p90v_25c
+     - 1410
+     - 0.348
+     - 0.14
+   * - tt_0p90v_125c
+     - 1410
+     - 0.242
+     - 0.09
+   * - all
+     - 33840
+     - 0.302
+     - 2.84
+
+Not built
+---------
+
+The L and SL models are not fitted. The share is not met at the interior anchors listed above, the
+fix (more anchors) changes the plan and is not made here, and internal energy has no scale that
+meets it. These stand in ``signoff/pending``.

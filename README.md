@@ -22,11 +22,13 @@ Three more sign-off configurations are run in a session, not in CI, and their su
 
 `make grid` chooses the index grid again (extension, k at the 24 anchor corners and insertion at three corners, about an hour on 8 cores) and rewrites `models/asap7_grid.toml`. It is run in a session when the decks change, never in CI.
 
+`make fit` runs the 24 anchor corners of the eleven R cells (33,840 transients and both leakage solutions of every input state, 2.8 CPU hours, 22 minutes on 7 cores) and writes the R model, `models/asap7_tt_vt_R.toml`, again. Run again from the cache it writes the committed file byte for byte. CI reads the committed model and never runs the anchors.
+
 ## Tools
 
 | tool | used for |
 |---|---|
-| Rust (cargo) | the `shard` binary, with the crates clap, nom, rayon, flate2, sha2, serde, serde_json, toml and anyhow |
+| Rust (cargo) | the `shard` binary, with the crates clap, nom, nalgebra, rayon, flate2, sha2, serde, serde_json, toml and anyhow |
 | ngspice 45 with OSDI | every simulation; the kit's `bsimcmg.osdi` is loaded from `$PDK_ROOT` |
 | `signoff` | the project's sign-off, configured in `signoff/shard.toml` |
 | OpenSTA and Yosys | read the written Liberty, through `signoff` |
@@ -53,6 +55,8 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 | `shard study timestep [--whole-grid]` | reruns the four corner entries (or every entry) of every arc state at half the time-step limit and fails on a change over 0.2 % or 0.08 ps |
 | `shard study cost` | transients per arc state, time points and ngspice's CPU seconds per transient of each cell's grid, from the run cache |
 | `shard grid extend`, `shard grid k`, `shard grid insert` | the stages of the index grid, each writing `models/asap7_grid.toml` (see `doc/grid.rst`) |
+| `shard fit --flavours R [--corners models/asap7_anchors.toml]` | runs the anchor corners of the flavour's cells on their sub-grid through the run cache, fits the voltage and temperature model and writes `models/asap7_tt_vt_R.toml`, with its leave-one-anchor-out error in `build/fit/` (see `doc/fit.rst`) |
+| `shard study fit --flavours R` | the basis study on the anchors: leave-one-anchor-out error of every candidate, the committed model carried to BUFx8 and MAJIxp5, the anchors' cost, and the committed model on the whole grid of the anchors that have direct tables |
 | `shard grid check [--vdd V --temp T]` | judges the committed grid at every table centre of the three grid corners, or of the one corner given, and changes nothing |
 
 `--cells` takes a list file, comma-separated names or a glob over kit cell names. Every command takes `--jobs N` (default: the number of cores). The reference manual is in `doc/`.
