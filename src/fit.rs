@@ -525,6 +525,23 @@ pub struct Miss {
 }
 
 impl Miss {
+    /// one prediction at an anchor; `magnitude` is the table's mean magnitude there (energy only)
+    pub fn at(cell: &str, table: String, kind: Kind, corner: &AnchorCorner, slew: f64, load: f64, measured: f64, predicted: f64, magnitude: f64) -> Miss {
+        Miss {
+            cell: cell.to_string(),
+            table,
+            kind,
+            corner: corner.name.clone(),
+            vdd: corner.vdd,
+            temp: corner.temp,
+            slew,
+            load,
+            measured,
+            predicted,
+            ratio: (predicted - measured).abs() / share(kind, measured, magnitude),
+        }
+    }
+
     pub fn relative(&self) -> f64 {
         (self.predicted - self.measured).abs() / self.measured.abs().max(f64::MIN_POSITIVE)
     }
@@ -685,19 +702,7 @@ pub fn judge(series: &CellSeries, fit: &CellFit, basis: &Basis, shift: f64, anch
                     let predicted = unscaled(table.quantity.scale(), z, reference[i][j], corner.slews[i], *slew, corner.k, shift, at_reference);
                     let measured = table.values[anchor][i][j];
                     let kind = table.quantity.kind();
-                    misses.push(Miss {
-                        cell: series.cell.clone(),
-                        table: format!("{} {}", key.label(), table.quantity.name()),
-                        kind,
-                        corner: corner.name.clone(),
-                        vdd: corner.vdd,
-                        temp: corner.temp,
-                        slew: corner.slews[i],
-                        load: *load,
-                        measured,
-                        predicted,
-                        ratio: (predicted - measured).abs() / share(kind, measured, at_anchor),
-                    });
+                    misses.push(Miss::at(&series.cell, format!("{} {}", key.label(), table.quantity.name()), kind, corner, corner.slews[i], *load, measured, predicted, at_anchor));
                 }
             }
         }
@@ -708,38 +713,14 @@ pub fn judge(series: &CellSeries, fit: &CellFit, basis: &Basis, shift: f64, anch
     for ((name, rising, values), (_, _, beta)) in series.pins.iter().zip(&fit.pins) {
         let predicted = values[r] * dot(beta).exp();
         let measured = values[anchor];
-        misses.push(Miss {
-            cell: series.cell.clone(),
-            table: format!("{name} {}_capacitance", if *rising { "rise" } else { "fall" }),
-            kind: Kind::Capacitance,
-            corner: corner.name.clone(),
-            vdd: corner.vdd,
-            temp: corner.temp,
-            slew: f64::NAN,
-            load: f64::NAN,
-            measured,
-            predicted,
-            ratio: (predicted - measured).abs() / share(Kind::Capacitance, measured, 0.0),
-        });
+        misses.push(Miss::at(&series.cell, format!("{name} {}_capacitance", if *rising { "rise" } else { "fall" }), Kind::Capacitance, corner, f64::NAN, f64::NAN, measured, predicted, 0.0));
     }
     for ((label, values), (_, beta, _)) in series.leakage.iter().zip(&fit.leakage) {
         let (Some(reference), Some(measured)) = (values[r], values[anchor]) else {
             continue;
         };
         let predicted = reference * dot(beta).exp();
-        misses.push(Miss {
-            cell: series.cell.clone(),
-            table: format!("leakage_power when {label}"),
-            kind: Kind::Leakage,
-            corner: corner.name.clone(),
-            vdd: corner.vdd,
-            temp: corner.temp,
-            slew: f64::NAN,
-            load: f64::NAN,
-            measured,
-            predicted,
-            ratio: (predicted - measured).abs() / share(Kind::Leakage, measured, 0.0),
-        });
+        misses.push(Miss::at(&series.cell, format!("leakage_power when {label}"), Kind::Leakage, corner, f64::NAN, f64::NAN, measured, predicted, 0.0));
     }
     Ok(misses)
 }
@@ -814,19 +795,7 @@ pub fn yardstick_leave_one_out(series: &CellSeries, shift: f64) -> Result<Vec<Mi
                         let predicted = unscaled(scale, yardstick(&series.corners, &z, anchor)?, reference[i][j], corner.slews[i], *slew, corner.k, shift, at_reference);
                         let measured = table.values[anchor][i][j];
                         let kind = table.quantity.kind();
-                        misses.push(Miss {
-                            cell: series.cell.clone(),
-                            table: format!("{} {}", key.label(), table.quantity.name()),
-                            kind,
-                            corner: corner.name.clone(),
-                            vdd: corner.vdd,
-                            temp: corner.temp,
-                            slew: corner.slews[i],
-                            load: *load,
-                            measured,
-                            predicted,
-                            ratio: (predicted - measured).abs() / share(kind, measured, at_anchor),
-                        });
+                        misses.push(Miss::at(&series.cell, format!("{} {}", key.label(), table.quantity.name()), kind, corner, corner.slews[i], *load, measured, predicted, at_anchor));
                     }
                 }
             }
@@ -834,19 +803,7 @@ pub fn yardstick_leave_one_out(series: &CellSeries, shift: f64) -> Result<Vec<Mi
         for (name, rising, values) in &series.pins {
             let z: Vec<f64> = values.iter().map(|v| (v / values[r]).ln()).collect();
             let predicted = values[r] * yardstick(&series.corners, &z, anchor)?.exp();
-            misses.push(Miss {
-                cell: series.cell.clone(),
-                table: format!("{name} {}_capacitance", if *rising { "rise" } else { "fall" }),
-                kind: Kind::Capacitance,
-                corner: corner.name.clone(),
-                vdd: corner.vdd,
-                temp: corner.temp,
-                slew: f64::NAN,
-                load: f64::NAN,
-                measured: values[anchor],
-                predicted,
-                ratio: (predicted - values[anchor]).abs() / share(Kind::Capacitance, values[anchor], 0.0),
-            });
+            misses.push(Miss::at(&series.cell, format!("{name} {}_capacitance", if *rising { "rise" } else { "fall" }), Kind::Capacitance, corner, f64::NAN, f64::NAN, values[anchor], predicted, 0.0));
         }
     }
     Ok(misses)
@@ -917,70 +874,59 @@ pub fn by_cell(readings: &[AnchorCell]) -> Vec<Vec<&AnchorCell>> {
 
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod synthetic {
     use super::*;
-    use crate::anchors::{AnchorLeakage, AnchorState};
+    use crate::anchors::{AnchorCell, AnchorLeakage, AnchorState};
     use crate::logic::Sense;
     use crate::tables::InputPin;
 
-    const SUPPLIES: [f64; 8] = [0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70, 0.90];
-    const TEMPERATURES: [f64; 3] = [-40.0, 25.0, 125.0];
-    const SLEWS: [f64; 6] = [5.0, 20.0, 80.0, 160.0, 320.0, 1280.0];
-    const LOADS: [f64; 5] = [0.36, 1.44, 5.76, 11.52, 23.04];
-    const SHIFT: f64 = 0.625;
+    pub const SUPPLIES: [f64; 8] = [0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70, 0.90];
+    pub const TEMPERATURES: [f64; 3] = [-40.0, 25.0, 125.0];
+    pub const SLEWS: [f64; 6] = [5.0, 20.0, 80.0, 160.0, 320.0, 1280.0];
+    pub const LOADS: [f64; 5] = [0.36, 1.44, 5.76, 11.52, 23.04];
+    pub const SHIFT: f64 = 0.625;
 
-    fn basis() -> Basis {
-        Basis { supply: "spline".to_string(), supply_knots: vec![0.35, 0.40, 0.45, 0.55, 0.70, 0.90], supply_degree: 0, temperature_degree: 2, table_degree: 2, slew_factor: false, scalar_degree: 3 }
-    }
-
-    fn slew_factor(vdd: f64, temp: f64) -> f64 {
+    pub fn slew_factor(vdd: f64, temp: f64) -> f64 {
         (0.9 * (REFERENCE_VDD / vdd - 1.0) + 0.1 * (temp - REFERENCE_TEMP) / 100.0).exp()
     }
 
-    /// a scaling inside the basis's span: linear in 1/V, quadratic in T, quadratic in ln s and ln c
-    fn scaling(vdd: f64, temp: f64, slew: f64, load: f64) -> f64 {
+    /// four shapes in supply and temperature, each carried exactly by the interpolation, and terms
+    /// linear in ln s and ln c, which the coefficient splines carry exactly
+    pub fn scaling(vdd: f64, temp: f64, slew: f64, load: f64) -> f64 {
         let y = 1.0 / vdd - 1.0 / REFERENCE_VDD;
         let w = (temp - REFERENCE_TEMP) / 100.0;
         let sigma = normalised(slew, [SLEWS[0], SLEWS[5]]);
         let lambda = normalised(load, [LOADS[0], LOADS[4]]);
-        0.8 * y * (1.0 + 0.1 * sigma - 0.05 * lambda) + 0.3 * w - 0.2 * w * w + 0.15 * w * y * lambda * lambda
+        0.8 * y * (1.0 + 0.1 * sigma - 0.05 * lambda) + 0.3 * w - 0.2 * w * w + 0.15 * w * y * lambda
     }
 
-    fn reference_time(slew: f64, load: f64) -> f64 {
+    pub fn reference_time(slew: f64, load: f64) -> f64 {
         4.0 + 2.0 * slew.sqrt() + 3.1 * load
     }
 
-    fn reference_energy(slew: f64, load: f64) -> f64 {
-        0.03 - 0.00004 * slew + 0.002 * load
-    }
-
-    /// every quantity of the synthetic arc at a corner, the delay from the shifted time
-    fn entry(vdd: f64, temp: f64, slew: f64, load: f64) -> Entry {
+    pub fn entry(vdd: f64, temp: f64, slew: f64, load: f64) -> Entry {
         let z = scaling(vdd, temp, slew, load);
-        let corner_slew = slew * slew_factor(vdd, temp);
         let k = slew_factor(vdd, temp);
-        let delay = reference_time(slew, load) * k * z.exp() - SHIFT * corner_slew;
-        let delay_fall = 0.9 * reference_time(slew, load) * k * (1.1 * z).exp() - SHIFT * corner_slew;
-        let slew_out = (6.0 + 0.5 * slew + 9.0 * load) * (1.3 * z).exp();
-        let energy = reference_energy(slew, load) + 0.01 * z;
+        let corner_slew = crate::grid::scale(&[slew], k)[0];
+        let energy_reference = 0.03 - 0.00004 * slew + 0.002 * load;
         Entry {
-            delay_rise: delay,
-            delay_fall,
-            slew_rise: slew_out,
-            slew_fall: 1.1 * slew_out,
-            energy_rise: energy,
-            energy_fall: -0.5 * energy,
-            pin_rise: 0.5 * (0.2 * z).exp(),
-            pin_fall: 0.6 * (0.2 * z).exp(),
+            delay_rise: reference_time(slew, load) * k * z.exp() - SHIFT * corner_slew,
+            delay_fall: 0.9 * reference_time(slew, load) * k * (1.1 * z).exp() - SHIFT * corner_slew,
+            slew_rise: (6.0 + 0.5 * slew + 9.0 * load) * (1.3 * z).exp(),
+            slew_fall: 1.1 * (6.0 + 0.5 * slew + 9.0 * load) * (1.3 * z).exp(),
+            energy_rise: energy_reference + 0.01 * z,
+            energy_fall: -0.5 * energy_reference - 0.004 * z,
+            pin_rise: 0.5,
+            pin_fall: 0.6,
         }
     }
 
-    fn leakage_at(vdd: f64, temp: f64) -> f64 {
+    pub fn leakage_at(vdd: f64, temp: f64, scale: f64) -> f64 {
         let w = (temp - REFERENCE_TEMP) / 100.0;
-        12.0 * (-0.8 * (1.0 / vdd - 1.0 / REFERENCE_VDD) + 1.5 * w - 0.3 * w * w).exp()
+        scale * (-0.8 * (1.0 / vdd - 1.0 / REFERENCE_VDD) + 1.5 * w - 0.3 * w * w).exp()
     }
 
-    fn readings(perturb: &dyn Fn(f64, f64, &mut Entry)) -> Vec<AnchorCell> {
+    pub fn readings(perturb: &dyn Fn(f64, f64, &mut Entry)) -> Vec<AnchorCell> {
         let mut list = Vec::new();
         for vdd in SUPPLIES {
             for temp in TEMPERATURES {
@@ -1006,19 +952,32 @@ mod tests {
                     temp,
                     k,
                     reference_slews: SLEWS.to_vec(),
-                    slews: SLEWS.iter().map(|s| s * k).collect(),
+                    slews: crate::grid::scale(&SLEWS, k),
                     loads: LOADS.to_vec(),
                     states: vec![AnchorState { input: "A".into(), output: "Y".into(), side: vec![], sense: Sense::NegativeUnate, entries }],
-                    pins: vec![InputPin { name: "A".into(), rise_capacitance: 0.5 * (0.2 * scaling(vdd, temp, 20.0, 0.36)).exp(), fall_capacitance: 0.6 }],
-                    leakage: vec![AnchorLeakage {
-                        inputs: vec![("A".into(), false)],
-                        value: if cold { None } else { Some(leakage_at(vdd, temp)) },
-                        unconfirmed: if cold { Some("second solution disagrees".into()) } else { None },
-                    }],
+                    pins: vec![InputPin { name: "A".into(), rise_capacitance: 0.5 * (0.2 * scaling(vdd, temp, 20.0, 0.36)).exp(), fall_capacitance: 0.6 * (0.1 * scaling(vdd, temp, 20.0, 0.36)).exp() }],
+                    leakage: vec![
+                        AnchorLeakage { inputs: vec![("A".into(), false)], value: Some(leakage_at(vdd, temp, 12.0)), unconfirmed: None },
+                        AnchorLeakage {
+                            inputs: vec![("A".into(), true)],
+                            value: if cold { None } else { Some(leakage_at(vdd, temp, 30.0)) },
+                            unconfirmed: if cold { Some("second solution disagrees".into()) } else { None },
+                        },
+                    ],
                 });
             }
         }
         list
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::synthetic::*;
+    use super::*;
+
+    fn basis() -> Basis {
+        Basis { supply: "spline".to_string(), supply_knots: vec![0.35, 0.40, 0.45, 0.55, 0.70, 0.90], supply_degree: 0, temperature_degree: 2, table_degree: 2, slew_factor: false, scalar_degree: 3 }
     }
 
     #[test]
@@ -1084,7 +1043,7 @@ mod tests {
         let refs: Vec<&AnchorCell> = list.iter().collect();
         let series = series(&refs).unwrap();
         let fit = fit_cell(&series, &basis(), SHIFT, None).unwrap();
-        assert_eq!(fit.leakage[0].2, vec!["c0.45_-40".to_string()]);
+        assert_eq!(fit.leakage[1].2, vec!["c0.45_-40".to_string()]);
     }
 
     #[test]

@@ -156,6 +156,20 @@ impl Network {
         Ok(Network { nets, count, switches, adjacency, fixed, gates, vdd, vss, inputs, outputs })
     }
 
+    /// the input vector of a state that gives every input its level
+    fn vector(&self, cell: &str, state: &[(String, bool)]) -> Result<usize> {
+        let mut vector = 0;
+        for (k, input) in self.inputs.iter().enumerate() {
+            let Some((_, high)) = state.iter().find(|(pin, _)| pin == input) else {
+                bail!("{cell}: input {input} has no level in the state");
+            };
+            if *high {
+                vector |= 1 << k;
+            }
+        }
+        Ok(vector)
+    }
+
     /// every net's level under one input vector
     fn settle(&self, vector: usize) -> Vec<Level> {
         let count = self.count;
@@ -217,15 +231,7 @@ pub fn single_stage(cell: &Cell, output: &str) -> Result<bool> {
 /// buffer's output stage counts alone.
 pub fn stack_depth(cell: &Cell, state: &[(String, bool)], output: &str) -> Result<usize> {
     let network = Network::new(cell)?;
-    let mut vector = 0;
-    for (k, input) in network.inputs.iter().enumerate() {
-        let Some((_, high)) = state.iter().find(|(pin, _)| pin == input) else {
-            bail!("{}: input {input} has no level in the state", cell.name);
-        };
-        if *high {
-            vector |= 1 << k;
-        }
-    }
+    let vector = network.vector(&cell.name, state)?;
     let Some(&start) = network.nets.get(output) else {
         bail!("{}: no output {output}", cell.name);
     };
@@ -265,15 +271,7 @@ pub fn stack_depth(cell: &Cell, state: &[(String, bool)], output: &str) -> Resul
 /// by net name. Nets that float or are driven both ways are left out.
 pub fn node_levels(cell: &Cell, state: &[(String, bool)]) -> Result<Vec<(String, bool)>> {
     let network = Network::new(cell)?;
-    let mut vector = 0;
-    for (k, input) in network.inputs.iter().enumerate() {
-        let Some((_, high)) = state.iter().find(|(pin, _)| pin == input) else {
-            bail!("{}: input {input} has no level in the state", cell.name);
-        };
-        if *high {
-            vector |= 1 << k;
-        }
-    }
+    let vector = network.vector(&cell.name, state)?;
     let level = network.settle(vector);
     let mut levels: Vec<(String, bool)> = network
         .nets

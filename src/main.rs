@@ -72,24 +72,8 @@ enum Command {
     },
     /// runs the anchor corners of the flavours and fits their voltage and temperature model
     Fit {
-        #[arg(long, value_delimiter = ',', required = true)]
-        flavours: Vec<String>,
-        /// anchors file: corners and sub-grid
-        #[arg(long, default_value = anchors::DEFAULT_PATH)]
-        corners: PathBuf,
-        /// list file, comma-separated names, or a glob over kit cell names; only the flavours' cells are fitted
-        #[arg(long, default_value = "tests/cases/full_cells.txt")]
-        cells: String,
-        #[arg(long)]
-        jobs: Option<usize>,
-        #[arg(long, default_value = "build/runs")]
-        runs: PathBuf,
-        /// anchor tables and fit reports
-        #[arg(long, default_value = "build/fit")]
-        out: PathBuf,
-        /// folder of the model files
-        #[arg(long, default_value = "models")]
-        models: PathBuf,
+        #[command(flatten)]
+        on: FitOn,
     },
     /// the name of the corner at a supply and temperature
     Corner {
@@ -170,20 +154,8 @@ enum Study {
     },
     /// leave-one-anchor-out error of every candidate basis, and the committed model on the whole grid
     Fit {
-        #[arg(long, value_delimiter = ',', required = true)]
-        flavours: Vec<String>,
-        #[arg(long, default_value = anchors::DEFAULT_PATH)]
-        corners: PathBuf,
-        #[arg(long, default_value = "tests/cases/full_cells.txt")]
-        cells: String,
-        #[arg(long)]
-        jobs: Option<usize>,
-        #[arg(long, default_value = "build/runs")]
-        runs: PathBuf,
-        #[arg(long, default_value = "build/fit")]
-        out: PathBuf,
-        #[arg(long, default_value = "models")]
-        models: PathBuf,
+        #[command(flatten)]
+        on: FitOn,
         /// folder of the direct tables, a folder per corner
         #[arg(long, default_value = "build/tables")]
         direct: PathBuf,
@@ -245,6 +217,28 @@ struct GridOn {
 }
 
 #[derive(clap::Args)]
+struct FitOn {
+    #[arg(long, value_delimiter = ',', required = true)]
+    flavours: Vec<String>,
+    /// anchors file: corners and sub-grid
+    #[arg(long, default_value = anchors::DEFAULT_PATH)]
+    corners: PathBuf,
+    /// list file, comma-separated names, or a glob over kit cell names; only the flavours' cells are fitted
+    #[arg(long, default_value = "tests/cases/full_cells.txt")]
+    cells: String,
+    #[arg(long)]
+    jobs: Option<usize>,
+    #[arg(long, default_value = "build/runs")]
+    runs: PathBuf,
+    /// anchor tables and fit reports
+    #[arg(long, default_value = "build/fit")]
+    out: PathBuf,
+    /// folder of the model files
+    #[arg(long, default_value = "models")]
+    models: PathBuf,
+}
+
+#[derive(clap::Args)]
 struct StudyAt {
     /// list file, comma-separated names, or a glob over kit cell names
     #[arg(long)]
@@ -285,9 +279,7 @@ fn run(cli: Cli) -> Result<()> {
             let corner = Corner::new(Process::parse(&model)?, vdd, temp)?;
             run_measure(&corner, &resolve_cells(&cells)?, &libs, &out, &runs, jobs_or_cores(jobs))
         }
-        Command::Fit { flavours, corners, cells, jobs, runs, out, models } => {
-            run_fit(&flavours, &corners, &cells, &runs, &out, &models, jobs_or_cores(jobs))
-        }
+        Command::Fit { on } => run_fit(&on.flavours, &on.corners, &on.cells, &on.runs, &on.out, &on.models, jobs_or_cores(on.jobs)),
         Command::Corner { vdd, temp, model } => {
             println!("{}", Corner::new(Process::parse(&model)?, vdd, temp)?.name());
             Ok(())
@@ -311,8 +303,8 @@ fn run(cli: Cli) -> Result<()> {
         Command::Study { study: Study::Leakage { cells, corners, jobs, runs, out, floors } } => {
             study_leakage(&cells, &corners, &runs, &out, floors.as_deref(), jobs_or_cores(jobs))
         }
-        Command::Study { study: Study::Fit { flavours, corners, cells, jobs, runs, out, models, direct } } => {
-            study_fit(&flavours, &corners, &cells, &runs, &out, &models, &direct, jobs_or_cores(jobs))
+        Command::Study { study: Study::Fit { on, direct } } => {
+            study_fit(&on.flavours, &on.corners, &on.cells, &on.runs, &on.out, &on.models, &direct, jobs_or_cores(on.jobs))
         }
         Command::Study { study: Study::Cost { at, runs } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;

@@ -5,7 +5,7 @@ use anyhow::{Context, Result, ensure};
 use nalgebra::DMatrix;
 use serde::{Deserialize, Serialize};
 
-use crate::fit::{self, CellSeries, Kind, Miss, Quantity, StateKey, interpolate, magnitude, scaled, share, unscaled};
+use crate::fit::{self, CellSeries, Kind, Miss, Quantity, StateKey, interpolate, magnitude, scaled, unscaled};
 use crate::kit::Flavour;
 use crate::tables::Table;
 
@@ -212,19 +212,7 @@ fn misses_at(series: &[CellSeries], kind: Kind, shift: f64, anchor: usize, predi
         let corner = &one.corners[anchor];
         let r = one.reference;
         let mut push = |table: String, slew: f64, load: f64, measured: f64, predicted: f64, at_anchor: f64| {
-            list.push(Miss {
-                cell: one.cell.clone(),
-                table,
-                kind,
-                corner: corner.name.clone(),
-                vdd: corner.vdd,
-                temp: corner.temp,
-                slew,
-                load,
-                measured,
-                predicted,
-                ratio: (predicted - measured).abs() / share(kind, measured, at_anchor),
-            });
+            list.push(Miss::at(&one.cell, table, kind, corner, slew, load, measured, predicted, at_anchor));
         };
         match kind {
             Kind::Capacitance => {
@@ -664,93 +652,14 @@ pub fn judge(model: &Model, cell: &CellModel, series: &CellSeries) -> Result<Vec
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::anchors::{AnchorCell, AnchorLeakage, AnchorState};
-    use crate::characterise::Entry;
-    use crate::fit::{REFERENCE_TEMP, REFERENCE_VDD, normalised};
-    use crate::logic::Sense;
-    use crate::tables::InputPin;
+    use crate::anchors::AnchorCell;
+    use crate::fit::synthetic::*;
+    use crate::fit::{REFERENCE_TEMP, REFERENCE_VDD};
 
-    const SUPPLIES: [f64; 8] = [0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70, 0.90];
-    const TEMPERATURES: [f64; 3] = [-40.0, 25.0, 125.0];
-    const SLEWS: [f64; 6] = [5.0, 20.0, 80.0, 160.0, 320.0, 1280.0];
-    const LOADS: [f64; 5] = [0.36, 1.44, 5.76, 11.52, 23.04];
-    const SHIFT: f64 = 0.625;
     const RANKS: Ranks = Ranks { delay: 4, slew: 4, energy: 4, capacitance: 1, leakage: 1 };
 
-    fn slew_factor(vdd: f64, temp: f64) -> f64 {
-        (0.9 * (REFERENCE_VDD / vdd - 1.0) + 0.1 * (temp - REFERENCE_TEMP) / 100.0).exp()
-    }
-
-    /// four shapes in supply and temperature, each carried exactly by the interpolation, and terms
-    /// linear in ln s and ln c, which the coefficient splines carry exactly
-    fn scaling(vdd: f64, temp: f64, slew: f64, load: f64) -> f64 {
-        let y = 1.0 / vdd - 1.0 / REFERENCE_VDD;
-        let w = (temp - REFERENCE_TEMP) / 100.0;
-        let sigma = normalised(slew, [SLEWS[0], SLEWS[5]]);
-        let lambda = normalised(load, [LOADS[0], LOADS[4]]);
-        0.8 * y * (1.0 + 0.1 * sigma - 0.05 * lambda) + 0.3 * w - 0.2 * w * w + 0.15 * w * y * lambda
-    }
-
-    fn reference_time(slew: f64, load: f64) -> f64 {
-        4.0 + 2.0 * slew.sqrt() + 3.1 * load
-    }
-
-    fn entry(vdd: f64, temp: f64, slew: f64, load: f64) -> Entry {
-        let z = scaling(vdd, temp, slew, load);
-        let k = slew_factor(vdd, temp);
-        let corner_slew = crate::grid::scale(&[slew], k)[0];
-        let energy_reference = 0.03 - 0.00004 * slew + 0.002 * load;
-        Entry {
-            delay_rise: reference_time(slew, load) * k * z.exp() - SHIFT * corner_slew,
-            delay_fall: 0.9 * reference_time(slew, load) * k * (1.1 * z).exp() - SHIFT * corner_slew,
-            slew_rise: (6.0 + 0.5 * slew + 9.0 * load) * (1.3 * z).exp(),
-            slew_fall: 1.1 * (6.0 + 0.5 * slew + 9.0 * load) * (1.3 * z).exp(),
-            energy_rise: energy_reference + 0.01 * z,
-            energy_fall: -0.5 * energy_reference - 0.004 * z,
-            pin_rise: 0.5,
-            pin_fall: 0.6,
-        }
-    }
-
-    fn leakage_at(vdd: f64, temp: f64, scale: f64) -> f64 {
-        let w = (temp - REFERENCE_TEMP) / 100.0;
-        scale * (-0.8 * (1.0 / vdd - 1.0 / REFERENCE_VDD) + 1.5 * w - 0.3 * w * w).exp()
-    }
-
-    fn readings() -> Vec<AnchorCell> {
-        let mut list = Vec::new();
-        for vdd in SUPPLIES {
-            for temp in TEMPERATURES {
-                let k = slew_factor(vdd, temp);
-                let entries = SLEWS.iter().map(|s| LOADS.iter().map(|c| entry(vdd, temp, *s, *c)).collect()).collect();
-                let cold = temp < -30.0 && (vdd - 0.45).abs() < 1e-9;
-                list.push(AnchorCell {
-                    cell: "INVx1_ASAP7_75t_R".to_string(),
-                    corner: format!("c{vdd}_{temp}"),
-                    vdd,
-                    temp,
-                    k,
-                    reference_slews: SLEWS.to_vec(),
-                    slews: crate::grid::scale(&SLEWS, k),
-                    loads: LOADS.to_vec(),
-                    states: vec![AnchorState { input: "A".into(), output: "Y".into(), side: vec![], sense: Sense::NegativeUnate, entries }],
-                    pins: vec![InputPin { name: "A".into(), rise_capacitance: 0.5 * (0.2 * scaling(vdd, temp, 20.0, 0.36)).exp(), fall_capacitance: 0.6 * (0.1 * scaling(vdd, temp, 20.0, 0.36)).exp() }],
-                    leakage: vec![
-                        AnchorLeakage { inputs: vec![("A".into(), false)], value: Some(leakage_at(vdd, temp, 12.0)), unconfirmed: None },
-                        AnchorLeakage {
-                            inputs: vec![("A".into(), true)],
-                            value: if cold { None } else { Some(leakage_at(vdd, temp, 30.0)) },
-                            unconfirmed: if cold { Some("second solution disagrees".into()) } else { None },
-                        },
-                    ],
-                });
-            }
-        }
-        list
-    }
-
     fn synthetic() -> (Model, CellSeries) {
-        let list = readings();
+        let list = readings(&|_, _, _| {});
         let refs: Vec<&AnchorCell> = list.iter().collect();
         let series = fit::series(&refs).unwrap();
         let model = model(Flavour::R, std::slice::from_ref(&series), &RANKS, SHIFT, "shard fit --flavours R".into(), "test".into(), "test".into()).unwrap();
@@ -823,7 +732,7 @@ mod tests {
 
     #[test]
     fn leaving_out_an_anchor_of_an_exact_set_misses_nothing() {
-        let list = readings();
+        let list = readings(&|_, _, _| {});
         let refs: Vec<&AnchorCell> = list.iter().collect();
         let series = fit::series(&refs).unwrap();
         let misses = leave_one_out(std::slice::from_ref(&series), &RANKS, SHIFT, &Kind::ALL).unwrap();
@@ -839,7 +748,7 @@ mod tests {
     #[test]
     fn leaving_out_a_planted_anchor_finds_exactly_its_error() {
         // the anchor at 0.50 V, 25 C reads 10 % slow on every rising slew
-        let mut list = readings();
+        let mut list = readings(&|_, _, _| {});
         let planted = list.iter().position(|r| (r.vdd - 0.50).abs() < 1e-9 && (r.temp - 25.0).abs() < 1e-9).unwrap();
         for row in &mut list[planted].states[0].entries {
             for e in row {
