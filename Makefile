@@ -74,7 +74,7 @@ timestep: shard
 
 # the R model from its anchors, fitted in a session and committed; CI never runs it
 fit: shard
-	$(SHARD) fit --flavours R --corners models/asap7_anchors.toml --cells tests/cases/r_cells.txt --jobs $(JOBS)
+	$(SHARD) fit --flavours R --corners models/asap7_anchors.toml --jobs $(JOBS)
 
 # the index grid, chosen once in a session and committed; CI never runs it
 GRID_CELLS ?= tests/cases/full_cells.txt

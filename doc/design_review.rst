@@ -533,3 +533,93 @@ at 0.02 % and -0.02 % to +0.42 % at 0.002 %, with no trend towards it. Each stop
 the step sequence, and the source currents of the trapezoidal rule, damped or not, integrate to a
 charge that moves with every such change by more than 0.2 % at the cold low-supply corner. The
 change was withdrawn, and the decks are those of commit 68fcc47 again.
+
+Change of the plan with the fit
+-------------------------------
+
+The fit changed the plan in four places: the delay is scaled by the shifted time over k, the model
+is a few shapes of the corner learned from the anchors with coefficients per sub-grid entry, pin
+capacitance and leakage take shapes of their own, and the study scores internal energy, capacitance
+and leakage against shares of their own with the reference corner never left out. One reviewer with
+only the specification and the changed plan worked concrete cases against it, on the project's R
+anchor tables and with short ngspice runs of the kit's R netlists on two cores (INVx1_R tables at
+the two locked corners and six proof corners, one entry of nine arc states at 0.425 V, 75 C,
+0.80 V, 100 C and 0.375 V, -10 C, and a 72-run inversion sweep of INVx1_R). The findings and what
+was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - id
+     - failing case
+     - severity
+     - outcome
+   * - F1
+     - Leaving one anchor out never tests the temperature parabola, because the other two
+       temperatures at that supply stay anchors. At the proof corner 0.425 V, 75 C, on the last
+       sub-grid slew and the smallest load, MAJIxp5_R input B (C=1, A=0) rises in 366.7 ps in the
+       model against 322.4 ps direct (+13.7 %), A2O1A1Ixp33_R input A2 is +11.3 % and INVx1_R
+       +5.4 %, while the same INVx1_R entry at 0.425 V and each anchor temperature is within 0.1 %.
+     - high
+     - Not fixed here. A fourth anchor temperature that no held-out corner uses at every supply up
+       to 0.55 V, and a score that leaves a temperature out, change the anchor set
+       (``spec:fit:temperature``).
+   * - F2
+     - The linear energy scale misses at both locked corners: INVx1_R energy_rise at 1280 ps and
+       46.08 fF is +14 to +16 % at 0.80 V, 100 C and -9.5 % at 0.50 V, 0 C (2314 ps, 2.88 fF) at
+       every rank. ln(E / E_ref) on the entries that keep one sign brings these within 0.5 %, and
+       the energy share of 3 % of the table's mean magnitude allows 21 % at a small entry.
+     - high
+     - Not fixed here. One scale for every arc must stay, so that a held-out arc needs no anchor
+       values to choose it, and a scale that is logarithmic away from zero and linear near it was
+       not studied (``spec:fit:share:energy``).
+   * - F3
+     - Class medians do not carry MAJIxp5_R even at the anchors: input B (C=1, A=0) rises in
+       438.5 ps against 516.7 ps at 0.50 V, -40 C (-15 %) and 54.1 against 39.3 ps at 0.70 V,
+       125 C (+37.5 %), up to 12 times the bound, while the best single donor arc stays within
+       1.05 times it.
+     - high
+     - Measured by ``shard study fit`` (:doc:`fit`, Held-out cells). Donors chosen by the
+       likeness of their reference tables are not built (``spec:review:coefficient-transfer``).
+   * - F4
+     - BUFx8_R interpolated from BUFx4_R and BUFx12_R entry by entry misses energy_rise by -16.7 %
+       at 0.50 V, -40 C, 2210 ps, 5.76 fF, because BUFx4's loads are half of BUFx8's per unit
+       drive. Matching entries at equal load per unit drive gives 1.6 %.
+     - medium
+     - Measured by ``shard study fit`` (192 energy values of BUFx8_R past the share). Matching by
+       load per unit drive is not built (``spec:review:coefficient-transfer``).
+   * - F5
+     - AOI22xp5_R with every input high is unconfirmed at 7 of the 8 -40 C anchors. Deleting the
+       same anchors from the 67 complete leakage states gives cold errors up to 68 to 230 % over
+       ranks 3 to 10, and the real state at 0.90 V, -40 C reads 3.97 pW at rank 3 and 11.90 pW at
+       rank 6.
+     - medium
+     - Not fixed here. Shapes are learned from complete states only. A state fitted without
+       several anchors of one temperature is listed with its ``fitted_without`` anchors, and its
+       values near them stand in ``spec:fit:share:leakage``.
+   * - F6
+     - The model puts INVx1_R's inversion point (40 ps, 2.5 fF) at 0.727 V against 0.692 V from a
+       direct 10 mV sweep, with every delay used within 1.4 %, because that point lies between
+       sub-grid entries. An interval from leave-one-anchor-out there is about 60 mV wide.
+     - medium
+     - For the inversion issue: find the point by direct bisection at the PPA point, with the
+       model used to flag inversion and bracket the search (``spec:fit:inversion``).
+   * - F7
+     - At rank 10 a file of shortest round-trip numbers passes 1 MB, and the model gives back every
+       anchor table to about 0.03 %.
+     - low
+     - The file is written at six significant digits and is 803 kB at the committed ranks;
+       ``tests/fit.rs`` holds it under 1 MB. The ranks stay, because rank 10 has the fewest
+       interior delay misses of the ranks tried (:doc:`fit`).
+   * - F8
+     - Near-equal singular values (delay 10 against 11 differ by 8 %) let the learned span turn by
+       up to 74 degrees when one anchor is left out, and medians of coefficients then depend on
+       that turn.
+     - low
+     - Not changed. The score judges predicted values, which do not depend on the turn; class
+       medians of coefficients do (F3).
+
+The reviewer found sound: INVx1_R delay and slew on the whole sub-grid at both locked corners
+within 0.55 of the bound at ranks 6 to 10, the division by k, the reference corner never left out,
+and the held-out cell's absence from the shapes (under 1 % change).

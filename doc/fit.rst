@@ -141,8 +141,8 @@ held-out corner needs, and are given apart. Each cell gives the worst error over
 parentheses, the number of values past it. The shared bases are polynomials in 0.70/V - 1 or
 natural regression splines in 1/V through the listed knots, times a parabola in (T - 25 C)/100 C,
 times monomials of the normalised ln s and ln c up to the listed degree, with ln k(V, T) as one
-more term where listed. Run: ``shard study fit --flavours R --cells tests/cases/r_cells.txt`` at
-commit b50a9e9.
+more term where listed. Run: ``shard study fit --flavours R`` at
+commit 627695e.
 
 .. list-table::
    :header-rows: 1
@@ -508,8 +508,8 @@ Leave-one-anchor-out error
 --------------------------
 
 The committed ranks, every value of the eleven R cells at every anchor but the reference. Run:
-``shard fit --flavours R --corners models/asap7_anchors.toml --cells tests/cases/r_cells.txt`` at
-commit b50a9e9.
+``shard fit --flavours R --corners models/asap7_anchors.toml`` at
+commit 627695e.
 
 .. list-table::
    :header-rows: 1
@@ -733,7 +733,7 @@ At the four extreme anchors the eleven R cells have direct tables on the whole c
 tables and was compared entry by entry. Only the entries between sub-grid points are predicted
 there, so they measure the slew and load terms, and the sub-grid entries measure the model's own
 error at an anchor. AOI22xp5_R is not compared at 0.90 V, -40 C, because its direct library leaves
-it out there. Run: ``shard study fit --flavours R --cells tests/cases/r_cells.txt`` at commit b50a9e9.
+it out there. Run: ``shard study fit --flavours R`` at commit 627695e.
 
 .. list-table::
    :header-rows: 1
@@ -856,7 +856,7 @@ coefficients interpolated in ln(drive). MAJIxp5_R takes, entry by entry, the med
 other cell's tables of its class: the table's name (output edge and quantity) and the depth of the
 stack that holds the output at the end of the edge (``logic::stack_depth``), with one class for
 every pin capacitance edge and one for all leakage states. The shapes are those of the committed
-model. Run: ``shard study fit --flavours R --cells tests/cases/r_cells.txt`` at commit b50a9e9.
+model. Run: ``shard study fit --flavours R`` at commit 627695e.
 
 .. list-table::
    :header-rows: 1
@@ -958,11 +958,12 @@ Cost
 ----
 
 ngspice's own analysis time of every anchor transient on the decks of two runs, read from the run
-cache. The first ``shard fit`` of the R cells found the reference corner and the four extreme
-anchors in the cache from the direct libraries and ran the other 19 corners. Its pool of 37,392
+cache. The first ``shard fit`` of the R cells, built from this issue's work on top of commit
+ccbbfd0 with the decks of that commit, found the reference corner and the four extreme anchors in
+the cache from the direct libraries and ran the other 19 corners. Its pool of 37,392
 runs (every run at the 24 corners, both leakage solutions included) took 1,319 s on 7 cores, and
 the two second solutions that fail (:doc:`characterisation`) failed again. Run: ``shard study fit
---flavours R --cells tests/cases/r_cells.txt`` at commit b50a9e9.
+--flavours R`` at commit 627695e.
 
 .. list-table::
    :header-rows: 1
@@ -1077,4 +1078,7 @@ Not built
 
 The L and SL models are not fitted. The share is not met at the interior anchors listed above, the
 fix (more anchors) changes the plan and is not made here, and internal energy has no scale that
-meets it. These stand in ``signoff/pending``.
+meets it. Leaving one anchor out does not test the temperature parabola, because the other two
+temperatures of that supply stay anchors, and the review of the fit found the model's delay 13.7 % high on
+MAJIxp5_R at the proof corner 0.425 V, 75 C (:doc:`design_review`, F1). These stand in
+``signoff/pending``.
