@@ -371,16 +371,24 @@ pub fn full_grid_text(rows: &[(String, Vec<(bool, Miss)>, Vec<String>)]) -> Stri
 
 // transfer to held-out cells
 
+/// The model fitted on every cell but the held-out one, so that neither its shapes nor its
+/// coefficients saw that cell's anchors, and the held-out cell's entry of the whole model, of which
+/// only the arc states, pins, leakage states and E_arc (read at the reference corner) are kept.
+fn without(model: &Model, series: &[CellSeries], held: &str) -> Result<(Model, shape::CellModel, CellSeries)> {
+    let target = series.iter().find(|s| s.cell == held).with_context(|| format!("{held}: no anchors"))?.clone();
+    let others: Vec<CellSeries> = series.iter().filter(|s| s.cell != held).cloned().collect();
+    let rest = shape::model(Flavour::of_cell(held)?, &others, &model.ranks, model.delay_shift, model.command.clone(), model.commit.clone(), model.date.clone())?;
+    Ok((rest, model.cell(held)?.clone(), target))
+}
+
 /// Coefficients of an unseen size, interpolated in ln(drive) between those of its two
 /// neighbours entry by entry, judged at every anchor of the held-out cell against its own runs.
-/// The shapes are those of the whole model.
 pub fn size_transfer(model: &Model, series: &[CellSeries], held: &str, neighbours: [(&str, f64); 2], drive: f64) -> Result<Vec<Miss>> {
-    let target = series.iter().find(|s| s.cell == held).with_context(|| format!("{held}: no anchors"))?;
-    let low = model.cell(neighbours[0].0)?;
-    let high = model.cell(neighbours[1].0)?;
+    let (rest, mut cell, target) = without(model, series, held)?;
+    let low = rest.cell(neighbours[0].0)?;
+    let high = rest.cell(neighbours[1].0)?;
     let t = (drive.ln() - neighbours[0].1.ln()) / (neighbours[1].1.ln() - neighbours[0].1.ln());
     let blend = |a: &[f64], b: &[f64]| -> Vec<f64> { a.iter().zip(b).map(|(x, y)| x + t * (y - x)).collect() };
-    let mut cell = model.cell(held)?.clone();
     for arc in &mut cell.arc {
         let a = low.arc(&arc.key())?;
         let b = high.arc(&arc.key())?;
@@ -402,7 +410,7 @@ pub fn size_transfer(model: &Model, series: &[CellSeries], held: &str, neighbour
         let b = high.leakage.iter().find(|s| s.when == state.when).context("neighbour leakage state")?;
         state.power = blend(&a.power, &b.power);
     }
-    shape::judge(model, &cell, target)
+    shape::judge(&rest, &cell, &target)
 }
 
 fn median_of(vectors: &[&[f64]]) -> Result<Vec<f64>> {
@@ -434,14 +442,13 @@ pub fn class_of(cell: &crate::netlist::Cell, function: &crate::logic::Function, 
 }
 
 /// Coefficients of an unseen function, entry by entry the median of its class over every other
-/// cell of the model, judged at every anchor of the held-out cell against its own runs. The
-/// shapes are those of the whole model.
+/// cell, judged at every anchor of the held-out cell against its own runs.
 pub fn function_transfer(model: &Model, series: &[CellSeries], held: &str) -> Result<Vec<Miss>> {
-    let target = series.iter().find(|s| s.cell == held).with_context(|| format!("{held}: no anchors"))?;
+    let (rest, mut cell, target) = without(model, series, held)?;
     let mut classes: std::collections::BTreeMap<(String, usize), Vec<&[f64]>> = std::collections::BTreeMap::new();
     let mut pins: std::collections::BTreeMap<bool, Vec<&[f64]>> = std::collections::BTreeMap::new();
     let mut leakage: Vec<&[f64]> = Vec::new();
-    for other in model.cell.iter().filter(|c| c.name != held) {
+    for other in &rest.cell {
         let cell = crate::netlist::load(&other.name)?;
         let function = crate::logic::function(&cell)?;
         ensure!(other.slews.len() == target.reference_slews.len() && other.loads.len() == target.loads.len(), "{}: sub-grid differs from {held}'s", other.name);
@@ -459,7 +466,6 @@ pub fn function_transfer(model: &Model, series: &[CellSeries], held: &str) -> Re
 
     let netlist = crate::netlist::load(held)?;
     let function = crate::logic::function(&netlist)?;
-    let mut cell = model.cell(held)?.clone();
     for arc in &mut cell.arc {
         let key = arc.key();
         for quantity in Quantity::ALL {
@@ -484,7 +490,7 @@ pub fn function_transfer(model: &Model, series: &[CellSeries], held: &str) -> Re
     for state in &mut cell.leakage {
         state.power = leakage_median.clone();
     }
-    shape::judge(model, &cell, target)
+    shape::judge(&rest, &cell, &target)
 }
 
 /// a transfer's error per quantity over every anchor, in shares, and for delay and slew against
