@@ -456,7 +456,7 @@ fn study_fit(flavours: &[String], corners: &Path, cells: &str, runs: &Path, out:
         write_atomic(&out.join(format!("study_{}.md", flavour.name())), &text)?;
         println!("{text}");
 
-        // the committed model carried to the held-out cells
+        // each held-out cell carried by a model fitted without it
         let model = shape::Model::load(&shape::model_path(models, flavour), flavour)?;
         let suffix = format!("_ASAP7_75t_{}", flavour.name());
         let name = |base: &str| format!("{base}{suffix}");
