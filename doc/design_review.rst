@@ -587,7 +587,7 @@ was done with each:
        at 0.50 V, -40 C, 2210 ps, 5.76 fF, because BUFx4's loads are half of BUFx8's per unit
        drive. Matching entries at equal load per unit drive gives 1.6 %.
      - medium
-     - Measured by ``shard study fit`` (192 energy values of BUFx8_R past the share). Matching by
+     - Measured by ``shard study fit`` (195 energy values of BUFx8_R past the share). Matching by
        load per unit drive is not built (``spec:review:coefficient-transfer``).
    * - F5
      - AOI22xp5_R with every input high is unconfirmed at 7 of the 8 -40 C anchors. Deleting the

@@ -124,7 +124,7 @@ cache on the same sources writes the same file byte for byte.
        the model's own error at the anchors (``residual_R.md``); ``make fit`` runs it on the
        eleven R cells
    * - ``shard study fit --flavours R``
-     - the basis study (``study_R.md``), the committed model carried to the held-out cells
+     - the basis study (``study_R.md``), the held-out cells predicted by models fitted without them
        (``transfer_R.md``), the anchors' cost (``cost_R.md``) and the committed model on the whole
        grid at the anchors with direct tables (``full_grid_R.md``)
 
@@ -142,7 +142,7 @@ parentheses, the number of values past it. The shared bases are polynomials in 0
 natural regression splines in 1/V through the listed knots, times a parabola in (T - 25 C)/100 C,
 times monomials of the normalised ln s and ln c up to the listed degree, with ln k(V, T) as one
 more term where listed. Run: ``shard study fit --flavours R`` at
-commit 627695e.
+commit dcecbf1.
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +509,7 @@ Leave-one-anchor-out error
 
 The committed ranks, every value of the eleven R cells at every anchor but the reference. Run:
 ``shard fit --flavours R --corners models/asap7_anchors.toml`` at
-commit 627695e.
+commit dcecbf1.
 
 .. list-table::
    :header-rows: 1
@@ -733,7 +733,7 @@ At the four extreme anchors the eleven R cells have direct tables on the whole c
 tables and was compared entry by entry. Only the entries between sub-grid points are predicted
 there, so they measure the slew and load terms, and the sub-grid entries measure the model's own
 error at an anchor. AOI22xp5_R is not compared at 0.90 V, -40 C, because its direct library leaves
-it out there. Run: ``shard study fit --flavours R`` at commit 627695e.
+it out there. Run: ``shard study fit --flavours R`` at commit dcecbf1.
 
 .. list-table::
    :header-rows: 1
@@ -850,13 +850,15 @@ entries at 0.35 V, 125 C (worst 1.56). Slew misses at 717 entries at 0.35 V, -40
 Held-out cells
 --------------
 
-The committed model's coefficients carried to the cells that the proof holds out, judged at every
+The model carried to the cells that the proof holds out, judged at every
 anchor against the cells' own runs. BUFx8_R takes, entry by entry, BUFx4_R's and BUFx12_R's
 coefficients interpolated in ln(drive). MAJIxp5_R takes, entry by entry, the median over every
 other cell's tables of its class: the table's name (output edge and quantity) and the depth of the
 stack that holds the output at the end of the edge (``logic::stack_depth``), with one class for
-every pin capacitance edge and one for all leakage states. The shapes are those of the committed
-model. Run: ``shard study fit --flavours R`` at commit 627695e.
+every pin capacitance edge and one for all leakage states. The shapes and the donors are those of
+a model fitted on the other ten cells, so neither the shapes nor the coefficients saw the held-out
+cell's anchors; only its arc states and its reference corner's E_arc are its own. Run: ``shard
+study fit --flavours R`` at commit dcecbf1.
 
 .. list-table::
    :header-rows: 1
@@ -876,23 +878,23 @@ model. Run: ``shard study fit --flavours R`` at commit 627695e.
      - 0
      - 0.31 %
      - 0.86
-     - BUFx8_ASAP7_75t_R A to Y cell_fall at tt_0p90v_m40c, 207.9 ps, 368.64 fF: 174.00402 against 178.60370 (-2.58 %, 0.86 of the share)
+     - BUFx8_ASAP7_75t_R A to Y cell_fall at tt_0p90v_m40c, 207.9 ps, 368.64 fF: 173.99568 against 178.60370 (-2.58 %, 0.86 of the share)
    * - BUFx8 from BUFx4 and BUFx12 in ln(drive)
      - slew
      - 1380
-     - 57
-     - 4
-     - 0.77 %
+     - 56
+     - 3
+     - 0.76 %
      - 2.10
-     - BUFx8_ASAP7_75t_R A to Y rise_transition at tt_0p35v_m40c, 4030.2 ps, 23.04 fF: 453.07480 against 483.48990 (-6.29 %, 2.10 of the share)
+     - BUFx8_ASAP7_75t_R A to Y rise_transition at tt_0p35v_m40c, 4030.2 ps, 23.04 fF: 452.99752 against 483.48990 (-6.31 %, 2.10 of the share)
    * - BUFx8 from BUFx4 and BUFx12 in ln(drive)
      - internal energy
      - 1380
-     - 192
+     - 195
      - -
      - 0.81 %
-     - 9.58
-     - BUFx8_ASAP7_75t_R A to Y rise_power at tt_0p35v_m40c, 16120.8 ps, 5.76 fF: 0.19234 against 0.28387 (-32.24 %, 9.58 of the share)
+     - 9.57
+     - BUFx8_ASAP7_75t_R A to Y rise_power at tt_0p35v_m40c, 16120.8 ps, 5.76 fF: 0.19241 against 0.28387 (-32.22 %, 9.57 of the share)
    * - BUFx8 from BUFx4 and BUFx12 in ln(drive)
      - pin capacitance
      - 46
@@ -900,59 +902,59 @@ model. Run: ``shard study fit --flavours R`` at commit 627695e.
      - -
      - 0.32 %
      - 0.25
-     - BUFx8_ASAP7_75t_R A rise_capacitance at tt_0p35v_m40c: 0.70055 against 0.69525 (+0.76 %, 0.25 of the share)
+     - BUFx8_ASAP7_75t_R A rise_capacitance at tt_0p35v_m40c: 0.70054 against 0.69525 (+0.76 %, 0.25 of the share)
    * - BUFx8 from BUFx4 and BUFx12 in ln(drive)
      - leakage
      - 46
      - 0
      - -
-     - 0.09 %
-     - 0.12
-     - BUFx8_ASAP7_75t_R leakage_power when A=1 at tt_0p90v_25c: 622.99229 against 620.77570 (+0.36 %, 0.12 of the share)
+     - 0.10 %
+     - 0.16
+     - BUFx8_ASAP7_75t_R leakage_power when A=0 at tt_0p90v_25c: 624.08684 against 627.07890 (-0.48 %, 0.16 of the share)
    * - MAJIxp5 from the class medians
      - delay
      - 8280
-     - 2234
-     - 959
-     - 1.49 %
-     - 20.24
-     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 cell_rise at tt_0p90v_125c, 1156.4 ps, 0.36 fF: 48.83055 against 24.53678 (+99.01 %, 20.24 of the share)
+     - 2232
+     - 958
+     - 1.48 %
+     - 20.13
+     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 cell_rise at tt_0p90v_125c, 1156.4 ps, 0.36 fF: 48.69312 against 24.53678 (+98.45 %, 20.13 of the share)
    * - MAJIxp5 from the class medians
      - slew
      - 8280
-     - 1449
-     - 850
+     - 1453
+     - 851
      - 0.82 %
-     - 23.29
-     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 rise_transition at tt_0p35v_m40c, 16120.8 ps, 0.36 fF: 2356.73088 against 1387.46600 (+69.86 %, 23.29 of the share)
+     - 23.31
+     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 rise_transition at tt_0p35v_m40c, 16120.8 ps, 0.36 fF: 2357.67796 against 1387.46600 (+69.93 %, 23.31 of the share)
    * - MAJIxp5 from the class medians
      - internal energy
      - 8280
-     - 6039
+     - 6038
      - -
-     - 14.99 %
-     - 732.98
-     - MAJIxp5_ASAP7_75t_R C to Y side B=0,A=1 fall_power at tt_0p35v_m40c, 16120.8 ps, 0.36 fF: -0.44586 against -0.01939 (-2198.94 %, 732.98 of the share)
+     - 14.98 %
+     - 732.99
+     - MAJIxp5_ASAP7_75t_R C to Y side B=0,A=1 fall_power at tt_0p35v_m40c, 16120.8 ps, 0.36 fF: -0.44586 against -0.01939 (-2198.98 %, 732.99 of the share)
    * - MAJIxp5 from the class medians
      - pin capacitance
      - 138
      - 16
      - -
-     - 0.49 %
+     - 0.50 %
      - 2.57
-     - MAJIxp5_ASAP7_75t_R C rise_capacitance at tt_0p35v_m40c: 0.76610 against 0.71133 (+7.70 %, 2.57 of the share)
+     - MAJIxp5_ASAP7_75t_R C rise_capacitance at tt_0p35v_m40c: 0.76617 against 0.71133 (+7.71 %, 2.57 of the share)
    * - MAJIxp5 from the class medians
      - leakage
      - 178
-     - 165
+     - 166
      - -
-     - 20.95 %
-     - 273.42
-     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=1,A=0 at tt_0p55v_m40c: 10.49947 against 1.14093 (+820.26 %, 273.42 of the share)
+     - 21.08 %
+     - 273.70
+     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=1,A=0 at tt_0p55v_m40c: 10.50917 against 1.14093 (+821.11 %, 273.70 of the share)
 
 The size transfer holds delay within the share at every anchor. The class medians do not carry to
 MAJIxp5_R, whose delays move with supply and temperature unlike those of any other class member
-(median 1.49 %, 959 values past 5 % or 2 ps).
+(median 1.48 %, 958 values past 5 % or 2 ps).
 
 Cost
 ----
@@ -963,7 +965,7 @@ ccbbfd0 with the decks of that commit, found the reference corner and the four e
 the cache from the direct libraries and ran the other 19 corners. Its pool of 37,392
 runs (every run at the 24 corners, both leakage solutions included) took 1,319 s on 7 cores, and
 the two second solutions that fail (:doc:`characterisation`) failed again. Run: ``shard study fit
---flavours R`` at commit 627695e.
+--flavours R`` at commit dcecbf1.
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 | `shard study cost` | transients per arc state, time points and ngspice's CPU seconds per transient of each cell's grid, from the run cache |
 | `shard grid extend`, `shard grid k`, `shard grid insert` | the stages of the index grid, each writing `models/asap7_grid.toml` (see `doc/grid.rst`) |
 | `shard fit --flavours R [--corners models/asap7_anchors.toml]` | runs the anchor corners of the flavour's cells on their sub-grid through the run cache, fits the voltage and temperature model and writes `models/asap7_tt_vt_R.toml`, with its leave-one-anchor-out error in `build/fit/` (see `doc/fit.rst`) |
-| `shard study fit --flavours R` | the basis study on the anchors: leave-one-anchor-out error of every candidate, the committed model carried to BUFx8 and MAJIxp5, the anchors' cost, and the committed model on the whole grid of the anchors that have direct tables |
+| `shard study fit --flavours R` | the basis study on the anchors: leave-one-anchor-out error of every candidate, BUFx8 and MAJIxp5 predicted by models fitted without them, the anchors' cost, and the committed model on the whole grid of the anchors that have direct tables |
 | `shard grid check [--vdd V --temp T]` | judges the committed grid at every table centre of the three grid corners, or of the one corner given, and changes nothing |
 
 `--cells` takes a list file, comma-separated names or a glob over kit cell names. Every command takes `--jobs N` (default: the number of cores). The reference manual is in `doc/`.
