@@ -32,8 +32,9 @@ anchor set without the reference corner is an error that names the file and line
 The slews are in reference terms, and each anchor runs them times its own k. A sub-grid point that
 is not a breakpoint of the committed grid is an error, so every anchor run is the same deck as the
 direct library's entry at that corner and is read from the run cache. The R sub-grid is 5, 20, 80,
-160, 320 and 1280 ps by 0.36, 1.44, 5.76, 11.52 and 23.04 fF for the single-stage cells, and each
-buffer's own loads. Every arc state is run at every sub-grid entry, every input state is solved
+160, 320 and 1280 ps by 0.36, 1.44, 5.76, 11.52 and 23.04 fF for AOI22xp5, OAI211xp5,
+A2O1A1Ixp33, MAJIxp5, NAND2xp5 and XNOR2xp5, and by the same points of their own shipped axes for
+INVx1 (0.72 to 46.08 fF) and the buffers (BUFx12_R 5.76 to 368.64 fF). Every arc state is run at every sub-grid entry, every input state is solved
 twice for leakage, and pin capacitance is read where the direct library reads it (the reference
 slew nearest 20 ps and the smallest load). A leakage state that the second solution does not
 confirm at an anchor gets no value there, and the fit leaves that anchor out of that state and

@@ -69,6 +69,8 @@ The charges of the decks themselves move under a finer limit. OAI211xp5_R input 
 
 The anchors are 24 corners, each on a 6 by 5 sub-grid of the corner's own axes, for 141 arc states: 101,520 transients. At the mean of the four corners above on the decks of two runs, 0.502 s a transient, that is 14.2 CPU hours (106 minutes on 8 cores, 7.1 hours on 2). On the decks of commit e1f3253 the estimate was 13.7 CPU hours at 0.486 s, from runs under a similar load. The plan's figure was 11.3 CPU hours at 0.4 s. The sub-grid holds the last slew breakpoint and the largest loads, where the buffers and XNOR2xp5 cost most, so the whole-grid mean may understate it.
 
+The R anchors were then run by `shard fit --flavours R` (doc/fit.rst, Cost): 33,840 transients of 47 arc states at 0.302 CPU s each by ngspice's own analysis time, 2.84 CPU hours, against 4.7 estimated above for R at 0.50 s. The first run found 5 of the 24 corners in the cache and took 1,319 s on 7 cores for the pool of all 37,392 runs, leakage included. The L and SL anchors are not run.
+
 ## Grid choice and CI
 
 | run | runs | wall time |

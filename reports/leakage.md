@@ -41,7 +41,7 @@ A second solution started from zero under ngspice's own solver, in a build that 
 
 ## The anchor corners
 
-At the 24 anchors 25 of the 5328 states miss the rule, every one at -40 C and most of them with every input high. The fit must leave these anchors out (design review R29).
+At the 24 anchors 25 of the 5328 states miss the rule, every one at -40 C and most of them with every input high. The R fit leaves the 21 of them that are R states out of their states and lists each under `fitted_without` in `models/asap7_tt_vt_R.toml` (design review R29, doc/fit.rst).
 
 | corner | cell | state | first pW | second pW | disagreement |
 |---|---|---|---|---|---|
