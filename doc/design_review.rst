@@ -617,8 +617,10 @@ was done with each:
        up to 74 degrees when one anchor is left out, and medians of coefficients then depend on
        that turn.
      - low
-     - Not changed. The score judges predicted values, which do not depend on the turn; class
-       medians of coefficients do (F3).
+     - Not changed. Leaving an anchor out scores the model learned without it, as the plan
+       defines the score, so a span that turns is part of what is scored; the singular-value gap
+       and the turn are not reported. Medians of coefficients also depend on the basis within the
+       span (F3).
 
 The reviewer found sound: INVx1_R delay and slew on the whole sub-grid at both locked corners
 within 0.55 of the bound at ranks 6 to 10, the division by k, the reference corner never left out,
