@@ -283,18 +283,7 @@ pub fn read_cell(setup: &Setup, prepared: &Prepared, positions: &Positions) -> R
     let (Some(row), Some(column)) = (row, column) else {
         bail!("{name}: the sub-grid does not hold the capacitance entry at {} ps and {} fF", prepared.reference_slews[cap_slew], prepared.loads[cap_load]);
     };
-    let mut pins = Vec::new();
-    for pin in &prepared.function.inputs {
-        let at_entry: Vec<&Entry> = prepared
-            .arcs
-            .iter()
-            .zip(&entries)
-            .filter(|(arc, _)| &arc.input == pin)
-            .map(|(_, table)| &table[row][column])
-            .collect();
-        let (rise, fall) = characterise::largest_charge(&at_entry).with_context(|| format!("{name}: input {pin} has no arc"))?;
-        pins.push(InputPin { name: pin.clone(), rise_capacitance: rise, fall_capacitance: fall });
-    }
+    let pins = characterise::input_pins(prepared, &entries, row, column)?;
 
     let leakage = readings
         .iter()

@@ -556,6 +556,25 @@ pub fn largest_charge(readings: &[&Entry]) -> Option<(f64, f64)> {
     Some((rise, fall))
 }
 
+/// pin capacitance of every input from the entries of its arc states at one row and column
+pub fn input_pins(prepared: &Prepared, state_entries: &[Vec<Vec<Entry>>], row: usize, column: usize) -> Result<Vec<InputPin>> {
+    let mut inputs = Vec::new();
+    for pin in &prepared.function.inputs {
+        let readings: Vec<&Entry> = prepared
+            .arcs
+            .iter()
+            .zip(state_entries)
+            .filter(|(arc, _)| &arc.input == pin)
+            .map(|(_, entries)| &entries[row][column])
+            .collect();
+        let Some((rise, fall)) = largest_charge(&readings) else {
+            bail!("{}: input {pin} flips no output, so it has no arc to read its capacitance", prepared.cell.name);
+        };
+        inputs.push(InputPin { name: pin.clone(), rise_capacitance: rise, fall_capacitance: fall });
+    }
+    Ok(inputs)
+}
+
 /// characterises one cell at the setup's corner: leakage first, then every arc state on the grid
 pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     let function = &prepared.function;
@@ -576,21 +595,8 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
 
     // timing groups and pin capacitance
     let (cap_i, cap_j) = capacitance_entry(&prepared.reference_slews);
-    let mut inputs = Vec::new();
+    let inputs = input_pins(prepared, &state_entries, cap_i, cap_j)?;
     let mut outputs = Vec::new();
-    for pin in &function.inputs {
-        let readings: Vec<&Entry> = prepared
-            .arcs
-            .iter()
-            .zip(&state_entries)
-            .filter(|(arc, _)| &arc.input == pin)
-            .map(|(_, entries)| &entries[cap_i][cap_j])
-            .collect();
-        let Some((rise, fall)) = largest_charge(&readings) else {
-            bail!("{}: input {pin} flips no output, so it has no arc to read its capacitance", prepared.cell.name);
-        };
-        inputs.push(InputPin { name: pin.clone(), rise_capacitance: rise, fall_capacitance: fall });
-    }
     for (index, output) in function.outputs.iter().enumerate() {
         let mut timing = Vec::new();
         for pin in &function.inputs {

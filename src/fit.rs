@@ -835,14 +835,7 @@ pub fn summarise<'a>(misses: impl Iterator<Item = &'a Miss>) -> Summary {
         }
         relative.push(miss.relative());
     }
-    relative.sort_by(f64::total_cmp);
-    let median_relative = if relative.is_empty() {
-        f64::NAN
-    } else if relative.len() % 2 == 1 {
-        relative[relative.len() / 2]
-    } else {
-        0.5 * (relative[relative.len() / 2 - 1] + relative[relative.len() / 2])
-    };
+    let median_relative = crate::study::median(&relative).unwrap_or(f64::NAN);
     Summary { count, over, worst: worst.cloned(), median_relative }
 }
 

@@ -413,16 +413,12 @@ pub fn size_transfer(model: &Model, series: &[CellSeries], held: &str, neighbour
     shape::judge(&rest, &cell, &target)
 }
 
+/// the median of every component over the vectors
 fn median_of(vectors: &[&[f64]]) -> Result<Vec<f64>> {
     let first = vectors.first().context("an empty class")?;
-    Ok((0..first.len())
-        .map(|i| {
-            let mut column: Vec<f64> = vectors.iter().map(|v| v[i]).collect();
-            column.sort_by(f64::total_cmp);
-            let n = column.len();
-            if n % 2 == 1 { column[n / 2] } else { 0.5 * (column[n / 2 - 1] + column[n / 2]) }
-        })
-        .collect())
+    (0..first.len())
+        .map(|i| crate::study::median(&vectors.iter().map(|v| v[i]).collect::<Vec<_>>()).context("a class without a finite coefficient"))
+        .collect()
 }
 
 /// the class of one table: output edge and quantity by the table's name, and the depth of the

@@ -66,7 +66,8 @@ pub struct Grid {
     pub cell: BTreeMap<String, CellGrid>,
 }
 
-fn check_axis(axis: &[f64], what: &str) -> Result<()> {
+/// at least two breakpoints, each a positive number, rising strictly
+pub fn check_axis(axis: &[f64], what: &str) -> Result<()> {
     if axis.len() < 2 {
         bail!("{what} has {} breakpoints, fewer than two", axis.len());
     }

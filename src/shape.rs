@@ -373,13 +373,6 @@ fn check_vector(values: &[f64], length: usize, what: &str) -> Result<()> {
     Ok(())
 }
 
-fn check_axis(axis: &[f64], what: &str) -> Result<()> {
-    ensure!(axis.len() >= 2, "{what} has fewer than two points");
-    ensure!(axis.iter().all(|v| v.is_finite() && *v > 0.0), "{what} holds a point that is not a positive number");
-    ensure!(axis.windows(2).all(|pair| pair[1] > pair[0]), "{what} does not rise");
-    Ok(())
-}
-
 impl Model {
     pub fn check(&self) -> Result<()> {
         ensure!(self.generator == GENERATOR, "generator is {}, not {GENERATOR}", self.generator);
@@ -405,8 +398,8 @@ impl Model {
         for cell in &self.cell {
             ensure!(names.insert(&cell.name), "cell {} is given twice", cell.name);
             ensure!(Flavour::of_cell(&cell.name)?.name() == self.flavour, "cell {} is not of flavour {}", cell.name, self.flavour);
-            check_axis(&cell.slews, &format!("{} slews", cell.name))?;
-            check_axis(&cell.loads, &format!("{} loads", cell.name))?;
+            crate::grid::check_axis(&cell.slews, &format!("{} slews", cell.name))?;
+            crate::grid::check_axis(&cell.loads, &format!("{} loads", cell.name))?;
             ensure!(!cell.arc.is_empty(), "{}: no arc state", cell.name);
             let entries = cell.slews.len() * cell.loads.len();
             let mut keys = BTreeSet::new();
