@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 FRAGMENTS := build/frag
 CORNER = $$($(SHARD) corner --vdd $(VDD) --temp $(TEMP))
 
-.PHONY: all shard lib merge fragment map measure test timestep grid fit signoff check clean
+.PHONY: all shard lib model-lib merge fragment map measure test timestep grid fit signoff check clean
 
 all: lib
 
@@ -20,6 +20,15 @@ $(SHARD): shard
 lib: shard
 	$(SHARD) lib --vdd $(VDD) --temp $(TEMP) --direct --cells $(CELLS) -o $(FRAGMENTS) --jobs $(JOBS)
 	$(MAKE) --no-print-directory merge
+
+# the locked corners from the model, each self-checked against ngspice, then merged as by lib
+MODEL_CORNERS ?= 0.5,0 0.8,100
+model-lib: shard
+	for corner in $(MODEL_CORNERS); do \
+	  vdd=$${corner%,*}; temp=$${corner#*,}; \
+	  $(SHARD) lib --vdd $$vdd --temp $$temp --cells $(CELLS) -o $(FRAGMENTS) --jobs $(JOBS) || exit 1; \
+	  $(MAKE) --no-print-directory merge VDD=$$vdd TEMP=$$temp || exit 1; \
+	done
 
 # header, the listed cells of the flavour, closing
 merge: shard
@@ -86,7 +95,7 @@ grid: shard
 signoff:
 	signoff run signoff/shard.toml
 
-check: lib test map measure timestep signoff
+check: lib model-lib test map measure timestep signoff
 
 clean:
 	rm -rf build

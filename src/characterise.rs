@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 
 use crate::deck::{self, ArcPoint, Solution, Thresholds, Window};
 use crate::grid::{self, Grid};
@@ -490,35 +490,42 @@ pub fn pin_states<'a>(arcs: &'a [Arc], entries: &'a [Vec<Vec<Entry>>], pin: &str
 /// taken from the state with the larger delay jumps where two states' delays cross, and bilinear
 /// lookup between such entries misses by up to 131 % (XNOR2xp5_R input B at 0.35 V, -40 C).
 pub fn default_arc(related_pin: &str, sense: Sense, states: &[(&Arc, &Vec<Vec<Entry>>)], slews: &[f64], loads: &[f64]) -> Result<TimingArc> {
-    if states.is_empty() {
-        bail!("pin {related_pin} has no sensitising side state");
-    }
     for (arc, entries) in states {
         if entries.len() != slews.len() || entries.iter().any(|row| row.len() != loads.len()) {
             bail!("pin {related_pin}, side {}: table is not {} by {}", deck::side_label(&arc.side), slews.len(), loads.len());
         }
     }
-    let largest = |field: fn(&Entry) -> f64| Table {
-        index_1: slews.to_vec(),
-        index_2: loads.to_vec(),
-        values: (0..slews.len())
-            .map(|i| {
-                (0..loads.len())
-                    .map(|j| states.iter().map(|(_, entries)| field(&entries[i][j])).fold(f64::NEG_INFINITY, f64::max))
-                    .collect()
-            })
-            .collect(),
+    let tables: Vec<TimingArc> = states.iter().map(|(arc, entries)| state_arc(arc, entries, slews, loads)).collect();
+    envelope(related_pin, sense, &tables.iter().collect::<Vec<_>>())
+}
+
+/// the default arc of a pin from its states' tables, each table the largest over the states
+pub fn envelope(related_pin: &str, sense: Sense, states: &[&TimingArc]) -> Result<TimingArc> {
+    let first = states.first().with_context(|| format!("pin {related_pin} has no sensitising side state"))?;
+    let largest = |pick: fn(&TimingArc) -> &Table| -> Result<Table> {
+        let base = pick(first);
+        let (rows, columns) = (base.index_1.len(), base.index_2.len());
+        for state in states {
+            let table = pick(state);
+            if table.index_1 != base.index_1 || table.index_2 != base.index_2 || table.values.len() != rows || table.values.iter().any(|row| row.len() != columns) {
+                bail!("pin {related_pin}: the side states' tables are not on one {rows} by {columns} grid");
+            }
+        }
+        let values = (0..rows)
+            .map(|i| (0..columns).map(|j| states.iter().map(|state| pick(state).values[i][j]).fold(f64::NEG_INFINITY, f64::max)).collect())
+            .collect();
+        Ok(Table { index_1: base.index_1.clone(), index_2: base.index_2.clone(), values })
     };
     Ok(TimingArc {
         related_pin: related_pin.to_string(),
         side: None,
         sense,
-        cell_rise: largest(|e| e.delay_rise),
-        cell_fall: largest(|e| e.delay_fall),
-        rise_transition: largest(|e| e.slew_rise),
-        fall_transition: largest(|e| e.slew_fall),
-        rise_power: largest(|e| e.energy_rise),
-        fall_power: largest(|e| e.energy_fall),
+        cell_rise: largest(|t| &t.cell_rise)?,
+        cell_fall: largest(|t| &t.cell_fall)?,
+        rise_transition: largest(|t| &t.rise_transition)?,
+        fall_transition: largest(|t| &t.fall_transition)?,
+        rise_power: largest(|t| &t.rise_power)?,
+        fall_power: largest(|t| &t.fall_power)?,
     })
 }
 
@@ -596,29 +603,8 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     // timing groups and pin capacitance
     let (cap_i, cap_j) = capacitance_entry(&prepared.reference_slews);
     let inputs = input_pins(prepared, &state_entries, cap_i, cap_j)?;
-    let mut outputs = Vec::new();
-    for (index, output) in function.outputs.iter().enumerate() {
-        let mut timing = Vec::new();
-        for pin in &function.inputs {
-            let states = pin_states(&prepared.arcs, &state_entries, pin, output);
-            if states.is_empty() {
-                continue;
-            }
-            let sense = logic::default_sense(&prepared.arcs, pin, output);
-            timing.push(default_arc(pin, sense, &states, &prepared.slews, &prepared.loads)?);
-            // a single-input cell has no side state to name in a `when`
-            for (arc, entries) in states.iter().filter(|(arc, _)| !arc.side.is_empty()) {
-                timing.push(state_arc(arc, entries, &prepared.slews, &prepared.loads));
-            }
-        }
-        outputs.push(OutputPin {
-            name: output.clone(),
-            function: function.liberty_expression(index),
-            max_capacitance: *prepared.loads.last().context("empty load index")?,
-            max_transition: *prepared.slews.last().context("empty slew index")?,
-            timing,
-        });
-    }
+    let states: Vec<TimingArc> = prepared.arcs.iter().zip(&state_entries).map(|(arc, entries)| state_arc(arc, entries, &prepared.slews, &prepared.loads)).collect();
+    let outputs = output_pins(prepared, &states)?;
 
     let leakage: Vec<LeakageState> = leak_watts
         .iter()
@@ -634,6 +620,34 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
         leakage,
         cell_leakage_power,
     })
+}
+
+/// Every output's timing groups from the tables of the arc states, in the order of
+/// `prepared.arcs`: per input pin the default arc, then each side state with its `when`.
+pub fn output_pins(prepared: &Prepared, states: &[TimingArc]) -> Result<Vec<OutputPin>> {
+    let function = &prepared.function;
+    ensure!(states.len() == prepared.arcs.len(), "{}: {} state tables for {} arc states", prepared.cell.name, states.len(), prepared.arcs.len());
+    let first = states.first().with_context(|| format!("{}: no arc state", prepared.cell.name))?;
+    let max_capacitance = *first.cell_rise.index_2.last().context("empty load index")?;
+    let max_transition = *first.cell_rise.index_1.last().context("empty slew index")?;
+    let mut outputs = Vec::new();
+    for (index, output) in function.outputs.iter().enumerate() {
+        let mut timing = Vec::new();
+        for pin in &function.inputs {
+            let pin_states: Vec<(&Arc, &TimingArc)> = prepared.arcs.iter().zip(states).filter(|(arc, _)| &arc.input == pin && &arc.output == output).collect();
+            if pin_states.is_empty() {
+                continue;
+            }
+            let sense = logic::default_sense(&prepared.arcs, pin, output);
+            timing.push(envelope(pin, sense, &pin_states.iter().map(|(_, table)| *table).collect::<Vec<_>>())?);
+            // a single-input cell has no side state to name in a `when`
+            for (_, table) in pin_states.iter().filter(|(arc, _)| !arc.side.is_empty()) {
+                timing.push((*table).clone());
+            }
+        }
+        outputs.push(OutputPin { name: output.clone(), function: function.liberty_expression(index), max_capacitance, max_transition, timing });
+    }
+    Ok(outputs)
 }
 
 /// supply leakage (W) and output levels of every input state, from its first solution
@@ -659,6 +673,14 @@ pub fn state_levels(setup: &Setup, prepared: &Prepared, first: &[&Values]) -> Re
     Ok(StateLevels { supply_watts, outputs })
 }
 
+/// levels and supply leakage of every input state from its first solution alone, for runs
+/// whose leakage comes from elsewhere
+pub fn first_levels(setup: &Setup, prepared: &Prepared) -> Result<StateLevels> {
+    let jobs = leakage_jobs(setup, prepared)?;
+    let values = collect(ngspice::run_all(&jobs, &setup.runs, setup.jobs), &jobs)?;
+    state_levels(setup, prepared, &values.iter().collect::<Vec<_>>())
+}
+
 /// every arc state at the given slew and load positions of the cell's grid, arc by arc, slews outer
 pub fn entry_jobs(setup: &Setup, prepared: &Prepared, slews: &[usize], loads: &[usize]) -> Result<Vec<(Job, Window)>> {
     let mut jobs = Vec::new();
@@ -674,33 +696,52 @@ pub fn entry_jobs(setup: &Setup, prepared: &Prepared, slews: &[usize], loads: &[
 
 /// runs every arc state at the given positions and reads its entries, rows by slew
 pub fn arc_entries(setup: &Setup, prepared: &Prepared, levels: &StateLevels, slews: &[usize], loads: &[usize]) -> Result<Vec<Vec<Vec<Entry>>>> {
+    let mut points = Vec::new();
+    for a in 0..prepared.arcs.len() {
+        for &i in slews {
+            for &j in loads {
+                points.push((a, prepared.slews[i], prepared.loads[j]));
+            }
+        }
+    }
+    let mut read = entries_at(setup, prepared, levels, &points)?.into_iter();
+    let mut state_entries = Vec::new();
+    for _ in &prepared.arcs {
+        let mut rows = Vec::new();
+        for _ in slews {
+            rows.push(read.by_ref().take(loads.len()).collect::<Vec<_>>());
+        }
+        state_entries.push(rows);
+    }
+    Ok(state_entries)
+}
+
+/// runs arc states at any slew and load, each point an arc index with its slew (ps) and load (fF)
+pub fn entries_at(setup: &Setup, prepared: &Prepared, levels: &StateLevels, points: &[(usize, f64, f64)]) -> Result<Vec<Entry>> {
     let function = &prepared.function;
     let vdd = setup.corner.vdd;
-    let (jobs, windows): (Vec<Job>, Vec<Window>) = entry_jobs(setup, prepared, slews, loads)?.into_iter().unzip();
+    let mut jobs = Vec::new();
+    let mut windows = Vec::new();
+    for &(a, slew, load) in points {
+        let arc = prepared.arcs.get(a).with_context(|| format!("{}: no arc state {a}", prepared.cell.name))?;
+        let (job, window) = arc_job(setup, prepared, arc, slew, load)?;
+        jobs.push(job);
+        windows.push(window);
+    }
     let values = collect(ngspice::run_all(&jobs, &setup.runs, setup.jobs), &jobs)?;
 
-    let per_arc = slews.len() * loads.len();
-    let mut state_entries = Vec::new();
-    for (a, arc) in prepared.arcs.iter().enumerate() {
+    let mut entries = Vec::new();
+    for (k, &(a, _, load)) in points.iter().enumerate() {
+        let arc = &prepared.arcs[a];
         let low = with_pin(function, &arc.side, &arc.input, false);
         let high = with_pin(function, &arc.side, &arc.input, true);
         let (leak_low, leak_high) = (levels.supply_watts[low], levels.supply_watts[high]);
         let output = function.outputs.iter().position(|o| o == &arc.output).context("arc output is not an output")?;
         let (level_low, level_high) = (levels.outputs[low][output], levels.outputs[high][output]);
-        let positive = arc.sense == Sense::PositiveUnate;
-        let mut rows = Vec::new();
-        for (row_index, _) in slews.iter().enumerate() {
-            let mut row = Vec::new();
-            for (column, &j) in loads.iter().enumerate() {
-                let k = a * per_arc + row_index * loads.len() + column;
-                settled(&values[k], &jobs[k].name, vdd, level_low, level_high)?;
-                row.push(entry(&values[k], &jobs[k].name, positive, prepared.loads[j], vdd, &windows[k], leak_low, leak_high)?);
-            }
-            rows.push(row);
-        }
-        state_entries.push(rows);
+        settled(&values[k], &jobs[k].name, vdd, level_low, level_high)?;
+        entries.push(entry(&values[k], &jobs[k].name, arc.sense == Sense::PositiveUnate, load, vdd, &windows[k], leak_low, leak_high)?);
     }
-    Ok(state_entries)
+    Ok(entries)
 }
 
 /// every table entry of the cell's grid, slews by loads

@@ -6,7 +6,7 @@ use std::process::Command;
 use anyhow::{Context, Result, bail};
 
 use crate::characterise::{self, Entry, Prepared, Setup};
-use crate::grid::{self, ANCHOR_SUPPLIES, ANCHOR_TEMPERATURES, CellGrid, FlavourGrid, Grid, Interpolation, Run};
+use crate::grid::{self, ANCHOR_SUPPLIES, ANCHOR_TEMPERATURES, CellGrid, FlavourGrid, Grid, Interpolation, Run, StateCentre};
 use crate::interp;
 use crate::kit::{Corner, Flavour, Process};
 use crate::logic::{self, Arc, Sense};
@@ -390,6 +390,8 @@ pub struct CellChoice {
     pub default_transition_misses: usize,
     /// grid size after the choice, slews by loads
     pub size: (usize, usize),
+    /// worst centre of each arc state over the corners, default arcs apart
+    pub states: Vec<StateCentre>,
 }
 
 fn allowed(measured: f64) -> f64 {
@@ -407,6 +409,16 @@ fn chooses_split(default: bool, q: usize) -> bool {
 
 fn centres_of(axis: &[f64]) -> Vec<f64> {
     axis.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect()
+}
+
+/// keeps the worst centre of each arc state, the first of equals
+pub fn keep_worst(states: &mut Vec<StateCentre>, centre: StateCentre) {
+    let same = |s: &StateCentre| s.cell == centre.cell && s.input == centre.input && s.output == centre.output && s.side == centre.side;
+    match states.iter().position(same) {
+        Some(f) if centre.ratio > states[f].ratio => states[f] = centre,
+        Some(_) => {}
+        None => states.push(centre),
+    }
 }
 
 /// bilinear lookup at one table centre against ngspice there
@@ -481,7 +493,7 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
     let mut open: BTreeSet<String> = cells.iter().cloned().collect();
     let mut choices: BTreeMap<String, CellChoice> = cells
         .iter()
-        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0, default_misses: 0, default_transition_misses: 0, size: (0, 0) }))
+        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0, default_misses: 0, default_transition_misses: 0, size: (0, 0), states: Vec::new() }))
         .collect();
 
     for _ in 0..rounds {
@@ -615,11 +627,30 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                 }
             }
 
-            for (label, on_grid, at_centres, default) in &tables {
+            let reference = &original[&batch.cell];
+            for (t, (label, on_grid, at_centres, default)) in tables.iter().enumerate() {
                 for (q, name) in QUANTITIES.iter().enumerate() {
                     let judged = judge(&batch.slews, &batch.loads, &quantity(on_grid, q).values, &quantity(at_centres, q).values)
                         .with_context(|| format!("{label} {name} at {corner_name}"))?;
                     for centre in judged {
+                        if let Some(arc) = batch.arcs.get(t).filter(|_| !*default) {
+                            let side = crate::deck::side_label(&arc.side);
+                            let (i, j) = (centre.slew_interval, centre.load_interval);
+                            keep_worst(
+                                &mut choice.states,
+                                StateCentre {
+                                    cell: batch.cell.clone(),
+                                    input: arc.input.clone(),
+                                    output: arc.output.clone(),
+                                    side,
+                                    table: name.to_string(),
+                                    corner: corner_name.clone(),
+                                    slews: [reference.slews[i], reference.slews[i + 1]],
+                                    loads: [reference.loads[j], reference.loads[j + 1]],
+                                    ratio: crate::fit::rounded(centre.ratio),
+                                },
+                            );
+                        }
                         let worst = choice.worst.entry(corner_name.clone()).or_insert(Worst { ratio: -1.0, measured: 0.0, interpolated: 0.0, label: String::new() });
                         if centre.ratio > worst.ratio {
                             let (s, l) = (centre_slews[centre.slew_interval], centre_loads[centre.load_interval]);
@@ -695,6 +726,7 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                 cell.loads.insert(j + 1, mid);
             }
             choice.misses = 0;
+            choice.states.clear();
             choice.default_misses = 0;
             choice.default_transition_misses = 0;
             choice.worst.clear();
@@ -756,6 +788,59 @@ pub fn insert_table(choices: &[CellChoice], corners: &[Corner]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn centre(side: &str, ratio: f64, corner: &str) -> StateCentre {
+        StateCentre {
+            cell: "NAND2xp5_ASAP7_75t_R".into(),
+            input: "A".into(),
+            output: "Y".into(),
+            side: side.into(),
+            table: "cell_rise".into(),
+            corner: corner.into(),
+            slews: [20.0, 40.0],
+            loads: [1.44, 2.16],
+            ratio,
+        }
+    }
+
+    #[test]
+    fn each_state_keeps_its_worst_centre_in_either_order() {
+        let (low, high, other) = (centre("B=1", 0.4, "tt"), centre("B=1", 1.3, "tt_0p35v_m40c"), centre("B=0", 0.2, "tt"));
+        for order in [[low.clone(), high.clone(), other.clone()], [high.clone(), other.clone(), low.clone()]] {
+            let mut kept = Vec::new();
+            for one in order {
+                keep_worst(&mut kept, one);
+            }
+            assert_eq!(kept.len(), 2);
+            assert!(kept.contains(&high) && kept.contains(&other));
+        }
+    }
+
+    #[test]
+    fn a_centres_file_that_is_not_whole_is_refused() {
+        let file = grid::Centres {
+            generator: "shard grid check".into(),
+            run: Run { stage: "check".into(), command: "shard grid check".into(), commit: "test".into(), date: "test".into() },
+            corners: vec!["tt".into(), "tt_0p35v_m40c".into()],
+            state: vec![centre("B=1", 1.3, "tt_0p35v_m40c"), centre("B=0", 0.2, "tt")],
+        };
+        let text = file.text().unwrap();
+        let read = grid::Centres::parse(&text, "c").unwrap();
+        assert_eq!(read, file);
+        assert_eq!(read.of("NAND2xp5_ASAP7_75t_R", "A", "Y", "B=0").unwrap().ratio, 0.2);
+        assert!(read.of("NAND2xp5_ASAP7_75t_R", "B", "Y", "A=1").is_err());
+        assert!(grid::Centres::parse(&text[..text.len() / 2], "c").is_err());
+        let mut twice = file.clone();
+        twice.state.push(centre("B=1", 0.1, "tt"));
+        assert!(twice.check().is_err());
+        let mut elsewhere = file.clone();
+        elsewhere.state[0].corner = "tt_0p90v_m40c".into();
+        assert!(elsewhere.check().is_err());
+        let mut reversed = file.clone();
+        reversed.state[0].slews = [40.0, 20.0];
+        assert!(reversed.check().is_err());
+        assert!(grid::Centres::load(std::path::Path::new("models/nokit_centres.toml")).is_err());
+    }
 
     #[test]
     fn curvature_of_a_parabola() {

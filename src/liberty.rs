@@ -46,14 +46,6 @@ pub fn table_sizes(cells: &[&CellTables]) -> BTreeSet<(usize, usize)> {
 }
 
 pub fn write_header(header: &Header, corner: &Corner, flavour: Flavour, sizes: &BTreeSet<(usize, usize)>) -> Result<String> {
-    if sizes.is_empty() {
-        bail!("no table size for the header's templates");
-    }
-    let volts = corner.vdd / header.voltage_volts()?;
-    header.time_seconds()?;
-    header.capacitance_farads()?;
-    header.leakage_watts()?;
-
     let mut conditions = corner.conditions_name();
     let mut comment = format!(
         "ASAP7 {} cells characterised with ngspice at {}, {} V, {} C",
@@ -67,6 +59,35 @@ pub fn write_header(header: &Header, corner: &Corner, flavour: Flavour, sizes: &
         comment
             .push_str(". The temperature lies outside -40 to 125 C, so the device models are extrapolated");
     }
+    header_text(header, corner, flavour, sizes, &conditions, &comment)
+}
+
+/// The header of a library written from the scaling model. A corner outside the model's
+/// range names its extrapolation in the comment and in the operating conditions.
+pub fn write_model_header(header: &Header, corner: &Corner, flavour: Flavour, sizes: &BTreeSet<(usize, usize)>, model: &str, extrapolation: Option<&str>) -> Result<String> {
+    let mut conditions = corner.conditions_name();
+    let mut comment = format!(
+        "ASAP7 {} cells at {}, {} V, {} C, predicted by the scaling model {model} from tables characterised with ngspice at the reference corner",
+        flavour.name(),
+        corner.process.name(),
+        kit::format_number(corner.vdd),
+        kit::format_number(corner.temp)
+    );
+    if let Some(reason) = extrapolation {
+        conditions.push_str("_MODEL_EXTRAPOLATED");
+        comment.push_str(&format!(". {}{}", reason[..1].to_uppercase(), &reason[1..]));
+    }
+    header_text(header, corner, flavour, sizes, &conditions, &comment)
+}
+
+fn header_text(header: &Header, corner: &Corner, flavour: Flavour, sizes: &BTreeSet<(usize, usize)>, conditions: &str, comment: &str) -> Result<String> {
+    if sizes.is_empty() {
+        bail!("no table size for the header's templates");
+    }
+    let volts = corner.vdd / header.voltage_volts()?;
+    header.time_seconds()?;
+    header.capacitance_farads()?;
+    header.leakage_watts()?;
 
     let mut out = String::new();
     let w = &mut out;

@@ -2,13 +2,13 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 use clap::{Parser, Subcommand};
 
 use shard::characterise::{self, Setup};
 use shard::kit::{self, Corner, Flavour, Process};
 use shard::grid::{self, Grid};
-use shard::{anchors, choice, fit, fit_report, shape, deck, leakage, liberty, logic, mapping, measure, ngspice, shipped, study};
+use shard::{anchors, choice, fit, fit_report, shape, deck, inversion, leakage, liberty, library, logic, mapping, measure, ngspice, shipped, study};
 
 #[derive(Parser)]
 #[command(name = "shard", about = "re-characterises ASAP7 cells at new supplies and temperatures with ngspice")]
@@ -48,6 +48,15 @@ enum Command {
         /// measured tables as JSON, beside the fragments' corner
         #[arg(long, default_value = "build/tables")]
         tables: PathBuf,
+        /// folder of the committed scaling models
+        #[arg(long, default_value = "models")]
+        models: PathBuf,
+        /// every arc state's worst centre from the grid check, for the self-check
+        #[arg(long, default_value = grid::CENTRES_PATH)]
+        centres: PathBuf,
+        /// signoff configuration whose pending row a cell left out needs
+        #[arg(long, default_value = "shard")]
+        signoff: String,
     },
     /// the PPA protocol of the reference paper, and its figures against the written library
     Measure {
@@ -193,6 +202,9 @@ enum GridStage {
         vdd: Option<f64>,
         #[arg(long, allow_negative_numbers = true, requires = "vdd")]
         temp: Option<f64>,
+        /// writes every arc state's worst centre here, for the self-check of libraries from the model
+        #[arg(long)]
+        centres: Option<PathBuf>,
     },
     /// breakpoints where bilinear interpolation at a table centre misses ngspice
     Insert {
@@ -268,12 +280,12 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", logic::arcs_report(&cell, json)?);
             Ok(())
         }
-        Command::Lib { vdd, temp, out, cells, direct, model, jobs, runs, tables } => {
-            if !direct {
-                bail!("the scaling model is not built yet, so only --direct (every table measured) can write a library");
-            }
+        Command::Lib { vdd, temp, out, cells, direct, model, jobs, runs, tables, models, centres, signoff } => {
             let corner = Corner::new(Process::parse(&model)?, vdd, temp)?;
-            write_direct(&corner, &resolve_cells(&cells)?, &out, &runs, &tables, jobs_or_cores(jobs))
+            if direct {
+                return write_direct(&corner, &resolve_cells(&cells)?, &out, &runs, &tables, jobs_or_cores(jobs));
+            }
+            write_model(&corner, &resolve_cells(&cells)?, &out, &runs, &models, &centres, &signoff, jobs_or_cores(jobs))
         }
         Command::Measure { cells, model, vdd, temp, libs, out, jobs, runs } => {
             let corner = Corner::new(Process::parse(&model)?, vdd, temp)?;
@@ -320,7 +332,7 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", choice::k_table(&rows));
             write_atomic(&on.grid, &grid.text()?)
         }
-        Command::Grid { stage: GridStage::Check { on, vdd, temp } } => {
+        Command::Grid { stage: GridStage::Check { on, vdd, temp, centres } } => {
             let mut grid = Grid::load(&on.grid)?;
             let corners = match (vdd, temp) {
                 (Some(vdd), Some(temp)) => vec![Corner::new(Process::TT, vdd, temp)?],
@@ -328,6 +340,16 @@ fn run(cli: Cli) -> Result<()> {
             };
             let choices = choice::insert(&mut grid, &resolve_cells(&on.cells)?, &corners, 1, false, &on.runs, jobs_or_cores(on.jobs))?;
             print!("{}", choice::insert_table(&choices, &corners));
+            if let Some(path) = centres {
+                let file = grid::Centres {
+                    generator: "shard grid check".to_string(),
+                    run: choice::provenance("check")?,
+                    corners: corners.iter().map(|c| c.name()).collect(),
+                    state: choices.iter().flat_map(|c| c.states.clone()).collect(),
+                };
+                write_atomic(&path, &file.text()?)?;
+                println!("wrote {} ({} arc states)", path.display(), file.state.len());
+            }
             let misses: usize = choices.iter().map(|c| c.misses).sum();
             if misses > 0 {
                 bail!("{misses} centre values miss 2 % or 0.80 ps");
@@ -380,19 +402,22 @@ fn delay_shift(flavour: Flavour) -> Result<f64> {
 
 fn run_fit(flavours: &[String], corners: &Path, cells: &str, runs: &Path, out: &Path, models: &Path, jobs: usize) -> Result<()> {
     let anchors = anchors::Anchors::load(corners)?;
+    let mut inversion_rows = Vec::new();
+    let mut failures = Vec::new();
     for flavour in flavours_in(flavours, &anchors, corners)? {
         let ranks = fit_report::chosen(flavour)?;
         let readings = flavour_anchors(flavour, &anchors, cells, runs, out, jobs)?;
         let series = fit_report::all_series(&readings)?;
         let shift = delay_shift(flavour)?;
+        let misses = shape::leave_one_out(&series, &ranks, shift, &fit::Kind::ALL)?;
         let args: Vec<String> = std::env::args().collect();
-        let model = fit_report::model(flavour, &series, &ranks, shift, fit_report::command_line(&args))?;
+        let mut model = fit_report::model(flavour, &series, &ranks, shift, fit_report::command_line(&args))?;
+        shape::set_checks(&mut model, &series, &misses)?;
         let text = model.text()?;
         let path = shape::model_path(models, flavour);
         write_atomic(&path, &text)?;
         println!("wrote {} ({} bytes, shapes of {})", path.display(), text.len(), ranks.label());
 
-        let misses = shape::leave_one_out(&series, &ranks, shift, &fit::Kind::ALL)?;
         write_atomic(&out.join(format!("loao_{}.csv", flavour.name())), &fit_report::csv(&misses))?;
         let summary = fit_report::summary_text(&misses);
         write_atomic(&out.join(format!("loao_{}.md", flavour.name())), &summary)?;
@@ -406,8 +431,103 @@ fn run_fit(flavours: &[String], corners: &Path, cells: &str, runs: &Path, out: &
         let text = fit_report::summary_text(&residual);
         write_atomic(&out.join(format!("residual_{}.md", flavour.name())), &text)?;
         println!("the model as written at the anchors:\n\n{text}");
+
+        let (rows, text, outside) = flavour_inversion(flavour, &model, &series, &misses, runs, jobs)?;
+        write_atomic(&out.join(format!("inversion_{}.md", flavour.name())), &text)?;
+        println!("temperature inversion:\n\n{text}");
+        inversion_rows.extend(rows);
+        failures.extend(outside);
+    }
+    write_atomic(&out.join("inversion.csv"), &inversion::csv(&inversion_rows))?;
+    if !failures.is_empty() {
+        bail!("the direct crossing lies outside the model's interval: {}", failures.join("; "));
     }
     Ok(())
+}
+
+/// Every delay table of the flavour at the PPA point, the class medians, and INVx1's interval
+/// against a direct sweep in 10 mV steps, which must cross inside it.
+fn flavour_inversion(flavour: Flavour, model: &shape::Model, series: &[fit::CellSeries], misses: &[fit::Miss], runs: &Path, jobs: usize) -> Result<(Vec<inversion::ArcInversion>, String, Vec<String>)> {
+    let grid = Grid::load(Path::new(grid::DEFAULT_PATH))?;
+    let k = |vdd: f64, temp: f64| grid.k(flavour, vdd, temp);
+    let reference = Setup::new(Corner::REFERENCE, flavour, runs, jobs)?;
+    let delays: Vec<&fit::Miss> = misses.iter().filter(|m| m.kind == fit::Kind::Delay).collect();
+    let mut rows = Vec::new();
+    for one in series {
+        let prepared = characterise::prepare(&reference, &one.cell)?;
+        let tables = characterise::characterise(&reference, &prepared)?;
+        let own: Vec<&fit::Miss> = delays.iter().copied().filter(|m| m.cell == one.cell).collect();
+        for arc in &prepared.arcs {
+            let key = fit::StateKey { input: arc.input.clone(), output: arc.output.clone(), side: deck::side_label(&arc.side) };
+            let table = library::state_table(&tables, arc)?;
+            for (quantity, reference_table) in [(fit::Quantity::CellRise, &table.cell_rise), (fit::Quantity::CellFall, &table.cell_fall)] {
+                let class = fit_report::class_of(&prepared.cell, &prepared.function, &key, quantity)?;
+                rows.push(inversion::arc_inversion(model, one, &key, quantity, class, reference_table, &own, fit::INTERIOR_SUPPLIES, &k)?);
+            }
+        }
+    }
+
+    let mut text = format!(
+        "At the PPA point ({} ps edge, {} fF), from the model on a {} mV sweep. Of {} delay tables, {} have a hot delay below the cold one at some supply.\n\n",
+        inversion::EDGE_PS,
+        inversion::LOAD_FF,
+        inversion::MODEL_STEP * 1000.0,
+        rows.len(),
+        rows.iter().filter(|r| !r.inverted.is_empty()).count()
+    );
+    text.push_str("| class | stack depth | tables crossing | median arc | point V | interval V |\n|---|---|---|---|---|---|\n");
+    let span = |row: &inversion::ArcInversion| match row.interval {
+        Some((low, high, open)) => format!("{low:.3} to {high:.3}{}", if open { " (reaches the sweep's end)" } else { "" }),
+        None => "none".to_string(),
+    };
+    for (row, count) in inversion::class_medians(&rows) {
+        text.push_str(&format!("| {} | {} | {count} | {} {} | {:.3} | {} |\n", row.class.0, row.class.1, row.cell, row.arc, row.point.unwrap_or(f64::NAN), span(row)));
+    }
+
+    // INVx1 against ngspice
+    let cell = format!("INVx1_ASAP7_75t_{}", flavour.name());
+    let own: Vec<&inversion::ArcInversion> = rows.iter().filter(|r| r.cell == cell).collect();
+    let mut outside = Vec::new();
+    if own.is_empty() {
+        bail!("{cell} is not fitted, so the inversion has no direct sweep");
+    }
+    let ends: Vec<f64> = own.iter().filter_map(|r| r.interval).flat_map(|(low, high, _)| [low, high]).collect();
+    ensure!(!ends.is_empty(), "{cell}: no crossing in the model, so no interval to sweep");
+    let low = ends.iter().copied().fold(f64::INFINITY, f64::min) - 0.05;
+    let high = ends.iter().copied().fold(f64::NEG_INFINITY, f64::max) + 0.05;
+    let supplies = inversion::sweep(low.max(0.35), high.min(0.90), inversion::DIRECT_STEP);
+    let direct = inversion::direct_sweep(&cell, &supplies, runs, jobs)?;
+    text.push_str(&format!(
+        "\n{cell} against ngspice at the same point, {} supplies from {:.2} to {:.2} V in {} mV steps at {} C and {} C:\n\n| table | model point V | interval V | width mV | worst error of the difference | direct crossing V | inside |\n|---|---|---|---|---|---|---|\n",
+        supplies.len(),
+        supplies[0],
+        supplies[supplies.len() - 1],
+        inversion::DIRECT_STEP * 1000.0,
+        inversion::COLD,
+        inversion::HOT
+    ));
+    for row in &own {
+        let edge = if row.table == "cell_rise" { 0 } else { 1 };
+        let difference: Vec<f64> = direct.iter().map(|p| p.hot[edge] - p.cold[edge]).collect();
+        let crossings = inversion::crossings(&supplies, &difference)?;
+        let (low, high, _) = row.interval.context("no interval")?;
+        let inside = !crossings.is_empty() && crossings.iter().all(|&c| c >= low && c <= high);
+        let crossing_text = if crossings.is_empty() { "none in the sweep".to_string() } else { crossings.iter().map(|c| format!("{c:.4}")).collect::<Vec<_>>().join(", ") };
+        text.push_str(&format!(
+            "| {} | {:.4} | {} | {:.0} | {:.4} at {} | {crossing_text} | {} |\n",
+            row.table,
+            row.point.unwrap_or(f64::NAN),
+            span(row),
+            (high - low) * 1000.0,
+            row.error,
+            row.error_at,
+            if inside { "yes" } else { "no" }
+        ));
+        if !inside {
+            outside.push(format!("{cell} {}: direct {crossing_text} V against {low:.4} to {high:.4} V", row.table));
+        }
+    }
+    Ok((rows, text, outside))
 }
 
 fn study_fit(flavours: &[String], corners: &Path, cells: &str, runs: &Path, out: &Path, models: &Path, direct: &Path, jobs: usize) -> Result<()> {
@@ -808,6 +928,85 @@ fn write_direct(corner: &Corner, cells: &[String], out: &Path, runs: &Path, tabl
             remove_if_present(&tables.join(corner.name()).join(format!("{name}.json")))?;
             write_atomic(&corner_dir.join(format!("{name}.left_out")), &format!("{reason}\n"))?;
             eprintln!("left out: {reason}");
+        }
+    }
+    Ok(())
+}
+
+/// Every table from the reference corner's tables and the model, then each arc state run
+/// again at its two self-check places. A cell whose check misses is left out of the corner.
+fn write_model(corner: &Corner, cells: &[String], out: &Path, runs: &Path, models: &Path, centres: &Path, signoff: &str, jobs: usize) -> Result<()> {
+    let corner_dir = out.join(corner.name());
+    for (flavour, names) in flavour_of_all(cells)? {
+        let path = shape::model_path(models, flavour);
+        let model = shape::Model::load(&path, flavour)?;
+        let centres = grid::Centres::load(centres)?;
+        let extrapolation = library::extrapolation(&model, corner.vdd, corner.temp);
+        if let Some(reason) = &extrapolation {
+            eprintln!("warning: {} at {}: {reason}", flavour.name(), corner.name());
+        }
+        let reference = Setup::new(Corner::REFERENCE, flavour, runs, jobs)?;
+        let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
+        let mut fragments = Vec::new();
+        let mut left_out = Vec::new();
+        let mut report = String::from("cell,arc,table,place,slew_ps,load_ff,table_ps,ngspice_ps,ratio\n");
+        for name in &names {
+            let started = Instant::now();
+            let prepared_reference = characterise::prepare(&reference, name)?;
+            let measured = match characterise::characterise(&reference, &prepared_reference) {
+                Ok(measured) => measured,
+                Err(error) => {
+                    left_out.push((name.clone(), format!("at the reference corner: {}", left_out_reason(error)?)));
+                    continue;
+                }
+            };
+            let predicted = library::predict(&model, &prepared_reference, &measured, corner.vdd, corner.temp, setup.k)?;
+
+            // the self-check at the corner
+            let prepared = characterise::prepare(&setup, name)?;
+            let points = library::check_points(&model, &centres, &prepared, &predicted)?;
+            let levels = characterise::first_levels(&setup, &prepared)?;
+            let positions: Vec<(usize, f64, f64)> = points.iter().map(|p| (p.arc, p.slew, p.load)).collect();
+            let entries = characterise::entries_at(&setup, &prepared, &levels, &positions)?;
+            let judged = library::judge(&points, &entries)?;
+            for one in &judged {
+                report.push_str(&format!(
+                    "{name},\"{}\",{},{},{},{},{},{},{:.4}\n",
+                    &one.label[name.len() + 1..],
+                    one.table_name,
+                    one.place.name(),
+                    one.slew,
+                    one.load,
+                    one.table,
+                    one.ngspice,
+                    one.ratio
+                ));
+            }
+            let worst = library::worst(&judged).context("the self-check judged no value")?;
+            eprintln!("{name} at {} from the model: {:.1} s, self-check worst {}", corner.name(), started.elapsed().as_secs_f64(), worst.describe());
+            if let Some(reason) = library::verdict(&judged)? {
+                left_out.push((name.clone(), reason));
+                continue;
+            }
+            fragments.push((name.clone(), liberty::write_fragment(&predicted, &setup.header)?));
+        }
+
+        let sizes = setup.grid.sizes(flavour);
+        let source = format!("{} (commit {})", path.display(), model.commit);
+        let header = liberty::write_model_header(&setup.header, corner, flavour, &sizes, &source, extrapolation.as_deref())?;
+        write_atomic(&corner_dir.join(format!("header_{}.lib", flavour.name())), &header)?;
+        write_atomic(&corner_dir.join("end.lib"), liberty::library_end())?;
+        write_atomic(&corner_dir.join(format!("self_check_{}.csv", flavour.name())), &report)?;
+        for (name, fragment) in fragments {
+            write_atomic(&corner_dir.join(format!("{name}.lib")), &fragment)?;
+            remove_if_present(&corner_dir.join(format!("{name}.left_out")))?;
+        }
+        // the pending row that signoff needs for each cell left out
+        for (name, reason) in left_out {
+            let row = format!("{signoff}:liberty:{name}/{}/present  left out of the library from the model: {reason}", corner.name());
+            remove_if_present(&corner_dir.join(format!("{name}.lib")))?;
+            write_atomic(&corner_dir.join(format!("{name}.left_out")), &format!("{row}\n"))?;
+            eprintln!("left out: {row}");
         }
     }
     Ok(())

@@ -272,6 +272,22 @@ pub struct ArcModel {
     /// E_arc of each energy table, fJ
     pub rise_power_reference: f64,
     pub fall_power_reference: f64,
+    /// sub-grid entry that the library's self-check runs
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub check: Option<CheckEntry>,
+}
+
+/// The sub-grid entry of an arc state where its worst leave-one-anchor-out error in delay or
+/// slew lies, over the interior anchors, with that error over the fit's share.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CheckEntry {
+    /// reference slew (ps) and load (fF)
+    pub slew: f64,
+    pub load: f64,
+    pub table: String,
+    pub anchor: String,
+    pub ratio: f64,
 }
 
 impl ArcModel {
@@ -412,6 +428,10 @@ impl Model {
                 for energy in [arc.rise_power_reference, arc.fall_power_reference] {
                     ensure!(energy > 0.0 && energy.is_finite(), "{what}: energy reference {energy} is not a positive number");
                 }
+                if let Some(check) = &arc.check {
+                    ensure!(cell.slews.contains(&check.slew) && cell.loads.contains(&check.load), "{what}: self-check entry {} ps, {} fF is not on the sub-grid", check.slew, check.load);
+                    ensure!(check.ratio.is_finite() && check.ratio >= 0.0, "{what}: self-check error {} is not a number", check.ratio);
+                }
             }
             for pin in &cell.pin {
                 check_vector(&pin.rise_capacitance, self.ranks.capacitance, &format!("{} pin {} rise_capacitance", cell.name, pin.name))?;
@@ -465,23 +485,11 @@ impl Model {
         let at = self.shapes_at(kind, vdd, temp)?;
         let beta = arc.coefficients(quantity);
         let slews = crate::grid::scale(&reference.index_1, k);
-        let log_slews: Vec<f64> = cell.slews.iter().map(|s| s.ln()).collect();
-        let log_loads: Vec<f64> = cell.loads.iter().map(|c| c.ln()).collect();
         let mut values = Vec::new();
         for (i, slew) in reference.index_1.iter().enumerate() {
             let mut row = Vec::new();
             for (j, load) in reference.index_2.iter().enumerate() {
-                let mut z = 0.0;
-                for (shape, value) in at.iter().enumerate() {
-                    // this shape's coefficient at every sub-grid entry, along loads then slews
-                    let along_slews = (0..cell.slews.len())
-                        .map(|row| {
-                            let along_loads: Vec<f64> = (0..cell.loads.len()).map(|column| beta[(row * cell.loads.len() + column) * rank + shape]).collect();
-                            crate::interp::natural_spline(&log_loads, &along_loads, load.ln())
-                        })
-                        .collect::<Result<Vec<f64>>>()?;
-                    z += crate::interp::natural_spline(&log_slews, &along_slews, slew.ln())? * value;
-                }
+                let z = self.z_at(cell, beta, rank, &at, *slew, *load)?;
                 let entry = unscaled(quantity.scale(), z, reference.values[i][j], slews[i], *slew, k, self.delay_shift, arc.energy_reference(quantity));
                 ensure!(entry.is_finite(), "{} {} {} at {vdd} V, {temp} C: predicted {entry}", cell.name, arc.key().label(), quantity.name());
                 row.push(entry);
@@ -489,6 +497,58 @@ impl Model {
             values.push(row);
         }
         Ok(Table { index_1: slews, index_2: reference.index_2.clone(), values })
+    }
+
+    /// the scaled value of one entry: each shape's coefficient there, along loads then slews
+    fn z_at(&self, cell: &CellModel, beta: &[f64], rank: usize, at: &[f64], reference_slew: f64, load: f64) -> Result<f64> {
+        let log_slews: Vec<f64> = cell.slews.iter().map(|s| s.ln()).collect();
+        let log_loads: Vec<f64> = cell.loads.iter().map(|c| c.ln()).collect();
+        let mut z = 0.0;
+        for (shape, value) in at.iter().enumerate() {
+            let along_slews = (0..cell.slews.len())
+                .map(|row| {
+                    let along_loads: Vec<f64> = (0..cell.loads.len()).map(|column| beta[(row * cell.loads.len() + column) * rank + shape]).collect();
+                    crate::interp::natural_spline(&log_loads, &along_loads, load.ln())
+                })
+                .collect::<Result<Vec<f64>>>()?;
+            z += crate::interp::natural_spline(&log_slews, &along_slews, reference_slew.ln())? * value;
+        }
+        Ok(z)
+    }
+
+    /// One value at any slew (ps, at the corner) and load of a table. The reference value there
+    /// is taken by natural splines in ln c, then ln s, of the reference table on the
+    /// quantity's own scale, so lookup between breakpoints adds no bilinear error.
+    pub fn predict_point(&self, cell: &CellModel, arc: &ArcModel, quantity: Quantity, vdd: f64, temp: f64, k: f64, reference: &Table, slew: f64, load: f64) -> Result<f64> {
+        let kind = quantity.kind();
+        let at = self.shapes_at(kind, vdd, temp)?;
+        let reference_slew = slew / k;
+        let z = self.z_at(cell, arc.coefficients(quantity), self.ranks.of(kind), &at, reference_slew, load)?;
+        let shift = self.delay_shift;
+        let scale = quantity.scale();
+        let log_slews: Vec<f64> = reference.index_1.iter().map(|s| s.ln()).collect();
+        let log_loads: Vec<f64> = reference.index_2.iter().map(|c| c.ln()).collect();
+        let mut rows = Vec::new();
+        for (row, s) in reference.values.iter().zip(&reference.index_1) {
+            let forward: Vec<f64> = row
+                .iter()
+                .map(|&v| match scale {
+                    fit::Scale::ShiftedLog => (v + shift * s).ln(),
+                    fit::Scale::Log => v.ln(),
+                    fit::Scale::Linear => v,
+                })
+                .collect();
+            rows.push(crate::interp::natural_spline(&log_loads, &forward, load.ln())?);
+        }
+        let y = crate::interp::natural_spline(&log_slews, &rows, reference_slew.ln())?;
+        let at_reference = match scale {
+            fit::Scale::ShiftedLog => y.exp() - shift * reference_slew,
+            fit::Scale::Log => y.exp(),
+            fit::Scale::Linear => y,
+        };
+        let value = unscaled(scale, z, at_reference, slew, reference_slew, k, shift, arc.energy_reference(quantity));
+        ensure!(value.is_finite(), "{} {} {} at {vdd} V, {temp} C, {slew} ps, {load} fF: predicted {value}", cell.name, arc.key().label(), quantity.name());
+        Ok(value)
     }
 
     /// a scalar quantity at a corner from its reference value: pin capacitance or leakage
@@ -537,6 +597,7 @@ pub fn model(flavour: Flavour, series: &[CellSeries], ranks: &Ranks, shift: f64,
                 fall_power: vec![],
                 rise_power_reference: 0.0,
                 fall_power_reference: 0.0,
+                check: None,
             };
             for quantity in Quantity::ALL {
                 let mut list = Vec::new();
@@ -595,6 +656,40 @@ pub fn model(flavour: Flavour, series: &[CellSeries], ranks: &Ranks, shift: f64,
     };
     model.check()?;
     Ok(model)
+}
+
+/// Each arc state's self-check entry: the sub-grid entry of its largest leave-one-anchor-out
+/// error in delay or slew at the interior anchors. `misses` are those of `leave_one_out`.
+pub fn set_checks(model: &mut Model, series: &[CellSeries], misses: &[Miss]) -> Result<()> {
+    for cell in &mut model.cell {
+        let one = series.iter().find(|s| s.cell == cell.name).with_context(|| format!("{}: no anchors", cell.name))?;
+        for arc in &mut cell.arc {
+            let label = arc.key().label();
+            let tables: Vec<String> = Quantity::ALL
+                .into_iter()
+                .filter(|q| matches!(q.kind(), Kind::Delay | Kind::Slew))
+                .map(|q| format!("{label} {}", q.name()))
+                .collect();
+            let mut worst: Option<&Miss> = None;
+            for miss in misses.iter().filter(|m| m.cell == cell.name && fit::interior(m) && tables.contains(&m.table)) {
+                if worst.is_none_or(|w| miss.ratio > w.ratio) {
+                    worst = Some(miss);
+                }
+            }
+            let worst = worst.with_context(|| format!("{} {label}: no leave-one-anchor-out error in delay or slew", cell.name))?;
+            let corner = one.corners.iter().find(|c| c.name == worst.corner).with_context(|| format!("{}: no anchor {}", cell.name, worst.corner))?;
+            let i = corner.slews.iter().position(|&s| s == worst.slew).with_context(|| format!("{}: slew {} is not on the sub-grid of {}", cell.name, worst.slew, worst.corner))?;
+            let j = one.loads.iter().position(|&c| c == worst.load).with_context(|| format!("{}: load {} is not on the sub-grid", cell.name, worst.load))?;
+            arc.check = Some(CheckEntry {
+                slew: one.reference_slews[i],
+                load: one.loads[j],
+                table: worst.table[label.len() + 1..].to_string(),
+                anchor: worst.corner.clone(),
+                ratio: fit::rounded(worst.ratio),
+            });
+        }
+    }
+    model.check()
 }
 
 /// every value of a cell's model at every anchor but the reference, against the cell's own runs
@@ -794,5 +889,71 @@ mod tests {
         shapes.shapes.delay.pop();
         assert!(shapes.check().is_err(), "fewer shapes than the rank");
         assert!(Model::load(Path::new("models/nokit.toml"), Flavour::R).is_err());
+    }
+
+    #[test]
+    fn one_point_off_the_grid_in_both_axes_and_in_the_last_interval() {
+        let (model, _) = synthetic();
+        let cell = &model.cell[0];
+        let arc = &cell.arc[0];
+        // reference tables straight in ln s and ln c on each quantity's scale, every corner different
+        let time = |s: f64, c: f64| (1.2 + 0.3 * s.ln() + 0.5 * c.ln()).exp();
+        let slew = |s: f64, c: f64| (0.5 + 0.4 * s.ln() + 0.2 * c.ln()).exp();
+        let energy = |s: f64, c: f64| 0.01 + 0.002 * s.ln() + 0.003 * c.ln();
+        let table = |f: &dyn Fn(f64, f64) -> f64| Table {
+            index_1: SLEWS.to_vec(),
+            index_2: LOADS.to_vec(),
+            values: SLEWS.iter().map(|s| LOADS.iter().map(|c| f(*s, *c)).collect()).collect(),
+        };
+        let delays = table(&|s, c| time(s, c) - SHIFT * s);
+        let slews = table(&slew);
+        let energies = table(&energy);
+        for (vdd, temp) in [(0.475, 75.0), (0.70, 25.0)] {
+            let k = if (vdd, temp) == (0.70, 25.0) { 1.0 } else { slew_factor(vdd, temp) };
+            for (s, c) in [(37.0, 3.3), (1000.0, 20.0), (SLEWS[2], LOADS[1])] {
+                let z = scaling(vdd, temp, s, c);
+                let corner_slew = k * s;
+                let delay = model.predict_point(cell, arc, Quantity::CellRise, vdd, temp, k, &delays, corner_slew, c).unwrap();
+                let want = time(s, c) * k * z.exp() - SHIFT * corner_slew;
+                assert!((delay - want).abs() <= 1e-4 * want.abs(), "delay at {vdd} V, {temp} C, {s} ps, {c} fF: {delay} against {want}");
+                let transition = model.predict_point(cell, arc, Quantity::RiseTransition, vdd, temp, k, &slews, corner_slew, c).unwrap();
+                let want = slew(s, c) * (1.3 * z).exp();
+                assert!((transition - want).abs() <= 1e-4 * want, "slew at {vdd} V, {temp} C, {s} ps, {c} fF: {transition} against {want}");
+                let power = model.predict_point(cell, arc, Quantity::RisePower, vdd, temp, k, &energies, corner_slew, c).unwrap();
+                let want = energy(s, c) + 0.01 * z;
+                assert!((power - want).abs() <= 1e-5, "energy at {vdd} V, {temp} C, {s} ps, {c} fF: {power} against {want}");
+            }
+        }
+        // on the grid it is the table's own entry
+        let at_grid = model.predict_table(cell, arc, Quantity::CellRise, 0.475, 75.0, slew_factor(0.475, 75.0), &delays).unwrap();
+        let point = model.predict_point(cell, arc, Quantity::CellRise, 0.475, 75.0, slew_factor(0.475, 75.0), &delays, at_grid.index_1[3], LOADS[2]).unwrap();
+        assert!((point - at_grid.values[3][2]).abs() <= 1e-6 * point.abs());
+    }
+
+    #[test]
+    fn the_self_check_entry_is_the_worst_interior_miss_in_either_order() {
+        let (model, series) = synthetic();
+        let corner = |vdd: f64, temp: f64| series.corners.iter().find(|c| (c.vdd - vdd).abs() < 1e-9 && (c.temp - temp).abs() < 1e-9).unwrap();
+        let (interior, other, end) = (corner(0.50, 25.0), corner(0.625, -40.0), corner(0.35, -40.0));
+        let miss = |at: &fit::AnchorCorner, table: &str, kind: Kind, i: usize, j: usize, predicted: f64| {
+            Miss::at(&series.cell, format!("A to Y {table}"), kind, at, at.slews[i], LOADS[j], 100.0, predicted, 1.0)
+        };
+        let smaller = miss(other, "cell_fall", Kind::Delay, 1, 2, 104.0);
+        let larger = miss(interior, "rise_transition", Kind::Slew, 4, 3, 106.0);
+        let at_an_end = miss(end, "cell_rise", Kind::Delay, 0, 0, 150.0);
+        let energy = miss(interior, "rise_power", Kind::Energy, 5, 4, 190.0);
+        for list in [vec![smaller.clone(), larger.clone(), at_an_end.clone(), energy.clone()], vec![energy, at_an_end, larger, smaller]] {
+            let mut checked = model.clone();
+            set_checks(&mut checked, std::slice::from_ref(&series), &list).unwrap();
+            let entry = checked.cell[0].arc[0].check.clone().unwrap();
+            assert_eq!((entry.slew, entry.load, entry.table.as_str(), entry.anchor.as_str()), (SLEWS[4], LOADS[3], "rise_transition", interior.name.as_str()));
+            assert!((entry.ratio - 2.0).abs() < 1e-9, "{}", entry.ratio);
+        }
+        let mut unchecked = model.clone();
+        assert!(set_checks(&mut unchecked, std::slice::from_ref(&series), &[]).is_err(), "a state with no miss");
+        let mut off = model.clone();
+        set_checks(&mut off, std::slice::from_ref(&series), &[miss(interior, "cell_fall", Kind::Delay, 1, 2, 104.0)]).unwrap();
+        off.cell[0].arc[0].check.as_mut().unwrap().slew = 7.0;
+        assert!(off.check().is_err(), "a self-check entry off the sub-grid");
     }
 }

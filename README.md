@@ -46,6 +46,7 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 |---|---|
 | `shard arcs CELL [--json]` | prints the cell's function and every single-input transition that flips the output, with each sensitising side state and its sense |
 | `shard lib --vdd V --temp T --direct --cells LIST -o DIR` | measures every table of the listed cells at the corner and writes `DIR/CORNER/CELL.lib`, `DIR/CORNER/header_FLAVOUR.lib` and the library's closing `DIR/CORNER/end.lib` |
+| `shard lib --vdd V --temp T --cells LIST -o DIR` | writes the same files from the reference corner's tables and the committed model of each flavour, runs every arc state again in ngspice at its two self-check places, and leaves out a cell that misses, with its pending row in `DIR/CORNER/CELL.left_out`; a corner outside 0.35 to 0.90 V or -40 to 125 C is flagged as model extrapolation (see `doc/library.rst`) |
 | `shard corner --vdd V --temp T` | prints the corner's name, for example `tt_0p35v_m40c` |
 | `shard measure --cells LIST --vdd V --temp T --libs LIB,...` | the PPA protocol of the reference paper on every listed cell, written to `build/measure/CORNER/ppa.csv`, and each figure against the written libraries (delays through OpenSTA, `sta/ppa.tcl`); fails when a worst delay differs from OpenSTA's by more than 10 % (see `doc/measure.rst`) |
 | `shard study floors --cells LIST --vdd V --temp T` | runs the PPA protocol at the chosen and at tightened tolerances and writes the leakage and internal-energy floors to `models/asap7_floors.toml` |
@@ -57,6 +58,6 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 | `shard grid extend`, `shard grid k`, `shard grid insert` | the stages of the index grid, each writing `models/asap7_grid.toml` (see `doc/grid.rst`) |
 | `shard fit --flavours R [--corners models/asap7_anchors.toml]` | runs the anchor corners of the flavour's cells on their sub-grid through the run cache, fits the voltage and temperature model and writes `models/asap7_tt_vt_R.toml`, with its leave-one-anchor-out error in `build/fit/` (see `doc/fit.rst`) |
 | `shard study fit --flavours R` | the basis study on the anchors: leave-one-anchor-out error of every candidate, BUFx8 and MAJIxp5 predicted by models fitted without them, the anchors' cost, and the committed model on the whole grid of the anchors that have direct tables |
-| `shard grid check [--vdd V --temp T]` | judges the committed grid at every table centre of the three grid corners, or of the one corner given, and changes nothing |
+| `shard grid check [--vdd V --temp T] [--centres FILE]` | judges the committed grid at every table centre of the three grid corners, or of the one corner given, and changes nothing; with `--centres` it writes every arc state's worst centre, which the self-check of libraries from the model reads (`models/asap7_centres.toml`) |
 
 `--cells` takes a list file, comma-separated names or a glob over kit cell names. Every command takes `--jobs N` (default: the number of cores). The reference manual is in `doc/`.
