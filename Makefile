@@ -23,27 +23,37 @@ lib: shard
 
 # the locked corners from the model, each self-checked against ngspice, then merged as by lib
 MODEL_CORNERS ?= 0.5,0 0.8,100
+SIGNOFF ?= shard
 model-lib: shard
 	for corner in $(MODEL_CORNERS); do \
 	  vdd=$${corner%,*}; temp=$${corner#*,}; \
-	  $(SHARD) lib --vdd $$vdd --temp $$temp --cells $(CELLS) -o $(FRAGMENTS) --jobs $(JOBS) || exit 1; \
+	  $(SHARD) lib --vdd $$vdd --temp $$temp --cells $(CELLS) -o $(FRAGMENTS) --signoff $(SIGNOFF) --jobs $(JOBS) || exit 1; \
 	  $(MAKE) --no-print-directory merge VDD=$$vdd TEMP=$$temp || exit 1; \
 	done
 
-# header, the listed cells of the flavour, closing
+# header, the listed cells of the flavour, closing; a library without the mapping pair is left out
 merge: shard
 	corner=$(CORNER); \
 	for flavour in R L SL; do \
 	  cells=$$(sed 's/#.*//' $(CELLS) | grep "_$${flavour}\b" || true); \
 	  [ -n "$$cells" ] || continue; \
 	  lib=build/lib/$(SAMPLE)/$$corner/shard_$${flavour}_$$corner.lib; \
-	  mkdir -p $$(dirname $$lib); \
+	  mkdir -p $$(dirname $$lib); rm -f $$lib $(FRAGMENTS)/$$corner/$$flavour.left_out; \
+	  missing=""; \
 	  { cat $(FRAGMENTS)/$$corner/header_$$flavour.lib || exit 1; \
 	    for cell in $$cells; do \
 	      if [ -f $(FRAGMENTS)/$$corner/$$cell.left_out ]; then cat $(FRAGMENTS)/$$corner/$$cell.left_out >&2; continue; fi; \
 	      cat $(FRAGMENTS)/$$corner/$$cell.lib || exit 1; \
 	    done; \
-	    cat $(FRAGMENTS)/$$corner/end.lib || exit 1; } > $$lib.partial; \
+	    cat $(FRAGMENTS)/$$corner/end.lib || exit 1; } > $$lib.partial || exit 1; \
+	  for pair in INVx1 NAND2xp5; do \
+	    grep -q "^  cell ($${pair}_ASAP7_75t_$${flavour})" $$lib.partial || missing="$$missing $${pair}_ASAP7_75t_$${flavour}"; \
+	  done; \
+	  if [ -n "$$missing" ]; then \
+	    rm -f $$lib.partial; \
+	    echo "$(SIGNOFF):liberty:$$corner/present  the $$flavour library is left out, because mapping needs INVx1 and NAND2xp5 and it would lack$$missing" | tee $(FRAGMENTS)/$$corner/$$flavour.left_out >&2; \
+	    continue; \
+	  fi; \
 	  mv $$lib.partial $$lib; \
 	  echo "wrote $$lib"; \
 	done

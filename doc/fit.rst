@@ -2,7 +2,7 @@ Fit
 ===
 
 The voltage and temperature model of a flavour predicts every table of a cell at any corner of the
-supported range from the same table at the reference corner (0.70 V, 25 C). It is fitted on 24
+supported range from the same table at the reference corner (0.70 V, 25 C). It is fitted on 45
 anchor corners by ``shard fit`` and committed as ``models/asap7_tt_vt_R.toml`` for the R flavour.
 Every anchor is characterised on a fixed 6 by 5 sub-grid of each cell's committed index grid, so
 the fit never extrapolates in slew or load, and an entry between sub-grid points is carried by the
@@ -27,7 +27,10 @@ anchor set without the reference corner is an error that names the file and line
    * - ``sub_grid.slew_axis_end``
      - adds the last point of the flavour's extended reference axis (1280 ps in R)
    * - ``[[corner]]`` ``vdd``, ``temp``
-     - 0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70 and 0.90 V at -40, 25 and 125 C
+     - 0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70, 0.80 and 0.90 V at -40, -10, 25, 75 and 125 C
+   * - ``leakage.temperatures``
+     - -40, -25, -10, 25, 75 and 125 C, at which every anchor supply runs its leakage ``.op``
+       only; they must rise and hold every anchor temperature
 
 The slews are in reference terms, and each anchor runs them times its own k. A sub-grid point that
 is not a breakpoint of the committed grid is an error, so every anchor run is the same deck as the
@@ -40,6 +43,10 @@ slew nearest 20 ps and the smallest load). A leakage state that the second solut
 confirm at an anchor gets no value there, and the fit leaves that anchor out of that state and
 lists it under ``fitted_without``. The 21 such states of the R cells are all at -40 C
 (:doc:`characterisation`).
+
+Leakage has 54 corners of its own, every anchor supply at each leakage temperature, of which the
+45 anchors are a part. At the other nine only the two leakage solutions of every input state run,
+so they add no transient (`Temperatures and leakage corners`_).
 
 Scales
 ------
@@ -80,8 +87,10 @@ leading right singular vectors of the matrix of scaled values, a row per sub-gri
 edge, or an input state, for capacitance and leakage) and a column per anchor, each signed so that
 its largest value is positive. A shape is zero at the reference corner, so the model gives the
 reference table back there. Between anchors a shape is carried by a natural cubic spline in 1/V
-through the anchor supplies at each anchor temperature, then by the parabola through the three
-temperatures, the planning probe's interpolation. Every sub-grid entry of an arc state has its own
+through the anchor supplies at each anchor temperature, then by a natural cubic spline in T through
+the five temperatures. The leakage shapes are columns of the 54 leakage corners instead, carried by
+the same spline in 1/V at each leakage temperature and then by a natural cubic spline in 1/T, T in
+kelvin, through the six temperatures. Every sub-grid entry of an arc state has its own
 coefficients, fitted by least squares on the anchors, and an entry between sub-grid points takes
 its coefficients by natural cubic splines in ln c along each sub-grid slew and then in ln s.
 
@@ -504,6 +513,89 @@ past the share among the ranks tried, the smaller rank where two differ by less 
 fewer energy misses), and capacitance at the smallest rank within the share (2). No internal-energy
 candidate comes near the share. An entry on a slow ramp moves by a factor of 100 between 0.625 and
 0.70 V at -40 C (XNOR2xp5_R input B with A=0, fall_power at 1280 ps and 0.36 fF, 0.0013 against 0.135 fJ).
+
+Temperatures and leakage corners
+--------------------------------
+
+The first R model stood on eight supplies at -40, 25 and 125 C with the parabola through the three
+temperatures. Written at the locked corners with the library's self-check (:doc:`library`), it
+left every cell of the CI sample out of both. Leakage grows 66-fold from 25 to 125 C (BUFx2_R at
+0.80 V, 135 to 8927 pW), and the parabola in ln(leakage) sags between the temperatures: BUFx2_R
+with A=1 read 1721 pW against 2365 pW direct at 0.80 V, 100 C (-27 %), and INVx1_R with A=0 read
+8.60 against 6.83 pW at 0.50 V, 0 C (+26 %). Once leakage had corners of its own, the worst
+self-check value of INVx1_R, NAND2xp5_R, A2O1A1Ixp33_R and XNOR2xp5_R was a transition at the last
+sub-grid slew and the smallest load at every corner tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - between anchors in
+     - worst of the four cells, over the share
+   * - 0.50 V, 75 C
+     - temperature
+     - 1.93 to 2.98 (A2O1A1Ixp33_R B fall_transition +8.95 % at 2517 ps, 0.36 fF)
+   * - 0.50 V, 100 C
+     - temperature
+     - 1.53 to 2.44
+   * - 0.80 V, 25 C
+     - supply
+     - 0.99 to 1.55
+   * - 0.80 V, -40 C
+     - supply
+     - 1.79 to 2.83
+   * - 0.50 V, 0 C
+     - temperature
+     - 0.87 to 1.15
+   * - 0.80 V, 100 C
+     - both
+     - 0.91 to 1.26
+   * - 0.70 V, 0 C and 0.70 V, 100 C
+     - temperature
+     - within the share
+
+The transition at a slow input ramp does not move monotonically with temperature. INVx1_R's
+fall_transition at 0.50 V, the last slew and 0.72 fF reads 280.5, 295.7, 305.8, 309.4, 310.7,
+309.3, 302.7, 297.1, 297.1 and 304.6 ps at -40, -25, -10, 0, 10, 25, 50, 75, 100 and 125 C (direct
+libraries, ``shard lib --direct``). The parabola through -40, 25 and 125 C misses it by up to
++5.97 % (75 C), and a natural spline in T through -40, -10, 25, 75 and 125 C by at most 0.52 % at
+the other five. The anchors therefore stand at those five temperatures, and at 0.80 V, which
+halves the widest supply gap, as the interior misses below had asked.
+
+For leakage, both solutions of every input state of the eleven R cells were run at nine supplies
+(the eight first anchor supplies and 0.80 V) and 16 temperatures from -40 to 125 C
+(``shard study leakage``), and ln(leakage) of each state was carried through candidate
+temperature sets and compared at the other temperatures. That comparison was made with a one-off
+script on the study's CSV files, which is not in the repository; the fit's own leave-one-out below
+and the library's self-check are the project's measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperatures, C
+     - through
+     - values
+     - past 5 %
+     - worst
+   * - -40, 25, 125
+     - parabola in T
+     - 3853
+     - 3172
+     - +35.9 %
+   * - -40, -10, 25, 75, 125
+     - spline in 1/T
+     - 7028
+     - 257, all at -25 C
+     - +15.7 %
+   * - -40, -25, -10, 25, 75, 125
+     - spline in 1/T
+     - 6372
+     - 1
+     - +5.2 % (AOI22xp5_R with every input high, 0.35 V, -5 C)
+
+Leakage therefore has its own six temperatures. The test temperatures of this comparison included
+0 C and 100 C of the locked corners; the design review of the change (:doc:`design_review`, L6)
+ran it again without them and found the same choice.
 
 Leave-one-anchor-out error
 --------------------------

@@ -66,11 +66,25 @@ before it is written.
        ``models/asap7_centres.toml`` by ``shard grid check --centres``
      - bilinear lookup of the four neighbours
      - the bound, 5 % or 2 ps
+   * - every input state
+     - all of them
+     - ``leakage_power`` with its ``when``
+     - 5 % or 0.02 pW of the device sum, solved twice
 
-At each place the four delay and transition tables are judged against the same run, and the share
-or bound is taken of the ngspice value. The runs are the direct library's decks at the corner,
-each edge from the operating point of its own input state. A cell with any value past its
-allowance is left out of that corner's library. ``shard lib`` writes ``DIR/CORNER/CELL.left_out``
+At each arc place the four delay and transition tables are judged against the same run, and the
+share or bound is taken of the ngspice value. The runs are the direct library's decks at the
+corner, each edge from the operating point of its own input state. Every input state is solved
+twice, as in a direct library, and the written leakage is judged against the device sum that both
+solutions agree on. Where they disagree (past 1 % or 0.02 pW) it is judged against each of the two,
+and where the second solution fails the cell is left out. 5 % is the held-out bound of leakage, and
+0.02 pW is the two solutions' agreement allowance, below the R flavour's measured leakage floor of
+0.041 pW (``models/asap7_floors.toml``). A cell with any value past its allowance is left out of
+that corner's library.
+
+ABC maps no design without an inverter and a NAND2, so ``make merge`` writes no library of a
+flavour that would lack INVx1 or NAND2xp5. It prints the pending row of the corner instead
+(``shard:liberty:CORNER/present``, naming the missing cells) and writes it to
+``DIR/CORNER/FLAVOUR.left_out``. ``SIGNOFF`` names the configuration in these rows. ``shard lib`` writes ``DIR/CORNER/CELL.left_out``
 with the pending row that signoff needs (``shard:liberty:CELL/CORNER/present``), with the number of
 values that miss and the worst of them, and ``make merge`` skips the cell. Every judged value is in
 ``DIR/CORNER/self_check_FLAVOUR.csv``.

@@ -37,10 +37,17 @@ struct RawSubGrid {
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
+struct RawLeakage {
+    temperatures: Spanned<Vec<f64>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
 struct RawAnchors {
     process: Spanned<String>,
     flavours: Spanned<Vec<Spanned<String>>>,
     sub_grid: RawSubGrid,
+    leakage: RawLeakage,
     corner: Vec<Spanned<RawCorner>>,
 }
 
@@ -58,6 +65,8 @@ pub struct Anchors {
     pub flavours: Vec<Flavour>,
     pub sub_grid: SubGrid,
     pub corners: Vec<Corner>,
+    /// leakage runs every anchor supply at each of these, rising, C
+    pub leakage_temperatures: Vec<f64>,
 }
 
 /// positions of a cell's sub-grid in its committed reference axes
@@ -145,7 +154,24 @@ impl Anchors {
         if !corners.iter().any(Corner::is_reference) {
             bail!("{origin}: the reference corner (0.70 V, 25 C) is not an anchor, and every table is scaled from it");
         }
-        Ok(Anchors { flavours, sub_grid, corners })
+
+        // leakage temperatures
+        let line = line_of(text, &raw.leakage.temperatures.span());
+        let leakage_temperatures = raw.leakage.temperatures.get_ref().clone();
+        if leakage_temperatures.len() < 3 {
+            bail!("{origin}:{line}: leakage.temperatures lists {}, the spline in 1/T needs three or more", leakage_temperatures.len());
+        }
+        if leakage_temperatures.windows(2).any(|pair| !(pair[1] > pair[0])) {
+            bail!("{origin}:{line}: leakage.temperatures does not rise strictly");
+        }
+        if let Some(temp) = leakage_temperatures.iter().find(|t| !(TEMPERATURE_RANGE.0..=TEMPERATURE_RANGE.1).contains(*t)) {
+            bail!("{origin}:{line}: leakage temperature {temp} C is outside the supported -40 to 125 C");
+        }
+        let anchors = Anchors { flavours, sub_grid, corners, leakage_temperatures };
+        if let Some(temp) = anchors.temperatures().into_iter().find(|t| !anchors.leakage_temperatures.contains(t)) {
+            bail!("{origin}:{line}: leakage.temperatures leaves out the anchor temperature {temp} C");
+        }
+        Ok(anchors)
     }
 
     pub fn load(path: &Path) -> Result<Anchors> {
@@ -160,6 +186,17 @@ impl Anchors {
 
     pub fn temperatures(&self) -> Vec<f64> {
         distinct(self.corners.iter().map(|corner| corner.temp))
+    }
+
+    /// every anchor supply at every leakage temperature, supplies outer
+    pub fn leakage_corners(&self) -> Result<Vec<Corner>> {
+        let mut corners = Vec::new();
+        for vdd in self.supplies() {
+            for &temp in &self.leakage_temperatures {
+                corners.push(Corner::new(Process::TT, vdd, temp)?);
+            }
+        }
+        Ok(corners)
     }
 }
 
@@ -285,15 +322,7 @@ pub fn read_cell(setup: &Setup, prepared: &Prepared, positions: &Positions) -> R
     };
     let pins = characterise::input_pins(prepared, &entries, row, column)?;
 
-    let leakage = readings
-        .iter()
-        .enumerate()
-        .map(|(vector, reading)| AnchorLeakage {
-            inputs: characterise::state_of(&prepared.function, vector),
-            value: reading.witnessed.as_ref().ok().map(|watts| watts * 1e12),
-            unconfirmed: reading.witnessed.as_ref().err().cloned(),
-        })
-        .collect();
+    let leakage = leakage_of(prepared, &readings);
     let states = prepared
         .arcs
         .iter()
@@ -313,6 +342,64 @@ pub fn read_cell(setup: &Setup, prepared: &Prepared, positions: &Positions) -> R
         pins,
         leakage,
     })
+}
+
+fn leakage_of(prepared: &Prepared, readings: &[characterise::LeakageReading]) -> Vec<AnchorLeakage> {
+    readings
+        .iter()
+        .enumerate()
+        .map(|(vector, reading)| AnchorLeakage {
+            inputs: characterise::state_of(&prepared.function, vector),
+            value: reading.witnessed.as_ref().ok().map(|watts| watts * 1e12),
+            unconfirmed: reading.witnessed.as_ref().err().cloned(),
+        })
+        .collect()
+}
+
+/// every input state of one cell at one leakage corner
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct LeakageAnchor {
+    pub cell: String,
+    pub corner: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub leakage: Vec<AnchorLeakage>,
+}
+
+/// Both leakage solutions of every input state of the listed cells at every leakage corner, in
+/// one pool. A failed first solution stops the fit, and a second that fails or disagrees leaves
+/// its state without a value.
+pub fn run_leakage(anchors: &Anchors, cells: &[String], runs: &Path, jobs: usize) -> Result<Vec<LeakageAnchor>> {
+    let grid = Grid::load(Path::new(grid::DEFAULT_PATH))?;
+    let mut work = Vec::new();
+    let mut all = Vec::new();
+    for corner in anchors.leakage_corners()? {
+        for name in cells {
+            let flavour = Flavour::of_cell(name)?;
+            let k = grid.k_at(flavour, &corner)?;
+            let setup = Setup::with_grid(corner.clone(), flavour, runs, jobs, grid.clone(), k)?;
+            let prepared = characterise::prepare(&setup, name)?;
+            all.extend(characterise::leakage_pairs(&setup, &prepared)?.into_iter().flat_map(|(first, second)| [first, second]));
+            work.push((setup, prepared));
+        }
+    }
+    let started = std::time::Instant::now();
+    let results = ngspice::run_all(&all, runs, jobs);
+    let failed = results.iter().filter(|result| result.is_err()).count();
+    eprintln!("leakage anchors: {} runs of {} cells at {} corners in {:.0} s, {failed} failed", all.len(), cells.len(), work.len() / cells.len().max(1), started.elapsed().as_secs_f64());
+
+    let mut read = Vec::new();
+    for (setup, prepared) in &work {
+        let readings = characterise::leakage_readings(setup, prepared).with_context(|| format!("{} at {}", prepared.cell.name, setup.corner.name()))?;
+        read.push(LeakageAnchor {
+            cell: prepared.cell.name.clone(),
+            corner: setup.corner.name(),
+            vdd: setup.corner.vdd,
+            temp: setup.corner.temp,
+            leakage: leakage_of(prepared, &readings),
+        });
+    }
+    Ok(read)
 }
 
 /// the setup, prepared cell and sub-grid of every listed cell at every anchor, corners outer
@@ -364,7 +451,7 @@ pub fn run(anchors: &Anchors, cells: &[String], runs: &Path, jobs: usize) -> Res
 mod tests {
     use super::*;
 
-    const HEAD: &str = "process = \"TT\"\nflavours = [\"R\", \"L\"]\n\n[sub_grid]\nslews = [1, 3, 5, 6, 7]\nloads = [1, 3, 5, 6, 7]\nslew_axis_end = true\n";
+    const HEAD: &str = "process = \"TT\"\nflavours = [\"R\", \"L\"]\n\n[sub_grid]\nslews = [1, 3, 5, 6, 7]\nloads = [1, 3, 5, 6, 7]\nslew_axis_end = true\n\n[leakage]\ntemperatures = [-40, 0, 25, 125]\n";
 
     fn with_corners(corners: &[(&str, &str)]) -> String {
         let mut text = HEAD.to_string();
@@ -381,9 +468,11 @@ mod tests {
     #[test]
     fn the_committed_anchors() {
         let anchors = Anchors::load(Path::new(DEFAULT_PATH)).unwrap();
-        assert_eq!(anchors.corners.len(), 24);
-        assert_eq!(anchors.supplies(), vec![0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70, 0.90]);
-        assert_eq!(anchors.temperatures(), vec![-40.0, 25.0, 125.0]);
+        assert_eq!(anchors.corners.len(), 45);
+        assert_eq!(anchors.supplies(), vec![0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70, 0.80, 0.90]);
+        assert_eq!(anchors.temperatures(), vec![-40.0, -10.0, 25.0, 75.0, 125.0]);
+        assert_eq!(anchors.leakage_temperatures, vec![-40.0, -25.0, -10.0, 25.0, 75.0, 125.0]);
+        assert_eq!(anchors.leakage_corners().unwrap().len(), 54);
         assert_eq!(anchors.flavours, vec![Flavour::R, Flavour::L, Flavour::SL]);
         assert_eq!(anchors.sub_grid, SubGrid { slews: vec![1, 3, 5, 6, 7], loads: vec![1, 3, 5, 6, 7], slew_axis_end: true });
     }
@@ -397,22 +486,22 @@ mod tests {
     #[test]
     fn a_corner_just_outside_the_range_names_its_line() {
         let text = with_corners(&[("0.7", "25"), ("0.349", "25")]);
-        assert!(error(&text).starts_with("anchors.toml:14: supply 0.349 V"), "{}", error(&text));
+        assert!(error(&text).starts_with("anchors.toml:17: supply 0.349 V"), "{}", error(&text));
         assert!(error(&with_corners(&[("0.7", "25"), ("0.901", "25")])).contains("supply 0.901 V"));
-        assert!(error(&with_corners(&[("0.7", "25"), ("0.5", "-40.1")])).starts_with("anchors.toml:15: temperature -40.1 C"));
+        assert!(error(&with_corners(&[("0.7", "25"), ("0.5", "-40.1")])).starts_with("anchors.toml:18: temperature -40.1 C"));
         assert!(error(&with_corners(&[("0.7", "25"), ("0.5", "125.1")])).contains("temperature 125.1 C"));
     }
 
     #[test]
     fn a_duplicate_corner_names_both_lines() {
         let text = with_corners(&[("0.7", "25"), ("0.5", "0"), ("0.50", "0.0")]);
-        assert_eq!(error(&text), "anchors.toml:17: corner tt_0p50v_0c is listed already on line 13");
+        assert_eq!(error(&text), "anchors.toml:20: corner tt_0p50v_0c is listed already on line 16");
     }
 
     #[test]
     fn a_missing_key_names_its_line() {
         let text = with_corners(&[("0.7", "25")]).replace("temp = 25\n", "");
-        assert!(error(&text).starts_with("anchors.toml:9:"), "{}", error(&text));
+        assert!(error(&text).starts_with("anchors.toml:12:"), "{}", error(&text));
         assert!(error(&text).contains("temp"), "{}", error(&text));
         let text = with_corners(&[("0.7", "25")]).replace("loads = [1, 3, 5, 6, 7]\n", "");
         assert!(error(&text).contains("loads"), "{}", error(&text));
@@ -432,6 +521,18 @@ mod tests {
         assert!(Anchors::parse("process = \"TT\"\nflavours = [\"R\"\n", "a").is_err());
         assert!(Anchors::parse(&whole.replace("vdd = 0.7\n", "vdd = \"0.7\"\n"), "a").is_err());
         assert!(Anchors::load(Path::new("tests/cases/nokit_anchors.toml")).is_err());
+    }
+
+    #[test]
+    fn leakage_temperatures_rise_hold_the_anchors_and_stay_in_range() {
+        let base = with_corners(&[("0.7", "25"), ("0.5", "-40")]);
+        let anchors = Anchors::parse(&base, "a").unwrap();
+        assert_eq!(anchors.leakage_corners().unwrap().len(), 2 * 4);
+        assert!(error(&base.replace("[-40, 0, 25, 125]", "[-40, 25]")).contains("three or more"));
+        assert!(error(&base.replace("[-40, 0, 25, 125]", "[-40, 25, 0, 125]")).contains("rise"));
+        assert!(error(&base.replace("[-40, 0, 25, 125]", "[-40, 0, 25, 125.1]")).contains("125.1 C is outside"));
+        assert!(error(&base.replace("[-40, 0, 25, 125]", "[-39, 0, 25, 125]")).contains("leaves out the anchor temperature -40 C"));
+        assert!(error(&base.replace("\n[leakage]\ntemperatures = [-40, 0, 25, 125]\n", "")).contains("leakage"));
     }
 
     #[test]

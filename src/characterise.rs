@@ -391,6 +391,8 @@ pub fn leakage_pairs(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Job, Job
 pub struct LeakageReading {
     pub values: Values,
     pub witnessed: std::result::Result<f64, String>,
+    /// the second solution's device sum, where it ran and read one
+    pub second: Option<f64>,
 }
 
 /// Runs both solutions of every state. A failed first solution stops the command like any
@@ -410,6 +412,7 @@ pub fn leakage_readings(setup: &Setup, prepared: &Prepared) -> Result<Vec<Leakag
     let mut version = None;
     let mut readings = Vec::new();
     for (vector, ((values, second), (first, witness))) in firsts.into_iter().zip(seconds).zip(&pairs).enumerate() {
+        let second_sum = second.as_ref().ok().and_then(|second_values| leakage::device_sum(second_values).ok());
         let witnessed = match second.and_then(|second_values| leakage::witnessed(&values, &second_values)) {
             Ok(watts) => Ok(watts),
             Err(error) => {
@@ -425,7 +428,7 @@ pub fn leakage_readings(setup: &Setup, prepared: &Prepared) -> Result<Vec<Leakag
                 ))
             }
         };
-        readings.push(LeakageReading { values, witnessed });
+        readings.push(LeakageReading { values, witnessed, second: second_sum });
     }
     Ok(readings)
 }

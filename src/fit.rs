@@ -4,7 +4,7 @@ use anyhow::{Context, Result, bail, ensure};
 use nalgebra::DMatrix;
 use serde::{Deserialize, Serialize};
 
-use crate::anchors::{AnchorCell, AnchorState};
+use crate::anchors::{AnchorCell, AnchorState, LeakageAnchor};
 use crate::characterise::Entry;
 use crate::deck;
 
@@ -404,6 +404,10 @@ pub struct CellSeries {
     pub pins: Vec<(String, bool, Vec<f64>)>,
     /// per input state: its label and the leakage at every anchor, none where unconfirmed
     pub leakage: Vec<(String, Vec<Option<f64>>)>,
+    /// the leakage corners, the reference among them, and per input state the leakage at each
+    pub leakage_corners: Vec<AnchorCorner>,
+    pub leakage_reference: usize,
+    pub leakage_states: Vec<(String, Vec<Option<f64>>)>,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
@@ -502,7 +506,42 @@ pub fn series(readings: &[&AnchorCell]) -> Result<CellSeries> {
         states,
         pins,
         leakage,
+        leakage_corners: vec![],
+        leakage_reference: 0,
+        leakage_states: vec![],
     })
+}
+
+/// Sets a cell's leakage corners from its readings there, in their order. Every state of the
+/// anchors must be read at each, and the reference corner must be one of them.
+pub fn attach_leakage(series: &mut CellSeries, readings: &[&LeakageAnchor]) -> Result<()> {
+    let cell = series.cell.clone();
+    ensure!(!readings.is_empty(), "{cell}: no leakage corner");
+    let reference = readings
+        .iter()
+        .position(|r| (r.vdd - REFERENCE_VDD).abs() < 1e-9 && (r.temp - REFERENCE_TEMP).abs() < 1e-9)
+        .with_context(|| format!("{cell}: no leakage reading at the reference corner"))?;
+    let mut states = Vec::new();
+    for (label, _) in &series.leakage {
+        let mut values = Vec::new();
+        for reading in readings {
+            ensure!(reading.cell == cell, "{} among the leakage corners of {cell}", reading.cell);
+            let state = reading
+                .leakage
+                .iter()
+                .find(|state| &deck::side_label(&state.inputs) == label)
+                .with_context(|| format!("{cell} at {}: no leakage state {label}", reading.corner))?;
+            ensure!(state.value.is_some() != state.unconfirmed.is_some(), "{cell} at {}: leakage state {label} has neither or both of a value and a reason", reading.corner);
+            values.push(state.value);
+        }
+        ensure!(values[reference].is_some(), "{cell}: leakage state {label} is unconfirmed at the reference corner, which every other corner is scaled from");
+        states.push((label.clone(), values));
+    }
+    ensure!(readings[0].leakage.len() == states.len(), "{cell}: {} leakage states at {} against {} at the anchors", readings[0].leakage.len(), readings[0].corner, states.len());
+    series.leakage_corners = readings.iter().map(|r| AnchorCorner { name: r.corner.clone(), vdd: r.vdd, temp: r.temp, k: f64::NAN, slews: vec![] }).collect();
+    series.leakage_reference = reference;
+    series.leakage_states = states;
+    Ok(())
 }
 
 // fitting
@@ -740,16 +779,23 @@ pub fn leave_one_out(series: &CellSeries, basis: &Basis, shift: f64) -> Result<V
 
 // the per-entry interpolant of the planning probe, the study's yardstick
 
-/// A natural spline in 1/V through the supplies at each anchor temperature, then the parabola
-/// through the three temperatures, at any supply and temperature. Anchors in `skip` and values
-/// that are not finite take no part.
+/// A natural spline in 1/V through the supplies at each anchor temperature, then a natural
+/// spline in T through the temperatures, at any supply and temperature. Anchors in `skip` and
+/// values that are not finite take no part.
 pub fn interpolate(corners: &[(f64, f64)], values: &[f64], skip: Option<usize>, vdd: f64, temp: f64) -> Result<f64> {
+    let columns = columns_at(corners, values, skip, vdd)?;
+    let (xs, ys): (Vec<f64>, Vec<f64>) = columns.into_iter().unzip();
+    crate::interp::natural_spline(&xs, &ys, temp)
+}
+
+/// each temperature of the corners, rising, with the spline in 1/V through its supplies at `vdd`
+fn columns_at(corners: &[(f64, f64)], values: &[f64], skip: Option<usize>, vdd: f64) -> Result<Vec<(f64, f64)>> {
     let mut temperatures: Vec<f64> = corners.iter().map(|c| c.1).collect();
     temperatures.sort_by(f64::total_cmp);
     temperatures.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
-    ensure!(temperatures.len() == 3, "the interpolation needs three anchor temperatures, the anchors have {}", temperatures.len());
-    let mut at = [0.0; 3];
-    for (slot, anchor_temp) in at.iter_mut().zip(&temperatures) {
+    ensure!(temperatures.len() >= 3, "the interpolation needs three or more temperatures, the corners have {}", temperatures.len());
+    let mut columns = Vec::new();
+    for anchor_temp in temperatures {
         let mut points: Vec<(f64, f64)> = corners
             .iter()
             .enumerate()
@@ -758,10 +804,22 @@ pub fn interpolate(corners: &[(f64, f64)], values: &[f64], skip: Option<usize>, 
             .collect();
         points.sort_by(|x, y| x.0.total_cmp(&y.0));
         let (xs, ys): (Vec<f64>, Vec<f64>) = points.into_iter().unzip();
-        *slot = crate::interp::natural_spline(&xs, &ys, 1.0 / vdd)?;
+        columns.push((anchor_temp, crate::interp::natural_spline(&xs, &ys, 1.0 / vdd)?));
     }
-    crate::interp::quadratic([temperatures[0], temperatures[1], temperatures[2]], at, temp)
+    Ok(columns)
 }
+
+/// Leakage's own interpolation: a natural spline in 1/V through the supplies at each leakage
+/// temperature, then a natural spline in 1/T, T in kelvin, through the temperatures. Anchors in
+/// `skip` and values that are not finite take no part.
+pub fn interpolate_leakage(corners: &[(f64, f64)], values: &[f64], skip: Option<usize>, vdd: f64, temp: f64) -> Result<f64> {
+    let mut points: Vec<(f64, f64)> = columns_at(corners, values, skip, vdd)?.into_iter().map(|(t, value)| (1.0 / (t + KELVIN), value)).collect();
+    points.sort_by(|x, y| x.0.total_cmp(&y.0));
+    let (xs, ys): (Vec<f64>, Vec<f64>) = points.into_iter().unzip();
+    crate::interp::natural_spline(&xs, &ys, 1.0 / (temp + KELVIN))
+}
+
+pub const KELVIN: f64 = 273.15;
 
 /// the planning probe's per-entry interpolant at a left-out anchor, from the others
 pub fn yardstick(corners: &[AnchorCorner], values: &[f64], left_out: usize) -> Result<f64> {
@@ -869,12 +927,12 @@ pub fn by_cell(readings: &[AnchorCell]) -> Vec<Vec<&AnchorCell>> {
 #[cfg(test)]
 pub(crate) mod synthetic {
     use super::*;
-    use crate::anchors::{AnchorCell, AnchorLeakage, AnchorState};
+    use crate::anchors::{AnchorCell, AnchorLeakage, AnchorState, LeakageAnchor};
     use crate::logic::Sense;
     use crate::tables::InputPin;
 
     pub const SUPPLIES: [f64; 8] = [0.35, 0.40, 0.45, 0.50, 0.55, 0.625, 0.70, 0.90];
-    pub const TEMPERATURES: [f64; 3] = [-40.0, 25.0, 125.0];
+    pub const TEMPERATURES: [f64; 5] = [-40.0, -10.0, 25.0, 75.0, 125.0];
     pub const SLEWS: [f64; 6] = [5.0, 20.0, 80.0, 160.0, 320.0, 1280.0];
     pub const LOADS: [f64; 5] = [0.36, 1.44, 5.76, 11.52, 23.04];
     pub const SHIFT: f64 = 0.625;
@@ -883,14 +941,14 @@ pub(crate) mod synthetic {
         (0.9 * (REFERENCE_VDD / vdd - 1.0) + 0.1 * (temp - REFERENCE_TEMP) / 100.0).exp()
     }
 
-    /// four shapes in supply and temperature, each carried exactly by the interpolation, and terms
+    /// three shapes in supply and temperature, each carried exactly by the interpolation, and terms
     /// linear in ln s and ln c, which the coefficient splines carry exactly
     pub fn scaling(vdd: f64, temp: f64, slew: f64, load: f64) -> f64 {
         let y = 1.0 / vdd - 1.0 / REFERENCE_VDD;
         let w = (temp - REFERENCE_TEMP) / 100.0;
         let sigma = normalised(slew, [SLEWS[0], SLEWS[5]]);
         let lambda = normalised(load, [LOADS[0], LOADS[4]]);
-        0.8 * y * (1.0 + 0.1 * sigma - 0.05 * lambda) + 0.3 * w - 0.2 * w * w + 0.15 * w * y * lambda
+        0.8 * y * (1.0 + 0.1 * sigma - 0.05 * lambda) + 0.3 * w * (1.0 + 0.2 * sigma) + 0.15 * w * y * lambda
     }
 
     pub fn reference_time(slew: f64, load: f64) -> f64 {
@@ -914,9 +972,35 @@ pub(crate) mod synthetic {
         }
     }
 
+    /// straight in 1/V and in 1/T, which leakage's splines give back exactly
     pub fn leakage_at(vdd: f64, temp: f64, scale: f64) -> f64 {
-        let w = (temp - REFERENCE_TEMP) / 100.0;
-        scale * (-0.8 * (1.0 / vdd - 1.0 / REFERENCE_VDD) + 1.5 * w - 0.3 * w * w).exp()
+        let arrhenius = 1.0 / (temp + KELVIN) - 1.0 / (REFERENCE_TEMP + KELVIN);
+        scale * (-0.8 * (1.0 / vdd - 1.0 / REFERENCE_VDD) - 4000.0 * arrhenius).exp()
+    }
+
+    pub const LEAKAGE_TEMPERATURES: [f64; 6] = [-40.0, -25.0, -10.0, 25.0, 75.0, 125.0];
+
+    fn leakage_states(vdd: f64, temp: f64) -> Vec<AnchorLeakage> {
+        let cold = temp < -30.0 && (vdd - 0.45).abs() < 1e-9;
+        vec![
+            AnchorLeakage { inputs: vec![("A".into(), false)], value: Some(leakage_at(vdd, temp, 12.0)), unconfirmed: None },
+            AnchorLeakage {
+                inputs: vec![("A".into(), true)],
+                value: if cold { None } else { Some(leakage_at(vdd, temp, 30.0)) },
+                unconfirmed: if cold { Some("second solution disagrees".into()) } else { None },
+            },
+        ]
+    }
+
+    /// the same cell at every leakage corner, supplies outer
+    pub fn leakage_readings() -> Vec<LeakageAnchor> {
+        let mut list = Vec::new();
+        for vdd in SUPPLIES {
+            for temp in LEAKAGE_TEMPERATURES {
+                list.push(LeakageAnchor { cell: "INVx1_ASAP7_75t_R".to_string(), corner: format!("c{vdd}_{temp}"), vdd, temp, leakage: leakage_states(vdd, temp) });
+            }
+        }
+        list
     }
 
     pub fn readings(perturb: &dyn Fn(f64, f64, &mut Entry)) -> Vec<AnchorCell> {
@@ -937,7 +1021,6 @@ pub(crate) mod synthetic {
                             .collect()
                     })
                     .collect();
-                let cold = temp < -30.0 && (vdd - 0.45).abs() < 1e-9;
                 list.push(AnchorCell {
                     cell: "INVx1_ASAP7_75t_R".to_string(),
                     corner: format!("c{vdd}_{temp}"),
@@ -949,14 +1032,7 @@ pub(crate) mod synthetic {
                     loads: LOADS.to_vec(),
                     states: vec![AnchorState { input: "A".into(), output: "Y".into(), side: vec![], sense: Sense::NegativeUnate, entries }],
                     pins: vec![InputPin { name: "A".into(), rise_capacitance: 0.5 * (0.2 * scaling(vdd, temp, 20.0, 0.36)).exp(), fall_capacitance: 0.6 * (0.1 * scaling(vdd, temp, 20.0, 0.36)).exp() }],
-                    leakage: vec![
-                        AnchorLeakage { inputs: vec![("A".into(), false)], value: Some(leakage_at(vdd, temp, 12.0)), unconfirmed: None },
-                        AnchorLeakage {
-                            inputs: vec![("A".into(), true)],
-                            value: if cold { None } else { Some(leakage_at(vdd, temp, 30.0)) },
-                            unconfirmed: if cold { Some("second solution disagrees".into()) } else { None },
-                        },
-                    ],
+                    leakage: leakage_states(vdd, temp),
                 });
             }
         }
@@ -1037,6 +1113,34 @@ mod tests {
         let series = series(&refs).unwrap();
         let fit = fit_cell(&series, &basis(), SHIFT, None).unwrap();
         assert_eq!(fit.leakage[1].2, vec!["c0.45_-40".to_string()]);
+    }
+
+    #[test]
+    fn leakage_splines_are_exact_on_lines_in_one_over_v_and_one_over_t() {
+        // a cross term, so that no two corners of the table agree
+        let f = |vdd: f64, temp: f64| {
+            let t = 1000.0 / (temp + KELVIN);
+            0.7 / vdd - 2.0 * t + 0.4 * t / vdd
+        };
+        let mut corners = Vec::new();
+        for vdd in SUPPLIES {
+            for temp in synthetic::LEAKAGE_TEMPERATURES {
+                corners.push((vdd, temp));
+            }
+        }
+        let values: Vec<f64> = corners.iter().map(|&(v, t)| f(v, t)).collect();
+        // off the grid in both axes, and in the last interval of both
+        for (vdd, temp) in [(0.6, 50.0), (0.80, 100.0), (0.375, -25.0)] {
+            let got = interpolate_leakage(&corners, &values, None, vdd, temp).unwrap();
+            assert!((got - f(vdd, temp)).abs() < 1e-9, "{vdd} V, {temp} C: {got} against {}", f(vdd, temp));
+        }
+        let left_out = corners.iter().position(|&(v, t)| v == 0.50 && t == 75.0).unwrap();
+        let got = interpolate_leakage(&corners, &values, Some(left_out), 0.50, 75.0).unwrap();
+        assert!((got - f(0.50, 75.0)).abs() < 1e-9);
+
+        // a parabola in T is not what it carries: two temperatures are refused
+        let two: Vec<(f64, f64)> = corners.iter().copied().filter(|c| c.1 == -40.0 || c.1 == 125.0).collect();
+        assert!(interpolate_leakage(&two, &vec![0.0; two.len()], None, 0.5, 25.0).is_err());
     }
 
     #[test]

@@ -122,6 +122,15 @@ pub fn all_series(readings: &[AnchorCell]) -> Result<Vec<CellSeries>> {
     fit::by_cell(readings).iter().map(|group| fit::series(group)).collect()
 }
 
+/// each cell's readings at the leakage corners, in the order they were run
+pub fn attach_leakage(series: &mut [CellSeries], leakage: &[crate::anchors::LeakageAnchor]) -> Result<()> {
+    for one in series {
+        let own: Vec<&crate::anchors::LeakageAnchor> = leakage.iter().filter(|l| l.cell == one.cell).collect();
+        fit::attach_leakage(one, &own)?;
+    }
+    Ok(())
+}
+
 /// fits every cell on every anchor into the model of the flavour
 pub fn model(flavour: Flavour, series: &[CellSeries], ranks: &Ranks, shift: f64, command: String) -> Result<Model> {
     let (commit, date) = provenance()?;

@@ -13,6 +13,11 @@ use crate::tables::{CellTables, InputPin, LeakageState, Table, TimingArc};
 pub const BOUND_RELATIVE: f64 = 0.05;
 pub const BOUND_ABSOLUTE_PS: f64 = 2.0;
 
+/// the bound of a leakage state against ngspice: the held-out bound, or what the two leakage
+/// solutions of one state may disagree by
+pub const LEAKAGE_RELATIVE: f64 = 0.05;
+pub const LEAKAGE_ABSOLUTE_PW: f64 = crate::leakage::AGREE_WATTS * 1e12;
+
 /// temperatures that the sign-off range covers, C
 pub const TEMPERATURES: (f64, f64) = (-40.0, 125.0);
 
@@ -105,6 +110,8 @@ pub enum Place {
     SubGrid,
     /// the state's worst centre from the grid check, read by bilinear lookup
     Centre,
+    /// one input state's leakage_power
+    Leakage,
 }
 
 impl Place {
@@ -112,15 +119,22 @@ impl Place {
         match self {
             Place::SubGrid => "sub-grid entry",
             Place::Centre => "worst centre",
+            Place::Leakage => "input state",
+        }
+    }
+
+    /// the relative and absolute allowance, in ps or pW
+    pub fn allowance(self) -> (f64, f64) {
+        match self {
+            Place::SubGrid => (fit::SHARE_RELATIVE, fit::SHARE_ABSOLUTE_PS),
+            Place::Centre => (BOUND_RELATIVE, BOUND_ABSOLUTE_PS),
+            Place::Leakage => (LEAKAGE_RELATIVE, LEAKAGE_ABSOLUTE_PW),
         }
     }
 
     /// error of a table value over what this place allows against ngspice
     pub fn ratio(self, table: f64, ngspice: f64) -> f64 {
-        let (relative, absolute) = match self {
-            Place::SubGrid => (fit::SHARE_RELATIVE, fit::SHARE_ABSOLUTE_PS),
-            Place::Centre => (BOUND_RELATIVE, BOUND_ABSOLUTE_PS),
-        };
+        let (relative, absolute) = self.allowance();
         (table - ngspice).abs() / (relative * ngspice.abs()).max(absolute)
     }
 }
@@ -228,10 +242,20 @@ impl Judged {
     }
 
     pub fn describe(&self) -> String {
-        let allowed = match self.place {
-            Place::SubGrid => format!("{} % or {:.2} ps", fit::SHARE_RELATIVE * 100.0, fit::SHARE_ABSOLUTE_PS),
-            Place::Centre => format!("{} % or {:.2} ps", BOUND_RELATIVE * 100.0, BOUND_ABSOLUTE_PS),
-        };
+        let (relative, absolute) = self.place.allowance();
+        let error = 100.0 * (self.table - self.ngspice) / self.ngspice.abs();
+        if self.place == Place::Leakage {
+            return format!(
+                "{} {}: {:.4} pW in the table against {:.4} pW in ngspice ({error:+.2} %), {:.2} of {} % or {absolute:.2} pW",
+                self.label,
+                self.table_name,
+                self.table,
+                self.ngspice,
+                self.ratio,
+                relative * 100.0
+            );
+        }
+        let allowed = format!("{} % or {absolute:.2} ps", relative * 100.0);
         format!(
             "{} {} at the {} {} ps, {} fF: {:.3} ps in the table against {:.3} ps in ngspice ({:+.2} %), {:.2} of {allowed}",
             self.label,
@@ -241,7 +265,7 @@ impl Judged {
             crate::kit::format_number(self.load),
             self.table,
             self.ngspice,
-            100.0 * (self.table - self.ngspice) / self.ngspice.abs(),
+            error,
             self.ratio
         )
     }
@@ -264,6 +288,43 @@ pub fn judge(points: &[CheckPoint], entries: &[Entry]) -> Result<Vec<Judged>> {
                 table,
                 ngspice,
                 ratio: point.place.ratio(table, ngspice),
+            });
+        }
+    }
+    Ok(judged)
+}
+
+/// A state's leakage at the corner: confirmed by the second solution, or the two solutions'
+/// device sums where they disagree, pW
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum LeakageReference {
+    Confirmed(f64),
+    Disagreeing(f64, f64),
+}
+
+/// Every leakage state of the written tables against ngspice, in the same state order. A state
+/// whose two solutions disagree is judged against each of them.
+pub fn judge_leakage(cell: &str, states: &[LeakageState], ngspice: &[LeakageReference]) -> Result<Vec<Judged>> {
+    ensure!(!states.is_empty(), "{cell}: no leakage state to judge");
+    ensure!(states.len() == ngspice.len(), "{cell}: {} leakage states in the table but {} in ngspice", states.len(), ngspice.len());
+    let mut judged = Vec::new();
+    for (state, reference) in states.iter().zip(ngspice) {
+        let label = format!("{cell} {}", deck::side_label(&state.inputs));
+        let against = match *reference {
+            LeakageReference::Confirmed(value) => vec![(label.clone(), value)],
+            LeakageReference::Disagreeing(first, second) => vec![(format!("{label} (first solution)"), first), (format!("{label} (second solution)"), second)],
+        };
+        for (label, ngspice) in against {
+            ensure!(state.value.is_finite() && state.value > 0.0 && ngspice.is_finite() && ngspice > 0.0, "{label} leakage_power: {} pW in the table against {ngspice} pW in ngspice", state.value);
+            judged.push(Judged {
+                label,
+                table_name: "leakage_power",
+                place: Place::Leakage,
+                slew: f64::NAN,
+                load: f64::NAN,
+                table: state.value,
+                ngspice,
+                ratio: Place::Leakage.ratio(state.value, ngspice),
             });
         }
     }

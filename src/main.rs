@@ -396,6 +396,16 @@ fn flavour_anchors(flavour: Flavour, anchors: &anchors::Anchors, cells: &str, ru
     Ok(read)
 }
 
+/// the anchors of a flavour's cells and their leakage corners, arranged per cell
+fn flavour_series(flavour: Flavour, anchors: &anchors::Anchors, cells: &str, runs: &Path, out: &Path, jobs: usize) -> Result<(Vec<anchors::AnchorCell>, Vec<fit::CellSeries>)> {
+    let readings = flavour_anchors(flavour, anchors, cells, runs, out, jobs)?;
+    let mut series = fit_report::all_series(&readings)?;
+    let names: Vec<String> = series.iter().map(|one| one.cell.clone()).collect();
+    let leakage = anchors::run_leakage(anchors, &names, runs, jobs)?;
+    fit_report::attach_leakage(&mut series, &leakage)?;
+    Ok((readings, series))
+}
+
 fn delay_shift(flavour: Flavour) -> Result<f64> {
     fit::delay_shift(&characterise::thresholds(&shipped::shipped_header(flavour)?))
 }
@@ -406,8 +416,7 @@ fn run_fit(flavours: &[String], corners: &Path, cells: &str, runs: &Path, out: &
     let mut failures = Vec::new();
     for flavour in flavours_in(flavours, &anchors, corners)? {
         let ranks = fit_report::chosen(flavour)?;
-        let readings = flavour_anchors(flavour, &anchors, cells, runs, out, jobs)?;
-        let series = fit_report::all_series(&readings)?;
+        let (_, series) = flavour_series(flavour, &anchors, cells, runs, out, jobs)?;
         let shift = delay_shift(flavour)?;
         let misses = shape::leave_one_out(&series, &ranks, shift, &fit::Kind::ALL)?;
         let args: Vec<String> = std::env::args().collect();
@@ -533,15 +542,15 @@ fn flavour_inversion(flavour: Flavour, model: &shape::Model, series: &[fit::Cell
 fn study_fit(flavours: &[String], corners: &Path, cells: &str, runs: &Path, out: &Path, models: &Path, direct: &Path, jobs: usize) -> Result<()> {
     let anchors = anchors::Anchors::load(corners)?;
     for flavour in flavours_in(flavours, &anchors, corners)? {
-        let readings = flavour_anchors(flavour, &anchors, cells, runs, out, jobs)?;
-        let series = fit_report::all_series(&readings)?;
+        let (readings, series) = flavour_series(flavour, &anchors, cells, runs, out, jobs)?;
         let shift = delay_shift(flavour)?;
 
         // the per-entry yardstick, the bases shared by every entry, and the shapes
         let mut text = fit_report::study_header(&fit_report::TIMING);
         let yardstick = fit_report::yardstick(&series, shift)?;
         write_atomic(&out.join(format!("yardstick_{}.csv", flavour.name())), &fit_report::csv(&yardstick))?;
-        text.push_str(&fit_report::study_row("per entry: spline in 1/V, parabola in T", "720", &yardstick, &fit_report::TIMING));
+        let anchor_count = series.first().map(|one| one.corners.len()).unwrap_or(0);
+        text.push_str(&fit_report::study_row("per entry: spline in 1/V, spline in T", &(30 * anchor_count).to_string(), &yardstick, &fit_report::TIMING));
         text.push('\n');
         for basis in fit_report::candidates() {
             let started = Instant::now();
@@ -560,7 +569,7 @@ fn study_fit(flavours: &[String], corners: &Path, cells: &str, runs: &Path, out:
         }
         text.push('\n');
         text.push_str(&fit_report::study_header(&fit_report::SCALAR));
-        text.push_str(&fit_report::study_row("per corner: spline in 1/V, parabola in T", "24", &yardstick, &fit_report::SCALAR));
+        text.push_str(&fit_report::study_row("per corner: spline in 1/V, spline in T", &anchor_count.to_string(), &yardstick, &fit_report::SCALAR));
         text.push('\n');
         for basis in fit_report::scalar_candidates() {
             let misses = fit_report::leave_one_out(&series, &basis, shift)?;
@@ -949,7 +958,7 @@ fn write_model(corner: &Corner, cells: &[String], out: &Path, runs: &Path, model
         let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
         let mut fragments = Vec::new();
         let mut left_out = Vec::new();
-        let mut report = String::from("cell,arc,table,place,slew_ps,load_ff,table_ps,ngspice_ps,ratio\n");
+        let mut report = String::from("cell,arc,quantity,place,slew_ps,load_ff,table,ngspice,ratio\n");
         for name in &names {
             let started = Instant::now();
             let prepared_reference = characterise::prepare(&reference, name)?;
@@ -965,18 +974,37 @@ fn write_model(corner: &Corner, cells: &[String], out: &Path, runs: &Path, model
             // the self-check at the corner
             let prepared = characterise::prepare(&setup, name)?;
             let points = library::check_points(&model, &centres, &prepared, &predicted)?;
-            let levels = characterise::first_levels(&setup, &prepared)?;
+            // a state whose second solution ran is judged against both where they disagree
+            let readings = characterise::leakage_readings(&setup, &prepared)?;
+            let mut references = Vec::new();
+            let mut failed = Vec::new();
+            for reading in &readings {
+                match (&reading.witnessed, reading.second) {
+                    (Ok(watts), _) => references.push(library::LeakageReference::Confirmed(watts * 1e12)),
+                    (Err(_), Some(second)) => references.push(library::LeakageReference::Disagreeing(leakage::device_sum(&reading.values)? * 1e12, second * 1e12)),
+                    (Err(why), None) => failed.push(why.clone()),
+                }
+            }
+            if !failed.is_empty() {
+                let unconfirmed = leakage::Unwitnessed { cell: name.clone(), corner: corner.name(), states: failed };
+                left_out.push((name.clone(), unconfirmed.to_string()));
+                continue;
+            }
+            let first: Vec<&ngspice::Values> = readings.iter().map(|reading| &reading.values).collect();
+            let levels = characterise::state_levels(&setup, &prepared, &first)?;
             let positions: Vec<(usize, f64, f64)> = points.iter().map(|p| (p.arc, p.slew, p.load)).collect();
             let entries = characterise::entries_at(&setup, &prepared, &levels, &positions)?;
-            let judged = library::judge(&points, &entries)?;
+            let mut judged = library::judge(&points, &entries)?;
+            judged.extend(library::judge_leakage(name, &predicted.leakage, &references)?);
+            let at = |value: f64| if value.is_finite() { value.to_string() } else { String::new() };
             for one in &judged {
                 report.push_str(&format!(
                     "{name},\"{}\",{},{},{},{},{},{},{:.4}\n",
                     &one.label[name.len() + 1..],
                     one.table_name,
                     one.place.name(),
-                    one.slew,
-                    one.load,
+                    at(one.slew),
+                    at(one.load),
                     one.table,
                     one.ngspice,
                     one.ratio

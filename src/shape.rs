@@ -5,15 +5,17 @@ use anyhow::{Context, Result, ensure};
 use nalgebra::DMatrix;
 use serde::{Deserialize, Serialize};
 
-use crate::fit::{self, CellSeries, Kind, Miss, Quantity, StateKey, interpolate, magnitude, scaled, unscaled};
+use crate::fit::{self, AnchorCorner, CellSeries, Kind, Miss, Quantity, StateKey, interpolate, interpolate_leakage, magnitude, scaled, unscaled};
 use crate::kit::Flavour;
 use crate::tables::Table;
 
 pub const GENERATOR: &str = "shard fit";
 
 pub const INTERPOLATION: &str = "each shape by a natural cubic spline in 1/V through the anchor supplies at each anchor \
-temperature, then by the parabola through the three temperatures; the coefficients of a table entry between sub-grid \
-points by natural cubic splines in ln c along each sub-grid slew, then in ln s";
+temperature, then by a natural cubic spline in T through the anchor temperatures; the coefficients of a table entry \
+between sub-grid points by natural cubic splines in ln c along each sub-grid slew, then in ln s; the leakage shapes on \
+the leakage corners instead, by the same spline in 1/V at each leakage temperature, then by a natural cubic spline in \
+1/T through the leakage temperatures, T in kelvin";
 
 /// how many shapes each kind of quantity takes
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
@@ -109,8 +111,9 @@ pub fn vectors(series: &[CellSeries], kind: Kind, shift: f64) -> Result<Vec<Vec<
                 }
             }
             Kind::Leakage => {
-                for (_, values) in &one.leakage {
-                    let reference = values[r].context("leakage without its reference")?;
+                ensure!(!one.leakage_corners.is_empty(), "{}: no leakage corner", one.cell);
+                for (_, values) in &one.leakage_states {
+                    let reference = values[one.leakage_reference].context("leakage without its reference")?;
                     list.push(values.iter().map(|v| v.map(|v| (v / reference).ln()).unwrap_or(f64::NAN)).collect());
                 }
             }
@@ -170,9 +173,20 @@ pub fn coefficients(shapes: &[Vec<f64>], values: &[f64], skip: Option<usize>) ->
     Ok(fit::solve(&terms, &right)?.iter().copied().collect())
 }
 
-/// every shape at one supply and temperature
-pub fn shapes_at(anchors: &[(f64, f64)], shapes: &[Vec<f64>], skip: Option<usize>, vdd: f64, temp: f64) -> Result<Vec<f64>> {
-    shapes.iter().map(|shape| interpolate(anchors, shape, skip, vdd, temp)).collect()
+/// every shape of a kind at one supply and temperature, through that kind's corners
+pub fn shapes_at(kind: Kind, anchors: &[(f64, f64)], shapes: &[Vec<f64>], skip: Option<usize>, vdd: f64, temp: f64) -> Result<Vec<f64>> {
+    match kind {
+        Kind::Leakage => shapes.iter().map(|shape| interpolate_leakage(anchors, shape, skip, vdd, temp)).collect(),
+        _ => shapes.iter().map(|shape| interpolate(anchors, shape, skip, vdd, temp)).collect(),
+    }
+}
+
+/// the corners that a kind is fitted on, and the reference among them
+pub fn corners_of(series: &CellSeries, kind: Kind) -> (&[AnchorCorner], usize) {
+    match kind {
+        Kind::Leakage => (&series.leakage_corners, series.leakage_reference),
+        _ => (&series.corners, series.reference),
+    }
 }
 
 // leave-one-anchor-out
@@ -181,13 +195,14 @@ pub fn shapes_at(anchors: &[(f64, f64)], shapes: &[Vec<f64>], skip: Option<usize
 /// vector fitted without it, and its values predicted through the shapes' interpolation.
 pub fn leave_one_out(series: &[CellSeries], ranks: &Ranks, shift: f64, kinds: &[Kind]) -> Result<Vec<Miss>> {
     let first = series.first().context("no cell")?;
-    let anchors: Vec<(f64, f64)> = first.corners.iter().map(|c| (c.vdd, c.temp)).collect();
     let mut misses = Vec::new();
     for &kind in kinds {
+        let (corners, reference) = corners_of(first, kind);
+        let anchors: Vec<(f64, f64)> = corners.iter().map(|c| (c.vdd, c.temp)).collect();
         let all = vectors(series, kind, shift)?;
-        for left_out in (0..anchors.len()).filter(|&a| a != first.reference) {
+        for left_out in (0..anchors.len()).filter(|&a| a != reference) {
             let shapes = learn(&all, ranks.of(kind), Some(left_out))?;
-            let at = shapes_at(&anchors, &shapes, Some(left_out), anchors[left_out].0, anchors[left_out].1)?;
+            let at = shapes_at(kind, &anchors, &shapes, Some(left_out), anchors[left_out].0, anchors[left_out].1)?;
             let predicted: Vec<Option<f64>> = all
                 .iter()
                 .map(|values| {
@@ -209,8 +224,8 @@ fn misses_at(series: &[CellSeries], kind: Kind, shift: f64, anchor: usize, predi
     let mut list = Vec::new();
     let mut next = predicted.iter();
     for one in series {
-        let corner = &one.corners[anchor];
-        let r = one.reference;
+        let (corners, r) = corners_of(one, kind);
+        let corner = corners.get(anchor).with_context(|| format!("{}: no {} corner {anchor}", one.cell, kind.name()))?;
         let mut push = |table: String, slew: f64, load: f64, measured: f64, predicted: f64, at_anchor: f64| {
             list.push(Miss::at(&one.cell, table, kind, corner, slew, load, measured, predicted, at_anchor));
         };
@@ -223,7 +238,7 @@ fn misses_at(series: &[CellSeries], kind: Kind, shift: f64, anchor: usize, predi
                 }
             }
             Kind::Leakage => {
-                for (label, values) in &one.leakage {
+                for (label, values) in &one.leakage_states {
                     let prediction = next.next().context("fewer predictions than vectors")?;
                     if let (Some(z), Some(measured), Some(reference)) = (prediction, values[anchor], values[r]) {
                         push(format!("leakage_power when {label}"), f64::NAN, f64::NAN, measured, reference * z.exp(), 0.0);
@@ -376,8 +391,10 @@ pub struct Model {
     /// ramp time to the input threshold per ps of slew, added to a delay before its logarithm
     pub delay_shift: f64,
     pub interpolation: String,
-    /// the anchor corners, V and C, in the order of every shape
+    /// the anchor corners, V and C, in the order of every shape but leakage's
     pub anchors: Vec<[f64; 2]>,
+    /// the leakage corners, V and C, in the order of the leakage shapes
+    pub leakage_anchors: Vec<[f64; 2]>,
     pub ranks: Ranks,
     pub shapes: Shapes,
     pub cell: Vec<CellModel>,
@@ -398,15 +415,19 @@ impl Model {
         ensure!(self.delay_shift > 0.0 && self.delay_shift.is_finite(), "delay shift {} is not a positive number", self.delay_shift);
         ensure!(self.interpolation == INTERPOLATION, "interpolation is not the one this release reads");
         let temperatures: BTreeSet<i64> = self.anchors.iter().map(|a| (a[1] * 1000.0).round() as i64).collect();
-        ensure!(temperatures.len() == 3, "the anchors hold {} temperatures, the interpolation needs three", temperatures.len());
-        let reference = self.anchors.iter().position(|a| (a[0] - fit::REFERENCE_VDD).abs() < 1e-9 && (a[1] - fit::REFERENCE_TEMP).abs() < 1e-9);
-        let reference = reference.context("the reference corner is not among the anchors")?;
+        ensure!(temperatures.len() >= 3, "the anchors hold {} temperatures, the interpolation needs three or more", temperatures.len());
+        let temperatures: BTreeSet<i64> = self.leakage_anchors.iter().map(|a| (a[1] * 1000.0).round() as i64).collect();
+        ensure!(temperatures.len() >= 3, "the leakage corners hold {} temperatures, the interpolation needs three or more", temperatures.len());
+        let is_reference = |a: &&[f64; 2]| (a[0] - fit::REFERENCE_VDD).abs() < 1e-9 && (a[1] - fit::REFERENCE_TEMP).abs() < 1e-9;
+        let reference = self.anchors.iter().position(|a| is_reference(&a)).context("the reference corner is not among the anchors")?;
+        let leakage_reference = self.leakage_anchors.iter().position(|a| is_reference(&a)).context("the reference corner is not among the leakage corners")?;
         for kind in Kind::ALL {
             let shapes = self.shapes.of(kind);
+            let (count, r) = if kind == Kind::Leakage { (self.leakage_anchors.len(), leakage_reference) } else { (self.anchors.len(), reference) };
             ensure!(shapes.len() == self.ranks.of(kind) && !shapes.is_empty(), "{} has {} shapes, its rank is {}", kind.name(), shapes.len(), self.ranks.of(kind));
             for shape in shapes {
-                check_vector(shape, self.anchors.len(), &format!("a {} shape", kind.name()))?;
-                ensure!(shape[reference] == 0.0, "a {} shape is not zero at the reference corner", kind.name());
+                check_vector(shape, count, &format!("a {} shape", kind.name()))?;
+                ensure!(shape[r] == 0.0, "a {} shape is not zero at the reference corner", kind.name());
             }
         }
         ensure!(!self.cell.is_empty(), "holds no cell");
@@ -468,13 +489,14 @@ impl Model {
         self.cell.iter().find(|cell| cell.name == name).with_context(|| format!("{name}: not in the {} model", self.flavour))
     }
 
-    fn anchor_points(&self) -> Vec<(f64, f64)> {
-        self.anchors.iter().map(|a| (a[0], a[1])).collect()
+    fn anchor_points(&self, kind: Kind) -> Vec<(f64, f64)> {
+        let anchors = if kind == Kind::Leakage { &self.leakage_anchors } else { &self.anchors };
+        anchors.iter().map(|a| (a[0], a[1])).collect()
     }
 
     /// every shape of a kind at one corner
     pub fn shapes_at(&self, kind: Kind, vdd: f64, temp: f64) -> Result<Vec<f64>> {
-        shapes_at(&self.anchor_points(), self.shapes.of(kind), None, vdd, temp)
+        shapes_at(kind, &self.anchor_points(kind), self.shapes.of(kind), None, vdd, temp)
     }
 
     /// One table at a corner from the reference corner's table on the same reference axes:
@@ -569,9 +591,12 @@ pub fn model_path(folder: &Path, flavour: Flavour) -> PathBuf {
 pub fn model(flavour: Flavour, series: &[CellSeries], ranks: &Ranks, shift: f64, command: String, commit: String, date: String) -> Result<Model> {
     let first = series.first().context("no cell")?;
     let anchors: Vec<(f64, f64)> = first.corners.iter().map(|c| (c.vdd, c.temp)).collect();
+    let leakage_anchors: Vec<(f64, f64)> = first.leakage_corners.iter().map(|c| (c.vdd, c.temp)).collect();
     for one in series {
         let same = one.corners.iter().map(|c| (c.vdd, c.temp)).eq(anchors.iter().copied());
         ensure!(same, "{}: anchors differ from {}'s", one.cell, first.cell);
+        let same = one.leakage_corners.iter().map(|c| (c.vdd, c.temp)).eq(leakage_anchors.iter().copied());
+        ensure!(same, "{}: leakage corners differ from {}'s", one.cell, first.cell);
     }
     let mut shapes = Shapes { delay: vec![], slew: vec![], energy: vec![], capacitance: vec![], leakage: vec![] };
     for kind in Kind::ALL {
@@ -632,10 +657,10 @@ pub fn model(flavour: Flavour, series: &[CellSeries], ranks: &Ranks, shift: f64,
             }
         }
         let mut leakage = Vec::new();
-        for (when, values) in &one.leakage {
-            let reference = values[r].context("leakage without its reference")?;
+        for (when, values) in &one.leakage_states {
+            let reference = values[one.leakage_reference].context("leakage without its reference")?;
             let z: Vec<f64> = values.iter().map(|v| v.map(|v| (v / reference).ln()).unwrap_or(f64::NAN)).collect();
-            let fitted_without = values.iter().zip(&one.corners).filter(|(v, _)| v.is_none()).map(|(_, c)| c.name.clone()).collect();
+            let fitted_without = values.iter().zip(&one.leakage_corners).filter(|(v, _)| v.is_none()).map(|(_, c)| c.name.clone()).collect();
             leakage.push(LeakageModel { when: when.clone(), power: fit_on(Kind::Leakage, &z)?, fitted_without });
         }
         cells.push(CellModel { name: one.cell.clone(), slews: one.reference_slews.clone(), loads: one.loads.clone(), arc: arcs, pin: pins, leakage });
@@ -650,6 +675,7 @@ pub fn model(flavour: Flavour, series: &[CellSeries], ranks: &Ranks, shift: f64,
         delay_shift: shift,
         interpolation: INTERPOLATION.to_string(),
         anchors: anchors.iter().map(|a| [a.0, a.1]).collect(),
+        leakage_anchors: leakage_anchors.iter().map(|a| [a.0, a.1]).collect(),
         ranks: *ranks,
         shapes,
         cell: cells,
@@ -694,11 +720,10 @@ pub fn set_checks(model: &mut Model, series: &[CellSeries], misses: &[Miss]) -> 
 
 /// every value of a cell's model at every anchor but the reference, against the cell's own runs
 pub fn judge(model: &Model, cell: &CellModel, series: &CellSeries) -> Result<Vec<Miss>> {
-    let r = series.reference;
     let mut misses = Vec::new();
-    for anchor in (0..series.corners.len()).filter(|&a| a != r) {
-        let mut predicted = Vec::new();
-        for kind in Kind::ALL {
+    for kind in Kind::ALL {
+        let (corners, r) = corners_of(series, kind);
+        for anchor in (0..corners.len()).filter(|&a| a != r) {
             let at: Vec<f64> = model.shapes.of(kind).iter().map(|shape| shape[anchor]).collect();
             let rank = model.ranks.of(kind);
             let dot = |beta: &[f64]| -> f64 { at.iter().zip(beta).map(|(p, b)| p * b).sum() };
@@ -711,7 +736,7 @@ pub fn judge(model: &Model, cell: &CellModel, series: &CellSeries) -> Result<Vec
                     }
                 }
                 Kind::Leakage => {
-                    for (when, _) in &series.leakage {
+                    for (when, _) in &series.leakage_states {
                         let state = cell.leakage.iter().find(|s| &s.when == when).with_context(|| format!("{}: no leakage state {when} in the model", cell.name))?;
                         list.push(Some(dot(&state.power)));
                     }
@@ -728,9 +753,6 @@ pub fn judge(model: &Model, cell: &CellModel, series: &CellSeries) -> Result<Vec
                     }
                 }
             }
-            predicted.push((kind, list));
-        }
-        for (kind, list) in predicted {
             misses.extend(misses_at(std::slice::from_ref(series), kind, model.delay_shift, anchor, &list)?);
         }
     }
@@ -744,12 +766,18 @@ mod tests {
     use crate::fit::synthetic::*;
     use crate::fit::{REFERENCE_TEMP, REFERENCE_VDD};
 
-    const RANKS: Ranks = Ranks { delay: 4, slew: 4, energy: 4, capacitance: 1, leakage: 1 };
+    const RANKS: Ranks = Ranks { delay: 3, slew: 3, energy: 3, capacitance: 1, leakage: 1 };
+
+    fn with_leakage(mut series: CellSeries) -> CellSeries {
+        let leakage = leakage_readings();
+        fit::attach_leakage(&mut series, &leakage.iter().collect::<Vec<_>>()).unwrap();
+        series
+    }
 
     fn synthetic() -> (Model, CellSeries) {
         let list = readings(&|_, _, _| {});
         let refs: Vec<&AnchorCell> = list.iter().collect();
-        let series = fit::series(&refs).unwrap();
+        let series = with_leakage(fit::series(&refs).unwrap());
         let model = model(Flavour::R, std::slice::from_ref(&series), &RANKS, SHIFT, "shard fit --flavours R".into(), "test".into(), "test".into()).unwrap();
         (model, series)
     }
@@ -770,14 +798,16 @@ mod tests {
         let slews = [5.0, 10.0, 40.0, 640.0, 960.0, 1280.0];
         let loads = [0.36, 0.72, 2.88, 17.28, 23.04];
         // between supplies and temperatures, the last supply interval, and a cold corner
-        for (vdd, temp) in [(0.475, 75.0), (0.80, 100.0), (0.60, -10.0), (0.375, -10.0)] {
+        for (vdd, temp) in [(0.475, 50.0), (0.80, 100.0), (0.60, 10.0), (0.375, -25.0)] {
             let k = slew_factor(vdd, temp);
             for quantity in Quantity::ALL {
                 let table = model.predict_table(cell, arc, quantity, vdd, temp, k, &reference_table(quantity, &slews, &loads)).unwrap();
                 for (i, s) in slews.iter().enumerate() {
                     for (j, c) in loads.iter().enumerate() {
-                        let expected = quantity.of(&entry(vdd, temp, *s, *c));
-                        let got = table.values[i][j];
+                        // a delay is judged on its shifted time, the scale it is fitted on
+                        let shift = if quantity.kind() == Kind::Delay { SHIFT * k * s } else { 0.0 };
+                        let expected = quantity.of(&entry(vdd, temp, *s, *c)) + shift;
+                        let got = table.values[i][j] + shift;
                         assert!((got - expected).abs() <= 1e-4 * expected.abs().max(1e-2), "{} at {vdd} V, {temp} C, {s} ps, {c} fF: {got} against {expected}", quantity.name());
                     }
                 }
@@ -822,13 +852,13 @@ mod tests {
     fn leaving_out_an_anchor_of_an_exact_set_misses_nothing() {
         let list = readings(&|_, _, _| {});
         let refs: Vec<&AnchorCell> = list.iter().collect();
-        let series = fit::series(&refs).unwrap();
+        let series = with_leakage(fit::series(&refs).unwrap());
         let misses = leave_one_out(std::slice::from_ref(&series), &RANKS, SHIFT, &Kind::ALL).unwrap();
-        assert_eq!(misses.iter().filter(|m| m.kind == Kind::Delay).count(), 23 * 2 * 30);
+        assert_eq!(misses.iter().filter(|m| m.kind == Kind::Delay).count(), 39 * 2 * 30);
         let worst = misses.iter().max_by(|a, b| a.ratio.total_cmp(&b.ratio)).unwrap();
         assert!(worst.ratio < 1e-3, "worst {worst:?}");
         // the unconfirmed anchor is not judged, and the state is fitted without it
-        assert_eq!(misses.iter().filter(|m| m.kind == Kind::Leakage).count(), 23 + 22);
+        assert_eq!(misses.iter().filter(|m| m.kind == Kind::Leakage).count(), 47 + 46);
         let (model, _) = synthetic();
         assert_eq!(model.cell[0].leakage[1].fitted_without, vec!["c0.45_-40".to_string()]);
     }
@@ -844,7 +874,7 @@ mod tests {
             }
         }
         let refs: Vec<&AnchorCell> = list.iter().collect();
-        let series = fit::series(&refs).unwrap();
+        let series = with_leakage(fit::series(&refs).unwrap());
         let misses = leave_one_out(std::slice::from_ref(&series), &Ranks { slew: 5, ..RANKS }, SHIFT, &[Kind::Slew]).unwrap();
         let at: Vec<&Miss> = misses.iter().filter(|m| m.corner == "c0.5_25" && m.table.ends_with("rise_transition")).collect();
         assert_eq!(at.len(), 30);

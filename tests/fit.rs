@@ -34,22 +34,50 @@ fn the_committed_model_holds_every_arc_state_of_the_eleven_cells() {
 }
 
 #[test]
+fn every_arc_state_has_its_self_check_entry_and_its_worst_centre() {
+    let model = model();
+    let centres = shard::grid::Centres::load(Path::new("models/asap7_centres.toml")).unwrap();
+    let mut states = 0;
+    for cell in &model.cell {
+        for arc in &cell.arc {
+            let check = arc.check.as_ref().unwrap_or_else(|| panic!("{} {}: no self-check entry", cell.name, arc.input));
+            assert!(cell.slews.contains(&check.slew) && cell.loads.contains(&check.load));
+            assert!(check.anchor.starts_with("tt_0p"), "{}", check.anchor);
+            centres.of(&cell.name, &arc.input, &arc.output, &arc.side).unwrap();
+            states += 1;
+        }
+    }
+    assert_eq!(states, 47);
+    assert_eq!(centres.state.len(), 47);
+}
+
+#[test]
+fn leakage_has_its_own_corners_which_hold_every_anchor() {
+    let model = model();
+    assert_eq!(model.leakage_anchors.len(), 54);
+    assert!(model.anchors.iter().all(|a| model.leakage_anchors.contains(a)));
+    let temperatures: BTreeSet<i64> = model.leakage_anchors.iter().map(|a| a[1] as i64).collect();
+    assert_eq!(temperatures, [-40, -25, -10, 25, 75, 125].into_iter().collect());
+    assert!(Model::parse(&std::fs::read_to_string(MODEL).unwrap().replacen("leakage_anchors = [[0.35, -40.0], ", "leakage_anchors = [", 1), "short").is_err());
+}
+
+#[test]
 fn the_committed_model_is_small_and_names_its_run() {
     let text = std::fs::read_to_string(MODEL).unwrap();
     assert!(text.len() < 1_000_000, "{} bytes", text.len());
     let model = model();
     assert!(model.command.starts_with("shard fit --flavours R"), "{}", model.command);
     assert!(!model.commit.ends_with("-dirty"), "the committed model was fitted on changed sources");
-    assert_eq!(model.anchors.len(), 24);
+    assert_eq!(model.anchors.len(), 45);
 }
 
 #[test]
-fn the_committed_model_lists_every_unconfirmed_leakage_anchor() {
-    // the 21 R states at -40 C that the second solution does not confirm (reports/leakage.md)
+fn the_committed_model_lists_every_unconfirmed_leakage_corner() {
+    // the R states below 0 C that the second solution does not confirm, 50 at the 54 leakage corners
     let model = model();
-    let listed: usize = model.cell.iter().flat_map(|c| &c.leakage).map(|s| s.fitted_without.len()).sum();
-    assert_eq!(listed, 21);
-    assert!(model.cell.iter().flat_map(|c| &c.leakage).flat_map(|s| &s.fitted_without).all(|corner| corner.ends_with("_m40c")));
+    let listed: Vec<&String> = model.cell.iter().flat_map(|c| &c.leakage).flat_map(|s| &s.fitted_without).collect();
+    assert_eq!(listed.len(), 50);
+    assert!(listed.iter().all(|corner| corner.ends_with("_m40c") || corner.ends_with("_m25c") || corner.ends_with("_m10c")), "{listed:?}");
 }
 
 #[test]

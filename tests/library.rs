@@ -4,7 +4,7 @@ use std::path::Path;
 use std::process::Command;
 
 use shard::kit::{Corner, Flavour, Process};
-use shard::library::{self, Judged, Place};
+use shard::library::{self, Judged, LeakageReference, Place};
 use shard::liberty;
 use shard::shape::Model;
 
@@ -66,6 +66,67 @@ fn centres_are_held_to_the_bound() {
     assert!(ratio(10.0, 12.01) > 1.0 && ratio(10.0, 11.99) <= 1.0);
     // 4 % passes the bound but not the share
     assert!(ratio(104.0, 100.0) <= 1.0 && Place::SubGrid.ratio(104.0, 100.0) > 1.0);
+}
+
+fn state(inputs: &[(&str, bool)], value: f64) -> shard::tables::LeakageState {
+    shard::tables::LeakageState { inputs: inputs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(), value }
+}
+
+#[test]
+fn leakage_states_are_held_to_five_percent_or_two_hundredths_of_a_picowatt() {
+    let ratio = |table: f64, ngspice: f64| Place::Leakage.ratio(table, ngspice);
+    assert!(ratio(105.01, 100.0) > 1.0 && ratio(104.99, 100.0) <= 1.0);
+    assert!(ratio(100.0, 105.27) > 1.0 && ratio(100.0, 105.25) <= 1.0);
+    // 0.02 pW where 5 % is less
+    assert!(ratio(0.221, 0.2) > 1.0 && ratio(0.219, 0.2) <= 1.0);
+    assert!(ratio(0.2, 0.221) > 1.0 && ratio(0.2, 0.219) <= 1.0);
+
+    let confirmed = |values: &[f64]| values.iter().map(|v| LeakageReference::Confirmed(*v)).collect::<Vec<_>>();
+    let states = [state(&[("A", false)], 8.6029), state(&[("A", true)], 20.0)];
+    let judged = library::judge_leakage("INVx1_ASAP7_75t_R", &states, &confirmed(&[6.8343, 20.5])).unwrap();
+    assert_eq!(judged.len(), 2);
+    assert_eq!(judged[0].label, "INVx1_ASAP7_75t_R A=0");
+    let reason = library::verdict(&judged).unwrap().unwrap();
+    assert!(
+        reason.contains("INVx1_ASAP7_75t_R A=0 leakage_power: 8.6029 pW in the table against 6.8343 pW in ngspice (+25.88 %), 5.18 of 5 % or 0.02 pW"),
+        "{reason}"
+    );
+    // the worst state in either order
+    let swapped = library::judge_leakage("INVx1_ASAP7_75t_R", &[states[1].clone(), states[0].clone()], &confirmed(&[20.5, 6.8343])).unwrap();
+    assert_eq!(library::worst(&swapped).unwrap().label, "INVx1_ASAP7_75t_R A=0");
+    assert_eq!(library::verdict(&library::judge_leakage("INVx1_ASAP7_75t_R", &states[1..], &confirmed(&[20.5])).unwrap()).unwrap(), None);
+}
+
+#[test]
+fn a_state_whose_solutions_disagree_is_held_to_both_in_either_order() {
+    let states = [state(&[("B", true), ("C", true), ("A", true)], 4.53)];
+    // within 5 % of 4.49278 and of 4.57776
+    for (first, second) in [(4.49278, 4.57776), (4.57776, 4.49278)] {
+        let judged = library::judge_leakage("MAJIxp5_ASAP7_75t_R", &states, &[LeakageReference::Disagreeing(first, second)]).unwrap();
+        assert_eq!(judged.len(), 2);
+        assert!(judged[0].label.ends_with("(first solution)") && judged[1].label.ends_with("(second solution)"));
+        assert_eq!(library::verdict(&judged).unwrap(), None);
+    }
+    // past 5 % of the lower solution only, in either order
+    let high = [state(&[("B", true), ("C", true), ("A", true)], 4.72)];
+    for (first, second) in [(4.49278, 4.57776), (4.57776, 4.49278)] {
+        let judged = library::judge_leakage("MAJIxp5_ASAP7_75t_R", &high, &[LeakageReference::Disagreeing(first, second)]).unwrap();
+        let worst = library::worst(&judged).unwrap();
+        assert_eq!(worst.ngspice, 4.49278);
+        assert!(worst.misses() && judged.iter().filter(|j| j.misses()).count() == 1);
+    }
+}
+
+#[test]
+fn judging_leakage_refuses_a_missing_state_or_a_value_that_is_not_a_leakage() {
+    let confirmed = |values: &[f64]| values.iter().map(|v| LeakageReference::Confirmed(*v)).collect::<Vec<_>>();
+    let states = [state(&[("A", false)], 8.6), state(&[("A", true)], 20.0)];
+    assert!(library::judge_leakage("INVx1_ASAP7_75t_R", &states, &confirmed(&[8.6])).is_err());
+    assert!(library::judge_leakage("INVx1_ASAP7_75t_R", &[], &[]).is_err());
+    assert!(library::judge_leakage("INVx1_ASAP7_75t_R", &states, &confirmed(&[8.6, f64::NAN])).is_err());
+    assert!(library::judge_leakage("INVx1_ASAP7_75t_R", &states, &confirmed(&[8.6, -20.0])).is_err());
+    assert!(library::judge_leakage("INVx1_ASAP7_75t_R", &states, &[LeakageReference::Confirmed(8.6), LeakageReference::Disagreeing(20.0, f64::NAN)]).is_err());
+    assert!(library::judge_leakage("INVx1_ASAP7_75t_R", &[state(&[("A", false)], 0.0)], &confirmed(&[8.6])).is_err());
 }
 
 fn judged(label: &str, place: Place, table: f64, ngspice: f64) -> Judged {

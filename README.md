@@ -22,7 +22,9 @@ Three more sign-off configurations are run in a session, not in CI, and their su
 
 `make grid` chooses the index grid again (extension, k at the 24 anchor corners and insertion at three corners, about an hour on 8 cores) and rewrites `models/asap7_grid.toml`. It is run in a session when the decks change, never in CI.
 
-`make fit` runs the 24 anchor corners of the eleven R cells (33,840 transients and both leakage solutions of every input state, 2.8 CPU hours, 22 minutes on 7 cores) and writes the R model, `models/asap7_tt_vt_R.toml`, again. Run again from the cache it writes the committed file byte for byte. CI reads the committed model and never runs the anchors.
+`make fit` runs the 45 anchor corners of the eleven R cells and the leakage at nine more corners, and writes the R model, `models/asap7_tt_vt_R.toml`, again (see `doc/fit.rst`, Cost). Run again from the cache it writes the committed file byte for byte. CI reads the committed model and never runs the anchors.
+
+`make model-lib` writes the locked corners 0.50 V, 0 C and 0.80 V, 100 C of the sample from the model, each self-checked against ngspice; CI runs it on the CI sample. In a session the eleven R cells are written at those corners and at 0.35 V, -40 C and signed off with `signoff/shard-model.toml` (`make model-lib CELLS=tests/cases/r_cells.txt SAMPLE=model SIGNOFF=shard-model MODEL_CORNERS="0.5,0 0.8,100 0.35,-40" FRAGMENTS=build/frag_model`); the summary is in `reports/model.md`.
 
 ## Tools
 
@@ -46,7 +48,7 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 |---|---|
 | `shard arcs CELL [--json]` | prints the cell's function and every single-input transition that flips the output, with each sensitising side state and its sense |
 | `shard lib --vdd V --temp T --direct --cells LIST -o DIR` | measures every table of the listed cells at the corner and writes `DIR/CORNER/CELL.lib`, `DIR/CORNER/header_FLAVOUR.lib` and the library's closing `DIR/CORNER/end.lib` |
-| `shard lib --vdd V --temp T --cells LIST -o DIR` | writes the same files from the reference corner's tables and the committed model of each flavour, runs every arc state again in ngspice at its two self-check places, and leaves out a cell that misses, with its pending row in `DIR/CORNER/CELL.left_out`; a corner outside 0.35 to 0.90 V or -40 to 125 C is flagged as model extrapolation (see `doc/library.rst`) |
+| `shard lib --vdd V --temp T --cells LIST -o DIR` | writes the same files from the reference corner's tables and the committed model of each flavour, runs every arc state again in ngspice at its two self-check places and every leakage state, and leaves out a cell that misses, with its pending row in `DIR/CORNER/CELL.left_out`; a corner outside 0.35 to 0.90 V or -40 to 125 C is flagged as model extrapolation (see `doc/library.rst`) |
 | `shard corner --vdd V --temp T` | prints the corner's name, for example `tt_0p35v_m40c` |
 | `shard measure --cells LIST --vdd V --temp T --libs LIB,...` | the PPA protocol of the reference paper on every listed cell, written to `build/measure/CORNER/ppa.csv`, and each figure against the written libraries (delays through OpenSTA, `sta/ppa.tcl`); fails when a worst delay differs from OpenSTA's by more than 10 % (see `doc/measure.rst`) |
 | `shard study floors --cells LIST --vdd V --temp T` | runs the PPA protocol at the chosen and at tightened tolerances and writes the leakage and internal-energy floors to `models/asap7_floors.toml` |
