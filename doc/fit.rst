@@ -152,7 +152,8 @@ parentheses, the number of values past it. The shared bases are polynomials in 0
 natural regression splines in 1/V through the listed knots, times a parabola in (T - 25 C)/100 C,
 times monomials of the normalised ln s and ln c up to the listed degree, with ln k(V, T) as one
 more term where listed. Run: ``shard study fit --flavours R`` at
-commit dcecbf1.
+commit dcecbf1, on the first 24 anchors (three temperatures, the parabola in T); the study was not
+run again on the 45.
 
 .. list-table::
    :header-rows: 1
@@ -600,9 +601,9 @@ ran it again without them and found the same choice.
 Leave-one-anchor-out error
 --------------------------
 
-The committed ranks, every value of the eleven R cells at every anchor but the reference. Run:
-``shard fit --flavours R --corners models/asap7_anchors.toml`` at
-commit dcecbf1.
+The committed ranks, every value of the eleven R cells at every anchor but the reference, and for
+leakage at every leakage corner but the reference. Run: ``shard fit --flavours R --corners
+models/asap7_anchors.toml`` with the binary of commit f644e29 on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -616,77 +617,78 @@ commit dcecbf1.
      - worst value
    * - delay
      - 0.40 to 0.70 V
-     - 47940
-     - 331
-     - 0.181 %
-     - 3.39
-     - MAJIxp5_ASAP7_75t_R C to Y side B=0,A=1 cell_fall at tt_0p70v_m40c, 1097.4 ps, 0.36 fF: 73.41613 against 66.63203 (+10.18 %, 3.39 of the share)
+     - 81780
+     - 13
+     - 0.184 %
+     - 1.49
+     - MAJIxp5_ASAP7_75t_R B to Y side C=0,A=1 cell_fall at tt_0p70v_m40c, 1097.4 ps, 0.36 fF: 58.78508 against 56.26312 (+4.48 %, 1.49 of the share)
    * - delay
      - 0.35 and 0.90 V
-     - 16920
-     - 5015
-     - 2.316 %
-     - 21.31
-     - A2O1A1Ixp33_ASAP7_75t_R A1 to Y side A2=1,B=0,C=1 cell_fall at tt_0p90v_m40c, 831.5 ps, 0.36 fF: 14.06784 against 39.64392 (-64.51 %, 21.31 of the share)
+     - 42300
+     - 5156
+     - 1.309 %
+     - 5.03
+     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=0,A2=0,B=1 cell_fall at tt_0p90v_m40c, 831.5 ps, 1.44 fF: 31.66640 against 37.69968 (-16.00 %, 5.03 of the share)
    * - slew
      - 0.40 to 0.70 V
-     - 47940
-     - 2175
-     - 0.250 %
-     - 4.19
-     - AOI22xp5_ASAP7_75t_R A1 to Y side A2=1,B2=0,B1=1 fall_transition at tt_0p70v_m40c, 1097.4 ps, 0.36 fF: 103.88754 against 92.29650 (+12.56 %, 4.19 of the share)
+     - 81780
+     - 2020
+     - 0.165 %
+     - 2.21
+     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 fall_transition at tt_0p40v_m40c, 376.1 ps, 0.36 fF: 72.21126 against 67.72386 (+6.63 %, 2.21 of the share)
    * - slew
      - 0.35 and 0.90 V
-     - 16920
-     - 12581
-     - 6.161 %
-     - 12.48
-     - AOI22xp5_ASAP7_75t_R A1 to Y side A2=1,B2=0,B1=1 fall_transition at tt_0p90v_m40c, 831.5 ps, 0.36 fF: 53.23600 against 85.08193 (-37.43 %, 12.48 of the share)
+     - 42300
+     - 13810
+     - 1.515 %
+     - 7.65
+     - XNOR2xp5_ASAP7_75t_R A to Y side B=1 rise_transition at tt_0p35v_m40c, 16120.8 ps, 0.36 fF: 276.01691 against 358.20610 (-22.94 %, 7.65 of the share)
    * - internal energy
      - 0.40 to 0.70 V
-     - 47940
-     - 13762
-     - 1.426 %
-     - 416.87
-     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p625v_m40c, 1296.4 ps, 0.36 fF: -0.11275 against 0.00130 (-8784.33 %, 416.87 of the share)
+     - 81780
+     - 10511
+     - 0.647 %
+     - 94.37
+     - OAI211xp5_ASAP7_75t_R C to Y side A2=0,A1=1,B=1 fall_power at tt_0p70v_m40c, 1097.4 ps, 5.76 fF: -0.06831 against 0.01458 (-568.42 %, 94.37 of the share)
    * - internal energy
      - 0.35 and 0.90 V
-     - 16920
-     - 15716
-     - 19.330 %
-     - 41.00
-     - MAJIxp5_ASAP7_75t_R B to Y side C=0,A=1 fall_power at tt_0p90v_m40c, 831.5 ps, 23.04 fF: -0.13151 against 0.57144 (-123.01 %, 41.00 of the share)
+     - 42300
+     - 31870
+     - 12.143 %
+     - 67.11
+     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p35v_75c, 6901.2 ps, 11.52 fF: -0.00359 against 0.00354 (-201.32 %, 67.11 of the share)
    * - pin capacitance
      - 0.40 to 0.70 V
-     - 816
+     - 1392
      - 0
-     - 0.053 %
+     - 0.041 %
      - 0.17
-     - NAND2xp5_ASAP7_75t_R A rise_capacitance at tt_0p70v_m40c: 0.48591 against 0.48347 (+0.50 %, 0.17 of the share)
+     - NAND2xp5_ASAP7_75t_R A rise_capacitance at tt_0p70v_m40c: 0.48590 against 0.48347 (+0.50 %, 0.17 of the share)
    * - pin capacitance
      - 0.35 and 0.90 V
-     - 288
+     - 720
      - 0
-     - 0.366 %
-     - 0.46
-     - A2O1A1Ixp33_ASAP7_75t_R A1 rise_capacitance at tt_0p35v_m40c: 0.37797 against 0.38327 (-1.38 %, 0.46 of the share)
+     - 0.127 %
+     - 0.45
+     - A2O1A1Ixp33_ASAP7_75t_R A1 rise_capacitance at tt_0p35v_m40c: 0.37812 against 0.38327 (-1.34 %, 0.45 of the share)
    * - leakage
      - 0.40 to 0.70 V
-     - 1238
-     - 25
-     - 0.294 %
-     - 24.15
-     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=1,A=1 at tt_0p50v_m40c: 1.12716 against 0.64407 (+75.01 %, 24.15 of the share)
+     - 2548
+     - 17
+     - 0.222 %
+     - 3.58
+     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=1,A=1 at tt_0p50v_m40c: 0.57250 against 0.64407 (-11.11 %, 3.58 of the share)
    * - leakage
      - 0.35 and 0.90 V
-     - 443
-     - 334
-     - 7.459 %
-     - 28.49
-     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=1,A=1 at tt_0p90v_m40c: 2.15415 against 14.83341 (-85.48 %, 28.49 of the share)
+     - 1324
+     - 586
+     - 2.808 %
+     - 5.34
+     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=0,A=1 at tt_0p90v_m40c: 8.63598 against 10.28363 (-16.02 %, 5.34 of the share)
 
-The interior anchors past the share in delay or slew, with the anchor that would be added beside
-each:
+On the first anchors (24 corners, three temperatures) the same run of commit dcecbf1 found 331
+interior delay values past the share (worst 3.39) and 2175 in slew (worst 4.19). The interior
+anchors that still miss in delay or slew:
 
 .. list-table::
    :header-rows: 1
@@ -694,45 +696,34 @@ each:
    * - anchor
      - delay: worst over the share (values past it)
      - slew
-     - anchor beside it
-   * - 0.70 V, -40 C
-     - 3.39 (315)
-     - 4.19 (171)
-     - 0.80 V at -40, 25 and 125 C, which splits the widest interior gap (0.70 to 0.90 V) and
-       lies beside the locked corner 0.80 V, 100 C
-   * - 0.70 V, 125 C
-     - 1.53 (5)
-     - 2.35 (138)
-     - the same 0.80 V anchors
    * - 0.40 V, -40 C
      - -
-     - 2.51 (1702)
-     - 0.375 V, -40 C, where k moves from 12.6 to 4.7 between 0.35 and 0.40 V
+     - 2.21 (1890)
+   * - 0.70 V, -40 C
+     - 1.49 (9)
+     - 1.46 (7)
+   * - 0.40 V, -10 C
+     - -
+     - 1.43 (102)
+   * - 0.625 V, -10 C
+     - 1.02 (2)
+     - 1.43 (4)
+   * - 0.40 V, 25 C
+     - -
+     - 1.33 (10)
    * - 0.625 V, -40 C
      - -
-     - 2.54 (132)
-     - 0.66 V, -40 C
-   * - 0.625 V, 25 C
-     - 1.38 (2)
-     - 1.47 (14)
-     - 0.66 V, 25 C
-   * - 0.55 V, -40 C
-     - -
-     - 1.50 (10)
-     - 0.5875 V, -40 C
-   * - 0.40 V, 125 C
-     - 1.61 (7)
-     - -
-     - 0.425 V, 125 C
-   * - 0.55 V, 25 C; 0.45 V, 25 C; 0.40 V, 25 C
-     - 1.30 (2); -; -
-     - 1.14 (1); 1.25 (2); 1.16 (5)
-     - none chosen, each within 1.3 of the share at five values or fewer
+     - 1.24 (6)
+   * - 0.70 V, 125 C; 0.40 V, 75 C; 0.40 V, 125 C
+     - 1.00 (1) at each of the last two
+     - 1.01 (1) at the first
 
-Every interior anchor misses the share in internal energy, by up to 417 times (0.625 V, -40 C).
-In leakage 0.50 V, -40 C misses by 24 times at one state (MAJIxp5_R with every input high, which is
-unconfirmed at five of the eight -40 C anchors and so is fitted on three there) and 0.70 V, -40 C
-by 3 times at 18 states. The misses stand in ``signoff/pending``.
+Left out, 0.40 V leaves the spline in 1/V a gap from 0.35 to 0.45 V, where k moves from 12.6 to
+4.7 at -40 C, and 0.70 V one from 0.625 to 0.80 V. Every interior anchor misses the share in
+internal energy. In leakage 17 interior values miss, by up to 3.58 of the share (MAJIxp5_R with
+every input high at 0.50 V, -40 C, a state that the second solution leaves unconfirmed at several
+cold corners), and a corner left out at -40 C or 125 C, the ends of the temperature spline,
+measures extrapolation. The misses stand in ``signoff/pending``.
 
 The model as written, at the anchors themselves, with the same run:
 
@@ -748,74 +739,74 @@ The model as written, at the anchors themselves, with the same run:
      - worst value
    * - delay
      - 0.40 to 0.70 V
-     - 47940
-     - 1
-     - 0.021 %
-     - 1.13
-     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 cell_rise at tt_0p55v_25c, 1912.3 ps, 0.36 fF: 177.82309 against 172.00500 (+3.38 %, 1.13 of the share)
+     - 81780
+     - 0
+     - 0.029 %
+     - 0.85
+     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=0 cell_rise at tt_0p70v_m10c, 1182.9 ps, 0.36 fF: 95.72314 against 93.33845 (+2.55 %, 0.85 of the share)
    * - delay
      - 0.35 and 0.90 V
-     - 16920
-     - 1
-     - 0.020 %
-     - 1.10
-     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 cell_rise at tt_0p35v_125c, 6323.4 ps, 0.36 fF: 231.40181 against 224.03900 (+3.29 %, 1.10 of the share)
+     - 42300
+     - 0
+     - 0.037 %
+     - 0.91
+     - MAJIxp5_ASAP7_75t_R B to Y side C=1,A=0 cell_rise at tt_0p80v_75c, 1192.2 ps, 0.36 fF: 40.21439 against 39.11762 (+2.80 %, 0.91 of the share)
    * - slew
      - 0.40 to 0.70 V
-     - 47940
+     - 81780
      - 3
-     - 0.092 %
-     - 1.82
-     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=0 rise_transition at tt_0p40v_m40c, 94.0 ps, 0.36 fF: 71.04537 against 75.13789 (-5.45 %, 1.82 of the share)
+     - 0.096 %
+     - 1.86
+     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=0 rise_transition at tt_0p40v_m40c, 94.0 ps, 0.36 fF: 70.93879 against 75.13789 (-5.59 %, 1.86 of the share)
    * - slew
      - 0.35 and 0.90 V
-     - 16920
-     - 6
-     - 0.118 %
-     - 1.25
-     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=0 rise_transition at tt_0p35v_m40c, 251.9 ps, 0.36 fF: 154.29597 against 148.70660 (+3.76 %, 1.25 of the share)
+     - 42300
+     - 12
+     - 0.123 %
+     - 2.30
+     - A2O1A1Ixp33_ASAP7_75t_R C to Y side A1=1,A2=1,B=0 rise_transition at tt_0p35v_m40c, 251.9 ps, 0.36 fF: 158.96966 against 148.70660 (+6.90 %, 2.30 of the share)
    * - internal energy
      - 0.40 to 0.70 V
-     - 47940
-     - 945
-     - 0.238 %
-     - 14.71
-     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p40v_25c, 4821.5 ps, 23.04 fF: -0.00360 against -0.00226 (-58.96 %, 14.71 of the share)
+     - 81780
+     - 1584
+     - 0.240 %
+     - 16.54
+     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p40v_m40c, 6017.6 ps, 23.04 fF: -0.00145 against -0.00288 (+49.61 %, 16.54 of the share)
    * - internal energy
      - 0.35 and 0.90 V
-     - 16920
-     - 1130
-     - 0.268 %
-     - 28.49
-     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p35v_25c, 8932.5 ps, 23.04 fF: -0.00272 against -0.00102 (-165.66 %, 28.49 of the share)
+     - 42300
+     - 2090
+     - 0.190 %
+     - 25.61
+     - XNOR2xp5_ASAP7_75t_R B to Y side A=0 fall_power at tt_0p35v_25c, 8932.5 ps, 23.04 fF: -0.00255 against -0.00102 (-148.93 %, 25.61 of the share)
    * - pin capacitance
      - 0.40 to 0.70 V
-     - 816
+     - 1392
      - 0
-     - 0.042 %
+     - 0.032 %
      - 0.17
-     - NAND2xp5_ASAP7_75t_R A rise_capacitance at tt_0p70v_m40c: 0.48591 against 0.48347 (+0.50 %, 0.17 of the share)
+     - NAND2xp5_ASAP7_75t_R A rise_capacitance at tt_0p70v_m40c: 0.48593 against 0.48347 (+0.51 %, 0.17 of the share)
    * - pin capacitance
      - 0.35 and 0.90 V
-     - 288
+     - 720
      - 0
-     - 0.061 %
-     - 0.18
-     - NAND2xp5_ASAP7_75t_R A rise_capacitance at tt_0p90v_m40c: 0.51583 against 0.51299 (+0.55 %, 0.18 of the share)
+     - 0.056 %
+     - 0.17
+     - NAND2xp5_ASAP7_75t_R A rise_capacitance at tt_0p90v_m40c: 0.51568 against 0.51299 (+0.52 %, 0.17 of the share)
    * - leakage
      - 0.40 to 0.70 V
-     - 1238
-     - 0
-     - 0.081 %
-     - 0.68
-     - OAI211xp5_ASAP7_75t_R leakage_power when A2=1,A1=1,B=1,C=1 at tt_0p55v_m40c: 0.97688 against 0.99727 (-2.04 %, 0.68 of the share)
+     - 2548
+     - 3
+     - 0.126 %
+     - 1.07
+     - MAJIxp5_ASAP7_75t_R leakage_power when B=1,C=1,A=1 at tt_0p50v_m40c: 0.62268 against 0.64407 (-3.32 %, 1.07 of the share)
    * - leakage
      - 0.35 and 0.90 V
-     - 443
-     - 0
-     - 0.118 %
-     - 0.58
-     - A2O1A1Ixp33_ASAP7_75t_R leakage_power when A1=0,A2=0,B=0,C=0 at tt_0p35v_25c: 5.71116 against 5.61318 (+1.75 %, 0.58 of the share)
+     - 1324
+     - 4
+     - 0.179 %
+     - 1.54
+     - AOI22xp5_ASAP7_75t_R leakage_power when A1=1,A2=1,B2=1,B1=1 at tt_0p35v_m10c: 0.98312 against 1.03059 (-4.61 %, 1.54 of the share)
 
 Whole grid
 ----------
@@ -1168,12 +1159,93 @@ the two second solutions that fail (:doc:`characterisation`) failed again. Run: 
      - 0.302
      - 2.84
 
+The table covers the first 24 anchors. The 21 anchors added at -10 C, 75 C and 0.80 V were run by
+``shard fit --flavours R`` with a build of the sources of commit f644e29 before that commit, whose
+decks are the same: the pool of 70,110 runs at the 45 anchors, of which those at the first 24 were
+read from the cache, took 1,191 s on 7 cores, and the 7,992 leakage runs at the 54 leakage corners
+took 4 s. Their CPU time per transient is not tabulated, because ``shard study fit`` was not run
+on the new anchors.
+
+Inversion
+---------
+
+``shard fit`` flags every delay table whose delay at 125 C is below its delay at -40 C at some
+supply, at the PPA point (40 ps edge, 2.5 fF), and gives the inversion point of the median arc of
+each class with an interval from the leave-one-anchor-out error of the difference between the two
+temperatures (``build/fit/inversion.csv`` and ``inversion_R.md``). INVx1's point is then checked
+against a direct sweep in 10 mV steps across the interval at both temperatures. Run: ``shard fit
+--flavours R --corners models/asap7_anchors.toml`` with the binary of commit f644e29. Every one of
+the 94 R delay tables inverts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - stack depth
+     - tables
+     - median arc
+     - point, V
+     - interval, V
+   * - cell_fall
+     - 1
+     - 5
+     - BUFx12_R A to Y
+     - 0.636
+     - 0.629 to 0.644
+   * - cell_fall
+     - 2
+     - 31
+     - AOI22xp5_R B2 to Y (A1=1, A2=0, B1=1)
+     - 0.606
+     - 0.596 to 0.617
+   * - cell_fall
+     - 3
+     - 11
+     - OAI211xp5_R A2 to Y (A1=0, B=1, C=1)
+     - 0.569
+     - 0.564 to 0.575
+   * - cell_rise
+     - 1
+     - 20
+     - XNOR2xp5_R A to Y (B=1)
+     - 0.609
+     - 0.603 to 0.615
+   * - cell_rise
+     - 2
+     - 27
+     - A2O1A1Ixp33_R B to Y (A1=0, A2=1, C=1)
+     - 0.617
+     - 0.611 to 0.623
+
+.. list-table::
+   :header-rows: 1
+
+   * - INVx1_R
+     - model point, V
+     - interval, V
+     - worst error of the difference
+     - direct crossing, V
+   * - cell_rise
+     - 0.7234
+     - 0.712 to 0.734
+     - 0.38 % at 0.70 V
+     - 0.6836
+   * - cell_fall
+     - 0.7295
+     - 0.722 to 0.737
+     - 0.24 % at 0.70 V
+     - 0.6921
+
+The direct crossing lies 29 to 30 mV below each interval, and ``shard fit`` ends with an error that
+says so after writing everything. The interval holds the model's error at the sub-grid entries on
+either side of the PPA point, but 40 ps and 2.5 fF lie between sub-grid points, where the
+coefficients come from the splines in ln s and ln c, and an error there of 0.3 ps in one of two
+nearly equal delays moves the crossing by about 40 mV. The miss stands in ``signoff/pending``
+(``spec:fit:inversion``).
+
 Not built
 ---------
 
-The L and SL models are not fitted. The share is not met at the interior anchors listed above, the
-fix (more anchors) changes the plan and is not made here, and internal energy has no scale that
-meets it. Leaving one anchor out does not test the temperature parabola, because the other two
-temperatures of that supply stay anchors, and the review of the fit found the model's delay 13.7 % high on
-MAJIxp5_R at the proof corner 0.425 V, 75 C (:doc:`design_review`, F1). These stand in
-``signoff/pending``.
+The L and SL models are not fitted. The share is not met at the interior anchors listed above, and
+internal energy has no scale that meets it. The inversion interval does not hold INVx1_R's direct
+crossing. These stand in ``signoff/pending``.
