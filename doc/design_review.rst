@@ -8,10 +8,12 @@ extreme anchors. A second reading of the plan gave the cases S1 to S4, and the r
 followed the first release gave R16 to R20. R21 and R23 came from the review after the grid's
 landings, and R24 from the same round. R28, R29, R32 and R33 came from the fourth round, on
 leakage at low supply. S1, S2, S3, R6, R14, R16, R18, R20, R21, R23, R24, R28 and R29 were run
-here, R2, R3, R19 and R25 with the PPA protocol, and S4 is reasoned from the plan. The change of
-the plan made with the index grid (P rows) was reviewed by a reviewer who had only the
-specification and the changed plan, and so were the plan of a change of the decks that was built
-and withdrawn (T rows) and the change of the fit's form and delay scale (F rows).
+here, R1, R17 and R26 with the fit and the libraries from the model, R2, R3, R19 and R25 with the
+PPA protocol, and S4 is reasoned from the plan. The change of the plan made with the index grid (P
+rows) was reviewed by a reviewer who had only the specification and the changed plan, and so were
+the plan of a change of the decks that was built and withdrawn (T rows), the change of the fit's
+form and delay scale (F rows), and the change made with the library from the model (L and M
+rows).
 
 A row whose test or run is not built says so. Such a part has its own row in ``signoff/pending``.
 
@@ -34,7 +36,14 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
      - Anchors reach 0.35 V and one stands at 0.625 V. The inversion point is the supply where
        the delays at -40 C and 125 C are equal, reported with an interval from the fit's
        leave-one-anchor-out error, and a direct INVx1 sweep in 10 mV steps must cross inside it.
-     - Not built: the inversion report and its direct sweep per flavour (``spec:fit:inversion``).
+     - ``shard fit --flavours R`` writes the inversion report of every R delay table at the PPA
+       point and sweeps INVx1_R directly in 10 mV steps across the interval (:doc:`fit`,
+       Inversion). Every one of the 94 R delay tables inverts, the class medians lie at 0.569 to
+       0.636 V, and INVx1_R crosses directly at 0.6836 V (rise) and 0.6921 V (fall), 29 to 30 mV
+       below the model's intervals (0.712 to 0.734 V and 0.722 to 0.737 V), so the check misses
+       and stands in ``spec:fit:inversion``. ``tests/inversion.rs`` finds a crossing between sweep
+       points on synthetic curves in both orders of the temperatures. The L and SL sweeps wait for
+       their models.
    * - R2
      - At -40 C the ``.op`` supply current of INVx1 comes in steps of 1.1e-13 A, so a floor taken
        as the difference of two tolerance settings is zero.
@@ -183,6 +192,18 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        leave-one-anchor-out error at the sub-grid of every anchor and the committed model on the
        whole grid of the four extreme anchors, with the delay on the shifted time over k
        (:doc:`fit`).
+   * - R17
+     - Direct runs put INVx1's crossing of the -40 C and 125 C fall delays near 0.70 V (R), 0.65 V
+       (L) and 0.57 V (SL), where the anchors were 0.55 and 0.70 V only. The difference moves by 6
+       to 10 ps/V near the crossing, so the fit's share can move the point by 100 mV or more.
+     - medium
+     - An anchor supply at 0.625 V (and now 0.80 V). The point is reported with an interval from
+       the leave-one-anchor-out error of the difference, and the direct sweep must cross inside
+       it; ±20 mV is the goal.
+     - The inversion report of ``shard fit`` (R1). With the 45 anchors the intervals are 22 and
+       15 mV wide, inside the goal, but the direct crossing lies outside them, because the PPA
+       point is between sub-grid entries and the interval holds only the error at the entries
+       (``spec:fit:inversion``).
    * - R18
      - On the extended axis the reference corner costs 3.6 times as much per table, which
        brings CI to about 45 minutes, and an 8 by 5 sub-grid would take 36 CPU hours of anchors.
@@ -259,6 +280,18 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        INVx1_R with a rising input stopped with "timestep too small" at the driver's input gate.
        It takes ``method=gear reltol=1e-4`` against the PPA setting ``method=gear``
        (:doc:`measure`, ``models/asap7_floors.toml``).
+   * - R26
+     - The self-check held its grid entry to the whole bound of 5 % or 2 ps, where lookup is exact
+       and only the fit's 3 % or 1.20 ps share applies, so a model error of 3.7 % passed it and then
+       met a between-point of signoff with 3.98 % of interpolation on top.
+     - medium
+     - The self-check holds its sub-grid entry to the fit's share and takes its off-grid entry at
+       the state's worst centre from the grid check, held to the bound by bilinear lookup.
+     - ``sub_grid_entries_are_held_to_the_fit_share`` and ``centres_are_held_to_the_bound`` in
+       ``tests/library.rs`` test each threshold just past and just inside, with table and ngspice
+       in both orders. ``make model-lib`` in CI writes the seven CI cells at both locked corners
+       with every value within its allowance (worst 0.54), and signoff's ``arcs`` passes 997 of 997
+       items (:doc:`library`, ``reports/model.md``).
    * - R28
      - A state that leaks a few picoamperes has no single operating point on the kit's netlist.
        A2O1A1Ixp33_R with every input high at 0.454 V, -12.7 C gives a device sum of 1.546 pW
@@ -625,3 +658,125 @@ was done with each:
 The reviewer found sound: INVx1_R delay and slew on the whole sub-grid at both locked corners
 within 0.55 of the bound at ranks 6 to 10, the division by k, the reference corner never left out,
 and the held-out cell's absence from the shapes (under 1 % change).
+
+Change of the plan with the library from the model
+--------------------------------------------------
+
+Writing the locked corners from the first R model changed the plan in three places: leakage has
+corners of its own at six temperatures with a spline in 1/T, the anchors stand at five
+temperatures and nine supplies with a spline in T, and the library's self-check judges every
+leakage state, with a library that would lack the mapping pair not written at all
+(:doc:`fit`, Temperatures and leakage corners; :doc:`library`, Self-check). Each of two reviewers
+had only the specification and the changed plan. The first reviewed the leakage corners and the
+leakage check as first proposed, on the eight first supplies (L rows), with two runs of ``shard
+study leakage`` on two cores: the eleven R cells at 17 supplies and 21 temperatures from -55 to
+150 C, and six cells of the L and SL flavours at 10 supplies and 13 temperatures. The second
+reviewed the whole change (M rows), with direct tables of INVx1 in the three flavours and of
+NAND2xp5_R and BUFx2_R at 0.35 V, carried through the change's splines entry by entry, and
+``shard study leakage`` on 24 cells at six corners, in about 16 minutes on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - id
+     - failing case
+     - severity
+     - outcome
+   * - L1
+     - At 0.50 V, 0 C the two leakage solutions disagree for AOI22xp5_R with every input high
+       (3.625 against 3.685 pW) and MAJIxp5_R with every input high (4.493 against 4.578 pW), so a
+       check that leaves out every unconfirmed state drops both cells' timing from the locked
+       corner. At or below 10 C the R states disagree at up to 19 % or 0.75 pW, and L at up to
+       5.1 %.
+     - high
+     - A state whose two solutions both ran is judged against each of them and must lie within the
+       allowance of both; only a failed second solution leaves the cell out. A re-solve at
+       tightened tolerances is not built.
+   * - L2
+     - The 0.70 to 0.90 V gap misses 5 % at 49 held-out values (0.80 and 0.85 V at -40 to -25 C,
+       worst +6.9 %), and 0.375 V, -40 C at +5.1 % (A2O1A1Ixp33_R).
+     - high
+     - 0.80 V is an anchor supply of every kind, and so of the leakage corners. 0.375 V is not
+       added; what the fit's leave-one-out and the self-check find there is listed.
+   * - L3
+     - Coefficients per input state carry no rule to an unseen cell: the flavour median of each
+       state's leakage against the reference corner misses 62 of 74 R states by more than 5 % at
+       0.80 V, 100 C (worst -67 %, OAI211xp5_R with every input low), and 36 of 36 in L and SL.
+     - high
+     - Not built here. The proof of unseen cells, where class coefficients of leakage are
+       measured, is open (``spec:proof:function``, ``spec:proof:size``).
+   * - L4
+     - Outside -40 to 125 C the spline in 1/T continues along its end slope and misses 5 % at 558
+       of 1,080 R values at -55 C (worst -31.1 %, BUFx4_R A=0 at 0.35 V), and 97 R solutions
+       failed there; at 150 C 13 values miss (-8.1 %).
+     - medium
+     - Such a corner is written with the extrapolation flag, and its self-check leaves out each
+       cell whose leakage misses. No direct value is written in a library from the model.
+   * - L5
+     - The absolute part of 0.02 pW is 16 % of INVx1_R A=1 at 0.375 V, -40 C (0.122 pW) and wider
+       than 5 % at 82 R values; the specification asks for a class floor from a run at tightened
+       tolerances.
+     - medium
+     - 0.02 pW stays: the R flavour's measured leakage floor is 0.041 pW, so the check is the
+       stricter of the two. The L and SL floors are not measured (``spec:floors``).
+   * - L6
+     - The study that chose the six temperatures scored 0 C and 100 C, the locked corners' own
+       temperatures. Without them the same choice follows: five temperatures miss at 249 of 6,241
+       values, six at 1 of 5,673 (+5.2 %).
+     - low
+     - Stated in :doc:`fit`.
+   * - L7
+     - A spline through 48 values per state would store anchor values, which the plan rules out.
+     - low
+     - The leakage model keeps shapes learned over the states and eight coefficients per state;
+       no anchor value is stored (:doc:`fit`, Model).
+   * - M1
+     - Carried entry by entry through the change's splines, INVx1_R at 0.35 V, 100 C, last slew,
+       smallest load reads 535.8 ps against 495.7 ps direct (+8.09 %) and NAND2xp5_R B cell_rise
+       +7.16 %, and at 0.375 V, 125 C INVx1_R -9.04 %, because ln of the last slew is a parabola in
+       T, which a spline in T misses by 0.77 % at 100 C, and the 0.625 s shift magnifies it.
+       Dividing the shifted time by the known k first leaves 1.11 % along T and 3.05 % along V
+       (0.375 V, -40 C).
+     - high
+     - The model already scales the delay as the shifted time over k (:doc:`fit`, Scales). The
+       self-check of libraries from the model, with the binary of commit f644e29, held INVx1_R and
+       NAND2xp5_R at 0.35 V, 100 C and 0.375 V, 125 C within 0.97 of their allowances, the worst at
+       table centres; at 0.375 V, -40 C INVx1_R's worst centre missed by 1.34 of the bound.
+   * - M2
+     - The locked corners were used to choose -10 C, 75 C and 0.80 V, so they no longer test
+       unseen conditions for that choice.
+     - high
+     - Recorded in :doc:`fit` and in ``spec:proof:corners``: the proof's held-out corners are to be
+       fixed by rule before any further choice.
+   * - M3
+     - Leaving out 75 C opens a 100 C gap, so the left-out error (1.29 of the share for INVx1_R at
+       0.35 V) overstates the error between anchors (at most 0.37 at 50 C and 100 C).
+     - medium
+     - The score stays as the plan defines it, and an anchor is not added on it alone; the
+       self-check at every written corner and the proof judge the model between anchors.
+   * - M4
+     - When INVx1 alone misses, the whole corner's library is not written, and signoff sees no
+       cell there.
+     - medium
+     - Kept, because a library from the model holds no direct table. Each cell's self-check stays in
+       ``self_check_FLAVOUR.csv`` and each cell left out has its own pending row; at 0.35 V, -40 C
+       this left the eleven-cell sample without a library (``reports/model.md``).
+   * - M5
+     - A disagreeing state must lie within 5 % of both solutions: AOI22xp5_R with every input high
+       at 0.80 V, -40 C (5.973 and 5.604 pW) leaves 5.675 to 5.884 pW, and past a disagreement of
+       10.5 % no value passes.
+     - medium
+     - Kept, so no allowance is widened; such a cell is left out and listed. A third solution at
+       tightened tolerances is not built (``spec:leakage:witness:anchors``).
+   * - M6
+     - The R anchors need about 70,100 transients, and three flavours about 17 CPU hours, while CI
+       must write the models afresh within 60 minutes.
+     - medium
+     - CI writes the libraries afresh from the committed model and never runs the anchors. The 21
+       new R corners took 1,191 s on 7 cores (:doc:`fit`, Cost).
+   * - M7
+     - The stored form and the file size are not given.
+     - low
+     - Shapes of 45 (leakage 54) values, ten or fewer per quantity, and coefficients per sub-grid
+       entry; the R file is 811 kB (:doc:`fit`, Model).

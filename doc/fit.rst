@@ -118,7 +118,7 @@ its coefficients by natural cubic splines in ln c along each sub-grid slew and t
 
 The model file holds the shapes, which are a basis of the flavour and not any table's values, the
 coefficients and E_arc of every energy table, never anchor values. With these ranks the R file is
-803 kB. It names its generator, its command, and the commit and date of the last change to the
+811 kB on the 45 anchors. It names its generator, its command, and the commit and date of the last change to the
 sources and inputs that the fit reads (``src``, ``templates``, ``Cargo.toml``, ``Cargo.lock``, the
 anchors file and the grid), with ``-dirty`` when they differ from it, so a fit run again from the
 cache on the same sources writes the same file byte for byte.

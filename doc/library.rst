@@ -91,3 +91,48 @@ values that miss and the worst of them, and ``make merge`` skips the cell. Every
 
 An entry of the model or a centre that is no longer on the cell's grid, a missing centre or
 self-check entry, a failed run or a value that is not a number stops the command.
+
+Results
+-------
+
+The self-check of the R model of commit f644e29 (45 anchors, 54 leakage corners) at the locked
+corners and at one anchor, written with ``make model-lib`` on 2026-12-22; signoff's verdict on the
+same libraries is in ``reports/model.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - corner
+     - cells written
+     - values past their allowance
+     - worst value, over its allowance
+   * - CI, seven R cells
+     - 0.50 V, 0 C
+     - 7 of 7
+     - 0 of 239
+     - 0.44, INVx1_R A cell_rise at the worst centre 108.47 ps, 0.9 fF
+   * - CI, seven R cells
+     - 0.80 V, 100 C
+     - 7 of 7
+     - 0 of 238
+     - 0.54, A2O1A1Ixp33_R A2 rise_transition at the sub-grid entry 1246.67 ps, 0.36 fF
+   * - eleven R cells
+     - 0.50 V, 0 C
+     - 11 of 11
+     - 0 of 452
+     - 0.59, AOI22xp5_R B1 fall_transition at the sub-grid entry 2314.04 ps, 0.36 fF
+   * - eleven R cells
+     - 0.80 V, 100 C
+     - 11 of 11
+     - 0 of 450
+     - 0.54, as in the CI sample
+   * - eleven R cells
+     - 0.35 V, -40 C
+     - none: INVx1_R is left out, so the library is not merged
+     - 3 of 450
+     - 1.76, A2O1A1Ixp33_R C rise_transition at the worst centre 1511.33 ps, 0.45 fF
+
+On the first model (24 anchors, the parabola in T, leakage on the same anchors) every cell of the
+CI sample missed at both locked corners, by up to 27 % in leakage and 1.26 of the share in slew
+(:doc:`fit`, Temperatures and leakage corners).
