@@ -22,7 +22,7 @@ The self-check's worst value of each corner:
 | tt_0p80v_100c | A2O1A1Ixp33_R A2 rise_transition (A1=1, B=0, C=1) at the sub-grid entry 1246.67 ps, 0.36 fF: 191.412 against 194.557 ps (-1.62 %) | 0.54 of 3 % or 1.20 ps |
 | tt_0p35v_m40c | A2O1A1Ixp33_R C rise_transition (A1=1, A2=1, B=0) at the worst centre 1511.33 ps, 0.45 fF: 295.915 against 272.000 ps (+8.79 %) | 1.76 of 5 % or 2 ps |
 
-At 0.35 V, -40 C the model gives back the anchor's sub-grid tables, so the misses are at table centres, where the entries between sub-grid points come from the model's slew and load terms and the value from bilinear lookup: INVx1_R A fall_transition at 755.663 ps, 0.9 fF reads 146.791 against 138.241 ps (+6.19 %, 1.24 of the bound).
+At 0.35 V, -40 C the model gives back the anchor's sub-grid tables, so the misses are at table centres, where the entries between sub-grid points come from the model's slew and load terms and the value from bilinear lookup: INVx1_R A fall_transition at 755.663 ps, 0.9 fF reads 146.791 against 138.241 ps (+6.19 %, 1.24 of the bound). A direct library of INVx1_R at that corner (`shard lib --direct`, same binary) gives 142.105 ps there by the same lookup (+2.80 %), so the model does not reproduce the direct table between sub-grid points: its neighbours of that centre (503.776 and 1007.55 ps by 0.72 and 1.08 fF, of which only 0.72 fF is on the sub-grid) differ from the direct ones.
 
 ## CI sample
 
