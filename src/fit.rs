@@ -1144,6 +1144,27 @@ mod tests {
     }
 
     #[test]
+    fn leakage_corners_without_the_reference_or_a_state_are_refused() {
+        let list = readings(&|_, _, _| {});
+        let series = super::series(&list.iter().collect::<Vec<_>>()).unwrap();
+        let leakage = synthetic::leakage_readings();
+        let mut whole = series.clone();
+        attach_leakage(&mut whole, &leakage.iter().collect::<Vec<_>>()).unwrap();
+        assert_eq!(whole.leakage_corners.len(), 48);
+        assert!(whole.leakage_states[1].1.iter().filter(|v| v.is_none()).count() == 1);
+
+        let without_reference: Vec<&LeakageAnchor> = leakage.iter().filter(|r| !(r.vdd == REFERENCE_VDD && r.temp == REFERENCE_TEMP)).collect();
+        assert!(attach_leakage(&mut series.clone(), &without_reference).is_err());
+        let mut short = leakage.clone();
+        short[3].leakage.pop();
+        assert!(attach_leakage(&mut series.clone(), &short.iter().collect::<Vec<_>>()).is_err());
+        let mut both = leakage.clone();
+        both[5].leakage[0].unconfirmed = Some("garbled".into());
+        assert!(attach_leakage(&mut series.clone(), &both.iter().collect::<Vec<_>>()).is_err());
+        assert!(attach_leakage(&mut series.clone(), &[]).is_err());
+    }
+
+    #[test]
     fn the_reference_corner_cannot_be_left_out() {
         let list = readings(&|_, _, _| {});
         let refs: Vec<&AnchorCell> = list.iter().collect();
