@@ -808,7 +808,8 @@ mod tests {
                         let shift = if quantity.kind() == Kind::Delay { SHIFT * k * s } else { 0.0 };
                         let expected = quantity.of(&entry(vdd, temp, *s, *c)) + shift;
                         let got = table.values[i][j] + shift;
-                        assert!((got - expected).abs() <= 1e-4 * expected.abs().max(1e-2), "{} at {vdd} V, {temp} C, {s} ps, {c} fF: {got} against {expected}", quantity.name());
+                        let tolerance = if quantity.kind() == Kind::Delay { 2e-6 } else { 1e-4 };
+                        assert!((got - expected).abs() <= tolerance * expected.abs().max(1e-2), "{} at {vdd} V, {temp} C, {s} ps, {c} fF: {got} against {expected}", quantity.name());
                     }
                 }
             }
