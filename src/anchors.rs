@@ -366,32 +366,43 @@ pub struct LeakageAnchor {
     pub leakage: Vec<AnchorLeakage>,
 }
 
-/// Both leakage solutions of every input state of the listed cells at every leakage corner, in
-/// one pool. A failed first solution stops the fit, and a second that fails or disagrees leaves
-/// its state without a value.
-pub fn run_leakage(anchors: &Anchors, cells: &[String], runs: &Path, jobs: usize) -> Result<Vec<LeakageAnchor>> {
+impl LeakageAnchor {
+    /// the leakage that an anchor's own runs read
+    pub fn of(cell: &AnchorCell) -> LeakageAnchor {
+        LeakageAnchor { cell: cell.cell.clone(), corner: cell.corner.clone(), vdd: cell.vdd, temp: cell.temp, leakage: cell.leakage.clone() }
+    }
+}
+
+/// Every listed cell at every leakage corner, in the order of `leakage_corners`. At an anchor the
+/// anchor's own reading is taken; the other corners run both leakage solutions of every input
+/// state in one pool, where a failed first solution stops the fit and a second that fails or
+/// disagrees leaves its state without a value.
+pub fn leakage_readings(anchors: &Anchors, read: &[AnchorCell], cells: &[String], runs: &Path, jobs: usize) -> Result<Vec<LeakageAnchor>> {
     let grid = Grid::load(Path::new(grid::DEFAULT_PATH))?;
     let mut work = Vec::new();
     let mut all = Vec::new();
+    let mut slots = Vec::new();
     for corner in anchors.leakage_corners()? {
         for name in cells {
-            let flavour = Flavour::of_cell(name)?;
-            let k = grid.k_at(flavour, &corner)?;
-            let setup = Setup::with_grid(corner.clone(), flavour, runs, jobs, grid.clone(), k)?;
-            let prepared = characterise::prepare(&setup, name)?;
+            if let Some(cell) = read.iter().find(|r| &r.cell == name && r.corner == corner.name()) {
+                slots.push(Some(LeakageAnchor::of(cell)));
+                continue;
+            }
+            let (setup, prepared) = cell_setup(&grid, &corner, name, runs, jobs)?;
             all.extend(characterise::leakage_pairs(&setup, &prepared)?.into_iter().flat_map(|(first, second)| [first, second]));
             work.push((setup, prepared));
+            slots.push(None);
         }
     }
     let started = std::time::Instant::now();
     let results = ngspice::run_all(&all, runs, jobs);
     let failed = results.iter().filter(|result| result.is_err()).count();
-    eprintln!("leakage anchors: {} runs of {} cells at {} corners in {:.0} s, {failed} failed", all.len(), cells.len(), work.len() / cells.len().max(1), started.elapsed().as_secs_f64());
+    eprintln!("leakage corners: {} runs of {} cells at the {} corners that are not anchors in {:.0} s, {failed} failed", all.len(), cells.len(), work.len() / cells.len().max(1), started.elapsed().as_secs_f64());
 
-    let mut read = Vec::new();
+    let mut fresh = Vec::new();
     for (setup, prepared) in &work {
         let readings = characterise::leakage_readings(setup, prepared).with_context(|| format!("{} at {}", prepared.cell.name, setup.corner.name()))?;
-        read.push(LeakageAnchor {
+        fresh.push(LeakageAnchor {
             cell: prepared.cell.name.clone(),
             corner: setup.corner.name(),
             vdd: setup.corner.vdd,
@@ -399,7 +410,16 @@ pub fn run_leakage(anchors: &Anchors, cells: &[String], runs: &Path, jobs: usize
             leakage: leakage_of(prepared, &readings),
         });
     }
-    Ok(read)
+    let mut fresh = fresh.into_iter();
+    slots.into_iter().map(|slot| slot.or_else(|| fresh.next()).context("a leakage corner without its reading")).collect()
+}
+
+fn cell_setup(grid: &Grid, corner: &Corner, name: &str, runs: &Path, jobs: usize) -> Result<(Setup, Prepared)> {
+    let flavour = Flavour::of_cell(name)?;
+    let k = grid.k_at(flavour, corner)?;
+    let setup = Setup::with_grid(corner.clone(), flavour, runs, jobs, grid.clone(), k)?;
+    let prepared = characterise::prepare(&setup, name)?;
+    Ok((setup, prepared))
 }
 
 /// the setup, prepared cell and sub-grid of every listed cell at every anchor, corners outer
@@ -412,9 +432,7 @@ pub fn plan(anchors: &Anchors, cells: &[String], runs: &Path, jobs: usize) -> Re
             if !anchors.flavours.contains(&flavour) {
                 bail!("{name}: flavour {} has no anchors in the anchors file", flavour.name());
             }
-            let k = grid.k_at(flavour, corner)?;
-            let setup = Setup::with_grid(corner.clone(), flavour, runs, jobs, grid.clone(), k)?;
-            let prepared = characterise::prepare(&setup, name)?;
+            let (setup, prepared) = cell_setup(&grid, corner, name, runs, jobs)?;
             let positions = anchors.sub_grid.cell_positions(&grid, name)?;
             work.push((setup, prepared, positions));
         }

@@ -401,7 +401,7 @@ fn flavour_series(flavour: Flavour, anchors: &anchors::Anchors, cells: &str, run
     let readings = flavour_anchors(flavour, anchors, cells, runs, out, jobs)?;
     let mut series = fit_report::all_series(&readings)?;
     let names: Vec<String> = series.iter().map(|one| one.cell.clone()).collect();
-    let leakage = anchors::run_leakage(anchors, &names, runs, jobs)?;
+    let leakage = anchors::leakage_readings(anchors, &readings, &names, runs, jobs)?;
     fit_report::attach_leakage(&mut series, &leakage)?;
     Ok((readings, series))
 }
