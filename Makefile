@@ -101,6 +101,7 @@ grid: shard
 	$(SHARD) grid extend --cells $(GRID_CELLS) --jobs $(JOBS)
 	$(SHARD) grid k --cells $(GRID_CELLS) --jobs $(JOBS)
 	$(SHARD) grid insert --cells $(GRID_CELLS) --jobs $(JOBS)
+	$(SHARD) grid insert --energy --rounds 1 --cells $(GRID_CELLS) --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/shard.toml

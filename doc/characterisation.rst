@@ -203,6 +203,10 @@ committed grid (see :doc:`grid`), and the area from the kit's LEF. ``make lib`` 
 fragments and ``end.lib``, the library's closing, into ``build/lib/SAMPLE/CORNER/shard_FLAVOUR_CORNER.lib``.
 
 Each table names a template of its own size (``delay_template_9x7``, ``energy_template_9x7``),
-and the header declares one for every size among the flavour's cells in the committed grid, so
-a header written with one cell serves every fragment of the flavour. The tables carry
-their own breakpoints, so a template only fixes the size, which ABC requires to match.
+and the header declares one of each kind for every size among the flavour's cells in the committed
+grid, timing and power axes both, so a header written with one cell serves every fragment of the
+flavour. The tables carry their own breakpoints, so a template only fixes the size, which ABC
+requires to match. The ``rise_power`` and ``fall_power`` tables of a cell whose grid has power
+axes lie on those (:doc:`grid`, Insertion): every arc state is run at every entry of the power
+axes, which hold the timing breakpoints, and the delay and transition tables take the entries on
+the timing breakpoints.

@@ -49,13 +49,12 @@ A row whose test or run is not built says so. Such a part has its own row in ``s
        as the difference of two tolerance settings is zero.
      - medium
      - The floor is the larger of the tolerance difference and the readout step.
-     - ``shard study floors`` on the CI sample at the reference corner wrote
-       ``models/asap7_floors.toml`` (leakage 0.041 pW, internal energy 0.000105 fJ,
-       ``reports/ppa.md``), and ``a_zero_floor_is_refused`` in ``tests/ppa.rs`` refuses a zero
+     - ``shard study floors`` on the 33 cells at the reference corner wrote each flavour's
+       floors to ``models/asap7_floors.toml`` (R: leakage 0.0515 pW, internal energy 0.000172 fJ;
+       :doc:`measure`, Floors), and ``a_zero_floor_is_refused`` in ``tests/ppa.rs`` refuses a zero
        floor. INVx1_R and BUFx2_R read the same PPA leakage to the printed digit at both settings,
        so the leakage floor is set by another cell. The readout step is not added to the floor,
-       and the floors of the L and SL flavours and of the other corners are not measured
-       (``spec:floors``).
+       and the floors of the other corners are not measured (``spec:floors``).
    * - R3
      - The PPA leakage of A2O1A1Ixp33 weighted by scenarios is 84.6 pW against a plain mean of
        68.4 pW, and the PPA energy includes leakage over its window.
@@ -718,8 +717,8 @@ NAND2xp5_R and BUFx2_R at 0.35 V, carried through the change's splines entry by 
        than 5 % at 82 R values; the specification asks for a class floor from a run at tightened
        tolerances.
      - medium
-     - 0.02 pW stays: the R flavour's measured leakage floor is 0.041 pW, so the check is the
-       stricter of the two. The L and SL floors are not measured (``spec:floors``).
+     - 0.02 pW stays: the R flavour's measured leakage floor is 0.0515 pW, so the check is the
+       stricter of the two.
    * - L6
      - The study that chose the six temperatures scored 0 C and 100 C, the locked corners' own
        temperatures. Without them the same choice follows: five temperatures miss at 249 of 6,241
@@ -780,3 +779,69 @@ NAND2xp5_R and BUFx2_R at 0.35 V, carried through the change's splines entry by 
      - low
      - Shapes of 45 (leakage 54) values, ten or fewer per quantity, and coefficients per sub-grid
        entry; the R file is 811 kB (:doc:`fit`, Model).
+
+Change of the plan with the internal-energy breakpoints
+--------------------------------------------------------
+
+Internal energy gained breakpoints of its own: power axes that hold the timing ones, cut along the
+slew where bilinear lookup of ``rise_power`` or ``fall_power`` misses 5 % or the flavour's floor at
+the reference corner, and floors measured per flavour (:doc:`grid`, Internal energy). The change
+was built before this review. One reviewer had only the specification and the changed plan, and
+reasoned on paper without runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - case
+     - finding
+     - severity
+     - resolution
+   * - E1
+     - An energy miss between breakpoints is written and listed, where a missed accuracy gate must
+       fail CI and a missing arc be left out.
+     - high
+     - Kept: after three attempts the misses stand in ``signoff/pending`` with their figures, as
+       the timing centres do (``spec:grid:centres``), and no arc is left out for them.
+   * - E2
+     - Energy is judged only at the reference corner, and the zero crossing of ``fall_power`` moves
+       against the slew axis scaled by k at other corners.
+     - high
+     - Open and listed (``spec:grid:energy``): no floor is measured at another corner.
+   * - E3
+     - The model scales each reference entry, so it cannot move a zero crossing of ``fall_power``.
+     - high
+     - Open and listed (``spec:fit:share:energy``).
+   * - E4
+     - The floor comes from averaged PPA figures, and a single entry near zero may carry more
+       numerical error than it, so some misses may be noise.
+     - high
+     - Open. No per-entry floor is measured; the misses are reported against the floor as the
+       specification defines it (``spec:floors``).
+   * - E5
+     - The curvature estimates can send the error to the slew where it lies along the load.
+     - medium
+     - Seen: a second slew round on INVx1 and NAND2xp5 did not lower their misses. Load cuts were
+       not run (``spec:grid:energy``).
+   * - E6
+     - The CI sample's energy runs may pass 60 minutes on 2 cores.
+     - medium
+     - Measured by ``.ci/run`` on a fresh clone (``reports/cost.md``).
+   * - E7
+     - Templates of two cells with one size and different breakpoints could clash when merged.
+     - medium
+     - Every table writes its own ``index_1`` and ``index_2`` and a template fixes only the size, and
+       ``make map`` maps the CI libraries whose power tables are larger than their delay tables.
+   * - E8
+     - A power tool may add the default group to the ``when`` groups.
+     - medium
+     - Unchanged by this change; not checked.
+   * - E9
+     - A routine that forgets the load energy is linear in load, and bilinear lookup passes it.
+     - medium
+     - Caught elsewhere: the ``energy_load`` fault fails ``internal_energy_does_not_follow_the_load``.
+   * - E10
+     - The R and SL floors agree to three figures, which suggests print resolution.
+     - low
+     - Both differences are 0.00017 fJ between energies printed to six digits, so the floor sits at
+       the measure's resolution at about 2.5 fJ; each floor names its cell.

@@ -78,7 +78,7 @@ twice, as in a direct library, and the written leakage is judged against the dev
 solutions agree on. Where they disagree (past 1 % or 0.02 pW) it is judged against each of the two,
 and where the second solution fails the cell is left out. 5 % is the held-out bound of leakage, and
 0.02 pW is the two solutions' agreement allowance, below the R flavour's measured leakage floor of
-0.041 pW (``models/asap7_floors.toml``). A cell with any value past its allowance is left out of
+0.0515 pW (``models/asap7_floors.toml``). A cell with any value past its allowance is left out of
 that corner's library.
 
 ABC maps no design without an inverter and a NAND2, so ``make merge`` writes no library of a

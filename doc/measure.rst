@@ -122,9 +122,35 @@ Floors
 ------
 
 ``shard study floors --cells FILE --vdd V --temp T`` runs the protocol twice, at the chosen
-setting and with ``reltol=1e-4 abstol=1e-13`` added, and writes the largest difference of the
-leakage and of the internal energy over the cells to ``models/asap7_floors.toml``. A floor of zero
-is refused. The plan's recipe is ``reltol=1e-5 chgtol=1e-17`` with ``abstol=1e-13`` in
+setting and with ``reltol=1e-4 abstol=1e-13`` added, and writes, for each flavour among the
+cells, the largest difference of the leakage and of the internal energy over that flavour's cells
+to ``models/asap7_floors.toml``, with the corner it was measured at. A floor of zero is refused,
+and a reader of a floor at another corner is refused too. On the 33 cells at the reference corner
+(``shard study floors --cells tests/cases/full_cells.txt --vdd 0.7 --temp 25``, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - leakage floor pW
+     - set by
+     - internal-energy floor fJ
+     - set by
+   * - R
+     - 0.0515
+     - AOI22xp5_R
+     - 0.000172
+     - BUFx12_R
+   * - L
+     - 3.10
+     - AOI22xp5_L
+     - 0.000350
+     - BUFx12_L
+   * - SL
+     - 20.5
+     - AOI22xp5_SL
+     - 0.000172
+     - BUFx8_SL The plan's recipe is ``reltol=1e-5 chgtol=1e-17`` with ``abstol=1e-13`` in
 transients, but with reltol=1e-5, with or without chgtol=1e-17 or 1e-16, the PPA runs of
 NAND2xp5_R with a rising input stopped with "timestep too small" at the driver's input gates
 after the source's edge (0.70 V, 25 C), so the PPA floor run takes reltol=1e-4 and ngspice's

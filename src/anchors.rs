@@ -113,12 +113,7 @@ impl Anchors {
         }
         for name in raw.flavours.get_ref() {
             let line = line_of(text, &name.span());
-            let flavour = match name.get_ref().as_str() {
-                "R" => Flavour::R,
-                "L" => Flavour::L,
-                "SL" => Flavour::SL,
-                other => bail!("{origin}:{line}: unknown flavour {other} (R, L or SL)"),
-            };
+            let flavour = Flavour::from_name(name.get_ref()).map_err(|error| anyhow::anyhow!("{origin}:{line}: {error}"))?;
             if flavours.contains(&flavour) {
                 bail!("{origin}:{line}: flavour {} listed twice", flavour.name());
             }

@@ -88,7 +88,25 @@ pub struct Prepared {
     /// outputs driven by a single stage
     pub single_stage: Vec<(String, bool)>,
     pub loads: Vec<f64>,
+    /// breakpoints of the internal-energy tables, which hold the timing ones: at the corner,
+    /// in reference terms, and loads
+    pub power_slews: Vec<f64>,
+    pub power_reference_slews: Vec<f64>,
+    pub power_loads: Vec<f64>,
     pub area: f64,
+}
+
+impl Prepared {
+    /// positions of the timing breakpoints on the power axes, slews and loads
+    pub fn timing_positions(&self) -> Result<(Vec<usize>, Vec<usize>)> {
+        let find = |power: &[f64], timing: &[f64], what: &str| -> Result<Vec<usize>> {
+            timing
+                .iter()
+                .map(|t| power.iter().position(|p| p == t).with_context(|| format!("{}: the power {what} axis lacks {t}", self.cell.name)))
+                .collect()
+        };
+        Ok((find(&self.power_reference_slews, &self.reference_slews, "slew")?, find(&self.power_loads, &self.loads, "load")?))
+    }
 }
 
 pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
@@ -99,6 +117,10 @@ pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
     let slews = grid::scale(reference, setup.k);
     let reference_slews = reference.to_vec();
     let loads = loads.to_vec();
+    let (power_reference, power_loads) = setup.grid.cell.get(name).with_context(|| format!("{name}: no committed index grid"))?.power();
+    let power_slews = grid::scale(power_reference, setup.k);
+    let power_reference_slews = power_reference.to_vec();
+    let power_loads = power_loads.to_vec();
     let area = lef::area(name)?;
     let netlist = cell.ngspice_text();
     let leakage_netlist = cell.with_resistance_floor(netlist::RESISTANCE_FLOOR_OHMS).ngspice_text();
@@ -110,7 +132,7 @@ pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
         .iter()
         .map(|output| Ok((output.clone(), logic::single_stage(&cell, output)?)))
         .collect::<Result<Vec<_>>>()?;
-    Ok(Prepared { cell, netlist, leakage_netlist, function, arcs, slews, reference_slews, levels, single_stage, loads, area })
+    Ok(Prepared { cell, netlist, leakage_netlist, function, arcs, slews, reference_slews, levels, single_stage, loads, power_slews, power_reference_slews, power_loads, area })
 }
 
 /// measured values of one arc state at one table entry, in ps, fJ and fF
@@ -532,6 +554,15 @@ pub fn envelope(related_pin: &str, sense: Sense, states: &[&TimingArc]) -> Resul
     })
 }
 
+/// one arc state's tables from its runs on the power grid: timing on the timing breakpoints
+/// (`rows`, `cols` on the power axes), internal energy on every breakpoint
+pub fn state_tables(prepared: &Prepared, arc: &Arc, entries: &[Vec<Entry>], rows: &[usize], cols: &[usize]) -> TimingArc {
+    let timing: Vec<Vec<Entry>> = rows.iter().map(|&i| cols.iter().map(|&j| entries[i][j].clone()).collect()).collect();
+    let on_timing = state_arc(arc, &timing, &prepared.slews, &prepared.loads);
+    let on_power = state_arc(arc, entries, &prepared.power_slews, &prepared.power_loads);
+    TimingArc { rise_power: on_power.rise_power, fall_power: on_power.fall_power, ..on_timing }
+}
+
 pub fn state_arc(arc: &Arc, entries: &[Vec<Entry>], slews: &[f64], loads: &[f64]) -> TimingArc {
     TimingArc {
         related_pin: arc.input.clone(),
@@ -598,15 +629,21 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     let levels = state_levels(setup, prepared, &first)?;
     let leak_watts: Vec<f64> = readings.iter().map(|(_, watts)| *watts).collect();
 
-    // every arc state on the grid
-    let every_slew: Vec<usize> = (0..prepared.slews.len()).collect();
-    let every_load: Vec<usize> = (0..prepared.loads.len()).collect();
-    let state_entries = arc_entries(setup, prepared, &levels, &every_slew, &every_load)?;
+    // every arc state on the power grid, which holds the timing grid
+    let points: Vec<(usize, f64, f64)> = (0..prepared.arcs.len()).flat_map(|a| grid_entries(prepared).into_iter().map(move |(s, l)| (a, s, l))).collect();
+    let mut read = entries_at(setup, prepared, &levels, &points)?.into_iter();
+    let columns = prepared.power_loads.len();
+    let state_entries: Vec<Vec<Vec<Entry>>> = prepared
+        .arcs
+        .iter()
+        .map(|_| (0..prepared.power_slews.len()).map(|_| read.by_ref().take(columns).collect()).collect())
+        .collect();
 
     // timing groups and pin capacitance
+    let (rows, cols) = prepared.timing_positions()?;
     let (cap_i, cap_j) = capacitance_entry(&prepared.reference_slews);
-    let inputs = input_pins(prepared, &state_entries, cap_i, cap_j)?;
-    let states: Vec<TimingArc> = prepared.arcs.iter().zip(&state_entries).map(|(arc, entries)| state_arc(arc, entries, &prepared.slews, &prepared.loads)).collect();
+    let inputs = input_pins(prepared, &state_entries, rows[cap_i], cols[cap_j])?;
+    let states: Vec<TimingArc> = prepared.arcs.iter().zip(&state_entries).map(|(arc, entries)| state_tables(prepared, arc, entries, &rows, &cols)).collect();
     let outputs = output_pins(prepared, &states)?;
 
     let leakage: Vec<LeakageState> = leak_watts
@@ -721,7 +758,6 @@ pub fn arc_entries(setup: &Setup, prepared: &Prepared, levels: &StateLevels, sle
 
 /// runs arc states at any slew and load, each point an arc index with its slew (ps) and load (fF)
 pub fn entries_at(setup: &Setup, prepared: &Prepared, levels: &StateLevels, points: &[(usize, f64, f64)]) -> Result<Vec<Entry>> {
-    let function = &prepared.function;
     let vdd = setup.corner.vdd;
     let mut jobs = Vec::new();
     let mut windows = Vec::new();
@@ -735,28 +771,42 @@ pub fn entries_at(setup: &Setup, prepared: &Prepared, levels: &StateLevels, poin
 
     let mut entries = Vec::new();
     for (k, &(a, _, load)) in points.iter().enumerate() {
-        let arc = &prepared.arcs[a];
-        let low = with_pin(function, &arc.side, &arc.input, false);
-        let high = with_pin(function, &arc.side, &arc.input, true);
-        let (leak_low, leak_high) = (levels.supply_watts[low], levels.supply_watts[high]);
-        let output = function.outputs.iter().position(|o| o == &arc.output).context("arc output is not an output")?;
-        let (level_low, level_high) = (levels.outputs[low][output], levels.outputs[high][output]);
-        settled(&values[k], &jobs[k].name, vdd, level_low, level_high)?;
-        entries.push(entry(&values[k], &jobs[k].name, arc.sense == Sense::PositiveUnate, load, vdd, &windows[k], leak_low, leak_high)?);
+        let arc = prepared.arcs.get(a).with_context(|| format!("{}: no arc state {a}", prepared.cell.name))?;
+        entries.push(state_entry(prepared, levels, arc, &values[k], &jobs[k].name, &windows[k], load, vdd)?);
     }
     Ok(entries)
 }
 
-/// every table entry of the cell's grid, slews by loads
-pub fn grid_entries(prepared: &Prepared) -> Vec<(f64, f64)> {
-    prepared.slews.iter().flat_map(|&slew| prepared.loads.iter().map(move |&load| (slew, load))).collect()
+/// one run of an arc state read as the library reads it: settled levels, leakage of its two states out
+#[allow(clippy::too_many_arguments)]
+pub fn state_entry(prepared: &Prepared, levels: &StateLevels, arc: &Arc, values: &Values, job: &str, window: &Window, load: f64, vdd: f64) -> Result<Entry> {
+    let function = &prepared.function;
+    let low = with_pin(function, &arc.side, &arc.input, false);
+    let high = with_pin(function, &arc.side, &arc.input, true);
+    let (leak_low, leak_high) = match (levels.supply_watts.get(low), levels.supply_watts.get(high)) {
+        (Some(low), Some(high)) => (*low, *high),
+        _ => bail!("{job}: no leakage of input state {low} or {high}"),
+    };
+    let output = function.outputs.iter().position(|o| o == &arc.output).context("arc output is not an output")?;
+    let (level_low, level_high) = (levels.outputs[low][output], levels.outputs[high][output]);
+    settled(values, job, vdd, level_low, level_high)?;
+    entry(values, job, arc.sense == Sense::PositiveUnate, load, vdd, window, leak_low, leak_high)
 }
 
-/// every arc state at every entry of the cell's grid, arc by arc, slews outer
+/// every entry that the library runs, those of the power grid, slews by loads
+pub fn grid_entries(prepared: &Prepared) -> Vec<(f64, f64)> {
+    prepared.power_slews.iter().flat_map(|&slew| prepared.power_loads.iter().map(move |&load| (slew, load))).collect()
+}
+
+/// every arc state at every entry that the library runs, arc by arc, slews outer
 pub fn grid_jobs(setup: &Setup, prepared: &Prepared) -> Result<Vec<(Job, Window)>> {
-    let every_slew: Vec<usize> = (0..prepared.slews.len()).collect();
-    let every_load: Vec<usize> = (0..prepared.loads.len()).collect();
-    entry_jobs(setup, prepared, &every_slew, &every_load)
+    let mut jobs = Vec::new();
+    for arc in &prepared.arcs {
+        for (slew, load) in grid_entries(prepared) {
+            jobs.push(arc_job(setup, prepared, arc, slew, load)?);
+        }
+    }
+    Ok(jobs)
 }
 
 /// every failed run is reported, none is filled in

@@ -55,13 +55,85 @@ fn edges(values: &Values, job: &Job, positive: bool, load: f64, setup: &Setup, w
 }
 
 const QUANTITIES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+const ENERGY_TABLES: [&str; 2] = ["rise_power", "fall_power"];
 
-fn quantity(arc: &TimingArc, q: usize) -> &Table {
-    match q {
-        0 => &arc.cell_rise,
-        1 => &arc.cell_fall,
-        2 => &arc.rise_transition,
-        _ => &arc.fall_transition,
+fn quantity<'a>(arc: &'a TimingArc, name: &str) -> Result<&'a Table> {
+    Ok(match name {
+        "cell_rise" => &arc.cell_rise,
+        "cell_fall" => &arc.cell_fall,
+        "rise_transition" => &arc.rise_transition,
+        "fall_transition" => &arc.fall_transition,
+        "rise_power" => &arc.rise_power,
+        "fall_power" => &arc.fall_power,
+        _ => bail!("no table {name}"),
+    })
+}
+
+/// relative part of the bound on internal energy
+pub const ENERGY_RELATIVE: f64 = 0.05;
+
+/// error allowed at a centre: the relative part of the run's value or the absolute part, the larger
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bound {
+    pub relative: f64,
+    pub absolute: f64,
+}
+
+impl Bound {
+    /// the interpolation's share of 5 % or 2 ps in delay and slew
+    pub const SHARE: Bound = Bound { relative: interp::SHARE_RELATIVE, absolute: interp::SHARE_ABSOLUTE_PS };
+
+    /// 5 % or the flavour's internal-energy floor, fJ
+    pub fn energy(floor_fj: f64) -> Result<Bound> {
+        if !(floor_fj.is_finite() && floor_fj > 0.0) {
+            bail!("internal-energy floor {floor_fj} fJ is not a positive number");
+        }
+        Ok(Bound { relative: ENERGY_RELATIVE, absolute: floor_fj })
+    }
+
+    pub fn allowed(&self, measured: f64) -> f64 {
+        (self.relative * measured.abs()).max(self.absolute)
+    }
+
+    /// a miss needs the error past both parts; a value that is not a number misses
+    pub fn misses(&self, measured: f64, interpolated: f64) -> bool {
+        if !measured.is_finite() || !interpolated.is_finite() {
+            return true;
+        }
+        (interpolated - measured).abs() > self.allowed(measured)
+    }
+}
+
+/// what a grid choice judges at the table centres
+#[derive(Clone, Debug, PartialEq)]
+pub enum Judging {
+    /// cell_rise, cell_fall, rise_transition and fall_transition, to the interpolation's share
+    Timing,
+    /// rise_power and fall_power, to 5 % or the internal-energy floor of the cell's flavour (fJ)
+    Energy(BTreeMap<Flavour, f64>),
+}
+
+impl Judging {
+    pub fn tables(&self) -> &'static [&'static str] {
+        match self {
+            Judging::Timing => &QUANTITIES,
+            Judging::Energy(_) => &ENERGY_TABLES,
+        }
+    }
+
+    pub fn bound(&self, flavour: Flavour) -> Result<Bound> {
+        match self {
+            Judging::Timing => Ok(Bound::SHARE),
+            Judging::Energy(floors) => Bound::energy(*floors.get(&flavour).with_context(|| format!("no internal-energy floor of flavour {}", flavour.name()))?),
+        }
+    }
+
+    /// words for the table's head: what the error is over, and its unit
+    pub fn words(&self) -> (&'static str, &'static str) {
+        match self {
+            Judging::Timing => ("share", "ps"),
+            Judging::Energy(_) => ("bound", "fJ"),
+        }
     }
 }
 
@@ -131,7 +203,7 @@ pub fn extend(cells: &[String], runs: &Path, jobs: usize) -> Result<Grid> {
                 Some(axis) if *axis != cell_slews => bail!("{name}: shipped slew axis differs from its flavour's"),
                 Some(_) => {}
             }
-            grid.cell.insert(name.clone(), CellGrid { slews: cell_slews, loads });
+            grid.cell.insert(name.clone(), CellGrid::new(cell_slews, loads));
         }
         let mut axis = slews.context("no cells")?;
         grid.flavour.insert(flavour.name().to_string(), FlavourGrid { slews: axis.clone(), slowest_ps: 0.0, slowest: String::new(), k: Vec::new() });
@@ -328,8 +400,8 @@ pub fn k_table(rows: &[KRow]) -> String {
 }
 
 /// The signed error that linear interpolation over interval `i` of an axis makes at the interval's
-/// centre, -h^2/8 times the second divided difference, averaged over the stencils of the nearest
-/// three breakpoints on either side. Zero on an axis of two points.
+/// centre, interpolated less true, h^2/8 times the second derivative, which is averaged over the
+/// stencils of the nearest three breakpoints on either side. Zero on an axis of two points.
 pub fn curvature_error(axis: &[f64], values: &[f64], i: usize) -> f64 {
     if axis.len() < 3 || i + 1 >= axis.len() {
         return 0.0;
@@ -348,7 +420,7 @@ pub fn curvature_error(axis: &[f64], values: &[f64], i: usize) -> f64 {
         estimates.push(second(i));
     }
     let h = axis[i + 1] - axis[i];
-    -h * h / 8.0 * estimates.iter().sum::<f64>() / estimates.len() as f64
+    h * h / 8.0 * estimates.iter().sum::<f64>() / estimates.len() as f64
 }
 
 /// Which axes to split for a centre whose bilinear value misses by `error` (bilinear less ngspice)
@@ -366,6 +438,35 @@ pub fn split_choice(error: f64, along_slew: f64, allowed: f64) -> (bool, bool) {
         (false, true) => (false, true),
         (false, false) => (true, true),
     }
+}
+
+/// most pieces that one round cuts an interval into
+pub const MOST_PIECES: usize = 4;
+
+/// How many pieces to cut the slew interval into for a centre of an energy table that misses by
+/// `error` (lookup less run). The error is shared between the axes as their own curvature
+/// estimates are, n pieces divide the slew part by n^2, and the centre must come within 0.8 of
+/// the allowed error with the load part left as it is. Energy cuts no load interval: its
+/// curvature lies along the input slew, and a load breakpoint adds a column to every row. Where
+/// the load part alone passes that target, no slew cut cures the centre, and the slew part is
+/// brought within the target on its own. At most `MOST_PIECES` a round.
+pub fn pieces_choice(error: f64, along_slew: f64, along_load: f64, allowed: f64) -> usize {
+    let (a, b) = (along_slew.abs(), along_load.abs());
+    let slew_share = if a + b > 0.0 { a / (a + b) } else { 0.5 };
+    let slew_part = error.abs() * slew_share;
+    let load_part = error.abs() - slew_part;
+    let target = 0.8 * allowed;
+    let budget = if target - load_part > 0.0 { target - load_part } else { target };
+    if !(slew_part > 0.0 && budget > 0.0) {
+        return 1;
+    }
+    let pieces = (slew_part / budget).sqrt().ceil();
+    if pieces.is_finite() { (pieces as usize).clamp(1, MOST_PIECES) } else { MOST_PIECES }
+}
+
+/// the breakpoints that cut the interval from `a` to `b` into `pieces`, six digits each
+fn cuts(a: f64, b: f64, pieces: usize) -> Vec<f64> {
+    (1..pieces).map(|m| format!("{:.5e}", a + (b - a) * m as f64 / pieces as f64).parse().unwrap_or(f64::NAN)).collect()
 }
 
 /// worst centre of one cell at one corner, as error over its allowed share
@@ -392,19 +493,32 @@ pub struct CellChoice {
     pub size: (usize, usize),
     /// worst centre of each arc state over the corners, default arcs apart
     pub states: Vec<StateCentre>,
+    /// every centre judged in the last round, a CSV line each (`CENTRE_COLUMNS`)
+    pub rows: Vec<String>,
 }
 
-fn allowed(measured: f64) -> f64 {
-    (interp::SHARE_RELATIVE * measured.abs()).max(interp::SHARE_ABSOLUTE_PS)
-}
+pub const CENTRE_COLUMNS: &str = "cell,arc,table,corner,slew_ps,load_ff,lookup,ngspice,allowed,ratio,misses,slew_pieces,load_pieces";
 
 fn midpoint(a: f64, b: f64) -> f64 {
     format!("{:.5e}", 0.5 * (a + b)).parse().unwrap_or(f64::NAN)
 }
 
-/// whether a miss of quantity `q` (cell_rise, cell_fall, rise_transition, fall_transition) may split
-fn chooses_split(default: bool, q: usize) -> bool {
-    !(default && q >= 2)
+/// cuts each listed interval of the axis into its pieces; returns the breakpoints added
+fn cut_axis(axis: &mut Vec<f64>, pieces: &BTreeMap<usize, usize>) -> Vec<f64> {
+    let mut added = Vec::new();
+    for (&i, &n) in pieces.iter().rev() {
+        let new = if n == 2 { vec![midpoint(axis[i], axis[i + 1])] } else { cuts(axis[i], axis[i + 1], n) };
+        for (offset, value) in new.iter().enumerate() {
+            axis.insert(i + 1 + offset, *value);
+        }
+        added.extend(new);
+    }
+    added
+}
+
+/// whether a miss of the named table may split: every one but a default arc's transitions
+fn chooses_split(default: bool, table: &str) -> bool {
+    !(default && table.ends_with("_transition"))
 }
 
 fn centres_of(axis: &[f64]) -> Vec<f64> {
@@ -432,10 +546,18 @@ pub struct Centre {
     pub misses: bool,
     /// axes to split for a miss, (slew, load)
     pub split: (bool, bool),
+    /// pieces to cut each axis's interval into, (slew, load): two for a split under the halving
+    /// rule of delay and slew, up to `MOST_PIECES` of the slew interval under the rule of energy
+    pub pieces: (usize, usize),
 }
 
 /// every centre of one table, from its grid values and the ngspice value at each centre
-pub fn judge(slews: &[f64], loads: &[f64], table: &[Vec<f64>], centres: &[Vec<f64>]) -> Result<Vec<Centre>> {
+pub fn judge(slews: &[f64], loads: &[f64], table: &[Vec<f64>], centres: &[Vec<f64>], bound: Bound) -> Result<Vec<Centre>> {
+    judge_with(slews, loads, table, centres, bound, false)
+}
+
+/// the same, choosing pieces by `pieces_choice` when `in_pieces`, else halves by `split_choice`
+pub fn judge_with(slews: &[f64], loads: &[f64], table: &[Vec<f64>], centres: &[Vec<f64>], bound: Bound, in_pieces: bool) -> Result<Vec<Centre>> {
     let (rows, columns) = (slews.len(), loads.len());
     if rows < 2 || columns < 2 {
         bail!("a {rows} by {columns} grid has no centre");
@@ -449,17 +571,24 @@ pub fn judge(slews: &[f64], loads: &[f64], table: &[Vec<f64>], centres: &[Vec<f6
         for j in 0..columns - 1 {
             let measured = centres[i][j];
             let interpolated = interp::bilinear(slews, loads, table, centre_slews[i], centre_loads[j])?;
-            let misses = interp::misses(measured, interpolated);
-            let split = if misses {
+            let misses = bound.misses(measured, interpolated);
+            let (split, pieces) = if misses {
                 let column_a: Vec<f64> = (0..rows).map(|r| table[r][j]).collect();
                 let column_b: Vec<f64> = (0..rows).map(|r| table[r][j + 1]).collect();
                 let along_slew = 0.5 * (curvature_error(slews, &column_a, i) + curvature_error(slews, &column_b, i));
-                split_choice(interpolated - measured, along_slew, allowed(measured))
+                if in_pieces {
+                    let along_load = 0.5 * (curvature_error(loads, &table[i], j) + curvature_error(loads, &table[i + 1], j));
+                    let pieces = pieces_choice(interpolated - measured, along_slew, along_load, bound.allowed(measured));
+                    ((pieces > 1, false), (pieces, 1))
+                } else {
+                    let split = split_choice(interpolated - measured, along_slew, bound.allowed(measured));
+                    (split, (1 + split.0 as usize, 1 + split.1 as usize))
+                }
             } else {
-                (false, false)
+                ((false, false), (1, 1))
             };
-            let ratio = (interpolated - measured).abs() / allowed(measured);
-            judged.push(Centre { slew_interval: i, load_interval: j, measured, interpolated, ratio, misses, split });
+            let ratio = (interpolated - measured).abs() / bound.allowed(measured);
+            judged.push(Centre { slew_interval: i, load_interval: j, measured, interpolated, ratio, misses, split, pieces });
         }
     }
     Ok(judged)
@@ -485,7 +614,8 @@ pub fn default_at_centres(pin: &str, sense: Sense, slews: &[f64], loads: &[f64],
 
 /// breakpoints inserted where bilinear interpolation at a table centre misses ngspice
 /// With `split` false the grid is only judged: one round, no breakpoint inserted, no run recorded.
-pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usize, split: bool, runs: &Path, jobs: usize) -> Result<Vec<CellChoice>> {
+#[allow(clippy::too_many_arguments)]
+pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usize, split: bool, judging: &Judging, runs: &Path, jobs: usize) -> Result<Vec<CellChoice>> {
     let original: BTreeMap<String, CellGrid> = cells
         .iter()
         .map(|c| grid.cell.get(c).cloned().map(|g| (c.clone(), g)).with_context(|| format!("{c}: not in the grid")))
@@ -493,7 +623,7 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
     let mut open: BTreeSet<String> = cells.iter().cloned().collect();
     let mut choices: BTreeMap<String, CellChoice> = cells
         .iter()
-        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0, default_misses: 0, default_transition_misses: 0, size: (0, 0), states: Vec::new() }))
+        .map(|c| (c.clone(), CellChoice { cell: c.clone(), rounds: 0, inserted_slews: Vec::new(), inserted_loads: Vec::new(), worst: BTreeMap::new(), misses: 0, default_misses: 0, default_transition_misses: 0, size: (0, 0), states: Vec::new(), rows: Vec::new() }))
         .collect();
 
     for _ in 0..rounds {
@@ -534,11 +664,22 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                 prepared_all.push((c, characterise::prepare(setup, name)?));
             }
         }
+        // energy is read as the library reads it, with each state's leakage taken out
+        let mut levels = Vec::new();
         for (c, prepared) in &prepared_all {
+            levels.push(match judging {
+                Judging::Timing => None,
+                Judging::Energy(_) => Some(characterise::first_levels(&setups[*c][&Flavour::of_cell(&prepared.cell.name)?], prepared)?),
+            });
+        }
+        for (p, (c, prepared)) in prepared_all.iter().enumerate() {
             let setup = &setups[*c][&Flavour::of_cell(&prepared.cell.name)?];
             let start = list.len();
-            let slews = &prepared.slews;
-            let loads = &prepared.loads;
+            // energy is judged on the breakpoints of the internal-energy tables
+            let (slews, loads) = match judging {
+                Judging::Timing => (&prepared.slews, &prepared.loads),
+                Judging::Energy(_) => (&prepared.power_slews, &prepared.power_loads),
+            };
             let mut points = Vec::new();
             for &s in slews {
                 for &l in loads {
@@ -550,10 +691,10 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                     points.push((0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1])));
                 }
             }
-            for arc in &prepared.arcs {
+            for (a, arc) in prepared.arcs.iter().enumerate() {
                 for &(s, l) in &points {
                     let (job, window) = characterise::arc_job(setup, prepared, arc, s, l)?;
-                    meta.push((*c, window, arc.sense == Sense::PositiveUnate, l));
+                    meta.push((*c, p, a, window, l));
                     list.push(job);
                 }
             }
@@ -572,11 +713,16 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
         let results = ngspice::run_all(&list, runs, jobs);
         let mut failed = Vec::new();
         let mut read = Vec::with_capacity(list.len());
-        for ((result, job), (c, window, positive, load)) in results.into_iter().zip(&list).zip(&meta) {
+        for ((result, job), (c, p, a, window, load)) in results.into_iter().zip(&list).zip(&meta) {
             match result {
                 Ok(values) => {
-                    let setup = &setups[*c][&Flavour::of_cell(job.name.split(' ').next().unwrap_or(""))?];
-                    read.push(edges(&values, job, *positive, *load, setup, window)?);
+                    let prepared = &prepared_all[*p].1;
+                    let setup = &setups[*c][&Flavour::of_cell(&prepared.cell.name)?];
+                    let arc = &prepared.arcs[*a];
+                    read.push(match &levels[*p] {
+                        Some(levels) => characterise::state_entry(prepared, levels, arc, &values, &job.name, window, *load, setup.corner.vdd)?,
+                        None => edges(&values, job, arc.sense == Sense::PositiveUnate, *load, setup, window)?,
+                    });
                 }
                 Err(error) => failed.push(format!("{error:#}")),
             }
@@ -586,8 +732,10 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
         }
 
         // bilinear at every centre against the run there, every arc state and every default arc
-        let mut split_slews: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
-        let mut split_loads: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
+        // pieces of each interval to cut, the most that any miss asks
+        let mut split_slews: BTreeMap<String, BTreeMap<usize, usize>> = BTreeMap::new();
+        let mut split_loads: BTreeMap<String, BTreeMap<usize, usize>> = BTreeMap::new();
+        let in_pieces = matches!(judging, Judging::Energy(_));
         for batch in &batches {
             let (rows, columns) = (batch.slews.len(), batch.loads.len());
             let per_arc = rows * columns + (rows - 1) * (columns - 1);
@@ -628,12 +776,14 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
             }
 
             let reference = &original[&batch.cell];
+            let bound = judging.bound(Flavour::of_cell(&batch.cell)?)?;
             for (t, (label, on_grid, at_centres, default)) in tables.iter().enumerate() {
-                for (q, name) in QUANTITIES.iter().enumerate() {
-                    let judged = judge(&batch.slews, &batch.loads, &quantity(on_grid, q).values, &quantity(at_centres, q).values)
+                for name in judging.tables() {
+                    let judged = judge_with(&batch.slews, &batch.loads, &quantity(on_grid, name)?.values, &quantity(at_centres, name)?.values, bound, in_pieces)
                         .with_context(|| format!("{label} {name} at {corner_name}"))?;
                     for centre in judged {
-                        if let Some(arc) = batch.arcs.get(t).filter(|_| !*default) {
+                        // the self-check's worst centres are those of delay and slew
+                        if let Some(arc) = batch.arcs.get(t).filter(|_| !*default && *judging == Judging::Timing) {
                             let side = crate::deck::side_label(&arc.side);
                             let (i, j) = (centre.slew_interval, centre.load_interval);
                             keep_worst(
@@ -651,9 +801,21 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                                 },
                             );
                         }
+                        let (s, l) = (centre_slews[centre.slew_interval], centre_loads[centre.load_interval]);
+                        choice.rows.push(format!(
+                            "{},\"{}\",{name},{corner_name},{s},{l},{:e},{:e},{:e},{:.4},{},{},{}",
+                            batch.cell,
+                            label.trim_start_matches(&format!("{} ", batch.cell)),
+                            centre.interpolated,
+                            centre.measured,
+                            bound.allowed(centre.measured),
+                            centre.ratio,
+                            centre.misses,
+                            centre.pieces.0,
+                            centre.pieces.1
+                        ));
                         let worst = choice.worst.entry(corner_name.clone()).or_insert(Worst { ratio: -1.0, measured: 0.0, interpolated: 0.0, label: String::new() });
                         if centre.ratio > worst.ratio {
-                            let (s, l) = (centre_slews[centre.slew_interval], centre_loads[centre.load_interval]);
                             *worst = Worst {
                                 ratio: centre.ratio,
                                 measured: centre.measured,
@@ -671,15 +833,18 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                         // Default transitions are counted but choose no split. Each is the envelope
                         // of its states' transitions, judged above state by state, and the points
                         // that its own misses need are left to the second insertion round.
-                        if !chooses_split(*default, q) {
+                        if !chooses_split(*default, name) {
                             choice.default_transition_misses += 1;
                             continue;
                         }
-                        if centre.split.0 {
-                            split_slews.entry(batch.cell.clone()).or_default().insert(centre.slew_interval);
-                        }
-                        if centre.split.1 {
-                            split_loads.entry(batch.cell.clone()).or_default().insert(centre.load_interval);
+                        for (pieces, interval, splits) in [
+                            (centre.pieces.0, centre.slew_interval, &mut split_slews),
+                            (centre.pieces.1, centre.load_interval, &mut split_loads),
+                        ] {
+                            if pieces > 1 {
+                                let most = splits.entry(batch.cell.clone()).or_default().entry(interval).or_insert(1);
+                                *most = (*most).max(pieces);
+                            }
                         }
                     }
                 }
@@ -695,7 +860,7 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                 );
             }
             eprintln!(
-                "  {} splits slew intervals {:?} and load intervals {:?}",
+                "  {} cuts slew intervals {:?} and load intervals {:?} (interval: pieces)",
                 choice.cell,
                 split_slews.get(&choice.cell).cloned().unwrap_or_default(),
                 split_loads.get(&choice.cell).cloned().unwrap_or_default()
@@ -717,16 +882,39 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
                 continue;
             }
             let cell = grid.cell.get_mut(name).context("cell")?;
-            for &i in slews.iter().rev() {
-                let mid = midpoint(cell.slews[i], cell.slews[i + 1]);
-                cell.slews.insert(i + 1, mid);
-            }
-            for &j in loads.iter().rev() {
-                let mid = midpoint(cell.loads[j], cell.loads[j + 1]);
-                cell.loads.insert(j + 1, mid);
+            match judging {
+                Judging::Timing => {
+                    // the power axes, where energy made them, take every timing breakpoint too
+                    for (axis, power, cut_at) in [(&mut cell.slews, &mut cell.power_slews, &slews), (&mut cell.loads, &mut cell.power_loads, &loads)] {
+                        let added = cut_axis(axis, cut_at);
+                        if !power.is_empty() {
+                            let fresh: Vec<f64> = added.into_iter().filter(|v| !power.contains(v)).collect();
+                            power.extend(fresh);
+                            power.sort_by(f64::total_cmp);
+                        }
+                    }
+                }
+                Judging::Energy(_) => {
+                    if cell.power_slews.is_empty() {
+                        cell.power_slews = cell.slews.clone();
+                    }
+                    if cell.power_loads.is_empty() {
+                        cell.power_loads = cell.loads.clone();
+                    }
+                    cut_axis(&mut cell.power_slews, &slews);
+                    cut_axis(&mut cell.power_loads, &loads);
+                    // an axis that energy left as it was is written once
+                    if cell.power_loads == cell.loads {
+                        cell.power_loads.clear();
+                    }
+                    if cell.power_slews == cell.slews {
+                        cell.power_slews.clear();
+                    }
+                }
             }
             choice.misses = 0;
             choice.states.clear();
+            choice.rows.clear();
             choice.default_misses = 0;
             choice.default_transition_misses = 0;
             choice.worst.clear();
@@ -736,20 +924,44 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
     }
 
     for (name, choice) in choices.iter_mut() {
-        let before = &original[name];
-        let after = &grid.cell[name];
-        choice.inserted_slews = after.slews.iter().filter(|s| !before.slews.contains(s)).copied().collect();
-        choice.inserted_loads = after.loads.iter().filter(|l| !before.loads.contains(l)).copied().collect();
-        choice.size = (after.slews.len(), after.loads.len());
+        let axes = |cell: &CellGrid| -> (Vec<f64>, Vec<f64>) {
+            match judging {
+                Judging::Timing => (cell.slews.clone(), cell.loads.clone()),
+                Judging::Energy(_) => (cell.power().0.to_vec(), cell.power().1.to_vec()),
+            }
+        };
+        let (before_slews, before_loads) = axes(&original[name]);
+        let (after_slews, after_loads) = axes(&grid.cell[name]);
+        choice.inserted_slews = after_slews.iter().filter(|s| !before_slews.contains(s)).copied().collect();
+        choice.inserted_loads = after_loads.iter().filter(|l| !before_loads.contains(l)).copied().collect();
+        choice.size = (after_slews.len(), after_loads.len());
     }
     if split {
-        grid.run.push(provenance("insert")?);
+        grid.run.push(provenance(match judging {
+            Judging::Timing => "insert",
+            Judging::Energy(_) => "insert energy",
+        })?);
     }
     grid.check()?;
     Ok(choices.into_values().collect())
 }
 
-pub fn insert_table(choices: &[CellChoice], corners: &[Corner]) -> String {
+/// the worst centre over every cell and corner judged, as error over its bound
+pub fn worst_ratio(choices: &[CellChoice]) -> Result<f64> {
+    let mut worst: Option<f64> = None;
+    for choice in choices {
+        for w in choice.worst.values() {
+            if !w.ratio.is_finite() {
+                bail!("{}: the error at {} is not a number", choice.cell, w.label);
+            }
+            worst = Some(worst.map_or(w.ratio, |v| v.max(w.ratio)));
+        }
+    }
+    worst.context("no centre was judged")
+}
+
+pub fn insert_table(choices: &[CellChoice], corners: &[Corner], judging: &Judging) -> String {
+    let (over, unit) = judging.words();
     let mut text = String::from("| cell | grid | rounds | slews inserted ps | loads inserted fF | open misses | of default arcs | of their transitions |");
     for corner in corners {
         let _ = write!(text, " worst at {} |", corner.name());
@@ -775,7 +987,8 @@ pub fn insert_table(choices: &[CellChoice], corners: &[Corner]) -> String {
         for corner in corners {
             match choice.worst.get(&corner.name()) {
                 Some(w) => {
-                    let _ = write!(text, " {:.2} of share ({:.3} against {:.3} ps, {}) |", w.ratio, w.interpolated, w.measured, w.label);
+                    let digits = if unit == "fJ" { 5 } else { 3 };
+                    let _ = write!(text, " {:.2} of {over} ({:.digits$} against {:.digits$} {unit}, {}) |", w.ratio, w.interpolated, w.measured, w.label);
                 }
                 None => text.push_str(" not run |"),
             }
@@ -847,10 +1060,13 @@ mod tests {
         // y = x^2 has y'' = 2, so linear interpolation over width h is h^2 / 4 high at the centre
         let axis = [1.0, 2.0, 4.0, 8.0];
         let values: Vec<f64> = axis.iter().map(|x| x * x).collect();
-        assert!((curvature_error(&axis, &values, 0) + 0.25).abs() < 1e-12);
-        assert!((curvature_error(&axis, &values, 2) + 4.0).abs() < 1e-12);
+        assert!((curvature_error(&axis, &values, 0) - 0.25).abs() < 1e-12);
+        assert!((curvature_error(&axis, &values, 2) - 4.0).abs() < 1e-12);
         let concave: Vec<f64> = axis.iter().map(|x| -x * x).collect();
-        assert!((curvature_error(&axis, &concave, 1) - 1.0).abs() < 1e-12);
+        assert!((curvature_error(&axis, &concave, 1) + 1.0).abs() < 1e-12);
+        // the sign is that of the bilinear error that judge passes on: lookup less the run
+        let (chord, centre) = (0.5 * (values[0] + values[1]), 1.5 * 1.5);
+        assert!((curvature_error(&axis, &values, 0) - (chord - centre)).abs() < 1e-12);
         let straight: Vec<f64> = axis.iter().map(|x| 3.0 * x + 1.0).collect();
         assert!(curvature_error(&axis, &straight, 1).abs() < 1e-12);
         assert_eq!(curvature_error(&axis[..2], &values[..2], 0), 0.0);
@@ -922,14 +1138,17 @@ mod tests {
         let grid: Vec<_> = arcs.iter().zip(runs).map(|(arc, (grid, _))| (arc, grid)).collect();
         let centres: Vec<_> = arcs.iter().zip(runs).map(|(arc, (_, centres))| (arc, centres)).collect();
         let (on_grid, at_centres) = default_at_centres("A", Sense::NonUnate, &SLEWS, &LOADS, &grid, &centres).unwrap();
-        (0..4).map(|q| judge(&SLEWS, &LOADS, &quantity(&on_grid, q).values, &quantity(&at_centres, q).values).unwrap()).collect()
+        QUANTITIES.iter().map(|q| judge(&SLEWS, &LOADS, &quantity(&on_grid, q).unwrap().values, &quantity(&at_centres, q).unwrap().values, Bound::SHARE).unwrap()).collect()
     }
 
     #[test]
     fn default_transitions_never_split() {
-        assert!(chooses_split(false, 0) && chooses_split(false, 3));
-        assert!(chooses_split(true, 0) && chooses_split(true, 1));
-        assert!(!chooses_split(true, 2) && !chooses_split(true, 3));
+        assert!(chooses_split(false, "cell_rise") && chooses_split(false, "fall_transition"));
+        assert!(chooses_split(true, "cell_rise") && chooses_split(true, "cell_fall"));
+        assert!(!chooses_split(true, "rise_transition") && !chooses_split(true, "fall_transition"));
+        // a default arc's energy is the largest over its states, like its delays, and may split
+        assert!(chooses_split(true, "rise_power") && chooses_split(true, "fall_power"));
+        assert!(quantity(&characterise::state_arc(&state(true), &[vec![entry(1.0, 1.0)]], &[1.0], &[1.0]), "internal_power").is_err());
     }
 
     #[test]
@@ -939,9 +1158,9 @@ mod tests {
         for ((grid, centres), arc) in runs.iter().zip(&arcs) {
             let on_grid = characterise::state_arc(arc, grid, &SLEWS, &LOADS);
             let at_centres = characterise::state_arc(arc, centres, &[15.0], &[1.5]);
-            for q in 0..4 {
-                let judged = judge(&SLEWS, &LOADS, &quantity(&on_grid, q).values, &quantity(&at_centres, q).values).unwrap();
-                assert!(judged[0].ratio < 1e-12 && !judged[0].misses, "{arc:?} {}", QUANTITIES[q]);
+            for q in QUANTITIES {
+                let judged = judge(&SLEWS, &LOADS, &quantity(&on_grid, q).unwrap().values, &quantity(&at_centres, q).unwrap().values, Bound::SHARE).unwrap();
+                assert!(judged[0].ratio < 1e-12 && !judged[0].misses, "{arc:?} {q}");
             }
         }
 
@@ -992,17 +1211,92 @@ mod tests {
         assert!(default_at_centres("A", Sense::NonUnate, &SLEWS, &LOADS, &[(&arcs[0], &short)], &centres[..1]).is_err());
 
         let table = vec![vec![100.0, 99.0], vec![98.0, 97.0]];
-        assert!(judge(&SLEWS, &LOADS, &table, &[vec![98.5, 1.0]]).is_err());
-        assert!(judge(&SLEWS, &LOADS, &table, &[]).is_err());
-        assert!(judge(&SLEWS, &LOADS, &[vec![100.0, f64::NAN], vec![98.0, 97.0]], &[vec![98.5]]).is_err());
-        assert!(judge(&SLEWS, &LOADS, &table, &[vec![f64::NAN]]).unwrap()[0].misses);
-        assert!(!judge(&SLEWS, &LOADS, &table, &[vec![98.5]]).unwrap()[0].misses);
+        let share = Bound::SHARE;
+        assert!(judge(&SLEWS, &LOADS, &table, &[vec![98.5, 1.0]], share).is_err());
+        assert!(judge(&SLEWS, &LOADS, &table, &[], share).is_err());
+        assert!(judge(&SLEWS, &LOADS, &[vec![100.0, f64::NAN], vec![98.0, 97.0]], &[vec![98.5]], share).is_err());
+        assert!(judge(&SLEWS, &LOADS, &table, &[vec![f64::NAN]], share).unwrap()[0].misses);
+        assert!(!judge(&SLEWS, &LOADS, &table, &[vec![98.5]], share).unwrap()[0].misses);
     }
 
     #[test]
     fn share_changes_over_at_forty_picoseconds() {
-        assert!((allowed(40.0) - 0.80).abs() < 1e-12);
-        assert!((allowed(100.0) - 2.0).abs() < 1e-12);
-        assert!((allowed(-10.0) - 0.80).abs() < 1e-12);
+        let share = Bound::SHARE;
+        assert!((share.allowed(40.0) - 0.80).abs() < 1e-12);
+        assert!((share.allowed(100.0) - 2.0).abs() < 1e-12);
+        assert!((share.allowed(-10.0) - 0.80).abs() < 1e-12);
+    }
+
+    #[test]
+    fn energy_cuts_the_slew_interval_into_enough_pieces() {
+        // all along the slew: up to 4 times the target needs two pieces, past it three
+        assert_eq!(pieces_choice(3.99 * 0.8, 1.0, 0.0, 1.0), 2);
+        assert_eq!(pieces_choice(-4.01 * 0.8, -1.0, 0.0, 1.0), 3);
+        assert_eq!(pieces_choice(0.79, 1.0, 0.0, 1.0), 1);
+        // far past: at most four a round
+        assert_eq!(pieces_choice(100.0, 1.0, 0.0, 1.0), MOST_PIECES);
+        // half the error along the load, which stays: 0.5 left for a slew part of 0.6
+        assert_eq!(pieces_choice(1.2, 1.0, 1.0, 1.0 / 0.8 * 0.5 + 0.6 / 0.8), 2);
+        // the load part alone passes the target: the slew part of 0.5 against the target alone
+        assert_eq!(pieces_choice(2.0, 1.0, 3.0, 1.0), 1);
+        assert_eq!(pieces_choice(4.0, 1.0, 1.0, 1.0), 2);
+        // no curvature on either axis: shared evenly, 0.6 of slew against 0.4 left
+        assert_eq!(pieces_choice(1.2, 0.0, 0.0, 1.25), 2);
+        assert_eq!(pieces_choice(f64::NAN, 1.0, 0.0, 1.0), 1);
+    }
+
+    #[test]
+    fn cuts_fall_evenly_with_six_digits() {
+        assert_eq!(cuts(160.0, 320.0, 4), vec![200.0, 240.0, 280.0]);
+        assert_eq!(cuts(160.0, 320.0, 3), vec![213.333, 266.667]);
+        assert!(cuts(1.0, 2.0, 1).is_empty());
+        let mut axis = vec![5.0, 10.0, 20.0, 40.0];
+        let pieces: BTreeMap<usize, usize> = [(0, 2), (2, 4)].into_iter().collect();
+        assert_eq!(cut_axis(&mut axis, &pieces), vec![25.0, 30.0, 35.0, 7.5]);
+        assert_eq!(axis, vec![5.0, 7.5, 10.0, 20.0, 25.0, 30.0, 35.0, 40.0]);
+    }
+
+    #[test]
+    fn energy_bound_is_five_percent_or_the_floor() {
+        let bound = Bound::energy(0.0001).unwrap();
+        // 5 % of 0.02 fJ is 0.001 fJ: just inside and just past, high and low
+        assert!(!bound.misses(0.02, 0.02099) && !bound.misses(0.02, 0.01901));
+        assert!(bound.misses(0.02, 0.02101) && bound.misses(0.02, 0.01899));
+        // a negative energy takes its magnitude
+        assert!(!bound.misses(-0.02, -0.02099) && bound.misses(-0.02, -0.02101));
+        // near zero the floor governs
+        assert!(!bound.misses(0.0005, 0.00059) && bound.misses(0.0005, 0.00061));
+        assert!(!bound.misses(-0.0005, -0.00041) && bound.misses(-0.0005, -0.00039));
+        assert!(bound.misses(f64::NAN, 0.0) && bound.misses(0.0, f64::INFINITY));
+        for floor in [0.0, -1e-4, f64::NAN] {
+            assert!(Bound::energy(floor).is_err());
+        }
+    }
+
+    #[test]
+    fn energy_is_judged_on_the_power_tables_of_its_flavour() {
+        let floors: BTreeMap<Flavour, f64> = [(Flavour::R, 0.0001), (Flavour::L, 0.0003)].into_iter().collect();
+        let judging = Judging::Energy(floors);
+        assert_eq!(judging.tables(), &["rise_power", "fall_power"]);
+        assert_eq!(judging.bound(Flavour::L).unwrap(), Bound { relative: 0.05, absolute: 0.0003 });
+        assert!(judging.bound(Flavour::SL).is_err());
+        assert_eq!(Judging::Timing.tables().len(), 4);
+        assert_eq!(Judging::Timing.bound(Flavour::SL).unwrap(), Bound::SHARE);
+
+        // a falling energy that bends upward in slew: 0.01 + (s / 100)^2 fJ, flat in load
+        let slews = [80.0, 160.0, 320.0];
+        let loads = [1.0, 2.0];
+        let energy = |s: f64| 0.01 + (s / 100.0) * (s / 100.0);
+        let table: Vec<Vec<f64>> = slews.iter().map(|&s| vec![energy(s), energy(s)]).collect();
+        let centres: Vec<Vec<f64>> = [120.0, 240.0].iter().map(|&s| vec![energy(s)]).collect();
+        let judged = judge(&slews, &loads, &table, &centres, judging.bound(Flavour::R).unwrap()).unwrap();
+        // at 120 ps: lookup 1.61 against 1.45 fJ, 0.16 fJ high, 2.2 times 5 %; all along the slew axis
+        assert!(judged[0].misses && judged[0].split == (true, false), "{:?}", judged[0]);
+        assert!((judged[0].interpolated - 1.61).abs() < 1e-9 && (judged[0].measured - 1.45).abs() < 1e-9);
+        assert!((judged[0].ratio - 0.16 / 0.0725).abs() < 1e-9);
+        assert!(judged[1].misses && judged[1].split == (true, false));
+        // the same 0.16 error read as picoseconds is within the share's 0.80 ps
+        let as_share = judge(&slews, &loads, &table, &centres, Bound::SHARE).unwrap();
+        assert!(!as_share[0].misses);
     }
 }

@@ -55,6 +55,41 @@ pub struct CellGrid {
     pub slews: Vec<f64>,
     /// load breakpoints, fF, the same at every corner
     pub loads: Vec<f64>,
+    /// breakpoints of the internal-energy tables where energy inserted more: every timing
+    /// breakpoint and the inserted ones; absent, the timing axes
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub power_slews: Vec<f64>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub power_loads: Vec<f64>,
+}
+
+impl CellGrid {
+    pub fn new(slews: Vec<f64>, loads: Vec<f64>) -> CellGrid {
+        CellGrid { slews, loads, power_slews: Vec::new(), power_loads: Vec::new() }
+    }
+
+    /// slew and load breakpoints of the internal-energy tables, reference terms
+    pub fn power(&self) -> (&[f64], &[f64]) {
+        (
+            if self.power_slews.is_empty() { &self.slews } else { &self.power_slews },
+            if self.power_loads.is_empty() { &self.loads } else { &self.power_loads },
+        )
+    }
+
+    /// power axes that hold every timing breakpoint, between the same ends
+    fn check_power(&self, name: &str) -> Result<()> {
+        let (slews, loads) = self.power();
+        for (power, timing, what) in [(slews, &self.slews, "slew"), (loads, &self.loads, "load")] {
+            check_axis(power, &format!("power {what} axis of {name}"))?;
+            if power.first() != timing.first() || power.last() != timing.last() {
+                bail!("{name}: the power {what} axis does not span the timing one");
+            }
+            if let Some(missing) = timing.iter().find(|t| !power.contains(t)) {
+                bail!("{name}: the power {what} axis lacks the timing breakpoint {missing}");
+            }
+        }
+        Ok(())
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -125,6 +160,7 @@ impl Grid {
             if cell.slews.last() != reference.slews.last() {
                 bail!("{name}: the slew axis does not end where its flavour's does");
             }
+            cell.check_power(name)?;
         }
         Ok(())
     }
@@ -168,12 +204,23 @@ impl Grid {
         Ok((scale(slews, k), loads.to_vec()))
     }
 
-    /// every table size of the flavour's cells, for the header's templates
+    /// slew and load breakpoints of a cell's internal-energy tables at a corner
+    pub fn power_axes(&self, cell: &str, corner: &Corner) -> Result<(Vec<f64>, Vec<f64>)> {
+        let k = self.k_at(Flavour::of_cell(cell)?, corner)?;
+        let grid = self.cell.get(cell).with_context(|| format!("{cell}: no committed index grid"))?;
+        let (slews, loads) = grid.power();
+        Ok((scale(slews, k), loads.to_vec()))
+    }
+
+    /// every table size of the flavour's cells, timing and power, for the header's templates
     pub fn sizes(&self, flavour: Flavour) -> BTreeSet<(usize, usize)> {
         self.cell
             .iter()
             .filter(|(name, _)| Flavour::of_cell(name).is_ok_and(|f| f == flavour))
-            .map(|(_, cell)| (cell.slews.len(), cell.loads.len()))
+            .flat_map(|(_, cell)| {
+                let (slews, loads) = cell.power();
+                [(cell.slews.len(), cell.loads.len()), (slews.len(), loads.len())]
+            })
             .collect()
     }
 

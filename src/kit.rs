@@ -15,11 +15,15 @@ impl Flavour {
         if !cell.contains("_ASAP7_75t_") {
             bail!("{cell}: not an ASAP7 cell name (expected NAME_ASAP7_75t_R, _L or _SL)");
         }
-        match suffix {
+        Flavour::from_name(suffix).with_context(|| format!("{cell}: no flavour"))
+    }
+
+    pub fn from_name(name: &str) -> Result<Flavour> {
+        match name {
             "R" => Ok(Flavour::R),
             "L" => Ok(Flavour::L),
             "SL" => Ok(Flavour::SL),
-            other => bail!("{cell}: unknown flavour '{other}' (expected R, L or SL)"),
+            other => bail!("unknown flavour {other} (R, L or SL)"),
         }
     }
 

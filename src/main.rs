@@ -8,7 +8,7 @@ use clap::{Parser, Subcommand};
 use shard::characterise::{self, Setup};
 use shard::kit::{self, Corner, Flavour, Process};
 use shard::grid::{self, Grid};
-use shard::{anchors, choice, fit, fit_report, shape, deck, inversion, leakage, liberty, library, logic, mapping, measure, ngspice, shipped, study};
+use shard::{anchors, choice, fit, fit_report, shape, deck, inversion, leakage, liberty, library, logic, mapping, measure, netlist, ngspice, shipped, study};
 
 #[derive(Parser)]
 #[command(name = "shard", about = "re-characterises ASAP7 cells at new supplies and temperatures with ngspice")]
@@ -203,8 +203,19 @@ enum GridStage {
         #[arg(long, allow_negative_numbers = true, requires = "vdd")]
         temp: Option<f64>,
         /// writes every arc state's worst centre here, for the self-check of libraries from the model
-        #[arg(long)]
+        #[arg(long, conflicts_with = "energy")]
         centres: Option<PathBuf>,
+        #[command(flatten)]
+        energy: EnergyOn,
+        /// prints the worst ratio and the count of misses as figures and leaves the verdict to signoff
+        #[arg(long)]
+        figures: bool,
+        /// writes every centre judged here, a line each
+        #[arg(long)]
+        csv: Option<PathBuf>,
+        /// a netlist that must hold the one cell checked as the kit has it, such as signoff's
+        #[arg(long)]
+        netlist: Option<PathBuf>,
     },
     /// breakpoints where bilinear interpolation at a table centre misses ngspice
     Insert {
@@ -212,7 +223,30 @@ enum GridStage {
         on: GridOn,
         #[arg(long, default_value_t = 4)]
         rounds: usize,
+        #[command(flatten)]
+        energy: EnergyOn,
     },
+}
+
+#[derive(clap::Args)]
+struct EnergyOn {
+    /// judges rise_power and fall_power to 5 % or the flavour's floor, at the reference corner
+    /// unless --vdd and --temp name another, instead of delay and slew at the grid corners
+    #[arg(long)]
+    energy: bool,
+    /// the internal-energy floors, from shard study floors
+    #[arg(long, default_value = "models/asap7_floors.toml")]
+    floors: PathBuf,
+}
+
+impl EnergyOn {
+    fn judging(&self, corner: &Corner) -> Result<choice::Judging> {
+        Ok(if self.energy {
+            choice::Judging::Energy(study::load_energy_floors(&self.floors, &corner.name())?)
+        } else {
+            choice::Judging::Timing
+        })
+    }
 }
 
 #[derive(clap::Args)]
@@ -332,14 +366,20 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", choice::k_table(&rows));
             write_atomic(&on.grid, &grid.text()?)
         }
-        Command::Grid { stage: GridStage::Check { on, vdd, temp, centres } } => {
+        Command::Grid { stage: GridStage::Check { on, vdd, temp, centres, energy, figures, csv, netlist } } => {
             let mut grid = Grid::load(&on.grid)?;
+            let cells = resolve_cells(&on.cells)?;
+            if let Some(path) = netlist {
+                same_circuit(&path, &cells)?;
+            }
             let corners = match (vdd, temp) {
                 (Some(vdd), Some(temp)) => vec![Corner::new(Process::TT, vdd, temp)?],
+                _ if energy.energy => vec![Corner::REFERENCE],
                 _ => choice::grid_corners()?,
             };
-            let choices = choice::insert(&mut grid, &resolve_cells(&on.cells)?, &corners, 1, false, &on.runs, jobs_or_cores(on.jobs))?;
-            print!("{}", choice::insert_table(&choices, &corners));
+            let judging = energy.judging(&corners[0])?;
+            let choices = choice::insert(&mut grid, &cells, &corners, 1, false, &judging, &on.runs, jobs_or_cores(on.jobs))?;
+            print!("{}", choice::insert_table(&choices, &corners, &judging));
             if let Some(path) = centres {
                 let file = grid::Centres {
                     generator: "shard grid check".to_string(),
@@ -350,31 +390,53 @@ fn run(cli: Cli) -> Result<()> {
                 write_atomic(&path, &file.text()?)?;
                 println!("wrote {} ({} arc states)", path.display(), file.state.len());
             }
+            if let Some(path) = csv {
+                let lines: Vec<&str> = choices.iter().flat_map(|c| c.rows.iter().map(String::as_str)).collect();
+                write_atomic(&path, &format!("{}\n{}\n", choice::CENTRE_COLUMNS, lines.join("\n")))?;
+            }
             let misses: usize = choices.iter().map(|c| c.misses).sum();
+            let worst = choice::worst_ratio(&choices)?;
+            if misses > 0 && !(worst > 1.0) {
+                bail!("{misses} centre values miss, but no error over its bound is a number past 1");
+            }
+            if figures {
+                println!("worst_ratio = {worst:.4}");
+                println!("misses = {misses}");
+                return Ok(());
+            }
             if misses > 0 {
-                bail!("{misses} centre values miss 2 % or 0.80 ps");
+                let (over, _) = judging.words();
+                bail!("{misses} centre values miss, worst {worst:.2} of the {over}");
             }
             Ok(())
         }
-        Command::Grid { stage: GridStage::Insert { on, rounds } } => {
+        Command::Grid { stage: GridStage::Insert { on, rounds, energy } } => {
             let mut grid = Grid::load(&on.grid)?;
-            let corners = choice::grid_corners()?;
-            let choices = choice::insert(&mut grid, &resolve_cells(&on.cells)?, &corners, rounds, true, &on.runs, jobs_or_cores(on.jobs))?;
-            print!("{}", choice::insert_table(&choices, &corners));
+            let corners = if energy.energy { vec![Corner::REFERENCE] } else { choice::grid_corners()? };
+            let judging = energy.judging(&corners[0])?;
+            let choices = choice::insert(&mut grid, &resolve_cells(&on.cells)?, &corners, rounds, true, &judging, &on.runs, jobs_or_cores(on.jobs))?;
+            print!("{}", choice::insert_table(&choices, &corners, &judging));
             write_atomic(&on.grid, &grid.text()?)
         }
     }
 }
 
+/// the one cell of `cells` as the netlist at `path` holds it must be the kit's, device for device
+fn same_circuit(path: &Path, cells: &[String]) -> Result<()> {
+    let [cell] = cells else {
+        bail!("--netlist names the circuit of one cell, and {} are listed", cells.len());
+    };
+    let given = netlist::read_cell(path, cell)?;
+    if !given.same_circuit(&netlist::load(cell)?) {
+        bail!("{}: {cell} differs from the kit's netlist, which the decks simulate", path.display());
+    }
+    Ok(())
+}
+
 fn flavours_in(names: &[String], anchors: &anchors::Anchors, corners: &Path) -> Result<Vec<Flavour>> {
     let mut wanted = Vec::new();
     for name in names {
-        let flavour = match name.as_str() {
-            "R" => Flavour::R,
-            "L" => Flavour::L,
-            "SL" => Flavour::SL,
-            other => bail!("unknown flavour {other} (R, L or SL)"),
-        };
+        let flavour = Flavour::from_name(name)?;
         if !anchors.flavours.contains(&flavour) {
             bail!("{}: flavour {} has no anchors", corners.display(), flavour.name());
         }
@@ -704,26 +766,30 @@ fn study_floors(corner: &Corner, list: &str, cells: &[String], runs: &Path, out:
     for ((cell, a), (_, b)) in runs_of[0].iter().zip(&runs_of[1]) {
         println!("| {cell} | {:.4} | {:.4} | {:.5} | {:.5} |", a.leakage * 1e12, b.leakage * 1e12, a.internal_energy * 1e15, b.internal_energy * 1e15);
     }
-    let floors = measure::floors(&runs_of[0], &runs_of[1])?;
-    let text = format!(
-        "# Written by `shard study floors --cells {list} --vdd {} --temp {}`: the largest difference of\n\
-         # each PPA figure between the transients at `{}` and at `{}`.\n\
-         corner = \"{}\"\n\
-         [leakage]\nfloor_w = {:e}\ncell = \"{}\"\n\
-         [internal_energy]\nfloor_j = {:e}\ncell = \"{}\"\n",
-        kit::format_number(corner.vdd),
-        kit::format_number(corner.temp),
-        measure::PPA_SOLVER_OPTIONS,
-        measure::TIGHT_OPTIONS,
-        corner.name(),
-        floors.leakage,
-        floors.leakage_cell,
-        floors.internal_energy,
-        floors.internal_energy_cell
+    // one floor of each class per flavour, from that flavour's cells alone
+    let mut per_flavour = Vec::new();
+    for (flavour, names) in flavour_of_all(cells)? {
+        let own = |rows: &[(String, measure::Figures)]| rows.iter().filter(|(cell, _)| names.contains(cell)).cloned().collect::<Vec<_>>();
+        per_flavour.push((flavour, measure::floors(&own(&runs_of[0]), &own(&runs_of[1]))?));
+    }
+    let text = study::ppa_floor_block(
+        &format!("--cells {list} --vdd {} --temp {}", kit::format_number(corner.vdd), kit::format_number(corner.temp)),
+        &corner.name(),
+        &per_flavour,
     );
     let existing = if out.exists() { kit::read_text(out)? } else { String::new() };
     write_atomic(out, &study::replace_block(&existing, study::PPA_MARK, &text)?)?;
-    println!("leakage floor {:e} W ({}), internal energy floor {:e} J ({}); wrote {}", floors.leakage, floors.leakage_cell, floors.internal_energy, floors.internal_energy_cell, out.display());
+    for (flavour, floors) in &per_flavour {
+        println!(
+            "{}: leakage floor {:e} W ({}), internal energy floor {:e} J ({})",
+            flavour.name(),
+            floors.leakage,
+            floors.leakage_cell,
+            floors.internal_energy,
+            floors.internal_energy_cell
+        );
+    }
+    println!("wrote {}", out.display());
     Ok(())
 }
 
@@ -1154,7 +1220,7 @@ fn study_cost(corner: &Corner, cells: &[String], runs: &Path, jobs: usize) -> Re
                 bail!("{name}: {error:#}");
             }
             let (cpu, points) = analysis_cost(&list, runs)?;
-            let entries = prepared.slews.len() * prepared.loads.len();
+            let entries = characterise::grid_entries(&prepared).len();
             println!(
                 "| {name} | {} | {} | {entries} | {} | {:.0} | {:.3} |",
                 corner.name(),

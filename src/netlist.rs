@@ -277,7 +277,8 @@ impl Flat<'_> {
                 self.fresh(&format!("{head}_{prefix}{tail}"))
             };
             match kind {
-                'm' => {
+                // a MOSFET, or the same written as an OSDI instance as signoff writes it
+                'm' | 'n' => {
                     if w.len() != 6 {
                         bail!(
                             "{file}:{line}: device {} has {} fields, expected drain gate source bulk model",
@@ -435,6 +436,33 @@ pub fn load(cell: &str) -> Result<Cell> {
 pub const RESISTANCE_FLOOR_OHMS: f64 = 0.05;
 
 impl Cell {
+    /// The same circuit, whatever the elements are named: ports in order, and every device,
+    /// resistor and capacitor with its nets, model and values, parameter names in any case.
+    pub fn same_circuit(&self, other: &Cell) -> bool {
+        let devices = |cell: &Cell| {
+            let mut list: Vec<String> = cell
+                .devices
+                .iter()
+                .map(|d| {
+                    let mut params: Vec<String> = d.params.iter().map(|(k, v)| format!("{}={}", k.to_ascii_lowercase(), parse_number(v).map_or(v.clone(), |x| format!("{x:e}")))).collect();
+                    params.sort();
+                    format!("{:?} {} {} {} {} {} {}", d.channel, d.drain, d.gate, d.source, d.bulk, d.model.to_ascii_lowercase(), params.join(" "))
+                })
+                .collect();
+            list.sort();
+            list
+        };
+        let passives = |list: &[Passive]| {
+            let mut all: Vec<String> = list.iter().map(|p| format!("{} {} {:e}", p.a, p.b, p.value)).collect();
+            all.sort();
+            all
+        };
+        self.ports == other.ports
+            && devices(self) == devices(other)
+            && passives(&self.resistors) == passives(&other.resistors)
+            && passives(&self.capacitors) == passives(&other.capacitors)
+    }
+
     /// the cell with every resistance below `least` raised to it
     pub fn with_resistance_floor(&self, least: f64) -> Cell {
         let mut cell = self.clone();
@@ -612,6 +640,18 @@ mod tests {
         assert!(text.starts_with(".subckt TINYINV VSS VDD A Y\n"));
         assert!(text.contains("NM0 "));
         assert!(!text.contains('$') && !text.contains("W="));
+    }
+
+    #[test]
+    fn the_same_circuit_whatever_its_elements_are_called() {
+        let kit = read_cell(&case("tiny.sp"), "TINYINV").unwrap();
+        let osdi = read_cell(&case("tiny_osdi.sp"), "TINYINV").unwrap();
+        assert!(kit.same_circuit(&osdi) && osdi.same_circuit(&kit));
+        let changed = read_cell(&case("tiny_osdi.sp"), "TINYBAD").unwrap();
+        assert!(!kit.same_circuit(&changed) && !changed.same_circuit(&kit));
+        let floored = kit.with_resistance_floor(0.05);
+        assert!(!kit.same_circuit(&floored));
+        assert!(read_cell(&case("tiny_osdi.sp"), "NOKITINV").is_err());
     }
 
     #[test]

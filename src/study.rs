@@ -1,9 +1,14 @@
-use anyhow::{Result, bail};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
 
 use crate::characterise::{self, Setup};
 use crate::deck;
 use crate::kit::{Corner, Flavour};
 use crate::leakage::{self, Reading};
+use crate::measure;
 use crate::ngspice::{self, Job};
 
 /// one leakage state at one corner: the kit's netlist as characterised before the floor, and both
@@ -232,6 +237,56 @@ pub const WITNESS_MARK: &str = "# Written by `shard study leakage";
 /// first line of the block that `shard study floors` writes
 pub const PPA_MARK: &str = "# Written by `shard study floors";
 
+/// the block of `shard study floors`: each flavour's floors at the corner, from its own cells
+pub fn ppa_floor_block(command: &str, corner: &str, floors: &[(Flavour, measure::Floors)]) -> String {
+    let mut text = format!(
+        "{PPA_MARK} {command}`: the largest difference of each PPA figure over the\n\
+         # flavour's cells between the transients at `{}` and at `{}`.\n",
+        measure::PPA_SOLVER_OPTIONS,
+        measure::TIGHT_OPTIONS
+    );
+    for (flavour, f) in floors {
+        let _ = write!(text, "[leakage.{}]\ncorner = \"{corner}\"\nfloor_w = {:e}\ncell = \"{}\"\n", flavour.name(), f.leakage, f.leakage_cell);
+    }
+    for (flavour, f) in floors {
+        let _ = write!(text, "[internal_energy.{}]\ncorner = \"{corner}\"\nfloor_j = {:e}\ncell = \"{}\"\n", flavour.name(), f.internal_energy, f.internal_energy_cell);
+    }
+    text
+}
+
+/// Each flavour's internal-energy floor in fJ, as `shard study floors` wrote it at `corner`. A
+/// floor of another corner, a missing or garbled entry, or a floor that is not a positive number
+/// is refused.
+pub fn energy_floors(text: &str, origin: &str, corner: &str) -> Result<BTreeMap<Flavour, f64>> {
+    let table: toml::Table = text.parse().map_err(|error: toml::de::Error| anyhow::anyhow!("{origin}: not a floors file: {}", error.message()))?;
+    let Some(toml::Value::Table(energy)) = table.get("internal_energy") else {
+        bail!("{origin}: no internal_energy floors; run shard study floors");
+    };
+    let mut floors = BTreeMap::new();
+    for (name, entry) in energy {
+        let flavour = Flavour::from_name(name).with_context(|| format!("{origin}: internal_energy.{name}"))?;
+        let what = format!("{origin}: internal_energy.{name}");
+        let measured_at = entry.get("corner").and_then(toml::Value::as_str).with_context(|| format!("{what} names no corner"))?;
+        if measured_at != corner {
+            bail!("{what} was measured at {measured_at}, not at {corner}");
+        }
+        let joules = entry.get("floor_j").and_then(toml::Value::as_float).with_context(|| format!("{what} has no floor_j"))?;
+        if !(joules.is_finite() && joules > 0.0) {
+            bail!("{what}: floor {joules} J is not a positive number");
+        }
+        floors.insert(flavour, joules * 1e15);
+    }
+    if floors.is_empty() {
+        bail!("{origin}: internal_energy names no flavour");
+    }
+    Ok(floors)
+}
+
+pub fn load_energy_floors(path: &Path, corner: &str) -> Result<BTreeMap<Flavour, f64>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read the floors", path.display()))?;
+    energy_floors(&text, &path.display().to_string(), corner)
+}
+
 /// The floors file holds one block per study, each from its own first line to the next block.
 /// A study replaces its own block and keeps the other as it stands.
 pub fn replace_block(existing: &str, mark: &str, block: &str) -> Result<String> {
@@ -338,5 +393,42 @@ mod tests {
         assert!(replace_block("floor_w = 1\n", WITNESS_MARK, &witness).is_err());
         let clash = format!("{PPA_MARK} x`\n[leakage_witness.R]\nfloor_w = 1e-14\n");
         assert!(replace_block(&clash, WITNESS_MARK, &witness).is_err());
+    }
+
+    fn floors(energy: f64, cell: &str) -> measure::Floors {
+        measure::Floors { leakage: 4e-14, internal_energy: energy, leakage_cell: cell.into(), internal_energy_cell: cell.into() }
+    }
+
+    #[test]
+    fn energy_floors_read_back_per_flavour() {
+        let block = ppa_floor_block("--cells x --vdd 0.7 --temp 25", "tt", &[(Flavour::R, floors(1.05e-19, "A")), (Flavour::SL, floors(3e-19, "B"))]);
+        let witness = format!("{WITNESS_MARK} --cells b`\n[leakage_witness.R.tt]\nfloor_w = 2e-15\n");
+        let text = replace_block(&witness, PPA_MARK, &block).unwrap();
+        let read = energy_floors(&text, "f", "tt").unwrap();
+        assert_eq!(read.len(), 2);
+        assert!((read[&Flavour::R] - 1.05e-4).abs() < 1e-12 && (read[&Flavour::SL] - 3e-4).abs() < 1e-12);
+        // measured at another corner, or missing
+        assert!(energy_floors(&text, "f", "tt_0p50v_0c").is_err());
+        assert!(energy_floors(&witness, "f", "tt").is_err());
+        assert!(load_energy_floors(Path::new("models/nokit_floors.toml"), "tt").is_err());
+    }
+
+    #[test]
+    fn garbled_energy_floors_are_refused() {
+        let good = "[internal_energy.R]\ncorner = \"tt\"\nfloor_j = 1e-19\n";
+        assert!(energy_floors(good, "f", "tt").is_ok());
+        for bad in [
+            "[internal_energy.R]\ncorner = \"tt\"\nfloor_j = 0.0\n",
+            "[internal_energy.R]\ncorner = \"tt\"\nfloor_j = -1e-19\n",
+            "[internal_energy.R]\ncorner = \"tt\"\nfloor_j = nan\n",
+            "[internal_energy.R]\ncorner = \"tt\"\nfloor_j = \"1e-19\"\n",
+            "[internal_energy.R]\nfloor_j = 1e-19\n",
+            "[internal_energy.nokit]\ncorner = \"tt\"\nfloor_j = 1e-19\n",
+            "[internal_energy]\n",
+            "internal_energy = 1e-19\n",
+            "[internal_energy.R\ncorner = \"tt\"\n",
+        ] {
+            assert!(energy_floors(bad, "f", "tt").is_err(), "{bad}");
+        }
     }
 }

@@ -19,7 +19,7 @@ fn sample() -> Grid {
     let mut flavour = BTreeMap::new();
     flavour.insert("R".to_string(), FlavourGrid { slews: slews.clone(), slowest_ps: 30.0, slowest: "test".into(), k });
     let mut cell = BTreeMap::new();
-    cell.insert("INVx1_ASAP7_75t_R".to_string(), CellGrid { slews: vec![5.0, 7.5, 10.0, 20.0, 40.0], loads: vec![0.72, 1.44, 2.88] });
+    cell.insert("INVx1_ASAP7_75t_R".to_string(), CellGrid::new(vec![5.0, 7.5, 10.0, 20.0, 40.0], vec![0.72, 1.44, 2.88]));
     Grid {
         generator: "shard grid".into(),
         run: vec![Run { stage: "test".into(), command: "by hand".into(), commit: "none".into(), date: "none".into() }],
@@ -150,4 +150,32 @@ fn committed_grid_covers_the_set() {
         let reference = flavour.k[1][6];
         assert!((reference - 1.0).abs() < 1e-12, "{name}: k at the reference is {reference}");
     }
+}
+
+#[test]
+fn power_axes_hold_the_timing_ones() {
+    let mut grid = sample();
+    let cold = Corner::new(Process::TT, 0.35, -40.0).unwrap();
+    // none given: the power axes are the timing ones
+    assert_eq!(grid.power_axes("INVx1_ASAP7_75t_R", &cold).unwrap(), grid.axes("INVx1_ASAP7_75t_R", &cold).unwrap());
+    let cell = grid.cell.get_mut("INVx1_ASAP7_75t_R").unwrap();
+    cell.power_slews = vec![5.0, 7.5, 10.0, 15.0, 20.0, 30.0, 40.0];
+    grid.check().unwrap();
+    let (slews, loads) = grid.power_axes("INVx1_ASAP7_75t_R", &cold).unwrap();
+    assert_eq!(loads, vec![0.72, 1.44, 2.88]);
+    assert_eq!(slews.len(), 7);
+    assert!((slews[3] / (15.0 * planted(0.35, -40.0)) - 1.0).abs() < 1e-5);
+    assert_eq!(Grid::parse(&grid.text().unwrap(), "sample").unwrap(), grid);
+    // both sizes get a template
+    assert!(grid.sizes(Flavour::R).contains(&(5, 3)) && grid.sizes(Flavour::R).contains(&(7, 3)));
+
+    // a power axis that lacks a timing breakpoint, ends elsewhere, or falls, is refused
+    for bad in [vec![5.0, 10.0, 15.0, 20.0, 40.0], vec![5.0, 7.5, 10.0, 20.0, 40.0, 80.0], vec![5.0, 7.5, 10.0, 30.0, 20.0, 40.0]] {
+        let mut wrong = grid.clone();
+        wrong.cell.get_mut("INVx1_ASAP7_75t_R").unwrap().power_slews = bad.clone();
+        assert!(wrong.check().is_err(), "{bad:?}");
+    }
+    let mut wrong = grid.clone();
+    wrong.cell.get_mut("INVx1_ASAP7_75t_R").unwrap().power_loads = vec![0.72, 2.88];
+    assert!(wrong.check().is_err());
 }

@@ -83,3 +83,15 @@ Grid is slews by loads. The last three columns give the worst centre value over 
 | XNOR2xp5_L | 9x12 | 1 | 1.00 | 0.91 | 0.71 |
 | XNOR2xp5_R | 10x13 | 14 | 0.98 | 1.20 | 1.06 |
 | XNOR2xp5_SL | 9x13 | 9 | 1.01 | 1.08 | 0.90 |
+
+## Internal energy at the reference corner
+
+Run: `shard grid check --energy --cells tests/cases/full_cells.txt --jobs 8 --csv FILE`, 2026-12-23, before and after `shard grid insert --energy --rounds 1`, with the code committed after 22a64f1 (the decks of that commit). Every arc state was run on its power axes and at the centre of every interval pair, energies read as the library reads them, and the `rise_power` and `fall_power` of every state and default arc were compared with the bilinear lookup of the four neighbours. The bound is 5 % of the ngspice value or the flavour's floor (R 0.000172 fJ, L 0.000350 fJ, SL 0.000172 fJ), whichever is larger. The check after took 59,342 transients and 24 minutes on 8 cores.
+
+| flavour | centre values before | misses | worst over bound | centre values after | misses | worst over bound |
+|---|---|---|---|---|---|---|
+| R | 12,568 | 1,102 | 36.20 | 23,968 | 849 | 8.23 |
+| L | 10,760 | 1,279 | 26.30 | 22,472 | 855 | 6.65 |
+| SL | 11,078 | 1,440 | 71.05 | 25,094 | 1,010 | 12.05 |
+
+Every miss is a `fall_power` of a single-stage cell, and the buffers pass. After the cuts 89 misses are past 0.002 fJ and 14 past 0.005 fJ, the largest 0.0108 fJ (MAJIxp5_SL input C at B=0, A=1, 200 ps, 14.4 fF: 0.2129 against 0.2021 fJ, 1.07 of the bound), against 0.0263 fJ before. Of the CI sample, INVx1_R misses at 21 of 384 centre values (worst 7.58), NAND2xp5_R at 35 of 768 (4.97), A2O1A1Ixp33_R at 194 of 4,896 (6.79), MAJIxp5_R at 153 of 4,320 (8.23) and XNOR2xp5_R at 18 of 2,880 (2.30); BUFx2_R and BUFx8_R pass. A second round of slew cuts, judged on INVx1 and NAND2xp5 of the three flavours with `--grid` on a copy, gave 258 misses of 5,472 against 184 of 3,672 (worst 6.22 against 7.58), so it was not committed. The misses stand in `signoff/pending` (`spec:grid:energy`).

@@ -42,7 +42,15 @@ The library's leakage reads above the protocol's in the cells with a high input 
 
 ## Floors
 
-`shard study floors --cells tests/cases/ci_cells.txt --vdd 0.7 --temp 25` with the binary of the same decks on the same day wrote `models/asap7_floors.toml`: the leakage floor is 0.041 pW (MAJIxp5_R, 76.974 against 76.933 pW) and the internal-energy floor 0.000105 fJ (BUFx8_R, 1.65732 against 1.65742 fJ), between the PPA setting and `reltol=1e-4`. INVx1_R and BUFx2_R read the same leakage to the printed digit in both runs.
+`shard study floors --cells tests/cases/full_cells.txt --vdd 0.7 --temp 25` (2026-12-23, on the decks of commit 22a64f1, 8 cores, 9 min 46 s) wrote each flavour's floors to `models/asap7_floors.toml`, between the PPA setting and `reltol=1e-4`:
+
+| flavour | leakage floor | cell, setting against tightened | internal-energy floor | cell, setting against tightened |
+|---|---|---|---|---|
+| R | 0.0515 pW | AOI22xp5_R, 69.3413 against 69.2898 pW | 0.000172 fJ | BUFx12_R, 2.46922 against 2.46939 fJ |
+| L | 3.10 pW | AOI22xp5_L, 636.6329 against 633.5289 pW | 0.000350 fJ | BUFx12_L, 2.96166 against 2.96201 fJ |
+| SL | 20.5 pW | AOI22xp5_SL, 6512.7840 against 6492.2769 pW | 0.000172 fJ | BUFx8_SL, 2.68524 against 2.68541 fJ |
+
+INVx1_R and BUFx2_R read the same leakage to the printed digit in both runs. The R floors were measured on the seven cells of the CI sample before (0.041 pW and 0.000105 fJ); the eleven R cells raise both.
 
 ## The extreme anchors
 
