@@ -855,8 +855,8 @@ pub fn insert(grid: &mut Grid, cells: &[String], corners: &[Corner], rounds: usi
         for choice in choices.values().filter(|c| open.contains(&c.cell)) {
             for (corner, worst) in &choice.worst {
                 eprintln!(
-                    "  {} at {corner}: {} misses ({} of default arcs, {} of their transitions), worst {:.2} of the share ({})",
-                    choice.cell, choice.misses, choice.default_misses, choice.default_transition_misses, worst.ratio, worst.label
+                    "  {} at {corner}: {} misses ({} of default arcs, {} of their transitions), worst {:.2} of the {} ({})",
+                    choice.cell, choice.misses, choice.default_misses, choice.default_transition_misses, worst.ratio, judging.words().0, worst.label
                 );
             }
             eprintln!(

@@ -10,7 +10,7 @@ The reference-corner library of the CI sample, written to `build/lib/ci/tt/shard
 
     make lib
 
-The library, the tests, the Yosys mapping, the PPA protocol against OpenSTA, the time-step check and the sign-off run, whose configuration also runs `shard grid check --energy` on each cell of the sample as a `[[spec]]` row (internal energy between breakpoints):
+The library, the tests, the Yosys mapping, the PPA protocol against OpenSTA, the time-step check and the sign-off run, whose configuration also runs `shard grid check --energy` on five cells of the sample as a `[[spec]]` row each (internal energy between breakpoints; `signoff/shard-full.toml` runs it on all 33 cells):
 
     make check
 

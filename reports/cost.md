@@ -79,11 +79,13 @@ The R anchors were then run by `shard fit --flavours R` (doc/fit.rst, Cost): 33,
 | `shard grid insert`, round 1 (33 cells, 3 corners) | 43,287 | 35 min 30 s on 8 cores with an eighth of the ramp, then about 20 min more for the entries that a sixteenth changed |
 | `shard grid insert`, round 2 choice (the check of round 1) | 87,717, partly from the cache | 69 min on 8 cores |
 | round 3 (the check of round 2), not run | 136,116 | |
+| `shard grid check --energy` after one round of energy cuts (33 cells, reference corner) | 59,342, about half from the cache | 24 min on 8 cores |
 | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit 547b735 | | 41 min 40 s (make check 2,500 s), with the other 6 cores busy |
 | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit e1f3253 | | make check 1,980 s (33 min), with the other 6 cores busy; the R sample's library 1,361 s |
 | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit 98c04cf | | 38 min 42 s (make check 2,322 s), with 11 other jobs on the other 6 cores; the R sample's library 1,635 s |
 | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit 5cf6bcf (seven-cell sample) | | 23 min 17 s, with six to eight ngspice jobs of session runs on the other 6 cores; the seven cells' library 916 s |
 | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit fecce67 (with `make measure` and the energy fault) | | 24 min 12 s, the other 6 cores mostly idle; make check 1,452 s |
 | `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit bbd19c4 (the locked corners written from the model) | | 17 min 34 s (make check 1,054 s), with up to six session jobs on the other 6 cores; the seven cells' reference library 480 s, both locked corners from the model with their self-checks 36 s by the times that `shard lib` printed per cell |
+| `.ci/run` on a fresh clone, empty HOME, `taskset -c 0,1`, commit 50559c8 (power axes, energy benches on all seven cells) | | 55 min (make check 3,260 s), with six session ngspice jobs on the other 6 cores; the reference library 1,209 s, the `spec` check's benches 1,028 s beside `logic` and `arcs`, `faults` 501 s |
 
 The first release's CI took 17 min 32 s on the shipped grid (commit 80e25bf). The same library took 1,361 s and 1,635 s in two runs with the same decks, so the load on the other cores moves these times by about a fifth. Since commit e59a74c CI characterises seven R cells (INVx1, NAND2xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2 and BUFx8) instead of eleven.

@@ -1,5 +1,9 @@
 # Sign-off of the R cells written from the model
 
+## Run on the grid with power axes
+
+The same commands were run again on 2026-12-23 with the code committed after 22a64f1, on the grid whose single-stage cells carry power axes for their internal-energy tables (`reports/grid.md`). The model and the timing axes are those of the run below, and every figure below came out the same: 0 of 452, 0 of 450 and 3 of 450 self-check values past their allowance, the same two cells left out at 0.35 V, -40 C, no library there, and 1,201 `arcs` items passed with 11 errors at that corner (`SIGNOFF FAIL`). The energy tables of these libraries lie on the power axes and are not self-checked.
+
 ## Run of commit f644e29
 
 Run: `make model-lib CELLS=tests/cases/r_cells.txt SAMPLE=model SIGNOFF=shard-model MODEL_CORNERS="0.5,0 0.8,100 0.35,-40" FRAGMENTS=build/frag_model`, then `signoff run signoff/shard-model.toml`, with the binary of commit f644e29 on 2026-12-22 (signoff 1.6c, ngspice-45). The model is `models/asap7_tt_vt_R.toml` as fitted by that binary on the 45 anchors and 54 leakage corners (`doc/fit.rst`). Every library was self-checked against ngspice before it was written (`doc/library.rst`).

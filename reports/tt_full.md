@@ -1,17 +1,19 @@
 # Sign-off of the 33 cells at the reference corner
 
-Run: `shard lib --vdd 0.7 --temp 25 --direct --cells tests/cases/full_cells.txt` and `make merge CELLS=tests/cases/full_cells.txt SAMPLE=full`, then `signoff run signoff/shard-full.toml`, with the binary of commit 8109cc0 on 2026-12-21 (signoff 1.6c, ngspice-45). The libraries are the R, L and SL flavours of AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5 at TT, 0.70 V and 25 C, on the committed grid of `models/asap7_grid.toml`. Each output edge is measured in a run of its own from the operating point of its input state, the default arcs are the envelope of their side states table by table, and OAI211xp5_R and the four R buffers take twice the time-step rule.
+Run: `make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` and `signoff run signoff/shard-full.toml` on 2026-12-23 (signoff 1.6c, ngspice-45), with the code committed after 22a64f1, whose decks are those of commit 8109cc0 below. The libraries are the R, L and SL flavours of AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5 at TT, 0.70 V and 25 C, on the committed grid of `models/asap7_grid.toml`, whose single-stage cells now carry power axes of 16 to 21 slews for their `rise_power` and `fall_power` tables (`reports/grid.md`). Each output edge is measured in a run of its own from the operating point of its input state, the default arcs are the envelope of their side states table by table, and OAI211xp5_R and the four R buffers take twice the time-step rule. The delay, transition and capacitance values are those of the run of commit 8109cc0 (2026-12-21), from which the sections below are taken.
 
 Verdict: `SIGNOFF OPEN`. The open items are the two corners of the locked limits that have no library yet (`shard-full:liberty:tt_0p50v_0c/present` and `shard-full:liberty:tt_0p80v_100c/present`), which stand in `signoff/pending`. No cell was left out.
 
 | check | result | items | seconds |
 |---|---|---|---|
 | lock | pass | 2 of 2 | 0 |
-| liberty | open | 103 of 105 | 8 |
-| logic | pass | 33 of 33 | 12 |
-| arcs | pass | 1800 of 1800 | 74 |
-| reference | pass | 1 of 1 | 69 |
+| liberty | open | 103 of 105 | 7 |
+| logic | pass | 33 of 33 | 16 |
+| arcs | pass | 1800 of 1800 | 61 |
+| reference | pass | 1 of 1 | 49 |
 | spec, rebuilt, goals, faults | not applicable | | |
+
+The run of commit 8109cc0 gave the same items and verdict. Internal energy between breakpoints is not judged by this configuration; `shard grid check --energy` judges it (`reports/grid.md`).
 
 The decks of commit 3050b80 gave 1860 arc items. The 60 items that are gone are the sharp bends that signoff found in the default delay tables of XNOR2xp5_L, XNOR2xp5_SL and XNOR2xp5_R, where a default arc took each entry from whichever state had the larger delay.
 
