@@ -1,5 +1,9 @@
 # Sign-off of the R cells at the extreme anchors
 
+## Run on the grid with power axes
+
+The same commands were run again on 2026-12-23 with the code committed after 22a64f1 (`make lib CELLS=tests/cases/r_cells.txt SAMPLE=extremes VDD=V TEMP=T FRAGMENTS=build/frag_extremes` at each corner, 505 to 753 s on 6 cores, then `signoff run signoff/shard-extremes.toml`). The single-stage cells' `rise_power` and `fall_power` tables now lie on their power axes (`reports/grid.md`), scaled by k like the timing axes, and every arc state was run on them. Every item came out as in the run below: AOI22xp5_R left out at 0.90 V, -40 C for its leakage, liberty 145 of 146 items with that one open, logic 43 of 43, arcs 2,266 of 2,266 (600, 600, 465 and 601 by corner), `SIGNOFF OPEN`. Internal energy between breakpoints is not judged at these corners.
+
 ## Run of commit 9903732
 
 Run: `make lib CELLS=tests/cases/r_cells.txt SAMPLE=extremes VDD=V TEMP=T` at the four corners, then `signoff run signoff/shard-extremes.toml`, with the binary of commit 9903732 on 2026-12-22 (signoff 1.6c, ngspice-45). The transients were read from the cache of runs made the same day with the binary of commit 1e1fd7a, whose arc decks are the same, and the leakage comes from the floored netlist, solved twice (`reports/leakage.md`).
