@@ -79,7 +79,9 @@ solutions agree on. Where they disagree (past 1 % or 0.02 pW) it is judged again
 and where the second solution fails the cell is left out. 5 % is the held-out bound of leakage, and
 0.02 pW is the two solutions' agreement allowance, below the R flavour's measured leakage floor of
 0.0515 pW (``models/asap7_floors.toml``). A cell with any value past its allowance is left out of
-that corner's library.
+that corner's library. Internal energy is not self-checked, and the internal-energy tables of a
+library from the model miss 5 % or the class floor at both locked corners
+(``spec:fit:share:energy``).
 
 ABC maps no design without an inverter and a NAND2, so ``make merge`` writes no library of a
 flavour that would lack INVx1 or NAND2xp5. It prints the pending row of the corner instead

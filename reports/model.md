@@ -2,11 +2,11 @@
 
 ## Run on the grid with power axes
 
-The same commands were run again on 2026-12-23 with the code committed after 22a64f1, on the grid whose single-stage cells carry power axes for their internal-energy tables (`reports/grid.md`). The model and the timing axes are those of the run below, and every figure below came out the same: 0 of 452, 0 of 450 and 3 of 450 self-check values past their allowance, the same two cells left out at 0.35 V, -40 C, no library there, and 1,201 `arcs` items passed with 11 errors at that corner (`SIGNOFF FAIL`). The energy tables of these libraries lie on the power axes and are not self-checked.
+The same commands were run again on 2026-12-23 with the code committed after 22a64f1, on the grid whose single-stage cells carry power axes for their internal-energy tables (`reports/grid.md`). The model and the timing axes are those of the run below, and every figure below came out the same: 0 of 452, 0 of 450 and 3 of 450 self-check values past their allowance, the same two cells left out at 0.35 V, -40 C, no library there, and 1,201 `arcs` items passed with 11 errors at that corner (`SIGNOFF FAIL`). The energy tables of these libraries lie on the power axes.
 
 ## Run of commit f644e29
 
-Run: `make model-lib CELLS=tests/cases/r_cells.txt SAMPLE=model SIGNOFF=shard-model MODEL_CORNERS="0.5,0 0.8,100 0.35,-40" FRAGMENTS=build/frag_model`, then `signoff run signoff/shard-model.toml`, with the binary of commit f644e29 on 2026-12-22 (signoff 1.6c, ngspice-45). The model is `models/asap7_tt_vt_R.toml` as fitted by that binary on the 45 anchors and 54 leakage corners (`doc/fit.rst`). Every library was self-checked against ngspice before it was written (`doc/library.rst`).
+Run: `make model-lib CELLS=tests/cases/r_cells.txt SAMPLE=model SIGNOFF=shard-model MODEL_CORNERS="0.5,0 0.8,100 0.35,-40" FRAGMENTS=build/frag_model`, then `signoff run signoff/shard-model.toml`, with the binary of commit f644e29 on 2026-12-22 (signoff 1.6c, ngspice-45). The model is `models/asap7_tt_vt_R.toml` as fitted by that binary on the 45 anchors and 54 leakage corners (`doc/fit.rst`). Every library was self-checked against ngspice in delay, slew and leakage before it was written; internal energy is not checked (`doc/library.rst`).
 
 Verdict: `SIGNOFF FAIL`. The libraries at the two locked corners hold all eleven R cells, and every `arcs` item of both passes (1,201 of 1,201). At 0.35 V, -40 C, an anchor, no library is written: the self-check leaves out INVx1_R and A2O1A1Ixp33_R at their worst table centres, and a library without INVx1 is not merged because no design maps onto it. signoff stops with an error on each item of that corner (`there is no file build/lib/model/tt_0p35v_m40c/shard_R_tt_0p35v_m40c.lib`), which no pending row can hold. The three rows of that corner stand in `signoff/pending` under `shard-model:`.
 
