@@ -125,7 +125,7 @@ Floors
 setting and with ``reltol=1e-4 abstol=1e-13`` added, and writes, for each flavour among the
 cells, the largest difference of the leakage and of the internal energy over that flavour's cells
 to ``models/asap7_floors.toml``, with the corner it was measured at. A floor of zero is refused,
-and a reader of a floor at another corner is refused too. On the 33 cells at the reference corner
+and so is a floor read for a corner other than the one it was measured at. On the 33 cells at the reference corner
 (``shard study floors --cells tests/cases/full_cells.txt --vdd 0.7 --temp 25``, 2026-12-23):
 
 .. list-table::
@@ -150,7 +150,9 @@ and a reader of a floor at another corner is refused too. On the 33 cells at the
      - 20.5
      - AOI22xp5_SL
      - 0.000172
-     - BUFx8_SL The plan's recipe is ``reltol=1e-5 chgtol=1e-17`` with ``abstol=1e-13`` in
+     - BUFx8_SL
+
+The plan's recipe is ``reltol=1e-5 chgtol=1e-17`` with ``abstol=1e-13`` in
 transients, but with reltol=1e-5, with or without chgtol=1e-17 or 1e-16, the PPA runs of
 NAND2xp5_R with a rising input stopped with "timestep too small" at the driver's input gates
 after the source's edge (0.70 V, 25 C), so the PPA floor run takes reltol=1e-4 and ngspice's
