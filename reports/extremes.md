@@ -2,7 +2,7 @@
 
 ## Run on the grid with power axes
 
-The same commands were run again on 2026-12-23 with the code committed after 22a64f1 (`make lib CELLS=tests/cases/r_cells.txt SAMPLE=extremes VDD=V TEMP=T FRAGMENTS=build/frag_extremes` at each corner, 505 to 753 s on 6 cores, then `signoff run signoff/shard-extremes.toml`). The single-stage cells' `rise_power` and `fall_power` tables now lie on their power axes (`reports/grid.md`), scaled by k like the timing axes, and every arc state was run on them. Every item came out as in the run below: AOI22xp5_R left out at 0.90 V, -40 C for its leakage, liberty 145 of 146 items with that one open, logic 43 of 43, arcs 2,266 of 2,266 (600, 600, 465 and 601 by corner), `SIGNOFF OPEN`. Internal energy between breakpoints is not judged at these corners.
+The same commands were run again on 2026-12-23 with the code committed after 22a64f1 (`make lib CELLS=tests/cases/r_cells.txt SAMPLE=extremes VDD=V TEMP=T FRAGMENTS=build/frag_extremes` at each corner, 505 to 753 s on 6 cores, then `signoff run signoff/shard-extremes.toml`). The `rise_power` and `fall_power` tables of the cells other than the buffers now lie on their power axes (`reports/grid.md`), scaled by k like the timing axes, and every arc state was run on them. Every item came out as in the run below: AOI22xp5_R left out at 0.90 V, -40 C for its leakage, liberty 145 of 146 items with that one open, logic 43 of 43, arcs 2,266 of 2,266 (600, 600, 465 and 601 by corner), `SIGNOFF OPEN`. Internal energy between breakpoints is not judged at these corners.
 
 ## Run of commit 9903732
 

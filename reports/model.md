@@ -2,7 +2,7 @@
 
 ## Run on the grid with power axes
 
-The same commands were run again on 2026-12-23 with the code committed after 22a64f1, on the grid whose single-stage cells carry power axes for their internal-energy tables (`reports/grid.md`). The model and the timing axes are those of the run below, and every figure below came out the same: 0 of 452, 0 of 450 and 3 of 450 self-check values past their allowance, the same two cells left out at 0.35 V, -40 C, no library there, and 1,201 `arcs` items passed with 11 errors at that corner (`SIGNOFF FAIL`). The energy tables of these libraries lie on the power axes.
+The same commands were run again on 2026-12-23 with the code committed after 22a64f1, on the grid whose cells other than the buffers carry power axes for their internal-energy tables (`reports/grid.md`). The model and the timing axes are those of the run below, and every figure below came out the same: 0 of 452, 0 of 450 and 3 of 450 self-check values past their allowance, the same two cells left out at 0.35 V, -40 C, no library there, and 1,201 `arcs` items passed with 11 errors at that corner (`SIGNOFF FAIL`). The energy tables of these libraries lie on the power axes.
 
 ## Run of commit f644e29
 

@@ -1,6 +1,6 @@
 # Sign-off of the 33 cells at the reference corner
 
-Run: `make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` and `signoff run signoff/shard-full.toml` on 2026-12-23 (signoff 1.6c, ngspice-45), with the code committed after 22a64f1, whose decks are those of commit 8109cc0 below. The libraries are the R, L and SL flavours of AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5 at TT, 0.70 V and 25 C, on the committed grid of `models/asap7_grid.toml`, whose single-stage cells now carry power axes of 16 to 21 slews for their `rise_power` and `fall_power` tables (`reports/grid.md`). Each output edge is measured in a run of its own from the operating point of its input state, the default arcs are the envelope of their side states table by table, and OAI211xp5_R and the four R buffers take twice the time-step rule. The delay, transition and capacitance values are those of the run of commit 8109cc0 (2026-12-21), from which the sections below are taken.
+Run: `make lib CELLS=tests/cases/full_cells.txt SAMPLE=full` and `signoff run signoff/shard-full.toml` on 2026-12-23 (signoff 1.6c, ngspice-45), with the code committed after 22a64f1, whose decks are those of commit 8109cc0 below. The libraries are the R, L and SL flavours of AOI22xp5, OAI211xp5, A2O1A1Ixp33, MAJIxp5, XNOR2xp5, BUFx2, BUFx4, BUFx8, BUFx12, INVx1 and NAND2xp5 at TT, 0.70 V and 25 C, on the committed grid of `models/asap7_grid.toml`, whose cells other than the buffers now carry power axes of 16 to 21 slews for their `rise_power` and `fall_power` tables (`reports/grid.md`). Each output edge is measured in a run of its own from the operating point of its input state, the default arcs are the envelope of their side states table by table, and OAI211xp5_R and the four R buffers take twice the time-step rule. The delay, transition and capacitance values are those of the run of commit 8109cc0 (2026-12-21), from which the sections below are taken.
 
 Verdict: `SIGNOFF OPEN`. The open items are the two corners of the locked limits that have no library yet (`shard-full:liberty:tt_0p50v_0c/present` and `shard-full:liberty:tt_0p80v_100c/present`), which stand in `signoff/pending`. No cell was left out.
 
