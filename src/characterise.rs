@@ -117,7 +117,7 @@ pub fn prepare(setup: &Setup, name: &str) -> Result<Prepared> {
     let slews = grid::scale(reference, setup.k);
     let reference_slews = reference.to_vec();
     let loads = loads.to_vec();
-    let (power_reference, power_loads) = setup.grid.cell.get(name).with_context(|| format!("{name}: no committed index grid"))?.power();
+    let (power_reference, power_loads) = setup.grid.power_reference_axes(name)?;
     let power_slews = grid::scale(power_reference, setup.k);
     let power_reference_slews = power_reference.to_vec();
     let power_loads = power_loads.to_vec();
@@ -630,14 +630,7 @@ pub fn characterise(setup: &Setup, prepared: &Prepared) -> Result<CellTables> {
     let leak_watts: Vec<f64> = readings.iter().map(|(_, watts)| *watts).collect();
 
     // every arc state on the power grid, which holds the timing grid
-    let points: Vec<(usize, f64, f64)> = (0..prepared.arcs.len()).flat_map(|a| grid_entries(prepared).into_iter().map(move |(s, l)| (a, s, l))).collect();
-    let mut read = entries_at(setup, prepared, &levels, &points)?.into_iter();
-    let columns = prepared.power_loads.len();
-    let state_entries: Vec<Vec<Vec<Entry>>> = prepared
-        .arcs
-        .iter()
-        .map(|_| (0..prepared.power_slews.len()).map(|_| read.by_ref().take(columns).collect()).collect())
-        .collect();
+    let state_entries = entries_on(setup, prepared, &levels, &prepared.power_slews, &prepared.power_loads)?;
 
     // timing groups and pin capacitance
     let (rows, cols) = prepared.timing_positions()?;
@@ -736,11 +729,18 @@ pub fn entry_jobs(setup: &Setup, prepared: &Prepared, slews: &[usize], loads: &[
 
 /// runs every arc state at the given positions and reads its entries, rows by slew
 pub fn arc_entries(setup: &Setup, prepared: &Prepared, levels: &StateLevels, slews: &[usize], loads: &[usize]) -> Result<Vec<Vec<Vec<Entry>>>> {
+    let slews: Vec<f64> = slews.iter().map(|&i| prepared.slews[i]).collect();
+    let loads: Vec<f64> = loads.iter().map(|&j| prepared.loads[j]).collect();
+    entries_on(setup, prepared, levels, &slews, &loads)
+}
+
+/// every arc state at every slew and load given, entries arc by arc, rows by slew
+pub fn entries_on(setup: &Setup, prepared: &Prepared, levels: &StateLevels, slews: &[f64], loads: &[f64]) -> Result<Vec<Vec<Vec<Entry>>>> {
     let mut points = Vec::new();
     for a in 0..prepared.arcs.len() {
-        for &i in slews {
-            for &j in loads {
-                points.push((a, prepared.slews[i], prepared.loads[j]));
+        for &slew in slews {
+            for &load in loads {
+                points.push((a, slew, load));
             }
         }
     }

@@ -544,10 +544,9 @@ pub struct Centre {
     pub interpolated: f64,
     pub ratio: f64,
     pub misses: bool,
-    /// axes to split for a miss, (slew, load)
-    pub split: (bool, bool),
-    /// pieces to cut each axis's interval into, (slew, load): two for a split under the halving
-    /// rule of delay and slew, up to `MOST_PIECES` of the slew interval under the rule of energy
+    /// pieces to cut each axis's interval into for a miss, (slew, load): two for a split under
+    /// the halving rule of delay and slew, up to `MOST_PIECES` of the slew interval under that of
+    /// energy, one for an axis left whole
     pub pieces: (usize, usize),
 }
 
@@ -572,23 +571,22 @@ pub fn judge_with(slews: &[f64], loads: &[f64], table: &[Vec<f64>], centres: &[V
             let measured = centres[i][j];
             let interpolated = interp::bilinear(slews, loads, table, centre_slews[i], centre_loads[j])?;
             let misses = bound.misses(measured, interpolated);
-            let (split, pieces) = if misses {
+            let pieces = if misses {
                 let column_a: Vec<f64> = (0..rows).map(|r| table[r][j]).collect();
                 let column_b: Vec<f64> = (0..rows).map(|r| table[r][j + 1]).collect();
                 let along_slew = 0.5 * (curvature_error(slews, &column_a, i) + curvature_error(slews, &column_b, i));
                 if in_pieces {
                     let along_load = 0.5 * (curvature_error(loads, &table[i], j) + curvature_error(loads, &table[i + 1], j));
-                    let pieces = pieces_choice(interpolated - measured, along_slew, along_load, bound.allowed(measured));
-                    ((pieces > 1, false), (pieces, 1))
+                    (pieces_choice(interpolated - measured, along_slew, along_load, bound.allowed(measured)), 1)
                 } else {
                     let split = split_choice(interpolated - measured, along_slew, bound.allowed(measured));
-                    (split, (1 + split.0 as usize, 1 + split.1 as usize))
+                    (1 + split.0 as usize, 1 + split.1 as usize)
                 }
             } else {
-                ((false, false), (1, 1))
+                (1, 1)
             };
             let ratio = (interpolated - measured).abs() / bound.allowed(measured);
-            judged.push(Centre { slew_interval: i, load_interval: j, measured, interpolated, ratio, misses, split, pieces });
+            judged.push(Centre { slew_interval: i, load_interval: j, measured, interpolated, ratio, misses, pieces });
         }
     }
     Ok(judged)
@@ -1172,7 +1170,7 @@ mod tests {
         assert!((cell_rise.measured - 100.5).abs() < 1e-9);
         assert!((cell_rise.ratio - 2.25 / 2.01).abs() < 1e-9);
         // no curvature on a two-point axis, so the load split takes it all
-        assert_eq!(cell_rise.split, (false, true));
+        assert_eq!(cell_rise.pieces, (1, 2));
         // the transition is its own envelope, at the grid and at the centre
         assert!((forward[2][0].measured - 53.0625).abs() < 1e-9);
         assert!((forward[2][0].interpolated - (54.0 + 57.0 + 51.75 + 51.0) / 4.0).abs() < 1e-9);
@@ -1291,10 +1289,11 @@ mod tests {
         let centres: Vec<Vec<f64>> = [120.0, 240.0].iter().map(|&s| vec![energy(s)]).collect();
         let judged = judge(&slews, &loads, &table, &centres, judging.bound(Flavour::R).unwrap()).unwrap();
         // at 120 ps: lookup 1.61 against 1.45 fJ, 0.16 fJ high, 2.2 times 5 %; all along the slew axis
-        assert!(judged[0].misses && judged[0].split == (true, false), "{:?}", judged[0]);
+        // 0.16 over 0.8 of 0.0725 is 2.76, which two pieces bring down to 0.69
+        assert!(judged[0].misses && judged[0].pieces == (2, 1), "{:?}", judged[0]);
         assert!((judged[0].interpolated - 1.61).abs() < 1e-9 && (judged[0].measured - 1.45).abs() < 1e-9);
         assert!((judged[0].ratio - 0.16 / 0.0725).abs() < 1e-9);
-        assert!(judged[1].misses && judged[1].split == (true, false));
+        assert!(judged[1].misses && judged[1].pieces.0 > 1 && judged[1].pieces.1 == 1);
         // the same 0.16 error read as picoseconds is within the share's 0.80 ps
         let as_share = judge(&slews, &loads, &table, &centres, Bound::SHARE).unwrap();
         assert!(!as_share[0].misses);

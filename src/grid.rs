@@ -204,12 +204,9 @@ impl Grid {
         Ok((scale(slews, k), loads.to_vec()))
     }
 
-    /// slew and load breakpoints of a cell's internal-energy tables at a corner
-    pub fn power_axes(&self, cell: &str, corner: &Corner) -> Result<(Vec<f64>, Vec<f64>)> {
-        let k = self.k_at(Flavour::of_cell(cell)?, corner)?;
-        let grid = self.cell.get(cell).with_context(|| format!("{cell}: no committed index grid"))?;
-        let (slews, loads) = grid.power();
-        Ok((scale(slews, k), loads.to_vec()))
+    /// reference slew and load breakpoints of a cell's internal-energy tables
+    pub fn power_reference_axes(&self, cell: &str) -> Result<(&[f64], &[f64])> {
+        Ok(self.cell.get(cell).with_context(|| format!("{cell}: no committed index grid"))?.power())
     }
 
     /// every table size of the flavour's cells, timing and power, for the header's templates

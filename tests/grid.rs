@@ -155,16 +155,15 @@ fn committed_grid_covers_the_set() {
 #[test]
 fn power_axes_hold_the_timing_ones() {
     let mut grid = sample();
-    let cold = Corner::new(Process::TT, 0.35, -40.0).unwrap();
     // none given: the power axes are the timing ones
-    assert_eq!(grid.power_axes("INVx1_ASAP7_75t_R", &cold).unwrap(), grid.axes("INVx1_ASAP7_75t_R", &cold).unwrap());
+    assert_eq!(grid.power_reference_axes("INVx1_ASAP7_75t_R").unwrap(), grid.reference_axes("INVx1_ASAP7_75t_R").unwrap());
+    assert!(grid.power_reference_axes("nokit_ASAP7_75t_R").is_err());
     let cell = grid.cell.get_mut("INVx1_ASAP7_75t_R").unwrap();
     cell.power_slews = vec![5.0, 7.5, 10.0, 15.0, 20.0, 30.0, 40.0];
     grid.check().unwrap();
-    let (slews, loads) = grid.power_axes("INVx1_ASAP7_75t_R", &cold).unwrap();
-    assert_eq!(loads, vec![0.72, 1.44, 2.88]);
-    assert_eq!(slews.len(), 7);
-    assert!((slews[3] / (15.0 * planted(0.35, -40.0)) - 1.0).abs() < 1e-5);
+    let (slews, loads) = grid.power_reference_axes("INVx1_ASAP7_75t_R").unwrap();
+    assert_eq!(loads, [0.72, 1.44, 2.88]);
+    assert_eq!(slews, [5.0, 7.5, 10.0, 15.0, 20.0, 30.0, 40.0]);
     assert_eq!(Grid::parse(&grid.text().unwrap(), "sample").unwrap(), grid);
     // both sizes get a template
     assert!(grid.sizes(Flavour::R).contains(&(5, 3)) && grid.sizes(Flavour::R).contains(&(7, 3)));
