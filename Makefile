@@ -87,7 +87,8 @@ measure: shard
 test:
 	cargo test --release --locked
 
-# halving the time-step limit must move no delay or slew by more than 0.2 %
+# half the time-step limit must move no delay or slew by more than 0.2 % or 0.08 ps, and a
+# quarter of it no internal energy by more than 5 % or the floor
 timestep: shard
 	$(SHARD) study timestep --cells $(CELLS) --vdd $(VDD) --temp $(TEMP) --jobs $(JOBS)
 

@@ -53,7 +53,7 @@ deck split by hand into two runs, both run at the reference corner on 2026-12-21
    * - time-step limit
      - a sixtieth of the expected edge, and for an output behind an inner stage a ninetieth of it
        and a sixteenth of the ramp, at least 0.2 ps, with a whole number of limits and a seventh between
-       breakpoints; OAI211xp5_R and the four R buffers take twice this rule (see :doc:`grid`)
+       breakpoints; the four R buffers take twice this rule (see :doc:`grid`)
    * - run length
      - each run past its window by two limits and a seventh, off the step grid
    * - step count
@@ -65,9 +65,9 @@ deck split by hand into two runs, both run at the reference corner on 2026-12-21
    * - slew
      - output between the slew thresholds, divided by the slew derate
    * - internal energy
-     - supply energy over the run's window, less the supply leakage of the two settled states'
-       mean over the ramp and of the state that the run ends in after it, less C V\ :sup:`2`
-       where the output rises
+     - supply charge over the run's window as the deck's integrator holds it, times the supply,
+       less the supply leakage of the two settled states' mean over the ramp and of the state that
+       the run ends in after it, less C V\ :sup:`2` where the output rises
    * - pin capacitance
      - charge drawn from the input source over each edge window over the supply, the largest over
        the pin's side states, read at the reference slew of 20 ps (times k) and the smallest load
@@ -81,6 +81,15 @@ switch in the time of their last stage, with about eleven steps an edge at 0.90 
 when halved), so the slew term is kept only for single-stage outputs. Halving the limit must move
 no delay or slew by more than 0.2 % or 0.08 ps, a tenth of the interpolation share, because a
 delay near zero (NAND2xp5_SL at 0.90 V, -40 C reads 0.07 ps) has no meaningful relative change.
+A quarter of the limit must move no internal energy by more than 5 % or the flavour's floor.
+Internal energy is the small difference of the supply energy and C V\ :sup:`2`, so the supply
+charge is integrated by the simulator itself: a current source in the deck follows the supply
+current into 1 pF, and each step adds to its charge as the circuit's own capacitors take theirs.
+ngspice's trapezoids of the supply current over the printed points move with the limit where the
+circuit does not. BUFx4_R at 40 ps and 184.32 fF drew 130.151 fC by
+the integrator at twice the rule, at the rule and at an eighth of it, and 130.227, 130.176 and
+130.152 fC by the trapezoids, so its rise_power read 0.842 fJ at twice the rule against 0.789 fJ
+(decks of the run cache run again by hand with the integrator added, 2026-12-23).
 For a single-stage output the ramp term of the limit is replaced by breakpoints at every sixteenth
 of the ramp, which bound the step inside the ramp without bounding it over the rest of the run. An
 output behind an inner stage keeps the ramp term, because that stage switches as fast as a short

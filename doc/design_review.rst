@@ -845,3 +845,8 @@ reasoned on paper without runs.
      - low
      - Both differences are 0.00017 fJ between energies printed to six digits, so the floor sits at
        the measure's resolution at about 2.5 fJ; each floor names its cell.
+   * - E11
+     - The time-step study does not judge internal energy, a small difference of large charges.
+     - high
+     - Seen (BUFx4_R +6.5 %, from trapezoids of i(vdd)). The decks integrate the supply charge,
+       and the study judges energy at a quarter of the limit.

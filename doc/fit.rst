@@ -44,6 +44,12 @@ confirm at an anchor gets no value there, and the fit leaves that anchor out of 
 lists it under ``fitted_without``. The 21 such states of the R cells are all at -40 C
 (:doc:`characterisation`).
 
+The committed R model was fitted on anchor runs whose decks summed the supply current by
+ngspice's trapezoids, before the decks integrated the supply charge (:doc:`characterisation`).
+The anchors were not run again, so the model's rise_power and fall_power keep that error, which
+at twice the time-step rule reached 6.7 % of a buffer's rise_power (BUFx4_R at the reference
+corner, 40 ps, 184.32 fF). OAI211xp5_R was run at twice the rule, which it no longer takes.
+
 Leakage has 54 corners of its own, every anchor supply at each leakage temperature, of which the
 45 anchors are a part. At the other nine only the two leakage solutions of every input state run,
 so they add no transient (`Temperatures and leakage corners`_).

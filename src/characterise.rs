@@ -148,13 +148,15 @@ pub struct Entry {
     pub pin_fall: f64,
 }
 
-const ARC_MEASURES: [&str; 18] = [
+const ARC_MEASURES: [&str; 20] = [
     "delay_first",
     "delay_second",
     "slew_first",
     "slew_second",
-    "supply_charge_first",
-    "supply_charge_second",
+    "supply_q_start_first",
+    "supply_q_end_first",
+    "supply_q_start_second",
+    "supply_q_end_second",
     "pin_charge_first",
     "pin_charge_second",
     "supply_start_first",
@@ -243,6 +245,17 @@ pub fn value(values: &Values, name: &str, job: &str) -> Result<f64> {
     values.get(name).copied().with_context(|| format!("{job}: measure {name} missing"))
 }
 
+/// farads of the deck's supply integrator, whose node reads one volt a picocoulomb
+pub const SUPPLY_INTEGRATOR_F: f64 = 1e-12;
+
+/// charge (C) through the supply source over the window of run `run` ("first" or "second"),
+/// as the deck's integrator holds it; negative where the supply delivers
+pub fn supply_charge(values: &Values, run: &str, job: &str) -> Result<f64> {
+    let start = value(values, &format!("supply_q_start_{run}"), job)?;
+    let end = value(values, &format!("supply_q_end_{run}"), job)?;
+    Ok((end - start) * SUPPLY_INTEGRATOR_F)
+}
+
 /// The output where each run starts and where its window ends against its level in the `.op`
 /// of the same input state, so each run starts from that operating point and its edge is
 /// complete. The rail is not the reference, because a leaky cell at low supply and high
@@ -289,8 +302,8 @@ pub fn entry(
     let mean = 0.5 * (leak_low + leak_high);
     let leak_first = (mean * window.ramp + leak_high * (window.first_span() - window.ramp)) * seconds;
     let leak_second = (mean * window.fall_ramp + leak_low * (window.second_span() - window.fall_ramp)) * seconds;
-    let mut energy_first = -get("supply_charge_first")? * vdd - leak_first;
-    let mut energy_second = -get("supply_charge_second")? * vdd - leak_second;
+    let mut energy_first = -supply_charge(values, "first", job)? * vdd - leak_first;
+    let mut energy_second = -supply_charge(values, "second", job)? * vdd - leak_second;
     if positive {
         energy_first -= load_energy;
     } else {
@@ -842,8 +855,11 @@ mod tests {
             ("delay_second", 12e-12),
             ("slew_first", 20e-12),
             ("slew_second", 22e-12),
-            ("supply_charge_first", 0.1e-15),
-            ("supply_charge_second", -2.0e-15),
+            // the integrator's node over each window, 1 V a pC: 0.1 fC drawn back, then 2 fC
+            ("supply_q_start_first", 0.002),
+            ("supply_q_end_first", 0.0021),
+            ("supply_q_start_second", 0.003),
+            ("supply_q_end_second", 0.001),
             ("pin_charge_first", -0.35e-15),
             ("pin_charge_second", 0.42e-15),
             ("out_start_first", out_low),
@@ -921,10 +937,12 @@ mod tests {
 
     #[test]
     fn entry_refuses_missing_and_empty_edges() {
-        let mut v = values(0.0, 0.7);
-        v.remove("supply_charge_second");
-        let error = entry(&v, "deck x", false, 1.0, 0.7, &window(), 0.0, 0.0).unwrap_err();
-        assert!(error.to_string().contains("supply_charge_second"));
+        for name in ["supply_q_start_first", "supply_q_end_first", "supply_q_start_second", "supply_q_end_second"] {
+            let mut v = values(0.0, 0.7);
+            v.remove(name);
+            let error = entry(&v, "deck x", false, 1.0, 0.7, &window(), 0.0, 0.0).unwrap_err();
+            assert!(error.to_string().contains(name));
+        }
         let mut v = values(0.0, 0.7);
         v.insert("slew_first".into(), 0.0);
         assert!(entry(&v, "deck x", false, 1.0, 0.7, &window(), 0.0, 0.0).is_err());

@@ -222,9 +222,13 @@ pub fn time_step_ps(edge_ps: f64, ramp_ps: f64, single_stage: bool) -> f64 {
 /// 1280 ps, 11.52 fF by 1.04, and at 0.35 V, -40 C the fall slew of MAJIxp5_R input B at A=1,
 /// C=0, 4030.21 ps, 0.36 fF by 1.19 and the fall slew of INVx1_R at 16120.8 ps, 34.56 fF by 1.07.
 /// NAND2xp5_R passed the whole grid at both corners (0.95 at most) but its four-entry halving at
-/// 0.90 V, -40 C moved the fall slew of input B at A=1, 831.48 ps, 0.36 fF by 1.10.
-const R_CELLS_AT_THE_RULE: [&str; 6] = [
+/// 0.90 V, -40 C moved the fall slew of input B at A=1, 831.48 ps, 0.36 fF by 1.10. OAI211xp5_R
+/// passed halving at twice the rule, but a quarter of that limit moved the fall_power of input B at
+/// A2=1, A1=0, C=1, 560 ps, 17.28 fF at the reference corner from 0.00317 to 0.00299 fJ, 1.03 of
+/// 5 % or the floor.
+const R_CELLS_AT_THE_RULE: [&str; 7] = [
     "A2O1A1Ixp33_ASAP7_75t_R",
+    "OAI211xp5_ASAP7_75t_R",
     "AOI22xp5_ASAP7_75t_R",
     "XNOR2xp5_ASAP7_75t_R",
     "MAJIxp5_ASAP7_75t_R",
@@ -232,7 +236,7 @@ const R_CELLS_AT_THE_RULE: [&str; 6] = [
     "NAND2xp5_ASAP7_75t_R",
 ];
 
-/// Multiple of the time-step rule per cell. The other R cells take twice the rule: on sixteen
+/// Multiple of the time-step rule per cell. The R buffers take twice the rule: on sixteen
 /// decks of AOI22xp5_R, XNOR2xp5_R and BUFx12_R at the reference corner and at 0.35 V, -40 C,
 /// twice the rule moved no delay or slew by more than 0.82 of the halving bound against a limit
 /// eight times tighter, where four times moved a slew by 0.61 %. The L and SL cells keep the rule,
@@ -721,6 +725,12 @@ mod tests {
         assert!(text.find("meas tran delay_second").unwrap() > second);
         // ngspice's CPU time and time points of both runs, for the cost study
         assert_eq!(text.matches("\nrusage time\n").count(), 2);
+        // the supply charge from the integrator, read at each window's ends in both runs
+        assert!(text.contains("\nbsupply 0 supply_q i=i(vdd)*(time>0 ? 1 : 0)\ncsupply supply_q 0 1e-12\n"));
+        for (name, at) in [("supply_q_start_first", w.t_edge), ("supply_q_end_first", w.t_stop_first), ("supply_q_start_second", w.t_edge), ("supply_q_end_second", w.t_stop_second)] {
+            assert!(text.contains(&format!("meas tran {name} find v(supply_q) at={}p\n", ps(at))), "{name}");
+        }
+        assert!(!text.contains("integ i(vdd)"));
         // reset drops the step bound with the old circuit, so it is given again
         let reset = text.find("alterparam flip=1\nreset\nstop after ").unwrap();
         assert!(alter_at > reset && reset > first);
@@ -851,7 +861,8 @@ mod tests {
         for (cell, scale) in [
             ("INVx1_ASAP7_75t_R", 1.0),
             ("NAND2xp5_ASAP7_75t_R", 1.0),
-            ("OAI211xp5_ASAP7_75t_R", 2.0),
+            ("OAI211xp5_ASAP7_75t_R", 1.0),
+            ("BUFx2_ASAP7_75t_R", 2.0),
             ("A2O1A1Ixp33_ASAP7_75t_R", 1.0),
             ("AOI22xp5_ASAP7_75t_R", 1.0),
             ("XNOR2xp5_ASAP7_75t_R", 1.0),

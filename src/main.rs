@@ -1,11 +1,13 @@
 use std::path::{Path, PathBuf};
+use std::collections::BTreeMap;
 use std::process::ExitCode;
 use std::time::Instant;
 
 use anyhow::{Context, Result, bail, ensure};
 use clap::{Parser, Subcommand};
 
-use shard::characterise::{self, Setup};
+use shard::characterise::{self, Entry, Setup};
+use shard::deck::Window;
 use shard::kit::{self, Corner, Flavour, Process};
 use shard::grid::{self, Grid};
 use shard::{anchors, choice, fit, fit_report, shape, deck, inversion, leakage, liberty, library, logic, mapping, measure, netlist, ngspice, shipped, study};
@@ -169,15 +171,24 @@ enum Study {
         #[arg(long, default_value = "build/tables")]
         direct: PathBuf,
     },
-    /// reruns the four corner entries of every arc state at half the time-step limit
+    /// reruns the four corner entries of every arc state at half and a quarter of the time-step limit
     Timestep {
         #[command(flatten)]
         at: StudyAt,
         #[arg(long, default_value = "build/runs")]
         runs: PathBuf,
-        /// every entry of every table instead of three
+        /// every entry of the power axes instead of four
         #[arg(long)]
         whole_grid: bool,
+        /// the internal-energy floors, from shard study floors, as measured at the reference corner
+        #[arg(long, default_value = "models/asap7_floors.toml")]
+        floors: PathBuf,
+        /// prints the worst ratios and the energy misses as figures and leaves the verdict to signoff
+        #[arg(long)]
+        figures: bool,
+        /// a netlist that must hold the one cell studied as the kit has it, such as signoff's
+        #[arg(long)]
+        netlist: Option<PathBuf>,
     },
 }
 
@@ -338,9 +349,14 @@ fn run(cli: Cli) -> Result<()> {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
             study_solver(&corner, &resolve_cells(&at.cells)?, &options, &runs, whole_grid, jobs_or_cores(at.jobs))
         }
-        Command::Study { study: Study::Timestep { at, runs, whole_grid } } => {
+        Command::Study { study: Study::Timestep { at, runs, whole_grid, floors, figures, netlist } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
-            study_timestep(&corner, &resolve_cells(&at.cells)?, &runs, whole_grid, jobs_or_cores(at.jobs))
+            let cells = resolve_cells(&at.cells)?;
+            if let Some(path) = netlist {
+                same_circuit(&path, &cells)?;
+            }
+            let floors = study::load_energy_floors(&floors, &Corner::REFERENCE.name())?;
+            study_timestep(&corner, &cells, &runs, whole_grid, &floors, figures, jobs_or_cores(at.jobs))
         }
         Command::Study { study: Study::Floors { at, runs, out } } => {
             let corner = Corner::new(Process::TT, at.vdd, at.temp)?;
@@ -1305,20 +1321,98 @@ fn halving_change(full: &ngspice::Values, half: &ngspice::Values) -> Result<(f64
     Ok(worst)
 }
 
-fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bool, jobs: usize) -> Result<()> {
+/// largest change of rise_power or fall_power (fJ) between a run and its rerun at a quarter of
+/// the limit, as a fraction of 5 % or the floor of the quarter run's value, with both values
+fn energy_change(full: &Entry, quarter: &Entry, bound: &choice::Bound) -> Result<(f64, String)> {
+    let mut worst = (0.0f64, String::new());
+    for (table, a, b) in [("rise_power", full.energy_rise, quarter.energy_rise), ("fall_power", full.energy_fall, quarter.energy_fall)] {
+        if !(a.is_finite() && b.is_finite()) {
+            bail!("time-step comparison of {table}: {a} fJ against {b} fJ");
+        }
+        let ratio = (a - b).abs() / bound.allowed(b);
+        if ratio > worst.0 {
+            worst = (ratio, format!("{table} {a:.5} fJ, at a quarter {b:.5} fJ"));
+        }
+    }
+    Ok(worst)
+}
+
+/// the worst comparison of one cell: ratio over the bound, the run with its values, the misses
+#[derive(Default)]
+struct Worst {
+    ratio: f64,
+    run: String,
+    misses: usize,
+    judged: usize,
+}
+
+impl Worst {
+    /// a ratio that is not a number misses and stays the worst
+    fn take(&mut self, (ratio, what): (f64, String), job: &str) {
+        self.judged += 1;
+        if !(ratio <= 1.0) {
+            self.misses += 1;
+        }
+        if !self.ratio.is_nan() && !(ratio <= self.ratio) {
+            self.ratio = ratio;
+            self.run = format!("{job} ({what})");
+        }
+    }
+
+    /// the worse of two, for the figures over every cell
+    fn join(&mut self, other: &Worst) {
+        if !self.ratio.is_nan() && !(other.ratio <= self.ratio) {
+            self.ratio = other.ratio;
+            self.run = other.run.clone();
+        }
+        self.misses += other.misses;
+        self.judged += other.judged;
+    }
+
+    /// the ratio, refused where it cannot stand for what was judged
+    fn verdict(&self, what: &str) -> Result<f64> {
+        if self.judged == 0 {
+            bail!("no {what} was judged");
+        }
+        if self.misses > 0 && !(self.ratio > 1.0) {
+            bail!("{} {what} values miss, but the worst ratio {} is no number past 1", self.misses, self.ratio);
+        }
+        Ok(self.ratio)
+    }
+}
+
+/// Each entry runs at the limit and at a quarter of it, and an entry of the timing axes also at
+/// half. Delay and slew at half the limit are held to the halving bound, internal energy at a
+/// quarter to 5 % or the flavour's floor.
+fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bool, floors: &BTreeMap<Flavour, f64>, figures: bool, jobs: usize) -> Result<()> {
+    struct Point {
+        arc: usize,
+        load: f64,
+        timing: bool,
+        full: Window,
+        quarter: Window,
+    }
     struct Batch {
         cell: String,
+        prepared: characterise::Prepared,
+        levels: characterise::StateLevels,
+        bound: choice::Bound,
         arcs: usize,
+        entries: usize,
         limits: Vec<f64>,
+        points: Vec<Point>,
         list: Vec<ngspice::Job>,
     }
 
-    // every cell's pairs first, then one pool
+    // every cell's runs first, then one pool
     let mut batches = Vec::new();
     for (flavour, names) in flavour_of_all(cells)? {
         let setup = Setup::new(corner.clone(), flavour, runs, jobs)?;
+        let floor = *floors.get(&flavour).with_context(|| format!("no internal-energy floor of flavour {}", flavour.name()))?;
+        let bound = choice::Bound::energy(floor)?;
         for name in &names {
             let prepared = characterise::prepare(&setup, name)?;
+            let levels = characterise::first_levels(&setup, &prepared)?;
             let first_slew = prepared.slews[0];
             let last_slew = *prepared.slews.last().context("empty slew index")?;
             let first_load = prepared.loads[0];
@@ -1330,64 +1424,110 @@ fn study_timestep(corner: &Corner, cells: &[String], runs: &Path, whole_grid: bo
             };
             let mut list = Vec::new();
             let mut limits = Vec::new();
-            for arc in &prepared.arcs {
+            let mut points = Vec::new();
+            for (a, arc) in prepared.arcs.iter().enumerate() {
                 for &(slew, load) in &entries {
-                    let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load)?;
-                    let (halved, _) = characterise::arc_job_refined(&setup, &prepared, arc, slew, load, 1)?;
-                    limits.push(window.t_max);
+                    let timing = prepared.slews.contains(&slew) && prepared.loads.contains(&load);
+                    let (job, full) = characterise::arc_job(&setup, &prepared, arc, slew, load)?;
+                    let (quarter_job, quarter) = characterise::arc_job_refined(&setup, &prepared, arc, slew, load, 2)?;
+                    limits.push(full.t_max);
                     list.push(job.clone());
-                    list.push(ngspice::Job { name: format!("{} at half the time-step limit", job.name), ..halved });
+                    if timing {
+                        let (halved, _) = characterise::arc_job_refined(&setup, &prepared, arc, slew, load, 1)?;
+                        list.push(ngspice::Job { name: format!("{} at half the time-step limit", job.name), ..halved });
+                    }
+                    list.push(ngspice::Job { name: format!("{} at a quarter of the time-step limit", job.name), ..quarter_job });
+                    points.push(Point { arc: a, load, timing, full, quarter });
                 }
             }
-            batches.push(Batch { cell: name.clone(), arcs: prepared.arcs.len(), limits, list });
+            let arcs = prepared.arcs.len();
+            batches.push(Batch { cell: name.clone(), prepared, levels, bound, arcs, entries: entries.len(), limits, points, list });
         }
     }
     let all: Vec<ngspice::Job> = batches.iter().flat_map(|b| b.list.iter().cloned()).collect();
     let mut results = ngspice::run_all(&all, runs, jobs).into_iter();
 
-    let mut worst_all = 0.0f64;
+    let mut halving_all = Worst::default();
+    let mut energy_all = Worst::default();
     let mut failed = 0;
-    println!("| cell | corner | arc states | entries | limits ps | worst change over bound | worst run |");
-    println!("|---|---|---|---|---|---|---|");
+    let vdd = corner.vdd;
+    if corner.name() != Corner::REFERENCE.name() {
+        println!("internal energy over 5 % or the floors measured at {}", Corner::REFERENCE.name());
+    }
+    println!("| cell | corner | arc states | entries | limits ps | delay and slew over bound | worst halved run | energy over bound | energy misses | worst quarter run |");
+    println!("|---|---|---|---|---|---|---|---|---|---|");
     for batch in &batches {
         let outcome: Vec<Result<ngspice::Values>> = results.by_ref().take(batch.list.len()).collect();
-        let mut worst = 0.0f64;
-        let mut worst_name = String::new();
-        for (pair, jobs) in outcome.chunks(2).zip(batch.list.chunks(2)) {
-            let (Ok(full), Ok(half)) = (&pair[0], &pair[1]) else {
-                eprintln!("  {}: a time-step run failed", jobs[0].name);
-                failed += 1;
+        let mut halving = Worst::default();
+        let mut energy = Worst::default();
+        let mut next = 0;
+        for point in &batch.points {
+            let take = if point.timing { 3 } else { 2 };
+            let (values, jobs) = (&outcome[next..next + take], &batch.list[next..next + take]);
+            next += take;
+            let failures: Vec<String> = values.iter().zip(jobs).filter_map(|(v, job)| v.as_ref().err().map(|e| format!("{}: {e:#}", job.name))).collect();
+            if !failures.is_empty() {
+                for failure in &failures {
+                    eprintln!("  {failure}");
+                }
+                failed += failures.len();
                 continue;
+            }
+            let values: Vec<&ngspice::Values> = values.iter().filter_map(|v| v.as_ref().ok()).collect();
+            let (full, quarter) = (values[0], values[take - 1]);
+            if point.timing {
+                let change = halving_change(full, values[1])?;
+                if change.0 > 1.0 {
+                    eprintln!("  {}: {:.3} of the halving bound ({})", jobs[0].name, change.0, change.1);
+                }
+                halving.take(change, &jobs[0].name);
+            }
+            let arc = &batch.prepared.arcs[point.arc];
+            let read = |values: &ngspice::Values, job: &ngspice::Job, window: &Window| {
+                characterise::state_entry(&batch.prepared, &batch.levels, arc, values, &job.name, window, point.load, vdd)
             };
-            let (change, what) = halving_change(full, half)?;
-            if change > 1.0 {
-                eprintln!("  {}: {change:.3} of the bound ({what})", jobs[0].name);
+            let change = energy_change(&read(full, &jobs[0], &point.full)?, &read(quarter, &jobs[take - 1], &point.quarter)?, &batch.bound)?;
+            if change.0 > 1.0 {
+                eprintln!("  {}: {:.3} of 5 % or the floor ({})", jobs[0].name, change.0, change.1);
             }
-            if !(change <= worst) {
-                worst = change;
-                worst_name = format!("{} ({what})", jobs[0].name);
-            }
+            energy.take(change, &jobs[0].name);
         }
-        worst_all = worst_all.max(worst);
         let least = batch.limits.iter().copied().fold(f64::INFINITY, f64::min);
         let most = batch.limits.iter().copied().fold(0.0, f64::max);
         println!(
-            "| {} | {} | {} | {} | {least:.3} to {most:.3} | {:.4} | {worst_name} |",
+            "| {} | {} | {} | {} | {least:.3} to {most:.3} | {:.4} | {} | {:.4} | {} | {} |",
             batch.cell,
             corner.name(),
             batch.arcs,
-            batch.list.len() / 2 / batch.arcs.max(1),
-            worst
+            batch.entries,
+            halving.ratio,
+            halving.run,
+            energy.ratio,
+            energy.misses,
+            energy.run
         );
+        halving_all.join(&halving);
+        energy_all.join(&energy);
     }
     if failed > 0 {
-        bail!("{failed} time-step pairs failed");
+        bail!("{failed} time-step runs failed");
     }
-    if !(worst_all <= 1.0) {
+    let halving_ratio = halving_all.verdict("delay or slew")?;
+    let energy_ratio = energy_all.verdict("internal energy")?;
+    if figures {
+        println!("halving_ratio = {halving_ratio:.4}");
+        println!("energy_ratio = {energy_ratio:.4}");
+        println!("energy_misses = {}", energy_all.misses);
+        return Ok(());
+    }
+    if !(halving_ratio <= 1.0) {
         bail!(
-            "halving the time-step limit moved a delay or slew by {worst_all:.3} times the bound of {:.1} % or {HALVING_ABSOLUTE_PS} ps",
+            "halving the time-step limit moved a delay or slew by {halving_ratio:.3} times the bound of {:.1} % or {HALVING_ABSOLUTE_PS} ps",
             HALVING_RELATIVE * 100.0
         );
+    }
+    if !(energy_ratio <= 1.0) {
+        bail!("a quarter of the time-step limit moved internal energy by {energy_ratio:.3} times 5 % or the floor, at {} entries", energy_all.misses);
     }
     Ok(())
 }
@@ -1499,5 +1639,83 @@ mod tests {
         garbled.insert("delay_first".into(), f64::NAN);
         assert!(halving_change(&garbled, &measured(1.0)).is_err());
         assert!(halving_change(&measured(1.0), &garbled).is_err());
+    }
+
+    fn energies(rise: f64, fall: f64) -> Entry {
+        Entry { delay_rise: 0.0, delay_fall: 0.0, slew_rise: 0.0, slew_fall: 0.0, energy_rise: rise, energy_fall: fall, pin_rise: 0.0, pin_fall: 0.0 }
+    }
+
+    #[test]
+    fn energy_bound_of_the_quarter_run() {
+        let bound = choice::Bound::energy(0.001).unwrap();
+        // 5 % of the quarter run's value, either sign of the change
+        let inside = energy_change(&energies(0.8 * 1.0499, 0.5), &energies(0.8, 0.5), &bound).unwrap().0;
+        let outside = energy_change(&energies(0.8 * 0.9499, 0.5), &energies(0.8, 0.5), &bound).unwrap().0;
+        assert!(inside <= 1.0 && outside > 1.0, "{inside} {outside}");
+        // the floor near zero, for a negative energy too
+        assert!(energy_change(&energies(0.5, -0.00199), &energies(0.5, -0.0010), &bound).unwrap().0 <= 1.0);
+        assert!(energy_change(&energies(0.5, -0.00201), &energies(0.5, -0.0010), &bound).unwrap().0 > 1.0);
+        // BUFx4_R at 40 ps and 184.32 fF at twice the rule, by the trapezoids of i(vdd)
+        let (ratio, what) = energy_change(&energies(0.84182, 0.1), &energies(0.79212, 0.1), &bound).unwrap();
+        assert!((ratio - 0.0497 / (0.05 * 0.79212)).abs() < 1e-3 && what.starts_with("rise_power"), "{ratio} {what}");
+    }
+
+    #[test]
+    fn energy_change_takes_the_worse_table() {
+        let bound = choice::Bound::energy(0.001).unwrap();
+        let (ratio, what) = energy_change(&energies(1.0, 1.1), &energies(1.0, 1.0), &bound).unwrap();
+        assert!((ratio - 2.0).abs() < 1e-9 && what.starts_with("fall_power"), "{ratio} {what}");
+        let (ratio, what) = energy_change(&energies(1.1, 1.0), &energies(1.0, 1.0), &bound).unwrap();
+        assert!((ratio - 2.0).abs() < 1e-9 && what.starts_with("rise_power"), "{ratio} {what}");
+        for garbled in [f64::NAN, f64::INFINITY] {
+            assert!(energy_change(&energies(garbled, 1.0), &energies(1.0, 1.0), &bound).is_err());
+            assert!(energy_change(&energies(1.0, 1.0), &energies(1.0, garbled), &bound).is_err());
+        }
+    }
+
+    #[test]
+    fn worst_comparison_in_either_order() {
+        for order in [[0.5, 1.0001], [1.0001, 0.5]] {
+            let mut worst = Worst::default();
+            for ratio in order {
+                worst.take((ratio, format!("value {ratio}")), "run");
+            }
+            assert!((worst.ratio - 1.0001).abs() < 1e-12 && worst.misses == 1 && worst.run == "run (value 1.0001)", "{} {}", worst.ratio, worst.run);
+            assert!((worst.verdict("energy").unwrap() - 1.0001).abs() < 1e-12);
+        }
+        let mut exact = Worst::default();
+        exact.take((1.0, "a".into()), "run");
+        assert_eq!(exact.misses, 0);
+
+        // a ratio that is not a number misses and stays the worst, first or last
+        for order in [[f64::NAN, 0.5], [0.5, f64::NAN]] {
+            let mut worst = Worst::default();
+            for ratio in order {
+                worst.take((ratio, "x".into()), "run");
+            }
+            assert!(worst.ratio.is_nan() && worst.misses == 1);
+            assert!(worst.verdict("energy").is_err());
+        }
+
+        // the worse cell over all, in either order
+        let cell = |ratio: f64, name: &str| {
+            let mut worst = Worst::default();
+            worst.take((ratio, name.to_string()), name);
+            worst
+        };
+        for (first, second) in [(cell(0.3, "a"), cell(0.7, "b")), (cell(0.7, "b"), cell(0.3, "a"))] {
+            let mut all = Worst::default();
+            all.join(&first);
+            all.join(&second);
+            assert!((all.ratio - 0.7).abs() < 1e-12 && all.run.starts_with('b') && all.judged == 2);
+        }
+        let mut all = cell(f64::NAN, "a");
+        all.join(&cell(0.7, "b"));
+        assert!(all.ratio.is_nan() && all.verdict("energy").is_err());
+
+        // nothing judged, or misses that the ratio does not show, is no verdict
+        assert!(Worst::default().verdict("energy").is_err());
+        let inconsistent = Worst { ratio: 0.5, run: String::new(), misses: 1, judged: 2 };
+        assert!(inconsistent.verdict("energy").is_err());
     }
 }

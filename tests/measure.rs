@@ -47,7 +47,7 @@ fn internal_energy_keeps_out_the_load() {
     for load in [2.5, 5.0] {
         let (job, window) = characterise::arc_job(&setup, &prepared, arc, slew, load).unwrap();
         let values = ngspice::run(&job, &setup.runs, &version).unwrap();
-        let supply = -values["supply_charge_second"] * 0.7 * 1e15;
+        let supply = -characterise::supply_charge(&values, "second", &job.name).unwrap() * 0.7 * 1e15;
         let e = characterise::entry(&values, &job.name, false, load, 0.7, &window, 0.0, 0.0).unwrap();
         readings.push((supply, e.energy_rise));
     }

@@ -55,7 +55,7 @@ The kit is read where it lies: netlists and models under `$PDK_ROOT/asap7`, LEF 
 | `shard study leakage --cells LIST --corners V/T,... [--floors FILE]` | solves every leakage state twice, under KLU and under ngspice's own solver, and compares the two and the kit's unfloored netlist; with `--floors` writes each flavour's leakage floor at each corner into the floors file |
 | `shard mapped --lib FILE --netlist FILE` | fails when a Yosys netlist holds a generic gate or a cell that is not in the library |
 | `shard study solver` | runs the leakage `.op` of every input state and the four corner entries of every arc state under each solver setting, and times them |
-| `shard study timestep [--whole-grid]` | reruns the four corner entries (or every entry) of every arc state at half the time-step limit and fails on a change over 0.2 % or 0.08 ps |
+| `shard study timestep [--whole-grid] [--figures]` | reruns the four corner entries (or every entry of the power axes) of every arc state at a quarter of the time-step limit, and those of the timing axes also at half, and fails on a delay or slew moved by over 0.2 % or 0.08 ps at half or an internal energy moved by over 5 % or the flavour's floor at a quarter; with `--figures` it prints the worst ratios for signoff instead, which `signoff/shard-full.toml` runs on the whole grid of OAI211xp5_R and the four R buffers |
 | `shard study cost` | transients per arc state, time points and ngspice's CPU seconds per transient of each cell's grid, from the run cache |
 | `shard grid extend`, `shard grid k`, `shard grid insert [--energy]` | the stages of the index grid, each writing `models/asap7_grid.toml`; with `--energy` the insertion adds slew points to the internal-energy tables at the reference corner (see `doc/grid.rst`) |
 | `shard fit --flavours R [--corners models/asap7_anchors.toml]` | runs the anchor corners of the flavour's cells on their sub-grid through the run cache, fits the voltage and temperature model and writes `models/asap7_tt_vt_R.toml`, with its leave-one-anchor-out error in `build/fit/` (see `doc/fit.rst`) |

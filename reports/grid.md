@@ -95,3 +95,5 @@ Run: `shard grid check --energy --cells tests/cases/full_cells.txt --jobs 8 --cs
 | SL | 11,078 | 1,440 | 71.05 | 25,094 | 1,010 | 12.05 |
 
 Every miss is a `fall_power` of one of the 21 cells other than the buffers, and the buffers pass. After the cuts 89 misses are past 0.002 fJ and 14 past 0.005 fJ, the largest 0.0108 fJ (MAJIxp5_SL input C at B=0, A=1, 200 ps, 14.4 fF: 0.2129 against 0.2021 fJ, 1.07 of the bound), against 0.0263 fJ before. Of the CI sample, INVx1_R misses at 21 of 384 centre values (worst 7.58), NAND2xp5_R at 35 of 768 (4.97), A2O1A1Ixp33_R at 194 of 4,896 (6.79), MAJIxp5_R at 153 of 4,320 (8.23) and XNOR2xp5_R at 18 of 2,880 (2.30); BUFx2_R and BUFx8_R pass. A second round of slew cuts, judged on INVx1 and NAND2xp5 of the three flavours with `--grid` on a copy, gave 258 misses of 5,472 against 184 of 3,672 (worst 6.22 against 7.58), so it was not committed. One round of cuts on both axes, chosen by a rule since replaced (`--grid` on a copy, the same six cells, 1 min 58 s on 6 cores), left 155 misses of 6,836 centre values (worst 3.59) on grids of 17 to 19 slews by 20 to 27 loads, and was not committed either. The misses stand in `signoff/pending` (`spec:grid:energy`).
+
+The same check was run again on 2026-12-23 on the decks that integrate the supply charge in ngspice instead of summing the supply current by trapezoids (`shard grid check --energy --cells tests/cases/full_cells.txt --jobs 4 --csv FILE`, the binary of the sources committed with this paragraph): 2,715 of 71,534 centre values miss (R 854, L 862, SL 999), worst 8.30 in R (MAJIxp5_R input C at B=0, A=1, 760 ps, 7.2 fF, 0.00404 against 0.00261 fJ), 6.67 in L and 12.05 in SL. Of the CI sample, INVx1_R misses at 21 centre values (worst 7.53), NAND2xp5_R at 35 (4.92), A2O1A1Ixp33_R at 194 (6.78), MAJIxp5_R at 154 (8.30) and XNOR2xp5_R at 19 (2.29); the buffers pass (0.14 to 0.36). The misses are of the interpolation near the zero crossing of `fall_power`, not of the charge.
